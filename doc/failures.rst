@@ -1,0 +1,91 @@
+Design failures
+===============
+
+Each entry is a failure met while the design was built, with its cause and the fix. The run that
+showed it is named, and every figure comes from a schematic (ngspice) run unless it says model.
+
+Logic
+-----
+
+Gear change added 64 FCW to the integrator
+   The bumpless term sat in a conditional whose other branch was an unsigned zero, so the
+   arithmetic shift became logical. The term now has a signed zero of its own. Found by the
+   Verilator known-answer test of the loop filter.
+
+Every negative G saturated to +2048
+   The gain limit was compared with unsigned bounds. The bounds are signed now. Found by the same
+   test.
+
+An in-band word step left a 0.25 UI phase error
+   RR took the new word one ckr edge before the feed-forward reached the DCO. RR now takes the
+   word two edges late, and the peak error of a 0.2 step is 0.15 UI (Verilator closed-loop test,
+   stand-in DCO).
+
+Two ckr edges 4 ps apart in the cosim
+   An adc_bridge with in_low below in_high passed an unknown level through the logic's clock.
+   Equal thresholds at vdd/2 fixed it.
+
+Fine code moved on the falling edge of ckr
+   d_cosim's default output delay is 1 ns. The model line sets delay=10p.
+
+Sign-sign LMS learnt the wrong dither gain
+   It settled at 0.026 UI against a true 0.015 UI. LMS on phiE times (2d - 3) settles at
+   0.0144 UI at FCW 6.0371 (Verilator closed-loop test). At exactly FCW 6.0 the noiseless stand-in
+   still drifts to about 0.023 UI, because the dither spans less than one TDC step and the
+   quantiser's output is correlated with it. The model bench with seeded DCO noise will show
+   whether that costs jitter.
+
+TDC
+---
+
+Slow SR latch
+   With 1-fin rvt pull-ups the falling output waited for the rising one, and the outputs took 65
+   to 81 ps after fref_d at tt for a 100 mV input. Pull-ups of 2 lvt fins and series pull-downs
+   of 3 lvt fins bring it to 45 to 61 ps (``benches/tdc_unit.py``, tt).
+
+Slow regeneration near a threshold at ss
+   A 10 mV input needed 129 ps at ss and 125 C. An lvt cross-coupled pair, a 6-fin lvt tail and
+   a 3-fin lvt input pair bring it to 96 ps (same bench, ss).
+
+Unequal dither steps
+   Loads of 0.75 and 1.5 fF on 1- and 2-fin switches gave steps of 3.7, 5.0 and 4.2 ps at tt,
+   because the delay grows faster than the load. Loads of 1.0 and 1.75 fF on 2- and 4-fin
+   switches give 5.8, 5.1 and 5.8 ps.
+
+Settling near a threshold is still over 100 ps
+   Within 0.75 ps of a code threshold at tt, and 3.6 ps at ss, an output settles in up to 218 and
+   226 ps. That is inside the ckv period that the retimer guarantees at 4 GHz, and ``make sweep``
+   checks it against the ckr arrival. A faster sense amplifier is the next step.
+
+Clock switch and spine
+----------------------
+
+Kit buffer would not start
+   A kit BUFx2 with its input low failed its operating point (NaN in gmin stepping), because of
+   its 0.03 ohm extracted resistors. The switch bench raises resistors below 1 ohm to 1 ohm in its
+   run-time copy. The loop starts from initial conditions (``uic``) and uses kit inverters.
+
+Switch and spine together would not start
+   The operating point failed at some corners, and each solver option fixed one deck and broke
+   another. The bench ramps every supply from 0 V over 20 ps, so the operating point is at 0 V.
+
+Floating flop output in the switch
+   The last flop stage floated while its clock was low, which left the operating point undefined
+   and gave the reference side a 1 ns hold. A keeper driven from the latch output put the old
+   value back when the latch opened, so the switch never changed source. Each flop output now has
+   an inverter and a long 1-fin keeper inverter that the flop overrides.
+
+Spine mismatch
+   With lvt stages of 24/30 fins the worst of 8 seeds at tt gave a 5.2% duty error and 10.4 ps of
+   skew. slvt stages of about five times the fins give 1.9% and 2.8 ps with the same device count.
+   At ss the worst seed still gives 3.05% (``benches/spine_unit.py``, seeds 1 to 8), so the shared
+   input, trunk and first split must grow.
+
+Switch duty distortion
+   The DCO path gave +1.0% at tt and +1.76% at ss, and the reference path -0.8 to -1.05%. Output
+   pull-ups of 5 and 6 fins and a 6-fin reference pull-down keep every corner within 0.5%.
+
+Select sweep tested one timing
+   4 GHz is locked to 500 MHz, so moving only the select time always met the same ckv phase. The
+   ckv phase now moves with each case.
+

@@ -1,0 +1,206 @@
+// Loop logic top
+
+module heist_logic #(
+    parameter int FRACTION          = 20,
+    parameter int DITHER_GAIN_WIDTH = 18,
+    parameter int GAIN_WIDTH        = 24,
+    parameter int INTEGRATOR_WIDTH  = 44,
+    localparam int PHASE_WIDTH      = FRACTION + 4
+) (
+    input  logic                               clk,
+    input  logic                               rst_n,
+    input  logic [15:0]                        q,
+    input  logic                               q_lsb,
+    input  logic                               q_lsb_fall,
+    input  logic [3:0]                         rv,
+    input  logic [18:0]                        fcw,
+    input  logic [4:0]                         preset_band,
+    input  logic [6:0]                         preset_fine,
+    input  logic signed [GAIN_WIDTH-1:0]       preset_gain,
+    input  logic [DITHER_GAIN_WIDTH-1:0]       preset_dither_gain,
+    input  logic signed [PHASE_WIDTH-1:0]      preset_phase,
+    input  logic [7:0]                         acq_cycles,
+    input  logic                               dither_enable,
+    input  logic                               freeze,
+    output logic [4:0]                         cb,
+    output logic [6:0]                         fb,
+    output logic [1:0]                         dither,
+    output logic                               sw_sel,
+    output logic                               sw_force,
+    output logic signed [PHASE_WIDTH-1:0]      phase_error,
+    output logic                               code_illegal,
+    output logic                               tracking,
+    output logic                               parity,
+    output logic [3:0]                         count,
+    output logic [PHASE_WIDTH-1:0]             theta,
+    output logic [DITHER_GAIN_WIDTH-1:0]       dither_gain,
+    output logic signed [GAIN_WIDTH-1:0]       gain,
+    output logic signed [INTEGRATOR_WIDTH-1:0] control
+);
+
+    logic [1:0]                   reset_sync;
+    logic                         running;
+    logic                         sample_valid;
+    logic                         aligned;
+    logic                         preload;
+    logic                         align;
+    logic                         update;
+    logic [15:0]                  q_sample;
+    logic                         lsb_sample;
+    logic                         lsb_fall_sample;
+    logic [1:0]                   dither_sample;
+    logic [18:0]                  fcw_previous;
+    logic [18:0]                  fcw_applied;
+    logic signed [19:0]           fcw_step;
+    logic [7:0]                   acquire_count;
+    logic [3:0]                   code;
+    logic                         illegal;
+    logic signed [PHASE_WIDTH-1:0] error_now;
+    logic [6:0]                   fine_code;
+    logic                         fine_loaded;
+
+    // Release reset in step with the clock
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign running = reset_sync[1];
+
+    // Capture the TDC sample and the dither that delayed it
+    // The counter sample rv is launched by this same edge, so it pairs with this capture on
+    // the next edge and is used directly there. The reference phase takes FCW two edges late,
+    // which is when a new fine code first shows in the phase that is being compared.
+    always_ff @(posedge clk or negedge running) begin
+        if (!running) begin
+            q_sample        <= '0;
+            lsb_sample      <= 1'b0;
+            lsb_fall_sample <= 1'b0;
+            dither_sample   <= '0;
+            fcw_previous    <= '0;
+            fcw_applied     <= '0;
+            sample_valid    <= 1'b0;
+        end else begin
+            q_sample        <= q;
+            lsb_sample      <= q_lsb;
+            lsb_fall_sample <= q_lsb_fall;
+            dither_sample   <= dither;
+            fcw_previous    <= fcw;
+            fcw_applied     <= sample_valid ? fcw_previous : fcw;
+            sample_valid    <= 1'b1;
+        end
+    end
+
+    // Sequence preload, alignment and gears
+    assign preload  = !sample_valid;
+    assign align    = sample_valid && !aligned;
+    assign update   = sample_valid && !freeze;
+    assign fcw_step = aligned ? $signed({1'b0, fcw}) - $signed({1'b0, fcw_previous}) : 20'sd0;
+
+    always_ff @(posedge clk or negedge running) begin
+        if (!running) begin
+            aligned       <= 1'b0;
+            tracking      <= 1'b0;
+            acquire_count <= '0;
+        end else if (preload) begin
+            tracking      <= acq_cycles == 8'd0;
+            acquire_count <= '0;
+        end else if (update) begin
+            aligned <= 1'b1;
+            if (!tracking) begin
+                acquire_count <= acquire_count + 1'b1;
+                if (acquire_count + 1'b1 >= acq_cycles) tracking <= 1'b1;
+            end
+        end
+    end
+
+    // Decode and compare phases
+    tdc_decode decoder (
+        .pattern (q_sample),
+        .code    (code),
+        .illegal (illegal)
+    );
+
+    phase_detector #(
+        .FRACTION          (FRACTION),
+        .DITHER_GAIN_WIDTH (DITHER_GAIN_WIDTH)
+    ) detector (
+        .clk                (clk),
+        .rst_n              (running),
+        .preload            (preload),
+        .sample_valid       (sample_valid),
+        .align              (align),
+        .learn              (tracking && dither_enable && !freeze),
+        .code               (code),
+        .q_lsb              (lsb_sample),
+        .q_lsb_fall         (lsb_fall_sample),
+        .rv                 (rv),
+        .dither_code        (dither_sample),
+        .fcw                (fcw_applied),
+        .phase_offset       (preset_phase),
+        .preset_dither_gain (preset_dither_gain),
+        .parity             (parity),
+        .count              (count),
+        .theta              (theta),
+        .phase_error        (error_now),
+        .dither_gain        (dither_gain)
+    );
+
+    // Rescale the gain on an FCW change
+    gain_scale #(
+        .GAIN_WIDTH (GAIN_WIDTH)
+    ) scaler (
+        .clk         (clk),
+        .rst_n       (running),
+        .preload     (preload),
+        .start       (update && fcw_step != '0),
+        .fcw         (fcw),
+        .preset_gain (preset_gain),
+        .gain        (gain)
+    );
+
+    // Filter to the fine code
+    loop_filter #(
+        .PHASE_FRACTION   (FRACTION),
+        .INTEGRATOR_WIDTH (INTEGRATOR_WIDTH),
+        .GAIN_WIDTH       (GAIN_WIDTH)
+    ) filter (
+        .clk         (clk),
+        .rst_n       (running),
+        .update      (update),
+        .tracking    (tracking),
+        .phase_error (error_now),
+        .fcw_step    (fcw_step),
+        .gain        (gain),
+        .fine_center (preset_fine),
+        .control     (control),
+        .fine_code   (fine_code),
+        .fine_loaded (fine_loaded)
+    );
+
+    // Dither the reference edge
+    prbs dither_source (
+        .clk    (clk),
+        .rst_n  (running),
+        .enable (dither_enable),
+        .dither (dither)
+    );
+
+    // Hold status
+    always_ff @(posedge clk or negedge running) begin
+        if (!running) begin
+            phase_error  <= '0;
+            code_illegal <= 1'b0;
+        end else if (sample_valid) begin
+            phase_error  <= error_now;
+            code_illegal <= illegal;
+        end
+    end
+
+    // Drive the DCO, band held at its preset in this loop
+    assign cb       = preset_band;
+    assign fb       = fine_loaded ? fine_code : preset_fine;
+    assign sw_sel   = 1'b1;
+    assign sw_force = 1'b0;
+
+endmodule

@@ -1,0 +1,90 @@
+// Loop filter
+
+module loop_filter #(
+    parameter int PHASE_FRACTION       = 20,
+    parameter int INTEGRATOR_FRACTION  = 30,
+    parameter int INTEGRATOR_WIDTH     = 44,
+    parameter int GAIN_WIDTH           = 24,
+    parameter int GAIN_FRACTION        = 12,
+    localparam int PHASE_WIDTH         = PHASE_FRACTION + 4
+) (
+    input  logic                               clk,
+    input  logic                               rst_n,
+    input  logic                               update,
+    input  logic                               tracking,
+    input  logic signed [PHASE_WIDTH-1:0]      phase_error,
+    input  logic signed [19:0]                 fcw_step,
+    input  logic signed [GAIN_WIDTH-1:0]       gain,
+    input  logic [6:0]                         fine_center,
+    output logic signed [INTEGRATOR_WIDTH-1:0] control,
+    output logic [6:0]                         fine_code,
+    output logic                               fine_loaded
+);
+
+    // Gears: alpha in steps of 2^-8, rho as a right shift
+    localparam logic signed [9:0] ALPHA_ACQUIRE = 10'sd64;
+    localparam logic signed [9:0] ALPHA_TRACK   = 10'sd25;
+    localparam int RHO_ACQUIRE_SHIFT = 7;
+    localparam int RHO_TRACK_SHIFT   = 10;
+    localparam int PHASE_TO_INTEGRATOR = INTEGRATOR_FRACTION - PHASE_FRACTION;
+    localparam int PRODUCT_WIDTH = INTEGRATOR_WIDTH + GAIN_WIDTH;
+    localparam int PRODUCT_FRACTION = INTEGRATOR_FRACTION + GAIN_FRACTION;
+
+    logic signed [INTEGRATOR_WIDTH-1:0] integral;
+    logic signed [INTEGRATOR_WIDTH-1:0] integral_next;
+    logic signed [INTEGRATOR_WIDTH-1:0] error_wide;
+    logic signed [INTEGRATOR_WIDTH-1:0] proportional;
+    logic signed [INTEGRATOR_WIDTH-1:0] increment;
+    logic signed [INTEGRATOR_WIDTH-1:0] gear_bridge;
+    logic signed [INTEGRATOR_WIDTH-1:0] feed_forward;
+    logic signed [9:0]                  alpha;
+    logic signed [9:0]                  alpha_previous;
+    logic signed [PRODUCT_WIDTH-1:0]    product;
+    logic signed [PRODUCT_WIDTH-1:0]    offset_wide;
+    logic signed [PRODUCT_WIDTH-1:0]    fine_wide;
+    logic [6:0]                         fine_next;
+
+    assign error_wide = INTEGRATOR_WIDTH'(phase_error) <<< PHASE_TO_INTEGRATOR;
+    assign alpha = tracking ? ALPHA_TRACK : ALPHA_ACQUIRE;
+
+    // Integrate, carrying a gear change and an FCW step
+    // The alpha difference goes into the integral on a gear change so that the control word
+    // stays continuous. The FCW step is in FCW units and must not pass through the gain.
+    assign increment = tracking ? (error_wide >>> RHO_TRACK_SHIFT) : (error_wide >>> RHO_ACQUIRE_SHIFT);
+    always_comb begin
+        gear_bridge = (error_wide * INTEGRATOR_WIDTH'(alpha_previous - alpha)) >>> 8;
+        if (!fine_loaded) gear_bridge = '0;
+    end
+    assign feed_forward = INTEGRATOR_WIDTH'(fcw_step) <<< (INTEGRATOR_FRACTION - 15);
+    assign integral_next = integral + increment + gear_bridge + feed_forward;
+
+    // Add the proportional path
+    assign proportional = (error_wide * INTEGRATOR_WIDTH'(alpha)) >>> 8;
+    assign control = proportional + integral_next;
+
+    // Scale to fine LSB, round and saturate
+    assign product = PRODUCT_WIDTH'(gain) * PRODUCT_WIDTH'(control);
+    assign offset_wide = (product + (PRODUCT_WIDTH'(1) <<< (PRODUCT_FRACTION - 1))) >>> PRODUCT_FRACTION;
+    assign fine_wide = offset_wide + PRODUCT_WIDTH'({1'b0, fine_center});
+
+    always_comb begin
+        if (fine_wide < 0)                         fine_next = 7'd0;
+        else if (fine_wide > PRODUCT_WIDTH'(127))  fine_next = 7'd127;
+        else                                       fine_next = 7'(fine_wide);
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            integral       <= '0;
+            alpha_previous <= ALPHA_ACQUIRE;
+            fine_code      <= '0;
+            fine_loaded    <= 1'b0;
+        end else if (update) begin
+            integral       <= integral_next;
+            alpha_previous <= alpha;
+            fine_code      <= fine_next;
+            fine_loaded    <= 1'b1;
+        end
+    end
+
+endmodule

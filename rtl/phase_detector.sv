@@ -1,0 +1,99 @@
+// Phase detector
+
+module phase_detector #(
+    parameter int FRACTION           = 20,
+    parameter int DITHER_GAIN_WIDTH  = 18,
+    parameter int LSB_LOW            = 7,
+    parameter int LSB_HIGH           = 14,
+    parameter int EARLY_RETIME_CODES = 8,
+    parameter int LEARN_SHIFT        = 8,
+    localparam int PHASE_WIDTH       = FRACTION + 4
+) (
+    input  logic                          clk,
+    input  logic                          rst_n,
+    input  logic                          preload,
+    input  logic                          sample_valid,
+    input  logic                          align,
+    input  logic                          learn,
+    input  logic [3:0]                    code,
+    input  logic                          q_lsb,
+    input  logic                          q_lsb_fall,
+    input  logic [3:0]                    rv,
+    input  logic [1:0]                    dither_code,
+    input  logic [18:0]                   fcw,
+    input  logic signed [PHASE_WIDTH-1:0] phase_offset,
+    input  logic [DITHER_GAIN_WIDTH-1:0]  preset_dither_gain,
+    output logic                          parity,
+    output logic [3:0]                    count,
+    output logic [PHASE_WIDTH-1:0]        theta,
+    output logic signed [PHASE_WIDTH-1:0] phase_error,
+    output logic [DITHER_GAIN_WIDTH-1:0]  dither_gain
+);
+
+    localparam logic [DITHER_GAIN_WIDTH-1:0] GAIN_LIMIT = {DITHER_GAIN_WIDTH{1'b1}};
+    localparam int CORRECTION_WIDTH = PHASE_WIDTH + 4;
+    localparam logic signed [CORRECTION_WIDTH-1:0] GAIN_CEILING = CORRECTION_WIDTH'({1'b0, GAIN_LIMIT});
+
+    logic [PHASE_WIDTH-1:0] reference;
+    logic [PHASE_WIDTH-1:0] reference_next;
+    logic [PHASE_WIDTH-1:0] dither_phase;
+    logic [3:0]             count_early;
+    logic                   early_parity;
+    logic signed [3:0]      dither_weight;
+    logic signed [CORRECTION_WIDTH-1:0] correction;
+    logic signed [CORRECTION_WIDTH-1:0] gain_next;
+
+    // Choose the parity sample far from its own transition
+    always_comb begin
+        if (code >= 4'(LSB_LOW) && code <= 4'(LSB_HIGH)) parity = q_lsb;
+        else if (code > 4'(LSB_HIGH))                     parity = q_lsb_fall;
+        else                                              parity = !q_lsb_fall;
+    end
+
+    // Recover the count at the edge that starts the fraction
+    // An early retimer gives rv = count near code 0 and a late one rv = count + 2 near code 15,
+    // so the second candidate depends on the half of the period that the code lies in.
+    assign count_early = rv - 4'd1;
+    assign early_parity = count_early[0];
+
+    always_comb begin
+        if (early_parity == parity)                count = count_early;
+        else if (code < 4'(EARLY_RETIME_CODES))    count = rv;
+        else                                       count = rv - 4'd2;
+    end
+
+    // Form the variable phase less the dither
+    assign dither_phase = PHASE_WIDTH'(dither_gain) * PHASE_WIDTH'(dither_code);
+    assign theta = {count, code, {(FRACTION - 4){1'b0}}} - dither_phase;
+
+    // Advance the reference phase, or align it to the variable phase
+    assign reference_next = align ? theta + PHASE_WIDTH'(phase_offset)
+                                  : reference + (PHASE_WIDTH'(fcw) << (FRACTION - 15));
+    assign phase_error = reference_next - theta;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) reference <= '0;
+        else if (sample_valid) reference <= reference_next;
+    end
+
+    // Learn the dither gain by LMS on the squared phase error
+    // The correlation of phase_error with the centred dither code (2d - 3) drives the gain. A
+    // sign-sign update settles far from the true gain here, because the dither spans less than
+    // one TDC step and the quantiser output is then not symmetric about the dither.
+    assign dither_weight = $signed({1'b0, dither_code, 1'b0}) - 4'sd3;
+    assign correction = (CORRECTION_WIDTH'(phase_error) * CORRECTION_WIDTH'(dither_weight)) >>> LEARN_SHIFT;
+    assign gain_next = CORRECTION_WIDTH'($signed({1'b0, dither_gain})) - correction;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            dither_gain <= '0;
+        end else if (preload) begin
+            dither_gain <= preset_dither_gain;
+        end else if (sample_valid && learn) begin
+            if (gain_next < 0)                                dither_gain <= '0;
+            else if (gain_next > GAIN_CEILING)                dither_gain <= GAIN_LIMIT;
+            else                                              dither_gain <= gain_next[DITHER_GAIN_WIDTH-1:0];
+        end
+    end
+
+endmodule

@@ -1,0 +1,197 @@
+// Closed-loop testbench around a real-number DCO
+
+module tb_closed_loop;
+
+    // Stand-in DCO, TDC and counter
+    localparam real REFERENCE_PERIOD = 2.0e-9;
+    localparam real CENTER_FREQUENCY = 3.0e9;
+    localparam int  CENTER_FINE = 64;
+    localparam real KDCO = 1.7e6;
+    localparam real DITHER_STEP = 5.0e-12;
+    localparam real CLOCK_TO_LSB = 0.1;
+    localparam real CLOCK_TO_CKR = 0.1;
+    localparam real PHASE_UI = 2.0 ** 20;
+    localparam real FCW_UNIT = 2.0 ** 15;
+    localparam real GAIN_UNIT = 2.0 ** 12;
+
+    logic               clk = 0;
+    logic               rst_n = 0;
+    logic [15:0]        q = 0;
+    logic               q_lsb = 0;
+    logic               q_lsb_fall = 0;
+    logic [3:0]         rv = 0;
+    logic [18:0]        fcw = 19'd196608;
+    logic [4:0]         preset_band = 5'd12;
+    logic [6:0]         preset_fine = 7'(CENTER_FINE);
+    logic signed [23:0] preset_gain = 24'(-500.0e6 / KDCO * GAIN_UNIT);
+    logic [17:0]        preset_dither_gain = 18'(0.015 * PHASE_UI);
+    logic signed [23:0] preset_phase = 24'(0.5 * PHASE_UI);
+    logic [7:0]         acq_cycles = 8'd20;
+    logic               dither_enable = 1;
+    logic               freeze = 0;
+    logic [4:0]         cb;
+    logic [6:0]         fb;
+    logic [1:0]         dither;
+    logic               sw_sel;
+    logic               sw_force;
+    logic signed [23:0] phase_error;
+    logic               code_illegal;
+    logic               tracking;
+    logic               parity;
+    logic [3:0]         count;
+    logic [23:0]        theta;
+    logic [17:0]        dither_gain;
+    logic signed [23:0] gain;
+    logic signed [43:0] control;
+
+    real phase;
+    real frequency;
+    real retime_offset;
+    int  cycle;
+    int  failures = 0;
+
+    heist_logic dut (.*);
+
+    task automatic check(string name, bit condition, string detail);
+        if (condition) $display("PASS %s (%s)", name, detail);
+        else begin
+            $display("FAIL %s (%s)", name, detail);
+            failures++;
+        end
+    endtask
+
+    function automatic real dco_frequency(logic [6:0] fine);
+        return CENTER_FREQUENCY - KDCO * (real'(fine) - CENTER_FINE);
+    endfunction
+
+    function automatic logic [15:0] run_ending_at(int c);
+        logic [15:0] bits = '0;
+        for (int j = c - 7; j <= c; j++) bits[(j + 16) % 16] = 1'b1;
+        return bits;
+    endfunction
+
+    function automatic real magnitude(real value);
+        return value < 0.0 ? -value : value;
+    endfunction
+
+    function automatic real error_ui();
+        return real'(phase_error) / PHASE_UI;
+    endfunction
+
+    // Run one reference period: sample, clock the logic on ckr, advance the DCO
+    task automatic reference_cycle();
+        real sample;
+        real fraction;
+        real to_ckr;
+        int  last_edge;
+        int  first_edge;
+        int  c;
+        logic [3:0] rv_next;
+
+        sample = phase + frequency * DITHER_STEP * real'(dither);
+        last_edge = $rtoi($floor(sample));
+        fraction = sample - real'(last_edge);
+        c = $rtoi($floor(16.0 * fraction));
+        q = run_ending_at(c);
+        q_lsb = 1'($rtoi($floor(sample - CLOCK_TO_LSB)) & 1);
+        q_lsb_fall = 1'($rtoi($floor(sample - 0.5 - CLOCK_TO_LSB)) & 1);
+        first_edge = $rtoi($floor(sample + retime_offset)) + 1;
+        rv_next = 4'(first_edge);
+        to_ckr = (real'(first_edge) + 1.0 + CLOCK_TO_CKR - phase) / frequency;
+
+        #1 clk = 1;
+        #1 clk = 0;
+        rv = rv_next;
+        phase = phase + frequency * to_ckr;
+        frequency = dco_frequency(fb);
+        phase = phase + frequency * (REFERENCE_PERIOD - to_ckr);
+        cycle++;
+    endtask
+
+    task automatic start_loop(real offset, real start_phase);
+        retime_offset = offset;
+        phase = start_phase;
+        cycle = 0;
+        rst_n = 0;
+        #1;
+        frequency = dco_frequency(fb);
+        repeat (3) reference_cycle();
+        rst_n = 1;
+    endtask
+
+    // Largest |phiE| over a number of cycles
+    task automatic worst_error(int cycles, output real worst);
+        worst = 0.0;
+        repeat (cycles) begin
+            reference_cycle();
+            if (magnitude(error_ui()) > worst) worst = magnitude(error_ui());
+        end
+    endtask
+
+    initial begin
+        real worst;
+        int  fine_before;
+        int  move;
+
+        // Lock from preset with half a UI of phase error
+        $display("closed_loop: lock from preset at FCW 6.0");
+        start_loop(0.0, 0.3);
+        repeat (150) reference_cycle();
+        check("lock_from_preset_tracking", tracking, "tracking gear reached");
+        worst_error(150, worst);
+        check("lock_from_preset", worst < 0.125, $sformatf("max |phiE| %.4f UI over 150 cycles", worst));
+        check("no_illegal_code", !code_illegal, "last code legal");
+
+        // Step FCW up by 0.2 in band
+        $display("closed_loop: in-band step +0.2");
+        fine_before = fb;
+        fcw = 19'(6.2 * FCW_UNIT);
+        reference_cycle();
+        move = int'(fb) - fine_before;
+        check("D3_step_up_fine_move", move inside {[-65:-53]}, $sformatf("fine %0d -> %0d", fine_before, fb));
+        worst_error(300, worst);
+        check("D3_step_up_lock_held", worst < 0.25, $sformatf("max |phiE| %.4f UI", worst));
+        $display("  gain after step %.2f LSB per FCW", real'(gain) / GAIN_UNIT);
+
+        // Step back down by 0.2
+        $display("closed_loop: in-band step -0.2");
+        fine_before = fb;
+        fcw = 19'(6.0 * FCW_UNIT);
+        reference_cycle();
+        move = int'(fb) - fine_before;
+        check("D3_step_down_fine_move", move inside {[53:65]}, $sformatf("fine %0d -> %0d", fine_before, fb));
+        worst_error(300, worst);
+        check("D3_step_down_lock_held", worst < 0.25, $sformatf("max |phiE| %.4f UI", worst));
+
+        // Offset the retimer from the TDC both ways at FCW 6 + 1/32
+        for (int side = 0; side < 2; side++) begin
+            real   offset;
+            string label;
+            offset = side == 0 ? -0.2 : 0.2;
+            label = side == 0 ? "early" : "late";
+            $display("closed_loop: retimer offset %.2f UI at FCW 6 + 1/32", offset);
+            fcw = 19'((6.0 + 1.0 / 32.0) * FCW_UNIT);
+            start_loop(offset, 0.7);
+            repeat (150) reference_cycle();
+            worst_error(400, worst);
+            check({"D1_retimer_offset_", label}, worst < 0.25,
+                  $sformatf("max |phiE| %.4f UI over 400 cycles", worst));
+        end
+
+        // Learn the dither gain from 60% of its value
+        $display("closed_loop: dither gain learning at FCW 6.0371");
+        fcw = 19'(6.0371 * FCW_UNIT);
+        preset_dither_gain = 18'(0.009 * PHASE_UI);
+        start_loop(0.0, 0.3);
+        for (int block = 0; block < 8; block++) begin
+            repeat (500) reference_cycle();
+            $display("  cycle %0d dither gain %.5f UI", cycle, real'(dither_gain) / PHASE_UI);
+        end
+        check("dither_gain_learns", magnitude(real'(dither_gain) / PHASE_UI - 0.015) < 0.003,
+              $sformatf("%.5f UI against 0.015", real'(dither_gain) / PHASE_UI));
+
+        $display("closed_loop: %0d failures", failures);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,106 @@
+// Loop filter testbench
+
+module tb_loop_filter;
+
+    localparam real PHASE_UI = 2.0 ** 20;
+    localparam real CONTROL_UNIT = 2.0 ** 30;
+
+    logic               clk = 0;
+    logic               rst_n = 0;
+    logic               update = 0;
+    logic               tracking = 0;
+    logic signed [23:0] phase_error = 0;
+    logic signed [19:0] fcw_step = 0;
+    logic signed [23:0] gain = -24'sd1204706;
+    logic [6:0]         fine_center = 7'd64;
+    logic signed [43:0] control;
+    logic [6:0]         fine_code;
+    logic               fine_loaded;
+    int                 failures = 0;
+
+    loop_filter dut (.*);
+
+    task automatic check(string name, bit condition);
+        if (condition) $display("PASS %s", name);
+        else begin
+            $display("FAIL %s (control %f fine %0d)", name, control / CONTROL_UNIT, fine_code);
+            failures++;
+        end
+    endtask
+
+    task automatic tick();
+        #1 clk = 1;
+        #1 clk = 0;
+    endtask
+
+    initial begin
+        logic signed [43:0] earlier;
+        logic [6:0]         fine_before;
+
+        #1 rst_n = 1;
+
+        // Acquisition gear known answer
+        $display("loop_filter: acquisition gear");
+        update = 1;
+        phase_error = 24'sd524288;
+        #1;
+        check("acquire_control", control == 44'sd138412032);
+        tick();
+        check("acquire_fine_code", fine_code == 7'd26 && fine_loaded);
+
+        // Change gear with a steady error
+        $display("loop_filter: bumpless gear change");
+        earlier = control;
+        tick();
+        tracking = 1;
+        #1;
+        check("gear_change_continuous", control - earlier == 44'sd524288);
+        tick();
+        #1 earlier = control;
+        tick();
+        #1;
+        check("tracking_integral_step", control - earlier == 44'sd524288);
+
+        // Step FCW by +0.2 from a cleared filter
+        $display("loop_filter: feed-forward");
+        rst_n = 0;
+        phase_error = 0;
+        #1 rst_n = 1;
+        tick();
+        #1 earlier = control;
+        fine_before = fine_code;
+        fcw_step = 20'sd6554;
+        #1;
+        check("feed_forward_in_fcw_units", control - earlier == 44'sd6554 <<< 15);
+        tick();
+        fcw_step = 0;
+        $display("  fine code %0d -> %0d", fine_before, fine_code);
+        check("feed_forward_fine_move", int'(fine_code) - int'(fine_before) inside {[-60:-58]});
+
+        // Hold the code while frozen
+        $display("loop_filter: freeze");
+        update = 0;
+        fine_before = fine_code;
+        phase_error = 24'sd2097152;
+        tick();
+        tick();
+        check("freeze_holds_fine", fine_code == fine_before);
+        phase_error = 0;
+        update = 1;
+        #1;
+        check("freeze_holds_integral", control == earlier + (44'sd6554 <<< 15));
+
+        // Saturate at the ends of the bank
+        $display("loop_filter: saturation");
+        fcw_step = 20'sd65536;
+        tick();
+        check("saturate_low", fine_code == 7'd0);
+        fcw_step = -20'sd131072;
+        tick();
+        check("saturate_high", fine_code == 7'd127);
+
+        $display("loop_filter: %0d failures", failures);
+        $finish;
+    end
+
+endmodule
