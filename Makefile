@@ -18,9 +18,22 @@ loop:
 include rtl/rtl.mk
 
 # Build from source and run every test, then the whole sign-off
-check: test signoff pending
+# The fref_d sweep takes most of an hour of CPU, so it runs beside the sign-off and its
+# verdict is read at the end.
+check: test
+	@mkdir -p build && rm -f build/sweep.status build/signoff.status
+	@echo "== fref_d sweep at $(TYPICAL) started beside the sign-off (build/sweep.log)"
+	@( $(PYTHON) benches/sweep.py --corner $(TYPICAL) > build/sweep.log 2>&1; echo $$? > build/sweep.status ) &
+	@echo "== signoff run, whole"
+	@$(SIGNOFF) run $(CONFIG); echo $$? > build/signoff.status
+	@while [ ! -f build/sweep.status ]; do sleep 20; done
+	@echo "== fref_d sweep"
+	@cat build/sweep.log
+	@echo "== signoff/pending"
+	@cat signoff/pending
+	@test "$$(cat build/signoff.status)" = 0 && test "$$(cat build/sweep.status)" = 0
 
-test: test-measure rtl-lint rtl-test sweep
+test: test-measure rtl-lint rtl-test
 
 test-measure:
 	@echo "== measurement code tests"
@@ -43,7 +56,7 @@ pending:
 cputime:
 	@for corner in $(CORNERS); do \
 	  echo "== 20 ns slice of the lock run at $$corner"; \
-	  $(PYTHON) benches/cputime.py --corner $$corner --slice-ns 20 || exit 1; \
+	  LOOP_SLICE_NS=20 $(SIGNOFF) sim $(CONFIG) loop --corner $$corner || exit 1; \
 	done
 
 plots:

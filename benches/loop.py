@@ -28,7 +28,9 @@ STEP_UI = 0.75
 STEP_CYCLE = 5
 LOCK_TOLERANCE_UI = 1 / 8
 LOCK_MIN_CYCLES = 40
-ACQ_CYCLES = 24
+ACQ_CYCLES = 64
+SPUR_FROM_S = 50e-9
+POWER_FROM_S = 20e-9
 DITHER_STEP_S = 5e-12
 MAX_STEP = "5p"
 FREF_EDGE_S = 20e-12
@@ -216,7 +218,7 @@ def step_run(folder, header, netlist, cells, preset, stop_s):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--lock-ns", type=float, default=400.0)
+    parser.add_argument("--lock-ns", type=float, default=250.0)
     parser.add_argument("--step-ns", type=float, default=100.0)
     arguments = parser.parse_args()
 
@@ -264,15 +266,15 @@ def main():
     # Spur and power from the in-lock run
     data = waveform.read_wrdata(waves, saves)
     time_s = data["time"]
-    start = STEP_CYCLE / F_REF + FREF_DELAY_S + 40 / F_REF
+    # Take the spur once the step response has died away, 20 cycles after the step
     edges = crossings(time_s, data["v(xtile.ckv)"], vdd / 2, "rise")
-    print(f"spur_dbc = {spur.reference_spur_dbc(edges, F_REF, start=start, stop=time_s[-1]):.2f}")
+    print(f"spur_dbc = {spur.reference_spur_dbc(edges, F_REF, start=SPUR_FROM_S, stop=time_s[-1]):.2f}")
     total = 0.0
     for block in LOOP_BLOCKS:
         volts = data[f"v(xtile.vdd_{block})"]
         current = data[f"i(v.xtile.vi_{block})"]
         # an ammeter's current is positive into the block, a supply's is negative
-        share = power.supply_power_mw(time_s, -current, volts, 20e-9, time_s[-1])
+        share = power.supply_power_mw(time_s, -current, volts, POWER_FROM_S, time_s[-1])
         progress(f"power of {block}: {share:.3f} mW")
         total += share
     print(f"power_mw = {total:.3f}")

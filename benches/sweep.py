@@ -25,7 +25,7 @@ CORNERS = {
     "ff_0p735_m40c": ("FF", 0.735, -40, 0.8),
 }
 TARGETS_HZ = (2.0e9, 3.0e9, 4.0e9)
-BUFFER = "BUFx4_ASAP7_75t_R"
+BUFFER = "INVx1_ASAP7_75t_R"
 CELLS = ("dco", "tdc", "counter", "retimer")
 
 # Aim the walk below 1 ps, because the period in the long runs can differ from the pre-run's
@@ -86,21 +86,10 @@ def write_spiceinit(folder):
 # Codes near each target
 
 def measure_codes(codes, folder, header, cells, jobs):
-    """Return {code: Hz} for the codes that dcochar measures, each in its own run."""
+    """Return {code: Hz} for the codes, from dcochar runs at this corner."""
     netlist = ROOT / "spice" / "dco.sp"
-
-    # Run every code alone, so that a run whose start fails costs only its own code
-    def one(code):
-        try:
-            hertz = dcochar.frequencies([code], folder / f"cb{code[0]}_fb{code[1]}", header, netlist, cells,
-                                        processes=1)[0]
-            return code, hertz
-        except RuntimeError as error:
-            progress(f"dco: cb={code[0]} fb={code[1]} gives no frequency ({error})")
-            return code, None
-
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        return {code: hertz for code, hertz in pool.map(one, codes) if hertz is not None}
+    found = dcochar.frequencies(codes, folder, header, netlist, cells, processes=jobs)
+    return dict(zip(codes, found))
 
 
 def pick_codes(folder, header, cells, jobs, targets):
@@ -149,7 +138,7 @@ def top_netlist():
              "Rsupply vdd_in vdd_tile {0.5*res_scale}",
              "Cdecap vdd_tile 0 {20p*cap_scale}", ""]
 
-    lines.append("* logic outputs through kit buffers")
+    lines.append("* logic outputs through kit inverters, which take the complement")
     for name in [f"cb{i}" for i in range(5)] + [f"fb{i}" for i in range(7)] + ["dither0", "dither1"]:
         lines += [f"Xbuf_{name} 0 vdd_tile lo_{name} {name} {BUFFER}",
                   f"Clo_{name} lo_{name} 0 {{0.15f*cap_scale*wire_scale}}",
@@ -184,7 +173,7 @@ def top_netlist():
               "Clsb_fall lsb_fall 0 {1f*cap_scale*wire_scale}"]
 
     lines += ["", "* logic inputs",
-              "Cw_ckr ckr 0 {0.15f*cap_scale*wire_scale}",
+              "Cw_ckr ckr 0 {2f*cap_scale*wire_scale}",
               "Cin_ckr ckr 0 {4f*cap_scale}"]
     for name in [f"q{j}" for j in range(16)] + ["q_lsb", "q_lsb_fall"] + [f"rv{i}" for i in range(4)] + ["div16"]:
         lines += [f"Cw_{name} {name} 0 {{0.15f*cap_scale*wire_scale}}",
@@ -533,13 +522,13 @@ def prepare_frequency(label, folder, run, band, fine, hertz):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", required=True, choices=sorted(CORNERS))
-    parser.add_argument("--jobs", type=int, default=6, help="ngspice processes at once, at most 6")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 2, help="ngspice processes at once")
     parser.add_argument("--segment-ns", type=float, default=0.0,
                         help="simulated length of one segment; 0 spreads the sweep over two rounds of jobs")
     parser.add_argument("--targets", type=float, nargs="+", default=[hertz / 1e9 for hertz in TARGETS_HZ],
                         help="frequencies in GHz")
     arguments = parser.parse_args()
-    jobs = max(1, min(6, arguments.jobs))
+    jobs = max(1, arguments.jobs)
     started = time.time()
     cases = []
 

@@ -1,7 +1,7 @@
 * DCO cycle counter
 
 * Rising-edge TSPC flop, output inverted
-.subckt counter_flop_rise d clk qb vdd vss out_fins=1
+.subckt counter_flop_rise d clk qb vdd vss up_fins=1 down_fins=1
 * 2 fins series pull-up, 1 fin pull-down: sets the setup time of the count
 Xp1 first_stack d vdd vdd pfet nfin=2
 Xp2 first clk first_stack vdd pfet nfin=2
@@ -11,10 +11,12 @@ Xp3 second clk vdd vdd pfet nfin=1
 * 2 fins: discharges the second stage ahead of the output to keep its glitch small
 Xn2 second first second_stack vss nfet nfin=2
 Xn3 second_stack clk vss vss nfet nfin=2
-* out_fins: output stage, set by its load
-Xp4 qb second vdd vdd pfet nfin={out_fins}
-Xn4 qb clk out_stack vss nfet nfin={out_fins}
-Xn5 out_stack second vss vss nfet nfin={out_fins}
+* up_fins and down_fins: output stage, set by its load
+* Place the clocked device at the bottom so that out_stack precharges through Xn4 and
+* takes no charge from a high qb when clk rises.
+Xp4 qb second vdd vdd pfet nfin={up_fins}
+Xn4 qb second out_stack vss nfet nfin={down_fins}
+Xn5 out_stack clk vss vss nfet nfin={down_fins}
 
 * Internal nets, each with its wire and a 100 MOhm bleed to vss. The kit's OSDI model
 * puts no conductance across its junctions, so a node between off devices leaves ngspice
@@ -64,10 +66,10 @@ Rout_stack out_stack vss {1e8*res_scale}
 
 * Count flops hold the inverted count
 * Bit 0 has a 3-fin output stage because count0_b feeds both carries and the lsb buffer.
-Xcount0 count0_b ckv count0_b vdd vss counter_flop_rise out_fins=3
-Xcount1 next1 ckv count1_b vdd vss counter_flop_rise out_fins=2
-Xcount2 next2 ckv count2_b vdd vss counter_flop_rise out_fins=2
-Xcount3 next3 ckv count3_b vdd vss counter_flop_rise out_fins=2
+Xcount0 count0_b ckv count0_b vdd vss counter_flop_rise up_fins=3 down_fins=3
+Xcount1 next1 ckv count1_b vdd vss counter_flop_rise up_fins=2 down_fins=2
+Xcount2 next2 ckv count2_b vdd vss counter_flop_rise up_fins=2 down_fins=2
+Xcount3 next3 ckv count3_b vdd vss counter_flop_rise up_fins=2 down_fins=2
 
 * True count, bit 3 is div16
 * 1 fin: drives a flop input and a transmission gate each
@@ -125,11 +127,12 @@ Xhold2 count2 ckv hold2_b vdd vss counter_flop_fall
 Xhold3 div16 ckv hold3_b vdd vss counter_flop_fall
 
 * Sample the copies on ckr
-* 2-fin output stages drive the logic inputs directly.
-Xsample0 hold0_b ckr rv0 vdd vss counter_flop_rise out_fins=2
-Xsample1 hold1_b ckr rv1 vdd vss counter_flop_rise out_fins=2
-Xsample2 hold2_b ckr rv2 vdd vss counter_flop_rise out_fins=2
-Xsample3 hold3_b ckr rv3 vdd vss counter_flop_rise out_fins=2
+* The output stages drive the logic inputs directly. A 1-fin pull-down keeps the
+* glitch small on an rv bit that stays high, and rv has a whole ckr cycle to settle.
+Xsample0 hold0_b ckr rv0 vdd vss counter_flop_rise up_fins=2 down_fins=1
+Xsample1 hold1_b ckr rv1 vdd vss counter_flop_rise up_fins=2 down_fins=1
+Xsample2 hold2_b ckr rv2 vdd vss counter_flop_rise up_fins=2 down_fins=1
+Xsample3 hold3_b ckr rv3 vdd vss counter_flop_rise up_fins=2 down_fins=1
 
 * Output buffers
 * 2 fins: 1 fF of wire and a parity flop input, kept small to spare count0_b

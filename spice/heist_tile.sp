@@ -97,7 +97,7 @@ Clsb_fall lsb_fall vss {1f*cap_scale*wire_scale}
 Cclk_spine clk_spine vss {0.15f*cap_scale*wire_scale}
 
 * logic inputs: local wire and a kit flip-flop input each
-Cw_ckr ckr vss {0.15f*cap_scale*wire_scale}
+Cw_ckr ckr vss {2f*cap_scale*wire_scale}
 Cin_ckr ckr vss {4f*cap_scale}
 Cw_q0 q0 vss {0.15f*cap_scale*wire_scale}
 Cin_q0 q0 vss {0.6f*cap_scale}

@@ -36,7 +36,8 @@ module sweep_cosim (
     logic [23:0]        theta;
 
     assign {rst_n, ckr, fref_d, q, q_lsb, q_lsb_fall, rv} = in_bits;
-    assign out_bits = {cb, fb, dither};
+    // Drive complements, because kit inverters carry the bits to the blocks
+    assign out_bits = ~{cb, fb, dither};
 
     // Hold the code and the dither still
     heist_logic logic_top (

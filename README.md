@@ -1,0 +1,68 @@
+# heist-tile
+
+heist-tile is the clock IP of one accelerator tile. It is a phase-domain all-digital PLL with a
+ring DCO, a time-to-digital converter that samples the DCO's own ring phases, and the tile's
+buffered clock spine. It makes 2.0 to 4.0 GHz from a 500 MHz reference on ASAP7 FinFETs at 0.7 V
+(5% either way) from -40 to 125 C, and its frequency command word (FCW, 4.0 to 8.0 with 15
+fractional bits) can change while it runs.
+
+The TDC samples the eight ring phases and eight inverter-blended phases between them, so its
+fraction is code/16 of the present DCO period and needs no gain calibration. A 2-bit delay on the
+reference, driven by a PRBS and subtracted again in the phase detector, breaks up the limit cycle
+that a T/16 quantiser gives at an integer FCW.
+
+## Block diagram
+
+```
+ fref 500 MHz ──┬──► tdc: dither delay, 8+2 differential SAFF ◄── p0..p7, lsb, lsb_fall
+                │       │ fref_d          │ q0..q15, q_lsb, q_lsb_fall (on fref_d)
+                │       └──► retimer ◄── ckv
+                │              │ ckr      │        ▲ dither0..1
+                │   ┌──────────▼──────────▼────────┴─────────────────────────────┐
+                │   │ logic on ckr: decode, thetaV, phiE = RR - thetaV (mod 16)  │
+                │   │ loop filter (two gears, G = -f_R/KDCO_est), PRBS, preset   │
+                │   └───────┬─────────────────────────────────▲──────────────────┘
+                │           │ cb, fb, sel (kit inverters)     │ rv0..rv3 (falling-edge copies,
+                │           ▼                                 │ sampled on ckr)
+                │     dco, 4-stage pseudo-differential ──► ckv ──► counter (TSPC) ──► div16
+                │                                     │
+                │                                     ▼
+                └────────────────────────────► clock_switch ◄── force
+                                                      │
+                                    spine (H-tree, 200/100/100/50/50 um) ──► leaf0..leaf15
+```
+
+## Results
+
+Figures come from the schematic (ngspice on the transistor netlists in `spice/`) unless the
+source says model. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; until
+then the open rows stand in `signoff/pending`.
+
+RESULTS_TABLE
+
+## Using it
+
+You need the machine's EDA set: ngspice 45 with the BSIM-CMG OSDI model, Icarus Verilog,
+Verilator, Yosys, Python 3 with numpy and pytest, the ASAP7 kit under `$PDK_ROOT`, and `signoff`,
+the project's sign-off tool, which judges every figure against the locked limits in
+`signoff/heist_tile.limits.toml`.
+
+| command | what it does |
+|---|---|
+| `make` | runs the loop bench at the typical corner: DCO runs for the preset, the lock run and the in-lock run, and prints `lock_ns`, `spur_dbc` and `power_mw` |
+| `make check` | builds the logic from source, runs the measurement tests, the logic's known-answer tests and the fref_d sweep, then `signoff run signoff/heist_tile.toml` whole, and prints `signoff/pending` |
+| `make cputime` | times a 20 ns slice of the lock run at each corner |
+| `make plots` | redraws the PNG plots in `doc/plots/` |
+
+`.ci/run` installs what the project uses and calls `make check`.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `spice/` | one hand-written subcircuit a block, `devices.sp` (FinFET wrappers with junction areas) and `heist_tile.sp`, the level above |
+| `rtl/` | the loop's logic in SystemVerilog |
+| `benches/` | sign-off benches (`dco.py`, `loop.py`), the fref_d sweep, unit benches of each block and the d_cosim wrappers |
+| `measure/` | frequency, duty, lock time, spur, power and band-overlap measurement, with tests in `tests/` |
+| `doc/` | design review, design failures, plots |
+| `signoff/` | the configuration, the locked limits and the pending list |
