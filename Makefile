@@ -18,12 +18,12 @@ loop:
 include rtl/rtl.mk
 
 # Build from source and run every test, then the whole sign-off
-# The fref_d sweep takes most of an hour of CPU, so it runs beside the sign-off and its
-# verdict is read at the end.
+# The fref_d sweep runs beside the sign-off and its verdict is read at the end. CI sweeps
+# 3 and 4 GHz; the 2 GHz sweep takes three CPU-hours more and runs in make sweep.
 check: test
 	@mkdir -p build && rm -f build/sweep.status build/signoff.status
-	@echo "== fref_d sweep at $(TYPICAL) started beside the sign-off (build/sweep.log)"
-	@( $(PYTHON) benches/sweep.py --corner $(TYPICAL) > build/sweep.log 2>&1; echo $$? > build/sweep.status ) &
+	@echo "== fref_d sweep at $(TYPICAL), 3 and 4 GHz, started beside the sign-off (build/sweep.log)"
+	@( $(PYTHON) benches/sweep.py --corner $(TYPICAL) --targets 3 4 > build/sweep.log 2>&1; echo $$? > build/sweep.status ) &
 	@echo "== signoff run, whole"
 	@$(SIGNOFF) run $(CONFIG); echo $$? > build/signoff.status
 	@while [ ! -f build/sweep.status ]; do sleep 20; done

@@ -182,12 +182,22 @@ def run_deck(path):
             cwd=folder, stdout=log_file, stderr=subprocess.STDOUT,
         )
     text = log_path.read_text(errors="replace")
-    if result.returncode != 0 or "runs done" not in text:
+    if result.returncode != 0:
         raise RuntimeError(f"ngspice did not finish {path} (exit {result.returncode}), see {log_path}")
+    return parse_log(text, f"{log_path}")
+
+
+def parse_log(text, name="the log"):
+    """Return {index: Hz} from a run's echo lines, for every code whose edges fell in its slot."""
+    if "runs done" not in text:
+        raise RuntimeError(f"ngspice did not finish, see {name}")
     found = {}
     for match in re.finditer(r"^code (\d+) (\d+) (\d+) (\S+) (\S+) (\S+)\s*$", text, re.M):
         number = int(match.group(1))
-        first, last, end = (float(match.group(k)) for k in (4, 5, 6))
+        try:
+            first, last, end = (float(match.group(k)) for k in (4, 5, 6))
+        except ValueError:
+            raise RuntimeError(f"{name}: unreadable line {match.group(0)!r}") from None
         # A code whose last edge falls in the next slot is taken as missed
         if 0 < first < last <= end:
             found[number] = CYCLES / (last - first)

@@ -4,6 +4,7 @@
 import argparse
 import math
 import os
+import re
 import subprocess
 import sys
 import time
@@ -17,7 +18,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import dcochar  # noqa: E402
 import kitcells  # noqa: E402
 from measure import lock, power, spur, waveform  # noqa: E402
-from measure.frequency import crossings  # noqa: E402
+from measure.frequency import crossings, frequency  # noqa: E402
 
 F_REF = 500e6
 FCW = 6.0
@@ -31,6 +32,8 @@ LOCK_MIN_CYCLES = 40
 ACQ_CYCLES = 64
 SPUR_FROM_S = 50e-9
 POWER_FROM_S = 20e-9
+HOLD_RUN_S = 8e-9
+HOLD_FROM_S = 3e-9
 DITHER_STEP_S = 5e-12
 MAX_STEP = "5p"
 FREF_EDGE_S = 20e-12
@@ -51,11 +54,15 @@ def progress(message):
 # Preset from block runs
 
 def find_preset(folder, header, netlist, cells):
-    """Pick the band, fine code and gain for 3.0 GHz from DCO runs at this corner."""
+    """Pick the band, fine code and gain for 3.0 GHz at this corner.
+
+    The DCO bench's characteriser finds the band. The fine code and the gain come from two
+    short runs of the whole tile with the logic holding a code, because the real TDC, counter
+    and switch load the ring more than the characteriser's stand-ins (about 3.5% at tt)."""
     def measure(codes):
         found = dcochar.frequencies(codes, folder, header, netlist, cells)
         for code, hertz in zip(codes, found):
-            progress(f"dco cb={code[0]} fb={code[1]}: {hertz / 1e9:.4f} GHz")
+            progress(f"dco alone cb={code[0]} fb={code[1]}: {hertz / 1e9:.4f} GHz")
         return found
 
     low, high = 0, 31
@@ -65,20 +72,40 @@ def find_preset(folder, header, netlist, cells):
             low = middle
         else:
             high = middle
-    for band in (low, high):
-        upper, lower = measure([(band, 32), (band, 96)])
+    band = low
+    for _ in range(3):
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            upper, lower = pool.map(lambda fine: in_place_hz(folder / f"hold_{band}_{fine}", header, netlist, cells, band, fine),
+                                    (32, 96))
+        progress(f"tile cb={band} fb=32: {upper / 1e9:.4f} GHz, fb=96: {lower / 1e9:.4f} GHz")
         gain = (upper - lower) / 64
         if gain <= 0:
             raise RuntimeError(f"band {band}: the fine bank does not lower the frequency")
         fine = 32 + (upper - TARGET_HZ) / gain
-        if 24 <= fine <= 103 - FINE_OFFSET:
+        # Move to a faster band below the fine range and to a slower one above it
+        if fine < 24:
+            band -= 1
+        elif fine > 103 - FINE_OFFSET:
+            band += 1
+        else:
             return {"band": band, "fine": int(round(fine)), "kdco": gain, "f32": upper, "f96": lower}
-    raise RuntimeError(f"3.0 GHz lies in neither band {low} nor {high} with room for the preset")
+    raise RuntimeError("3.0 GHz lies in no band with room for the preset")
+
+
+def in_place_hz(folder, header, netlist, cells, band, fine):
+    """Return the ckv frequency of the whole tile with the logic holding one code."""
+    folder.mkdir(parents=True, exist_ok=True)
+    vvp = build_logic(folder, {"band": band, "kdco": 2.5e6}, fine, 0.0, 0, "trace.txt", hold=True)
+    deck = write_deck(folder, header, netlist, cells, vvp, HOLD_RUN_S, reference_pwl(HOLD_RUN_S), ["v(xtile.ckv)"])
+    run_ngspice(folder, deck)
+    data = waveform.read_wrdata(folder / "waves.txt", ["v(xtile.ckv)"])
+    vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
+    return frequency(data["time"], data["v(xtile.ckv)"], vdd / 2, start=HOLD_FROM_S)
 
 
 # Logic build
 
-def build_logic(folder, preset, fine, phase_ui, acq_cycles, trace):
+def build_logic(folder, preset, fine, phase_ui, acq_cycles, trace, hold=False):
     gain = -F_REF / preset["kdco"]
     dither_gain = DITHER_STEP_S * TARGET_HZ
     defines = {
@@ -95,6 +122,8 @@ def build_logic(folder, preset, fine, phase_ui, acq_cycles, trace):
     sources.append(str(ROOT / "benches" / "cosim" / "heist_cosim.sv"))
     folder = Path(folder).resolve()
     vvp = folder / "logic.vvp"
+    if hold:
+        defines["HOLD_CODE"] = 1
     command = ["iverilog", "-g2012", "-s", "heist_cosim", "-o", str(vvp)] + [f"-D{key}={value}" for key, value in defines.items()] + sources
     subprocess.run(command, check=True, cwd=folder)
     return vvp
@@ -147,7 +176,7 @@ Ain [{analog_in}] [{bits_in}] to_logic
 Alogic [{bits_in}] [{bits_out}] null logic
 .model logic d_cosim simulation="ivlng" sim_args=["{vvp.name}"] delay=10p
 Aout [{bits_out}] [{analog_out}] from_logic
-.model from_logic dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=10p t_fall=10p
+.model from_logic dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=20p t_fall=20p
 
 .option method=trap
 .control
@@ -163,23 +192,46 @@ wrdata waves.txt {" ".join(saves)}
     return path
 
 
+# Integration settings, in the order tried. A run that stops with "timestep too small" is run
+# again with damped trapezoidal integration and then with gear, because the stop comes from the
+# simulator meeting XSPICE events on a fast edge, not from the circuit.
+INTEGRATION = ("method=trap", "method=trap xmu=0.45", "method=gear")
+
+
 def run_ngspice(folder, deck):
-    started = time.time()
+    """Run one deck and return the CPU seconds that ngspice used, over every attempt."""
     log = folder / "ngspice.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    seconds = time.time() - started
-    if done.returncode != 0 or "simulation(s) aborted" in text or "Timestep too small" in text:
-        raise RuntimeError(f"ngspice failed in {folder}; see {log}")
-    return seconds
+    text, seconds = deck.read_text(), 0.0
+    for attempt, option in enumerate(INTEGRATION):
+        deck.write_text(re.sub(r"(?m)^\.option method=.*$", f".option {option}", text))
+        with open(log, "w") as out:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+        seconds += usage.ru_utime + usage.ru_stime
+        result = log.read_text(errors="replace")
+        stopped = "Timestep too small" in result
+        if os.waitstatus_to_exitcode(status) == 0 and not stopped and "simulation(s) aborted" not in result:
+            if attempt:
+                progress(f"{folder.name}: ran with .option {option}")
+            return seconds
+        if not stopped:
+            break
+        progress(f"{folder.name}: timestep too small with .option {option}")
+        (folder / f"ngspice.{attempt}.log").write_text(result)
+    raise RuntimeError(f"ngspice failed in {folder}; see {log}")
 
 
 # Trace of the logic
 
+TRACE_HEADER = "cycle time_ps rv c parity rvn d theta_ui phie_ui fine band g_ui align tracking"
+
+
 def read_trace(path):
+    lines = Path(path).read_text().splitlines()
+    if not lines or lines[0].split() != TRACE_HEADER.split():
+        raise RuntimeError(f"{path} does not start with the trace header")
     rows = []
-    for line in Path(path).read_text().splitlines()[1:]:
+    for line in lines[1:]:
         fields = line.split()
         if len(fields) != 14:
             raise RuntimeError(f"{path}: a trace line has {len(fields)} fields, not 14: {line!r}")
@@ -190,6 +242,19 @@ def read_trace(path):
     if len(rows) < 10:
         raise RuntimeError(f"{path}: only {len(rows)} cycles traced")
     return rows
+
+
+def lock_figure(trace):
+    """Return the lock time in s, or None where the run gives no figure."""
+    loads = [row for row in trace if row["align"]]
+    if len(loads) != 1:
+        progress(f"RR was loaded {len(loads)} times, not once, so the lock run gives no figure")
+        return None
+    found = lock.lock_time([row["time"] for row in trace], [row["phie"] for row in trace],
+                           LOCK_TOLERANCE_UI, LOCK_MIN_CYCLES)
+    if found is None:
+        progress(f"|phiE| never stayed within {LOCK_TOLERANCE_UI} UI for {LOCK_MIN_CYCLES} cycles to the end")
+    return found
 
 
 # Runs
@@ -218,7 +283,7 @@ def step_run(folder, header, netlist, cells, preset, stop_s):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--lock-ns", type=float, default=250.0)
+    parser.add_argument("--lock-ns", type=float, default=200.0)
     parser.add_argument("--step-ns", type=float, default=100.0)
     arguments = parser.parse_args()
 
@@ -252,16 +317,9 @@ def main():
         waves, step_trace, step_seconds, saves = stepping.result()
 
     # Lock time
-    loads = [row for row in trace if row["align"]]
-    if len(loads) > 1:
-        progress(f"RR was loaded {len(loads)} times, so the lock run gives no figure")
-    else:
-        found = lock.lock_time([row["time"] for row in trace], [row["phie"] for row in trace],
-                               LOCK_TOLERANCE_UI, LOCK_MIN_CYCLES)
-        if found is None:
-            progress("the lock run never held |phiE| within 1/8 UI for 40 cycles")
-        else:
-            print(f"lock_ns = {found * 1e9:.2f}")
+    found = lock_figure(trace)
+    if found is not None:
+        print(f"lock_ns = {found * 1e9:.2f}")
 
     # Spur and power from the in-lock run
     data = waveform.read_wrdata(waves, saves)

@@ -214,7 +214,7 @@ def write_deck(folder, run, first_s, period_s, cycles, stop_s, measure_from_s, p
               f"Aout [{bits_out}] [{' '.join(LOGIC_OUT)}] to_analog",
               ".model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
               f'.model logic_model d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10p',
-              ".model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p)",
+              ".model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p)",
               "",
               "* ring start in the differential mode",
               "* The run starts from these values with every other node at 0 V, because the",
@@ -362,7 +362,9 @@ def prerun(folder, run, period_guess_s, periods_per_cycle):
     cycle_s = periods_per_cycle * period_guess_s + WALK_TARGET_S
     stop_s = FIRST_EDGE_S + PRERUN_CYCLES * cycle_s
     measure_from = FIRST_EDGE_S + 4 * cycle_s
-    periods = int((stop_s - measure_from) / period_guess_s) - 2
+    # Count edges for a ring up to a fifth slower than the characteriser found, because the
+    # sweep deck loads the ring with the real TDC and counter
+    periods = int(0.8 * (stop_s - measure_from) / period_guess_s) - 2
     deck = write_deck(folder, run, FIRST_EDGE_S, cycle_s, PRERUN_CYCLES, stop_s, measure_from, periods)
     return run_deck(folder, deck)
 

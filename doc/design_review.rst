@@ -179,9 +179,10 @@ z-domain calculation, without circuit simulation, and found the five changes oth
        and thetaV comes out 2 UI low, which the dither turns into about 83 ps rms.
      - high
      - RVn = rv - 1 when its parity matches. Otherwise RVn = rv - 2 when c is 8 or more and
-       RVn = rv when c is below 8.
-     - Verilator cases with rv = RVn, RVn + 1 and RVn + 2 for c in 0..3 and 12..15, and
-       ``make sweep`` across every ckv edge.
+       RVn = rv when c is below 8. The fref_d sweep then showed the parity windows too close to
+       lsb_fall's transition at 4 GHz, so they moved to 7..14 for q_lsb.
+     - Verilator cases over every code with both retimer outcomes and copy delays of 0.05, 0.15
+       and 0.3 UI, and ``make sweep`` across every ckv edge.
    * - R2
      - A lock run held in the tracking gear from a 16 LSB and 0.5 UI start stays outside 1/8 UI
        until 364 to 390 ns, so the 400 ns run prints no figure.

@@ -89,3 +89,73 @@ Select sweep tested one timing
    4 GHz is locked to 500 MHz, so moving only the select time always met the same ckv phase. The
    ckv phase now moves with each case.
 
+DCO
+---
+
+Varactor range too small
+   Plain 20 nm varactors changed their capacitance by only about 1.9 times between off and on,
+   and an nfet switch with a capacitor behind it did worse. Neither gives the 4.5 times range
+   that the corner spread needs. pfet varactors with 200 nm gates (coarse, on to off about 10)
+   and 100 nm gates (fine, about 5) do (``benches/dcochar.py`` at tt, ss and ff).
+
+Ring latched in its common mode
+   With cross-coupled pairs at half the stage strength, the latched common-mode state held at ff
+   and -40 C (no oscillation in 10 ns) and took 4.3 ns to escape at tt. Pairs of 12 fins, three
+   quarters of a stage, start the ring from that state at every corner, for 9% of the top
+   frequency.
+
+Slow ckv edges
+   A 2-fin and 8-fin buffer gave a 17.7 ps rising edge at 4 GHz. A 3-fin and 12-fin buffer gives
+   12.8 ps.
+
+Bands measured out of order
+   The cb4 line (1024 fins of 200 nm varactor) takes about 0.5 ns to settle through its driver,
+   and bands 16 and 17 were measured before it had. The characteriser now waits after each code
+   change in proportion to the weight of the bits that changed.
+
+Operating point at some codes
+   A deck that started at cb = 13, fb = 127 failed its first time point at tt. Every deck now
+   starts at code 0 and moves to its first code after 50 ps.
+
+Counter and retimer
+-------------------
+
+No operating point
+   ngspice failed gmin and source stepping once one TSPC flop fed another, because the BSIM-CMG
+   model adds no conductance across its junctions and a node between off devices has no DC
+   value. A 100 Mohm (times res_scale) bleed to vss on every internal net fixes it, at about
+   15 mV/ns of droop on a dynamic node.
+
+Carry chain too slow
+   The first counter counted only to 6.1 GHz at tt, because the carry passed four 1-fin gates.
+   Carries taken straight from the flop outputs with 2-fin first stages settle in 48 ps, and the
+   counter counts to 11.6 GHz at tt, 8.1 GHz at ss and 16.6 GHz at ff (``benches/counter_unit.py``).
+
+Glitch on a held rv bit
+   An rv bit that stayed high dipped 225 mV at tt when ckr rose, from charge sharing with the
+   stack node under the clocked device. The clocked device now sits at the bottom of the stack,
+   and the dip is about 135 mV.
+
+Loop
+----
+
+Loop deck found no operating point
+   The whole loop failed gmin stepping on the varactors' internal nodes. The loop, the sweep and
+   the characteriser start from initial conditions (``uic``) with the ring phases set to the
+   differential mode.
+
+Lock run held in the tracking gear
+   With 24 cycles of acquisition gear, the tracking gear's slow integral left phiE near 0.19 UI
+   for over 100 ns (transistor lock run at tt, preset 21 LSB off in the loop's own environment).
+   The lock run now stays 64 cycles in the acquisition gear and locks in about 60 ns.
+
+Parity read on its own transition
+   The fref_d sweep at 4 GHz and tt found thetaV one UI low on one sample. lsb_fall changes about
+   4 LSB after mid-period there, on the boundary where the logic began to read it (c = 12). The
+   windows moved to q_lsb for c in 7..14, q_lsb_fall for c = 15 and its inverse for c in 0..6,
+   which leaves 2 LSB or more from each copy's transition for delays of 0.05 to 0.3 UI.
+
+Timestep too small at a 10 ps maximum step
+   A loop run with a 10 ps maximum step stopped at the first fref_d edge with the sense
+   amplifiers regenerating. The loop runs with a 5 ps maximum step.
+

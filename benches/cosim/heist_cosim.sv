@@ -52,6 +52,13 @@ module heist_cosim (
 
     localparam real PHASE_UI = 2.0 ** 20;
 
+    // Hold the preset code with the dither off, for runs that measure the DCO in place
+`ifdef HOLD_CODE
+    localparam bit HOLD = 1'b1;
+`else
+    localparam bit HOLD = 1'b0;
+`endif
+
     logic               rst_n;
     logic               ckr;
     logic [15:0]        q;
@@ -91,8 +98,8 @@ module heist_cosim (
         .preset_dither_gain (18'(`PRESET_DITHER_GAIN)),
         .preset_phase       (24'(`PRESET_PHASE)),
         .acq_cycles         (8'(`ACQ_CYCLES)),
-        .dither_enable      (1'b1),
-        .freeze             (1'b0),
+        .dither_enable      (!HOLD),
+        .freeze             (HOLD),
         .cb                 (cb),
         .fb                 (fb),
         .dither             (dither),
