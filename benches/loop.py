@@ -226,7 +226,7 @@ def run_ngspice(folder, deck):
 TRACE_HEADER = "cycle time_ps rv c parity rvn d theta_ui phie_ui fine band g_ui align tracking"
 
 
-def read_trace(path):
+def read_trace(path, minimum=10):
     lines = Path(path).read_text().splitlines()
     if not lines or lines[0].split() != TRACE_HEADER.split():
         raise RuntimeError(f"{path} does not start with the trace header")
@@ -239,7 +239,7 @@ def read_trace(path):
                      "code": int(fields[3]), "phie": float(fields[8]), "fine": int(fields[9]),
                      "band": int(fields[10]), "dither_gain": float(fields[11]), "align": int(fields[12]),
                      "tracking": int(fields[13])})
-    if len(rows) < 10:
+    if len(rows) < minimum:
         raise RuntimeError(f"{path}: only {len(rows)} cycles traced")
     return rows
 
@@ -259,14 +259,14 @@ def lock_figure(trace):
 
 # Runs
 
-def lock_run(folder, header, netlist, cells, preset, stop_s):
+def lock_run(folder, header, netlist, cells, preset, stop_s, minimum=10):
     folder.mkdir(parents=True, exist_ok=True)
     vvp = build_logic(folder, preset, preset["fine"] + FINE_OFFSET, PHASE_ERROR_UI, ACQ_CYCLES, "trace.txt")
     deck = write_deck(folder, header, netlist, cells, vvp, stop_s, reference_pwl(stop_s), ["v(xtile.ckv)"])
     progress(f"lock run: {stop_s * 1e9:.0f} ns from band {preset['band']}, fine {preset['fine'] + FINE_OFFSET}, {PHASE_ERROR_UI} UI off")
     seconds = run_ngspice(folder, deck)
     progress(f"lock run took {seconds / 60:.1f} min of CPU")
-    return read_trace(folder / "trace.txt"), seconds
+    return read_trace(folder / "trace.txt", minimum), seconds
 
 
 def step_run(folder, header, netlist, cells, preset, stop_s):
@@ -302,7 +302,7 @@ def main():
     # Time a slice of the lock run only
     slice_ns = float(os.environ.get("LOOP_SLICE_NS", "0"))
     if slice_ns > 0:
-        trace, seconds = lock_run(folder / "slice", header, netlist, cells, preset, slice_ns * 1e-9)
+        trace, seconds = lock_run(folder / "slice", header, netlist, cells, preset, slice_ns * 1e-9, minimum=1)
         estimate = seconds * arguments.lock_ns / slice_ns
         progress(f"{slice_ns:g} ns took {seconds:.0f} s of CPU, so {arguments.lock_ns:g} ns takes about {estimate / 60:.1f} min")
         print(f"slice_cpu_s = {seconds:.1f}")

@@ -38,7 +38,21 @@ Figures come from the schematic (ngspice on the transistor netlists in `spice/`)
 source says model. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; until
 then the open rows stand in `signoff/pending`.
 
-RESULTS_TABLE
+| row | limit | result | source and run |
+|---|---|---|---|
+| lock_typical: lock from preset at tt | at most 300 ns | 67.7 ns, met | schematic, whole transistor loop with the logic by d_cosim: `benches/loop.py` lock run at tt_0p70_25c (250 ns run, dac edges of 10 ps) |
+| lock: lock at every corner | at most 300 ns | tt 67.7 ns; ss and ff in `doc/results.rst` | schematic, `benches/loop.py` lock run at each corner |
+| ref_spur at 3.0 GHz | at most -35 dBc | -64.0 dBc at tt | schematic, `benches/loop.py` in-lock run at tt, ckv edges from 50 to 100 ns |
+| loop_power at 3.0 GHz, tt | at most 30 mW | 0.58 mW | schematic, `benches/loop.py` in-lock run at tt, DCO, TDC, counter, retimer and switch supplies from 20 to 100 ns |
+| dco_fmin, dco_fmax | at most 2.0 GHz, at least 4.0 GHz | 1.39 and 6.72 GHz at tt, 1.09 and 4.71 GHz at ss, 1.59 and 9.42 GHz at ff | schematic, `benches/dco.py` at each corner's own temperature |
+| dco_overlap | at least 20% | 44.8% tt, 45.4% ss, 43.3% ff | schematic, `benches/dco.py` |
+| model_agreement, bandwidth, peaking, fcw_step, jitter | see `signoff/heist_tile.limits.toml` | pending | the model is not built yet |
+| switch_pulse, spine_duty | at least 45%, at most 3% | pending | the switch and spine benches are not built yet |
+| logic and flow rows | see the limits | pending | the logic bench and the flow are not built yet |
+
+Every open row stands in `signoff/pending` with its reason. The design review and its tests
+are in `doc/design_review.rst`, the design failures met on the way in `doc/failures.rst`, and
+the fref_d sweep in `doc/sweep.rst`.
 
 ## Using it
 
