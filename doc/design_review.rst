@@ -100,8 +100,9 @@ First review of the plan
        agreement over 40 cycles.
      - medium
      - A 400 ns lock run from preset and a 100 ns in-lock run with the phase step.
-     - ``make cputime`` times a 20 ns slice of the lock run at each corner, recorded in the
-       README.
+     - ``make cputime`` times a 20 ns slice of the lock run at each corner (203, 161 and 251 s
+       at tt, ss and ff, so about 34, 27 and 42 min for the 200 ns run), recorded in the README.
+       The two-run form for tt and ff waits for the model (pending ``d12_cpu_record``).
 
 Second review of the plan
 -------------------------
@@ -187,8 +188,8 @@ z-domain calculation, without circuit simulation, and found the five changes oth
      - A lock run held in the tracking gear from a 16 LSB and 0.5 UI start stays outside 1/8 UI
        until 364 to 390 ns, so the 400 ns run prints no figure.
      - high
-     - The lock run starts in the acquisition gear and changes to tracking after a set number of
-       cycles, bumplessly.
+     - The lock run starts in the acquisition gear and changes to tracking after 64 cycles,
+       bumplessly. It locks in 67.7 ns at tt and 71.7 ns at ss, so the run is 200 ns long.
      - ``benches/loop.py`` lock run (the gear and its cycle count are in the trace).
    * - R3
      - The switch's 45% pulse and the spine's 3% duty error add up. A 112.5 ps switch pulse less

@@ -159,3 +159,17 @@ Timestep too small at a 10 ps maximum step
    A loop run with a 10 ps maximum step stopped at the first fref_d edge with the sense
    amplifiers regenerating. The loop runs with a 5 ps maximum step.
 
+Timestep too small at ff
+   At ff and -40 C trap integration stopped at 7 ns in one run, and at 39 and 47 ns in the lock
+   and in-lock runs of another, each time with the step collapsing to 1e-23 s ("cause
+   unrecorded"). The same deck without the logic's XSPICE outputs runs through, and slower edges
+   on those outputs (20 ps instead of 10 ps) moved the stop but did not remove it. The loop bench
+   now reruns a stopped deck with damped trap (xmu 0.45) and then with gear, and says which it
+   used. The in-lock run at ff needed gear. The cause inside ngspice is not found.
+
+Characteriser and tile disagree by 3.5%
+   The first lock runs started 35 LSB from the lock code instead of 16, because the DCO bench's
+   stand-in loads load the ring less than the real TDC, counter and switch (3.127 GHz against
+   3.030 GHz at band 10, fine 32, tt). The loop bench now takes the fine code and the gain from
+   two 8 ns runs of the whole tile with the logic holding a code.
+

@@ -1,0 +1,40 @@
+fref_d sweep
+============
+
+The sweep checks the loop's variable phase, thetaV = RVn + c/16, at every relative timing of
+fref_d and the ckv edges. The transistor DCO, TDC, counter and retimer run with the level above's
+wire loads and kit inverters, and the real logic (``rtl/heist_logic.sv`` through d_cosim, with
+the code held and the dither off) decodes every sample. fref runs at a period of 3T plus 0.9 ps,
+so fref_d walks forward against the ring by about 0.9 ps a sample, over two ckv periods at about
+2, 3 and 4 GHz. Each frequency is split into segments that run as parallel ngspice processes.
+
+A sample fails if thetaV, less 3 UI, moves by anything but 0 or +1/16 UI from the sample before.
+The sweep also checks that all 16 codes and both retimer outcomes occur, and that every TDC
+output has settled before ckr rises (the margin must be positive). Its own checks are tested at
+the start of every run against known answers, both orders of a worst value, and garbled, short,
+headless and missing traces.
+
+You run it with ``make sweep`` (all three frequencies). ``make check`` sweeps 3 and 4 GHz only,
+because 2 GHz adds about three CPU-hours, and that choice stands in ``signoff/pending``.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Result
+   * - ``benches/sweep.py --corner tt_0p70_25c --targets 4``, parity windows 4..11 (before the
+       fix)
+     - 560 samples, walk 0.98 ps, all 16 codes, 1 failed step: thetaV one UI low at c = 12,
+       where lsb_fall changes about 4 LSB after mid-period. Worst settling 195 ps, smallest
+       margin to ckr 185 ps.
+   * - ``benches/sweep.py --corner tt_0p70_25c --jobs 4``, parity windows 7..14, 2 GHz
+       (T = 511.5 ps)
+     - 5 segments of 243 samples, walk 0.84 ps, no failed step.
+   * - The same run, 3 and 4 GHz
+     - See the closing summary of the run below.
+
+The CI run of ``make check`` prints its own summary in ``build/sweep.log`` and fails on any
+failed step.

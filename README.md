@@ -40,15 +40,37 @@ then the open rows stand in `signoff/pending`.
 
 | row | limit | result | source and run |
 |---|---|---|---|
-| lock_typical: lock from preset at tt | at most 300 ns | 67.7 ns, met | schematic, whole transistor loop with the logic by d_cosim: `benches/loop.py` lock run at tt_0p70_25c (250 ns run, dac edges of 10 ps) |
-| lock: lock at every corner | at most 300 ns | tt 67.7 ns; ss and ff in `doc/results.rst` | schematic, `benches/loop.py` lock run at each corner |
-| ref_spur at 3.0 GHz | at most -35 dBc | -64.0 dBc at tt | schematic, `benches/loop.py` in-lock run at tt, ckv edges from 50 to 100 ns |
-| loop_power at 3.0 GHz, tt | at most 30 mW | 0.58 mW | schematic, `benches/loop.py` in-lock run at tt, DCO, TDC, counter, retimer and switch supplies from 20 to 100 ns |
-| dco_fmin, dco_fmax | at most 2.0 GHz, at least 4.0 GHz | 1.39 and 6.72 GHz at tt, 1.09 and 4.71 GHz at ss, 1.59 and 9.42 GHz at ff | schematic, `benches/dco.py` at each corner's own temperature |
-| dco_overlap | at least 20% | 44.8% tt, 45.4% ss, 43.3% ff | schematic, `benches/dco.py` |
+| lock_typical: lock from preset at tt | at most 300 ns | 67.7 ns, met | schematic, whole transistor loop with the logic by d_cosim: `benches/loop.py` lock run at tt_0p70_25c (250 ns run, before the logic's output edges went from 10 to 20 ps) |
+| lock: lock at every corner | at most 300 ns | tt 67.7 ns, ss 71.7 ns; ff locks in the same run (phiE within 0.02 UI from 140 ns) but that run was stopped before its figure | schematic, `benches/loop.py` lock run at each corner |
+| ref_spur at 3.0 GHz | at most -35 dBc | -64.0 dBc tt, -66.0 dBc ss | schematic, `benches/loop.py` in-lock run, ckv edges from 50 to 100 ns |
+| loop_power at 3.0 GHz, tt | at most 30 mW | 0.58 mW (DCO 0.50, TDC 0.03, switch 0.02, counter 0.015, retimer 0.004) | schematic, `benches/loop.py` in-lock run at tt, block supplies from 20 to 100 ns |
+| dco_fmin, dco_fmax | at most 2.0 GHz, at least 4.0 GHz | 1.39 and 6.72 GHz at tt, 1.09 and 4.71 GHz at ss, 1.59 and 9.42 GHz at ff | schematic, hand runs of `benches/dco.py` at each corner's own temperature, with kit buffers on the bank lines (the bench now uses the loop's kit inverters) |
+| dco_overlap | at least 20% | 44.8% tt, 45.4% ss, 43.3% ff | schematic, the same runs |
 | model_agreement, bandwidth, peaking, fcw_step, jitter | see `signoff/heist_tile.limits.toml` | pending | the model is not built yet |
 | switch_pulse, spine_duty | at least 45%, at most 3% | pending | the switch and spine benches are not built yet |
 | logic and flow rows | see the limits | pending | the logic bench and the flow are not built yet |
+
+![Lock from preset at tt](doc/plots/lock_transient.png)
+
+![DCO tuning at tt](doc/plots/dco_tuning.png)
+
+### Simulation time of the transistor loop
+
+The whole loop has about 650 device instances and runs with trap integration and a 5 ps
+maximum step. ngspice cuts the truncation tolerance to 1 whenever XSPICE devices are present, so
+the average step is about 3.3 ps. The 20 ns slices come from `make cputime` (each corner's own
+preset, lock run cut at 20 ns), and the full runs from `benches/loop.py`. Every figure was taken
+on an 8-core machine with 15 to 20 runs in parallel, which inflates CPU time.
+
+| corner | 20 ns slice | lock run (200 ns) from the slice | full runs |
+|---|---|---|---|
+| tt_0p70_25c | 203 s | 34 min | lock run (250 ns) 40.7 min of wall time, in-lock run (100 ns) 15.9 min |
+| ss_0p665_125c | 161 s | 27 min | lock run 26.3 min of CPU, in-lock run 13.6 min |
+| ff_0p735_m40c | 251 s | 42 min | trap integration stopped with "timestep too small" at 39 and 47 ns, so both runs were repeated with damped trap (xmu 0.45) and the in-lock run again with gear |
+
+The tt and ff lock runs take over 30 minutes. The specification's two-run form (a settling run
+with behavioural oscillator and dividers, and ten in-lock cycles on transistors) comes with the
+model and the corners, and stands in `signoff/pending` as `d12_cpu_record`.
 
 Every open row stands in `signoff/pending` with its reason. The design review and its tests
 are in `doc/design_review.rst`, the design failures met on the way in `doc/failures.rst`, and
