@@ -213,7 +213,8 @@ def write_deck(folder, run, first_s, period_s, cycles, stop_s, measure_from_s, p
               f"Alogic [{bits_in}] [{bits_out}] null logic_model",
               f"Aout [{bits_out}] [{' '.join(LOGIC_OUT)}] to_analog",
               ".model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
-              f'.model logic_model d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10p',
+              # ngspice lowers the case of sim_args, so the path is given relative to the deck
+              f'.model logic_model d_cosim simulation="ivlng" sim_args=["{os.path.relpath(vvp, folder)}"] delay=10p',
               ".model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p)",
               "",
               "* ring start in the differential mode",

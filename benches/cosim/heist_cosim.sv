@@ -1,14 +1,4 @@
 // Loop logic for ngspice d_cosim
-//
-// Command-line macros, each an integer:
-//   PRESET_BAND          coarse code, 0 to 31
-//   PRESET_FINE          fine code and fine-code centre, 0 to 127
-//   PRESET_GAIN          G = -f_R/KDCO_est in fine LSB per unit of FCW, times 2^12 (signed)
-//   PRESET_DITHER_GAIN   dither gain in UI per dither step, times 2^20
-//   PRESET_PHASE         starting phase error in UI, times 2^20 (signed)
-//   FCW                  frequency command word, unsigned 4.15 (6.0 is 196608)
-//   ACQ_CYCLES           reference cycles in the acquisition gear, 0 to 255
-//   TRACE_FILE           quoted name of the per-cycle trace file
 
 `timescale 1ps/1ps
 
@@ -17,6 +7,9 @@ module heist_cosim (
     output logic [15:0] out_bits
 );
 
+    // Require every preset macro
+    // The gain G = -f_R/KDCO_est comes times 2^12, the dither gain and the phase in UI times 2^20,
+    // and FCW as unsigned 4.15 (6.0 is 196608).
 `ifndef PRESET_BAND
     initial $fatal(1, "heist_cosim: define PRESET_BAND");
     `define PRESET_BAND 0
