@@ -12,7 +12,7 @@ import kitcells  # noqa: E402
 
 COARSE_BITS = 5
 FINE_BITS = 7
-BUFFER = "INVx1_ASAP7_75t_R"
+BUFFER = "BUFx4_ASAP7_75t_R"
 CYCLES = 2
 SETTLE_CYCLES = 0.5
 # The varactor banks load their bit lines heavily, and the kit buffer takes about
@@ -61,7 +61,7 @@ def bench_circuit(vdd):
     """Return the testbench around one dco instance: supply, bank drivers and loads."""
     lines = ["Vsupply vdd 0 {vdd}"]
 
-    # Drive each bank line through a kit inverter and 2 fF of wire, as the loop does
+    # Drive each bank line through a kit buffer and 2 fF of wire
     lines.append("* bank drivers")
     for name in [f"cb{i}" for i in range(COARSE_BITS)] + [f"fb{i}" for i in range(FINE_BITS)]:
         lines.append(f"R{name} {name}_source {name}_in 1k")
@@ -124,16 +124,15 @@ def schedule(codes, slow):
 
 
 def bit_source(name, levels, slots, vdd):
-    """Return a PWL source that steps the complement of one bank bit at each slot boundary."""
-    low = [1 - level for level in levels]
-    points = [(0.0, vdd)]
-    if not low[0]:
-        points += [(LEAD, vdd), (LEAD + EDGE, 0.0)]
+    """Return a PWL source that steps one bank bit at each slot boundary."""
+    points = [(0.0, 0.0)]
+    if levels[0]:
+        points += [(LEAD, 0.0), (LEAD + EDGE, vdd)]
     for number in range(1, len(slots)):
-        if low[number] != low[number - 1]:
+        if levels[number] != levels[number - 1]:
             edge = slots[number][2]
-            points.append((edge, vdd * low[number - 1]))
-            points.append((edge + EDGE, vdd * low[number]))
+            points.append((edge, vdd * levels[number - 1]))
+            points.append((edge + EDGE, vdd * levels[number]))
     text = " ".join(f"{t:.6g} {v:.4g}" for t, v in points)
     return f"V{name} {name}_source 0 pwl({text})"
 

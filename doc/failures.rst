@@ -173,3 +173,17 @@ Characteriser and tile disagree by 3.5%
    3.030 GHz at band 10, fine 32, tt). The loop bench now takes the fine code and the gain from
    two 8 ns runs of the whole tile with the logic holding a code.
 
+Sweep lost its logic in a folder with capitals
+   The first CI run of the sweep, in a folder whose name had capital letters, loaded no logic:
+   ngspice lowers the case of d_cosim's ``sim_args``, so the absolute path to the compiled logic
+   did not exist, the codes floated and the pre-run found no ckv edges. The sweep now gives the
+   path relative to the deck's folder, as the loop bench does.
+
+Bands out of order with kit inverters on the bank lines
+   With the bank lines of the DCO bench driven by 3-fin kit inverters, as in the loop, the
+   characteriser measured before the coarse lines had settled (the cb4 line carries 1024 fins of
+   200 nm varactor), and bands 7 and 8 came out of order at every corner, so the bench failed.
+   The bench drives its lines with kit BUFx4 buffers again and holds each code long enough for
+   them. In the loop the coarse code is static and the fine lines are light, but the coarse
+   lines' settling through the kit inverters is long and must be allowed for by the band search.
+

@@ -44,8 +44,8 @@ then the open rows stand in `signoff/pending`.
 | lock: lock at every corner | at most 300 ns | tt 67.7 ns, ss 71.7 ns; ff locks in the same run (phiE within 0.02 UI from 140 ns) but that run was stopped before its figure | schematic, `benches/loop.py` lock run at each corner |
 | ref_spur at 3.0 GHz | at most -35 dBc | -64.0 dBc tt, -66.0 dBc ss | schematic, `benches/loop.py` in-lock run, ckv edges from 50 to 100 ns |
 | loop_power at 3.0 GHz, tt | at most 30 mW | 0.58 mW (DCO 0.50, TDC 0.03, switch 0.02, counter 0.015, retimer 0.004) | schematic, `benches/loop.py` in-lock run at tt, block supplies from 20 to 100 ns |
-| dco_fmin, dco_fmax | at most 2.0 GHz, at least 4.0 GHz | 1.39 and 6.72 GHz at tt, 1.09 and 4.71 GHz at ss, 1.59 and 9.42 GHz at ff | schematic, hand runs of `benches/dco.py` at each corner's own temperature, with kit buffers on the bank lines (the bench now uses the loop's kit inverters) |
-| dco_overlap | at least 20% | 44.8% tt, 45.4% ss, 43.3% ff | schematic, the same runs |
+| dco_fmin, dco_fmax | at most 2.0 GHz, at least 4.0 GHz | tt: 1.57 and 7.28 GHz at -40 C, 1.19 and 6.22 GHz at 125 C; ss 125 C 1.09 and 4.71 GHz; ff -40 C 1.59 and 9.42 GHz | schematic, `benches/dco.py` (tt from `signoff sim ... dco --corner tt_0p70_25c`, ss and ff from hand runs of the same bench) |
+| dco_overlap | at least 20% | tt 45.2% at -40 C and 44.3% at 125 C; ss 45.4%, ff 43.3% | schematic, the same runs |
 | model_agreement, bandwidth, peaking, fcw_step, jitter | see `signoff/heist_tile.limits.toml` | pending | the model is not built yet |
 | switch_pulse, spine_duty | at least 45%, at most 3% | pending | the switch and spine benches are not built yet |
 | logic and flow rows | see the limits | pending | the logic bench and the flow are not built yet |
