@@ -140,7 +140,8 @@ Second review of the plan
      - high
      - The in-lock run steps by 0.75 UI. The lock run loads RR := thetaV + 0.5 UI on its first
        cycle, and the bench prints no figure if RR is loaded again.
-     - ``benches/loop.py`` (both transistor runs).
+     - ``benches/loop.py`` (both transistor runs) and ``tests/test_loop_trace.py``, which
+       checks that a second load of RR gives no figure.
    * - S4
      - A word written during a band search either steers the remaining bits from the wrong word
        or leaves the loop acquiring in the old word's band.
