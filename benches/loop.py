@@ -193,9 +193,10 @@ wrdata waves.txt {" ".join(saves)}
 
 
 # Integration settings, in the order tried. A run that stops with "timestep too small" is run
-# again with damped trapezoidal integration and then with gear, because the stop comes from the
-# simulator meeting XSPICE events on a fast edge, not from the circuit.
-INTEGRATION = ("method=trap", "method=trap xmu=0.45", "method=gear")
+# again with gear and then with damped trapezoidal integration, because the stop comes from the
+# simulator meeting XSPICE events on a fast edge, not from the circuit. At ff damped trap
+# stopped too, later in the run, so gear comes first.
+INTEGRATION = ("method=trap", "method=gear", "method=trap xmu=0.45")
 
 
 def run_ngspice(folder, deck):

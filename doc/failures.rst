@@ -163,9 +163,10 @@ Timestep too small at ff
    At ff and -40 C trap integration stopped at 7 ns in one run, and at 39 and 47 ns in the lock
    and in-lock runs of another, each time with the step collapsing to 1e-23 s ("cause
    unrecorded"). The same deck without the logic's XSPICE outputs runs through, and slower edges
-   on those outputs (20 ps instead of 10 ps) moved the stop but did not remove it. The loop bench
-   now reruns a stopped deck with damped trap (xmu 0.45) and then with gear, and says which it
-   used. The in-lock run at ff needed gear. The cause inside ngspice is not found.
+   on those outputs (20 ps instead of 10 ps) moved the stop but did not remove it. Damped trap
+   (xmu 0.45) carried the ff lock run on but stopped the in-lock run later. The loop bench now
+   reruns a stopped deck with gear, then with damped trap, and says which it used. The cause
+   inside ngspice is not found.
 
 Characteriser and tile disagree by 3.5%
    The first lock runs started 35 LSB from the lock code instead of 16, because the DCO bench's
