@@ -41,7 +41,7 @@ then the open rows stand in `signoff/pending`.
 | row | limit | result | source and run |
 |---|---|---|---|
 | lock_typical: lock from preset at tt | at most 300 ns | 67.7 ns, met | schematic, whole transistor loop with the logic by d_cosim: `benches/loop.py` lock run at tt_0p70_25c (250 ns run, before the logic's output edges went from 10 to 20 ps) |
-| lock: lock at every corner | at most 300 ns | tt 67.7 ns, ss 71.7 ns; at ff a lock run with damped trap had phiE within 0.11 UI from 71 ns and 0 at 138 ns, and was stopped there, before its figure | schematic, `benches/loop.py` lock run at each corner |
+| lock: lock at every corner | at most 300 ns | tt 67.7 ns, ss 71.7 ns; at ff a lock run with damped trap held phiE within 1/8 UI from 57 ns until it was stopped at 140 ns, before its figure | schematic, `benches/loop.py` lock run at each corner |
 | ref_spur at 3.0 GHz | at most -35 dBc | -64.0 dBc tt, -66.0 dBc ss | schematic, `benches/loop.py` in-lock run, ckv edges from 50 to 100 ns |
 | loop_power at 3.0 GHz, tt | at most 30 mW | 0.58 mW (DCO 0.50, TDC 0.03, switch 0.02, counter 0.015, retimer 0.004) | schematic, `benches/loop.py` in-lock run at tt, block supplies from 20 to 100 ns |
 | dco_fmin, dco_fmax | at most 2.0 GHz, at least 4.0 GHz | tt: 1.57 and 7.28 GHz at -40 C, 1.19 and 6.22 GHz at 125 C; ss 125 C 1.09 and 4.71 GHz; ff -40 C 1.59 and 9.42 GHz | schematic, `benches/dco.py` (tt from `signoff sim ... dco --corner tt_0p70_25c`, ss and ff from hand runs of the same bench) |
