@@ -44,11 +44,17 @@ then the open rows stand in `signoff/pending`.
 | lock: lock at every corner | at most 300 ns | tt 67.7 ns, ss 71.7 ns; at ff a lock run with damped trap held phiE within 1/8 UI from 57 ns until it was stopped at 140 ns, before its figure | schematic, `benches/loop.py` lock run at each corner |
 | ref_spur at 3.0 GHz | at most -35 dBc | -64.0 dBc tt, -66.0 dBc ss | schematic, `benches/loop.py` in-lock run, ckv edges from 50 to 100 ns |
 | loop_power at 3.0 GHz, tt | at most 30 mW | 0.58 mW (DCO 0.50, TDC 0.03, switch 0.02, counter 0.015, retimer 0.004) | schematic, `benches/loop.py` in-lock run at tt, block supplies from 20 to 100 ns |
-| dco_fmin, dco_fmax | at most 2.0 GHz, at least 4.0 GHz | tt: 1.57 and 7.28 GHz at -40 C, 1.19 and 6.22 GHz at 125 C; ss 125 C 1.09 and 4.71 GHz; ff -40 C 1.59 and 9.42 GHz | schematic, `benches/dco.py` (tt from `signoff sim ... dco --corner tt_0p70_25c`, ss and ff from hand runs of the same bench) |
-| dco_overlap | at least 20% | tt 45.2% at -40 C and 44.3% at 125 C; ss 45.4%, ff 43.3% | schematic, the same runs |
+| dco_fmin, dco_fmax | at most 2.0 GHz, at least 4.0 GHz | worst 1.59 GHz (ff, -40 C) and 4.71 GHz (ss, 125 C); every corner and temperature in the table below | schematic, `benches/dco.py` through `signoff sim ... dco` at each corner |
+| dco_overlap | at least 20% | worst 42.5% (ff, 125 C) | schematic, the same runs |
 | model_agreement, bandwidth, peaking, fcw_step, jitter | see `signoff/heist_tile.limits.toml` | pending | the model is not built yet |
 | switch_pulse, spine_duty | at least 45%, at most 3% | pending | the switch and spine benches are not built yet |
 | logic and flow rows | see the limits | pending | the logic bench and the flow are not built yet |
+
+| DCO bench | fmin | fmax | overlap |
+|---|---|---|---|
+| tt_0p70_25c at -40 C / 125 C | 1.568 / 1.192 GHz | 7.281 / 6.224 GHz | 45.2 / 44.3% |
+| ss_0p665_125c at -40 C / 125 C | 1.450 / 1.091 GHz | 5.481 / 4.714 GHz | 46.6 / 45.8% |
+| ff_0p735_m40c at -40 C / 125 C | 1.586 / 1.225 GHz | 9.423 / 8.047 GHz | 43.3 / 42.5% |
 
 ![Lock from preset at tt](doc/plots/lock_transient.png)
 
