@@ -193,17 +193,19 @@ wrdata waves.txt {" ".join(saves)}
 
 
 # Integration settings, in the order tried. A run that stops with "timestep too small" is run
-# again with gear and then with damped trapezoidal integration, because the stop comes from the
-# simulator meeting XSPICE events on a fast edge, not from the circuit. At ff damped trap
-# stopped too, later in the run, so gear comes first.
-INTEGRATION = ("method=trap", "method=gear", "method=trap xmu=0.45")
+# again with another setting, because the stop comes from the simulator meeting XSPICE events on
+# a fast edge, not from the circuit. At ff damped trap carried the lock run through but stopped
+# the in-lock run, and gear costs about three times as much CPU, so the long lock run tries damped
+# trap first and the short in-lock run gear.
+LOCK_INTEGRATION = ("method=trap", "method=trap xmu=0.45", "method=gear")
+STEP_INTEGRATION = ("method=trap", "method=gear", "method=trap xmu=0.45")
 
 
-def run_ngspice(folder, deck):
+def run_ngspice(folder, deck, integration=LOCK_INTEGRATION):
     """Run one deck and return the CPU seconds that ngspice used, over every attempt."""
     log = folder / "ngspice.log"
     text, seconds = deck.read_text(), 0.0
-    for attempt, option in enumerate(INTEGRATION):
+    for attempt, option in enumerate(integration):
         deck.write_text(re.sub(r"(?m)^\.option method=.*$", f".option {option}", text))
         with open(log, "w") as out:
             process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
@@ -277,7 +279,7 @@ def step_run(folder, header, netlist, cells, preset, stop_s):
     reference = reference_pwl(stop_s, STEP_CYCLE, STEP_UI / TARGET_HZ)
     deck = write_deck(folder, header, netlist, cells, vvp, stop_s, reference, saves)
     progress(f"in-lock run: {stop_s * 1e9:.0f} ns, {STEP_UI} UI reference step at cycle {STEP_CYCLE}")
-    seconds = run_ngspice(folder, deck)
+    seconds = run_ngspice(folder, deck, STEP_INTEGRATION)
     progress(f"in-lock run took {seconds / 60:.1f} min of CPU")
     return folder / "waves.txt", read_trace(folder / "trace.txt"), seconds, saves
 

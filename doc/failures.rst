@@ -164,9 +164,10 @@ Timestep too small at ff
    and in-lock runs of another, each time with the step collapsing to 1e-23 s ("cause
    unrecorded"). The same deck without the logic's XSPICE outputs runs through, and slower edges
    on those outputs (20 ps instead of 10 ps) moved the stop but did not remove it. Damped trap
-   (xmu 0.45) carried the ff lock run on but stopped the in-lock run later. The loop bench now
-   reruns a stopped deck with gear, then with damped trap, and says which it used. The cause
-   inside ngspice is not found.
+   (xmu 0.45) carried the ff lock run through but stopped the in-lock run later, and gear costs
+   about three times the CPU of trap. The loop bench now reruns a stopped lock run with damped
+   trap and then gear, and a stopped in-lock run with gear and then damped trap, and says which it
+   used. The cause inside ngspice is not found.
 
 Characteriser and tile disagree by 3.5%
    The first lock runs started 35 LSB from the lock code instead of 16, because the DCO bench's
