@@ -32,9 +32,15 @@ Results
        margin to ckr 185 ps.
    * - ``benches/sweep.py --corner tt_0p70_25c --jobs 4``, parity windows 7..14, 2 GHz
        (T = 511.5 ps)
-     - 5 segments of 243 samples, walk 0.84 ps, no failed step.
-   * - The same run, 3 and 4 GHz
-     - See the closing summary of the run below.
+     - 5 segments of 243 samples, walk 0.84 ps, no failed step. Only the step check was read
+       from the segment traces, because that run was stopped during its 4 GHz part.
+   * - ``benches/sweep.py --corner tt_0p70_25c --targets 3 4 --jobs 4`` in a clean clone,
+       parity windows 7..14
+     - 11 passed, 0 failed. 3 GHz (T = 341.9 ps): 805 samples, walk 0.91 to 0.92 ps, no failed
+       step, all 16 codes, rv = RVn or RVn + 1 near the wrap, worst settling 295 ps and smallest
+       margin to ckr 253 ps. 4 GHz (T = 251.1 ps): 588 samples, walk 0.88 to 0.89 ps, no failed
+       step, all 16 codes, worst settling 195 ps and smallest margin 177 ps. 2950 s of wall time
+       and 9001 s of CPU on a loaded machine.
 
 The CI run of ``make check`` prints its own summary in ``build/sweep.log`` and fails on any
 failed step.
