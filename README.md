@@ -92,7 +92,8 @@ the project's sign-off tool, which judges every figure against the locked limits
 | command | what it does |
 |---|---|
 | `make` | runs the loop bench at the typical corner: DCO runs for the preset, the lock run and the in-lock run, and prints `lock_ns`, `spur_dbc` and `power_mw` |
-| `make check` | builds the logic from source, runs the measurement tests, the logic's known-answer tests and the fref_d sweep, then `signoff run signoff/heist_tile.toml` whole, and prints `signoff/pending` |
+| `make check` | builds the logic from source, runs the measurement tests and the logic's known-answer tests, then `signoff run signoff/heist_tile.toml` whole with the fref_d sweep at 3 and 4 GHz beside it, and prints `signoff/pending` |
+| `make sweep` | sweeps fref_d at 2, 3 and 4 GHz (about five CPU-hours) |
 | `make cputime` | times a 20 ns slice of the lock run at each corner |
 | `make plots` | redraws the PNG plots in `doc/plots/` |
 
