@@ -196,8 +196,9 @@ wrdata waves.txt {" ".join(saves)}
 # again with another setting, because the stop comes from the simulator meeting XSPICE events on
 # a fast edge, not from the circuit. At ff damped trap carried the lock run through but stopped
 # the in-lock run, and gear costs about three times as much CPU, so the long lock run tries damped
-# trap first and the short in-lock run gear.
-LOCK_INTEGRATION = ("method=trap", "method=trap xmu=0.45", "method=gear")
+# trap first and the short in-lock run gear. Gear is not tried on the lock run, because it would
+# need over an hour of CPU at ff.
+LOCK_INTEGRATION = ("method=trap", "method=trap xmu=0.45")
 STEP_INTEGRATION = ("method=trap", "method=gear", "method=trap xmu=0.45")
 
 
