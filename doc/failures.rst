@@ -165,9 +165,11 @@ Timestep too small at ff
    unrecorded"). The same deck without the logic's XSPICE outputs runs through, and slower edges
    on those outputs (20 ps instead of 10 ps) moved the stop but did not remove it. Damped trap
    (xmu 0.45) carried the ff lock run through but stopped the in-lock run later, and gear costs
-   about three times the CPU of trap. The loop bench now reruns a stopped lock run with damped
-   trap and then gear, and a stopped in-lock run with gear and then damped trap, and says which it
-   used. The cause inside ngspice is not found.
+   about three times the CPU of trap. A clean-clone run then saw damped trap stop the
+   ff lock run at 163 ns too, after |phiE| had stayed within 1/8 UI from 57 ns. The loop bench
+   reruns a stopped lock run with damped trap only (gear would need over an hour of CPU at ff),
+   and a stopped in-lock run with gear and then damped trap, and says which it used. The rows
+   lock and ref_spur stay open at ff. The cause inside ngspice is not found.
 
 Characteriser and tile disagree by 3.5%
    The first lock runs started 35 LSB from the lock code instead of 16, because the DCO bench's
