@@ -2,7 +2,6 @@
 """Loop bench"""
 
 import argparse
-import math
 import os
 import re
 import subprocess
