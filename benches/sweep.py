@@ -545,7 +545,7 @@ def main():
     try:
         if not (ROOT / "spice" / "dco.sp").exists():
             raise RuntimeError("spice/dco.sp is missing")
-        cells = kitcells.extract([BUFFER], folder / "kitcells.sp")
+        cells = kitcells.extract([BUFFER, dcochar.BUFFER], folder / "kitcells.sp")
         targets = [ghz * 1e9 for ghz in arguments.targets]
         picks = pick_codes(folder / "dco", header, cells, jobs, targets)
         run = {"header": header, "cells": cells, "vdd": CORNERS[arguments.corner][1]}
