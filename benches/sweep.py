@@ -28,8 +28,8 @@ TARGETS_HZ = (2.0e9, 3.0e9, 4.0e9)
 BUFFER = "INVx1_ASAP7_75t_R"
 CELLS = ("dco", "tdc", "counter", "retimer")
 
-# Aim the walk below 1 ps, because the period in the long runs can differ from the pre-run's
-# by some 10 fs, which lengthens the walk by three times as much.
+# Aim the walk below 1 ps, because the period can differ from segment to segment by a few fs,
+# which moves the walk by three times as much.
 WALK_TARGET_S = 0.9e-12
 WALK_LIMIT_S = 1.0e-12
 SWEEP_PERIODS = 2
@@ -561,6 +561,23 @@ def main():
         total_s = sum((math.ceil(SWEEP_PERIODS * period / WALK_TARGET_S) + 1) * (n * period + WALK_TARGET_S)
                       for _, period, n in prepared)
         target_segment_s = arguments.segment_ns * 1e-9 or total_s / (2 * jobs)
+
+        # The ring's period moves by some 10 to 30 fs over the first tens of nanoseconds, so the
+        # short pre-run's T would set the walk 0.03 to 0.09 ps off. T is measured again in a run of
+        # a segment's length and window, and the segments are planned from that.
+        with ThreadPoolExecutor(max_workers=min(jobs, len(prepared))) as pool:
+            futures = []
+            for number, (frequency_run, period, n) in enumerate(prepared):
+                _, per_segment, _ = plan_segments(period, n * period + WALK_TARGET_S, target_segment_s)
+                futures.append(pool.submit(run_segment, folder / f"f{number}" / "prerun_long", frequency_run,
+                                           period, n, 0.0, per_segment))
+            longs = [future.result() for future in futures]
+        for label, long_run in zip(labels, longs):
+            progress(f"{label}: long pre-run gives T = {long_run['period'] * 1e12:.4f} ps, "
+                     f"{long_run['seconds']:.0f} s")
+        prepared = [(frequency_run, long_run["period"], n)
+                    for (frequency_run, _, n), long_run in zip(prepared, longs)]
+
         runs = []
         with ThreadPoolExecutor(max_workers=jobs) as pool:
             for number, ((frequency_run, period, n), label) in enumerate(zip(prepared, labels)):

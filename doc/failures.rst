@@ -191,3 +191,16 @@ Bands out of order with kit inverters on the bank lines
    them. In the loop the coarse code is static and the fine lines are light, but the coarse
    lines' settling through the kit inverters is long and must be allowed for by the band search.
 
+
+Sweep could not run its DCO step
+   The CI run of ``make check`` stopped the sweep within a second: the DCO bench's characteriser
+   drives the bank lines with kit BUFx4 buffers again, but the sweep handed it a kit-cell file
+   with the inverter only, so ngspice found no BUFx4. The sweep now extracts both cells.
+
+Sweep walk too short at 3 GHz
+   In a clean-clone run of ``.ci/run`` the 3 GHz segments walked 0.81 to 0.83 ps a sample instead
+   of 0.9 ps, which left 9 gaps of up to 2.36 ps between segments. The 14-cycle pre-run measured
+   T from 4.7 to 12 ns (333.744 ps), while the segments, measured from 6.7 to 89 ns, saw
+   333.771 ps: the ring's period was still moving, most likely with the coarse lines settling
+   through the kit inverters. The sweep now measures T again in a run of a segment's length and
+   window, and plans the segments from that.

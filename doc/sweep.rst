@@ -7,6 +7,8 @@ wire loads and kit inverters, and the real logic (``rtl/heist_logic.sv`` through
 the code held and the dither off) decodes every sample. fref runs at a period of 3T plus 0.9 ps,
 so fref_d walks forward against the ring by about 0.9 ps a sample, over two ckv periods at about
 2, 3 and 4 GHz. Each frequency is split into segments that run as parallel ngspice processes.
+T comes from two pre-runs: a short one of 14 cycles, and then one of a segment's length, because
+the ring's period still moves by some 10 to 30 fs over the first tens of nanoseconds.
 
 A sample fails if thetaV, less 3 UI, moves by anything but 0 or +1/16 UI from the sample before.
 The sweep also checks that all 16 codes and both retimer outcomes occur, and that every TDC
@@ -41,6 +43,17 @@ Results
        margin to ckr 253 ps. 4 GHz (T = 251.1 ps): 588 samples, walk 0.88 to 0.89 ps, no failed
        step, all 16 codes, worst settling 195 ps and smallest margin 177 ps. 2950 s of wall time
        and 9001 s of CPU on a loaded machine.
+   * - CI run of ``make check`` (sweep beside the sign-off)
+     - 1 passed, 1 failed: the DCO step stopped at once, because the kit-cell file held no BUFx4
+       for the characteriser's bit drivers.
+   * - ``.ci/run`` in a clean clone (the same sweep, BUFx4 extracted)
+     - 10 passed, 1 failed. 3 GHz (band 10, fine 47, T = 333.744 ps from the short pre-run):
+       810 samples with a q change, no failed step, all 16 codes, rv = RVn or RVn + 1 near the
+       wrap, worst settling 250 ps, smallest margin to ckr 286 ps, but the walk was 0.81 to
+       0.83 ps and left 9 gaps of up to 2.36 ps (the segments saw T = 333.771 ps). 4 GHz (band 5,
+       fine 59, T = 250.80 ps): no failed step, all 16 codes, walk 0.926 ps, worst settling
+       165 ps, smallest margin 192 ps. 2204 s of wall time, 7931 s of CPU. The long pre-run was
+       added after this run.
 
 The CI run of ``make check`` prints its own summary in ``build/sweep.log`` and fails on any
 failed step.
