@@ -41,7 +41,7 @@ then the open rows stand in `signoff/pending`.
 | row | limit | result | source and run |
 |---|---|---|---|
 | lock_typical: lock from preset at tt | at most 300 ns | 67.7 ns, met | schematic, whole transistor loop with the logic by d_cosim: `benches/loop.py` 200 ns lock run at tt_0p70_25c, in a clean-clone run of `.ci/run` |
-| lock: lock at every corner | at most 300 ns | tt 67.7 ns, ss 71.7 ns; at ff a lock run with damped trap held phiE within 1/8 UI from 57 ns until it was stopped at 140 ns, before its figure | schematic, `benches/loop.py` lock run at each corner, the same clean-clone run (ff from an earlier run of the bench) |
+| lock: lock at every corner | at most 300 ns | tt 67.7 ns, ss 71.7 ns, met; ff open: ngspice stops the lock run with "timestep too small" at 39 ns (trap) and at 163 ns (damped trap), after \|phiE\| had stayed within 1/8 UI from 57 ns, so the bench prints no figure | schematic, `benches/loop.py` lock run at each corner, the same clean-clone run |
 | ref_spur at 3.0 GHz | at most -35 dBc | -62.3 dBc tt, -66.0 dBc ss | schematic, `benches/loop.py` in-lock run, ckv edges from 50 to 100 ns, the same run |
 | loop_power at 3.0 GHz, tt | at most 30 mW | 0.58 mW (DCO 0.50, TDC 0.03, switch 0.02, counter 0.015, retimer 0.004) | schematic, `benches/loop.py` in-lock run at tt, block supplies from 20 to 100 ns |
 | dco_fmin, dco_fmax | at most 2.0 GHz, at least 4.0 GHz | worst 1.59 GHz (ff, -40 C) and 4.71 GHz (ss, 125 C); every corner and temperature in the table below | schematic, `benches/dco.py` through `signoff sim ... dco` at each corner |
@@ -65,14 +65,15 @@ then the open rows stand in `signoff/pending`.
 The whole loop has about 650 device instances and runs with trap integration and a 5 ps
 maximum step. ngspice cuts the truncation tolerance to 1 whenever XSPICE devices are present, so
 the average step is about 3.3 ps. The 20 ns slices come from `make cputime` (each corner's own
-preset, lock run cut at 20 ns), and the full runs from `benches/loop.py`. Every figure was taken
-on an 8-core machine with 15 to 20 runs in parallel, which inflates CPU time.
+preset, lock run cut at 20 ns), and the full runs from `benches/loop.py` in a clean-clone run of
+`.ci/run`. Every figure was taken on an 8-core machine with 10 to 20 runs in parallel, which
+inflates CPU time.
 
 | corner | 20 ns slice | lock run (200 ns) from the slice | full runs |
 |---|---|---|---|
-| tt_0p70_25c | 203 s | 34 min | lock run (200 ns) 37.4 min of CPU, in-lock run (100 ns) 18.1 min |
-| ss_0p665_125c | 161 s | 27 min | lock run 29.9 min of CPU, in-lock run 14.7 min |
-| ff_0p735_m40c | 251 s | 42 min | trap integration stopped with "timestep too small" at 39 and 47 ns, so both runs were repeated with damped trap (xmu 0.45) and the in-lock run again with gear |
+| tt_0p70_25c | 203 s | 34 min | lock run (200 ns) 34.2 min of CPU, in-lock run (100 ns) 16.1 min |
+| ss_0p665_125c | 161 s | 27 min | lock run 25.6 min of CPU, in-lock run 12.0 min |
+| ff_0p735_m40c | 251 s | 42 min | trap stopped both runs with "timestep too small" (39 and 47 ns); damped trap (xmu 0.45) stopped the lock run at 163 ns, and gear ran the in-lock run through in 41.4 min of CPU |
 
 The tt and ff lock runs take over 30 minutes. The specification's two-run form (a settling run
 with behavioural oscillator and dividers, and ten in-lock cycles on transistors) comes with the
