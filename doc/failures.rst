@@ -160,16 +160,17 @@ Timestep too small at a 10 ps maximum step
    amplifiers regenerating. The loop runs with a 5 ps maximum step.
 
 Timestep too small at ff
-   At ff and -40 C trap integration stopped at 7 ns in one run, and at 39 and 47 ns in the lock
-   and in-lock runs of another, each time with the step collapsing to 1e-23 s ("cause
-   unrecorded"). The same deck without the logic's XSPICE outputs runs through, and slower edges
-   on those outputs (20 ps instead of 10 ps) moved the stop but did not remove it. Damped trap
-   (xmu 0.45) carried the ff lock run through but stopped the in-lock run later, and gear costs
-   about three times the CPU of trap. A clean-clone run then saw damped trap stop the
-   ff lock run at 163 ns too, after |phiE| had stayed within 1/8 UI from 57 ns. The loop bench
-   reruns a stopped lock run with damped trap only (gear would need over an hour of CPU at ff),
-   and a stopped in-lock run with gear and then damped trap, and says which it used. The rows
-   lock and ref_spur stay open at ff. The cause inside ngspice is not found.
+   At ff and -40 C trap integration stops the lock run at 39 ns and the in-lock run at 47 ns, with
+   the step collapsing to 1e-23 s ("cause unrecorded"). The stops repeat to the picosecond from run
+   to run. Damped trap (xmu 0.45) stops the lock run at 163 ns, after |phiE| has stayed within 1/8
+   UI from 57 ns, and gear runs the in-lock run through at three times trap's CPU. Every stop falls
+   40 to 55 ps after a rising fref edge, as the TDC's sense amplifiers fire. Single-thread runs of
+   the ff lock deck tried bridge delays off the logic's 1 ps grid, rshunt, KLU, a larger pivot
+   threshold (pivrel), KLU with pivrel, and the kit cells' CDL view in place of their extracted
+   view. Each still stopped at such an instant, between 9 and 101 ns. The cause inside ngspice is
+   not found. The loop bench reruns a stopped lock run with damped trap only (gear would need over
+   an hour of CPU at ff), and a stopped in-lock run with gear and then damped trap, and says which
+   it used. The rows lock and ref_spur stay open at ff.
 
 Characteriser and tile disagree by 3.5%
    The first lock runs started 35 LSB from the lock code instead of 16, because the DCO bench's

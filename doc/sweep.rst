@@ -54,6 +54,12 @@ Results
        fine 59, T = 250.80 ps): no failed step, all 16 codes, walk 0.926 ps, worst settling
        165 ps, smallest margin 192 ps. 2204 s of wall time, 7931 s of CPU. The long pre-run was
        added after this run.
+   * - ``.ci/run`` in a clean clone, with the long pre-run
+     - 11 passed, 0 failed. 3 GHz (band 10, fine 47, T = 333.771 ps from the long pre-run):
+       810 samples, walk 0.894 to 0.911 ps, no failed step, all 16 codes, rv = RVn or RVn + 1
+       near the wrap, worst settling 190 ps, smallest margin to ckr 282 ps. 4 GHz (band 5,
+       fine 59, T = 250.791 ps): 600 samples, walk 0.899 to 0.903 ps, no failed step, all 16
+       codes, worst settling 220 ps, smallest margin 213 ps. 2974 s of wall time, 10267 s of CPU.
 
 The CI run of ``make check`` prints its own summary in ``build/sweep.log`` and fails on any
 failed step.

@@ -77,7 +77,10 @@ inflates CPU time.
 
 The tt and ff lock runs take over 30 minutes. The specification's two-run form (a settling run
 with behavioural oscillator and dividers, and ten in-lock cycles on transistors) comes with the
-model and the corners, and stands in `signoff/pending` as `d12_cpu_record`.
+model and the corners, and stands in `signoff/pending` as `d12_cpu_record`. A clean-clone run
+of `.ci/run` took 88 minutes of wall time on an 8-core machine that was running other
+simulations too. The sign-off took 83 minutes of that, most of it the ff loop bench and its
+reruns, so CI is well over its 30-minute aim until the two-run form comes.
 
 Every open row stands in `signoff/pending` with its reason. The design review and its tests
 are in `doc/design_review.rst`, the design failures met on the way in `doc/failures.rst`, and
