@@ -161,16 +161,18 @@ Timestep too small at a 10 ps maximum step
 
 Timestep too small at ff
    At ff and -40 C trap integration stops the lock run at 39 ns and the in-lock run at 47 ns, with
-   the step collapsing to 1e-23 s ("cause unrecorded"). The stops repeat to the picosecond from run
-   to run. Damped trap (xmu 0.45) stops the lock run at 163 ns, after |phiE| has stayed within 1/8
-   UI from 57 ns, and gear runs the in-lock run through at three times trap's CPU. Every stop falls
-   40 to 55 ps after a rising fref edge, as the TDC's sense amplifiers fire. Single-thread runs of
-   the ff lock deck tried bridge delays off the logic's 1 ps grid, rshunt, KLU, a larger pivot
-   threshold (pivrel), KLU with pivrel, and the kit cells' CDL view in place of their extracted
-   view. Each still stopped at such an instant, between 9 and 101 ns. The cause inside ngspice is
-   not found. The loop bench reruns a stopped lock run with damped trap only (gear would need over
-   an hour of CPU at ff), and a stopped in-lock run with gear and then damped trap, and says which
-   it used. The rows lock and ref_spur stay open at ff.
+   the step collapsing to 1e-23 s ("cause unrecorded"). An earlier deck stopped at 7 ns. The stops
+   repeat to the picosecond from run to run. The same deck without the logic's XSPICE outputs runs
+   through, and slower edges on those outputs (20 ps instead of 10 ps) moved the stop but did not
+   remove it. Damped trap (xmu 0.45) stops the lock run at 163 ns, after |phiE| has stayed within
+   1/8 UI from 57 ns, and gear runs the in-lock run through at three times trap's CPU. Every stop
+   falls 40 to 55 ps after a rising fref edge, as the TDC's sense amplifiers fire. Single-thread
+   runs of the ff lock deck tried bridge delays off the logic's 1 ps grid, rshunt, KLU, a larger
+   pivot threshold (pivrel), KLU with pivrel, and the kit cells' CDL view in place of their
+   extracted view. Each still stopped at such an instant, between 9 and 101 ns. The cause inside
+   ngspice is not found. The loop bench reruns a stopped lock run with damped trap only (gear would
+   need over an hour of CPU at ff), and a stopped in-lock run with gear and then damped trap, and
+   says which it used. The rows lock and ref_spur stay open at ff.
 
 Characteriser and tile disagree by 3.5%
    The first lock runs started 35 LSB from the lock code instead of 16, because the DCO bench's
@@ -191,7 +193,6 @@ Bands out of order with kit inverters on the bank lines
    The bench drives its lines with kit BUFx4 buffers again and holds each code long enough for
    them. In the loop the coarse code is static and the fine lines are light, but the coarse
    lines' settling through the kit inverters is long and must be allowed for by the band search.
-
 
 Sweep could not run its DCO step
    The CI run of ``make check`` stopped the sweep within a second: the DCO bench's characteriser
