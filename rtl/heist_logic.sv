@@ -5,6 +5,7 @@ module heist_logic #(
     parameter int DITHER_GAIN_WIDTH = 18,
     parameter int GAIN_WIDTH        = 24,
     parameter int INTEGRATOR_WIDTH  = 44,
+    parameter int LEARN_SHIFT       = 8,
     localparam int PHASE_WIDTH      = FRACTION + 4
 ) (
     input  logic                               clk,
@@ -22,6 +23,9 @@ module heist_logic #(
     input  logic [7:0]                         acq_cycles,
     input  logic                               dither_enable,
     input  logic                               freeze,
+    input  logic                               restart = 1'b0,
+    input  logic                               realign = 1'b0,
+    input  logic                               learn_enable = 1'b1,
     output logic [4:0]                         cb,
     output logic [6:0]                         fb,
     output logic [1:0]                         dither,
@@ -35,7 +39,8 @@ module heist_logic #(
     output logic [PHASE_WIDTH-1:0]             theta,
     output logic [DITHER_GAIN_WIDTH-1:0]       dither_gain,
     output logic signed [GAIN_WIDTH-1:0]       gain,
-    output logic signed [INTEGRATOR_WIDTH-1:0] control
+    output logic signed [INTEGRATOR_WIDTH-1:0] control,
+    output logic                               valid
 );
 
     logic [1:0]                   reset_sync;
@@ -86,15 +91,18 @@ module heist_logic #(
             lsb_fall_sample <= q_lsb_fall;
             dither_sample   <= dither;
             fcw_previous    <= fcw;
-            fcw_applied     <= sample_valid ? fcw_previous : fcw;
+            fcw_applied     <= (sample_valid && !restart) ? fcw_previous : fcw;
             sample_valid    <= 1'b1;
         end
     end
 
     // Sequence preload, alignment and gears
-    assign preload  = !sample_valid;
+    // A restart loads the presets again as after reset, and a realign only sets RR to thetaV
+    // on the next update, so the integrator and the gear are kept.
+    assign preload  = !sample_valid || restart;
     assign align    = sample_valid && !aligned;
-    assign update   = sample_valid && !freeze;
+    assign update   = sample_valid && !freeze && !restart;
+    assign valid    = sample_valid;
     assign fcw_step = aligned ? $signed({1'b0, fcw}) - $signed({1'b0, fcw_previous}) : 20'sd0;
 
     always_ff @(posedge clk or negedge running) begin
@@ -103,8 +111,11 @@ module heist_logic #(
             tracking      <= 1'b0;
             acquire_count <= '0;
         end else if (preload) begin
+            aligned       <= 1'b0;
             tracking      <= acq_cycles == 8'd0;
             acquire_count <= '0;
+        end else if (realign) begin
+            aligned       <= 1'b0;
         end else if (update) begin
             aligned <= 1'b1;
             if (!tracking) begin
@@ -123,14 +134,15 @@ module heist_logic #(
 
     phase_detector #(
         .FRACTION          (FRACTION),
-        .DITHER_GAIN_WIDTH (DITHER_GAIN_WIDTH)
+        .DITHER_GAIN_WIDTH (DITHER_GAIN_WIDTH),
+        .LEARN_SHIFT       (LEARN_SHIFT)
     ) detector (
         .clk                (clk),
         .rst_n              (running),
         .preload            (preload),
         .sample_valid       (sample_valid),
         .align              (align),
-        .learn              (tracking && dither_enable && !freeze),
+        .learn              (tracking && dither_enable && !freeze && learn_enable && !restart),
         .code               (code),
         .q_lsb              (lsb_sample),
         .q_lsb_fall         (lsb_fall_sample),
@@ -168,6 +180,7 @@ module heist_logic #(
         .clk         (clk),
         .rst_n       (running),
         .update      (update),
+        .clear       (preload),
         .tracking    (tracking),
         .phase_error (error_now),
         .fcw_step    (fcw_step),

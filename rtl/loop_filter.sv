@@ -11,6 +11,7 @@ module loop_filter #(
     input  logic                               clk,
     input  logic                               rst_n,
     input  logic                               update,
+    input  logic                               clear = 1'b0,
     input  logic                               tracking,
     input  logic signed [PHASE_WIDTH-1:0]      phase_error,
     input  logic signed [19:0]                 fcw_step,
@@ -78,6 +79,10 @@ module loop_filter #(
             integral       <= '0;
             alpha_previous <= ALPHA_ACQUIRE;
             fine_code      <= '0;
+            fine_loaded    <= 1'b0;
+        end else if (clear) begin
+            integral       <= '0;
+            alpha_previous <= ALPHA_ACQUIRE;
             fine_loaded    <= 1'b0;
         end else if (update) begin
             integral       <= integral_next;

@@ -3,7 +3,7 @@
 `timescale 1ps/1ps
 
 module heist_cosim (
-    input  logic [23:0] in_bits,
+    input  logic [24:0] in_bits,
     output logic [15:0] out_bits
 );
 
@@ -47,13 +47,14 @@ module heist_cosim (
 
     // Hold the preset code with the dither off, for runs that measure the DCO in place
 `ifdef HOLD_CODE
-    localparam bit HOLD = 1'b1;
+    localparam logic [3:0] CONTROL = 4'b1011;
 `else
-    localparam bit HOLD = 1'b0;
+    localparam logic [3:0] CONTROL = 4'b0111;
 `endif
 
     logic               rst_n;
     logic               ckr;
+    logic               div16;
     logic [15:0]        q;
     logic               q_lsb;
     logic               q_lsb_fall;
@@ -63,50 +64,49 @@ module heist_cosim (
     logic [1:0]         dither;
     logic               sw_sel;
     logic               sw_force;
-    logic signed [23:0] phase_error;
-    logic               code_illegal;
-    logic               tracking;
-    logic               parity;
-    logic [3:0]         count;
-    logic [23:0]        theta;
-    logic [17:0]        dither_gain;
-    logic signed [23:0] gain;
-    logic signed [43:0] control;
+    logic [31:0]        reg_read_data;
+    logic               locked;
+    logic               lock_lost;
+    logic               holdover;
+    logic               cal_fail;
+    logic               word_refused;
 
-    assign {rst_n, ckr, q, q_lsb, q_lsb_fall, rv} = in_bits;
+    assign {rst_n, ckr, div16, q, q_lsb, q_lsb_fall, rv} = in_bits;
     // Drive complements, because kit inverters carry the bits to the blocks
     assign out_bits = ~{cb, fb, dither, sw_sel, sw_force};
 
-    heist_logic logic_top (
-        .clk                (ckr),
-        .rst_n              (rst_n),
-        .q                  (q),
-        .q_lsb              (q_lsb),
-        .q_lsb_fall         (q_lsb_fall),
-        .rv                 (rv),
-        .fcw                (19'(`FCW)),
-        .preset_band        (5'(`PRESET_BAND)),
-        .preset_fine        (7'(`PRESET_FINE)),
-        .preset_gain        (24'(`PRESET_GAIN)),
-        .preset_dither_gain (18'(`PRESET_DITHER_GAIN)),
-        .preset_phase       (24'(`PRESET_PHASE)),
-        .acq_cycles         (8'(`ACQ_CYCLES)),
-        .dither_enable      (!HOLD),
-        .freeze             (HOLD),
-        .cb                 (cb),
-        .fb                 (fb),
-        .dither             (dither),
-        .sw_sel             (sw_sel),
-        .sw_force           (sw_force),
-        .phase_error        (phase_error),
-        .code_illegal       (code_illegal),
-        .tracking           (tracking),
-        .parity             (parity),
-        .count              (count),
-        .theta              (theta),
-        .dither_gain        (dither_gain),
-        .gain               (gain),
-        .control            (control)
+    // Start from the presets straight out of reset
+    heist_top #(
+        .RESET_FCW                (19'(`FCW)),
+        .RESET_CONTROL            (CONTROL),
+        .RESET_ACQ_CYCLES         (8'(`ACQ_CYCLES)),
+        .RESET_PRESET_BAND        (5'(`PRESET_BAND)),
+        .RESET_PRESET_FINE        (7'(`PRESET_FINE)),
+        .RESET_PRESET_GAIN        (24'(`PRESET_GAIN)),
+        .RESET_PRESET_DITHER_GAIN (18'(`PRESET_DITHER_GAIN)),
+        .RESET_PRESET_PHASE       (24'(`PRESET_PHASE))
+    ) logic_top (
+        .clk            (ckr),
+        .rst_n          (rst_n),
+        .div16          (div16),
+        .q              (q),
+        .q_lsb          (q_lsb),
+        .q_lsb_fall     (q_lsb_fall),
+        .rv             (rv),
+        .reg_write      (1'b0),
+        .reg_address    (5'd0),
+        .reg_write_data (32'd0),
+        .reg_read_data  (reg_read_data),
+        .cb             (cb),
+        .fb             (fb),
+        .dither         (dither),
+        .sw_sel         (sw_sel),
+        .sw_force       (sw_force),
+        .locked         (locked),
+        .lock_lost      (lock_lost),
+        .holdover       (holdover),
+        .cal_fail       (cal_fail),
+        .word_refused   (word_refused)
     );
 
     // Trace every compared sample
@@ -121,12 +121,14 @@ module heist_cosim (
     end
 
     always @(posedge ckr) begin
-        if (logic_top.sample_valid) begin
+        if (logic_top.core.sample_valid) begin
             cycle = cycle + 1;
             $fdisplay(trace, "%0d %0t %0d %0d %0d %0d %0d %.6f %.6f %0d %0d %.6f %0d %0d",
-                      cycle, $time, rv, logic_top.code, parity, count, logic_top.dither_sample,
-                      theta / PHASE_UI, $itor(logic_top.error_now) / PHASE_UI, logic_top.filter.fine_next,
-                      cb, dither_gain / PHASE_UI, logic_top.align, tracking);
+                      cycle, $time, rv, logic_top.core.code, logic_top.core.parity, logic_top.core.count,
+                      logic_top.core.dither_sample, logic_top.core.theta / PHASE_UI,
+                      $itor(logic_top.core.error_now) / PHASE_UI, logic_top.core.filter.fine_next,
+                      cb, logic_top.core.dither_gain / PHASE_UI, logic_top.core.align,
+                      logic_top.core.tracking);
             $fflush(trace);
         end
     end

@@ -8,6 +8,7 @@ module tb_loop_filter;
     logic               clk = 0;
     logic               rst_n = 0;
     logic               update = 0;
+    logic               clear = 0;
     logic               tracking = 0;
     logic signed [23:0] phase_error = 0;
     logic signed [19:0] fcw_step = 0;

@@ -1,0 +1,125 @@
+Register map
+============
+
+The clock logic (``heist_top``) has one synchronous register port on ckr, the retimed reference
+clock. You write a register by holding ``reg_write`` high for one ckr cycle with
+``reg_address`` and ``reg_write_data`` set. ``reg_read_data`` always shows the register that
+``reg_address`` selects, so a read takes no cycle of its own. Because ckr stops with the
+reference, the port can neither be written nor read while the reference is missing.
+
+Reset (``rst_n`` low) is asynchronous and is released in step with ckr. It loads the reset
+values below and puts the sequencer in its idle state with the spine on the reference and the
+DCO on its reset code (band 24, fine 64), which stays below 4 GHz at the fast corner.
+
+Registers
+---------
+
+Every register is 32 bits wide. Bits not listed read as zero and are ignored on a write.
+
+======= ================== ====== ==================================================================
+Address Name               Access Contents
+======= ================== ====== ==================================================================
+0       FCW                RW     Frequency command word, unsigned 4.15 in bits 18:0
+1       CONTROL            RW     Enable, start from preset, dither enable, hold code
+2       ACQUIRE            RW     Cycles in the acquisition gear after an alignment, bits 7:0
+3       PRESET_CODE        RW     Preset band in bits 4:0 and preset fine code in bits 14:8
+4       PRESET_GAIN        RW     Preset loop gain G, signed, in fine LSB per unit of FCW times 2^12
+5       PRESET_DITHER_GAIN RW     Preset dither gain in UI times 2^20, bits 17:0
+6       PRESET_PHASE       RW     Phase offset loaded into RR with the preset start, signed, UI times 2^20
+7       STATUS             RO/W1C Lock, holdover, calibration and word status, and the sequencer state
+8       KDCO_EST           RO     Estimated DCO gain in Hz per fine LSB
+9       GAIN               RO     Loop gain G in use, signed, fine LSB per unit of FCW times 2^12
+10      DITHER_GAIN        RO     Dither gain in use, UI times 2^20
+11      CODE               RO     DCO band in bits 4:0 and fine code in bits 14:8, as driven
+12      WORD               RO     Command word that the loop is locked to or searching for, bits 18:0
+======= ================== ====== ==================================================================
+
+Fields and reset values
+-----------------------
+
+================== ==== ============ ======= ==================================================================
+Register           Bits Field        Reset   Description
+================== ==== ============ ======= ==================================================================
+FCW                18:0 fcw          0x30000 Command word (6.0 at reset). A word outside 4.0 to 8.0 is refused
+CONTROL            0    enable       0       Starts the sequencer. Clearing it returns the sequencer to idle
+CONTROL            1    preset       0       Start from the preset registers and skip the search and estimate
+CONTROL            2    dither       1       Dither the TDC sampling instant with the PRBS
+CONTROL            3    hold         0       Hold the preset code with the filter frozen and the dither off
+ACQUIRE            7:0  cycles       32      Acquisition-gear cycles (alpha 1/4, rho 2^-7) before tracking
+PRESET_CODE        4:0  band         16      Band for a preset start
+PRESET_CODE        14:8 fine         64      Fine code for a preset start, and the centre of the filter output
+PRESET_GAIN        23:0 gain         -819200 G = -200 LSB per unit of FCW (2.5 MHz per LSB)
+PRESET_DITHER_GAIN 17:0 dither_gain  15729   0.015 UI, 5 ps at 3 GHz
+PRESET_PHASE       23:0 phase        0       Offset of the first alignment, RR = thetaV + phase
+STATUS             0    locked       0       Locked and not in holdover
+STATUS             1    lock_lost    0       Sticky loss of lock. Write 1 to clear
+STATUS             2    holdover     0       The reference has stopped, or the loop is waiting for it to settle
+STATUS             3    cal_fail     0       No band reaches the word. Cleared by a new word or by disabling
+STATUS             4    word_refused 0       Sticky flag for a refused word. Write 1 to clear
+STATUS             11:8 state        0       Sequencer state, see below
+KDCO_EST           31:0 kdco         0       Hz per fine LSB from the last gain estimate
+GAIN               23:0 gain         0       G after the estimate and every in-band rescaling
+DITHER_GAIN        17:0 dither_gain  0       Dither gain as learned
+CODE               14:0 code         0x4018  Band and fine code on the DCO bank controls
+WORD               18:0 fcw          0       Word latched by the sequencer
+================== ==== ============ ======= ==================================================================
+
+The read-only registers show live values, so their reset values are those of the logic that
+drives them. STATUS bits 1 and 4 are the only writable status bits, and writing 0 to them has
+no effect.
+
+Starting the loop
+-----------------
+
+To start from reset, write FCW, then write CONTROL with enable and dither set (0x5). The
+sequencer moves the spine to the reference, latches the word and searches the coarse band,
+estimates the DCO gain, acquires and, once locked, moves the spine back to the DCO. With the
+typical model parameters the loop is locked about 150 reference cycles (300 ns) after the
+enable.
+
+To start from a preset, write PRESET_CODE, PRESET_GAIN, PRESET_DITHER_GAIN, PRESET_PHASE,
+ACQUIRE and FCW, then write CONTROL with enable, preset and dither set (0x7). The loop starts
+on the next cycle in the preset band and fine code with the spine on the DCO, aligns RR to
+thetaV plus the preset phase once, runs the acquisition gear for ACQUIRE cycles and then tracks.
+Note that the DCO runs on the preset code as soon as the preset bit is set, so set it one write
+ahead of enable if the DCO must settle on that code first.
+
+Changing the word
+-----------------
+
+You can write FCW at any time. The logic predicts the fine code for the new word from the
+present gain. If that code stays at least 8 LSB inside the fine range, the word is taken at once
+and the loop stays locked: the word step goes into the integrator and G is scaled by
+(FCW_est/FCW)^2. Otherwise the sequencer moves the spine to the reference, searches, estimates,
+acquires and moves the spine back. A word written before the spine has moved back restarts the
+search with that word.
+
+A word outside 4.0 to 8.0 (0x20000 to 0x40000), or one with any of bits 31:19 set, is refused.
+The old word is kept, word_refused is set and the loop carries on.
+
+Loss of reference
+-----------------
+
+A watchdog clocked by div16 counts its cycles since the reference was last seen. After eight,
+it restores the last locked code (the mean of the last 16 locked cycles, or the reset code before
+the first lock), sets holdover and, two div16 cycles later, forces the spine to the DCO. The
+filter is frozen from the first ckr edge after the reference returns. The loop leaves holdover
+16 reference cycles after the watchdog has seen the reference again. It then resumes tracking
+with the integrator kept if the band was locked for the present word, and otherwise searches
+again.
+
+Sequencer states
+----------------
+
+===== ========== ===============================================================
+Value State      Spine
+===== ========== ===============================================================
+0     idle       Reference, or DCO when the preset bit is set
+1     switch     Moving to the reference before a search
+2     search     Reference
+3     estimate   Reference
+4     acquire    Reference, or DCO after a preset start
+5     track      DCO
+6     holdover   DCO, forced
+7     fail       Reference, with cal_fail set
+===== ========== ===============================================================

@@ -1,0 +1,382 @@
+// Clock logic top
+
+module heist_top #(
+    parameter logic [18:0] RESET_FCW                = 19'h30000,
+    parameter logic [3:0]  RESET_CONTROL            = 4'b0100,
+    parameter logic [7:0]  RESET_ACQ_CYCLES         = 8'd32,
+    parameter logic [4:0]  RESET_PRESET_BAND        = 5'd16,
+    parameter logic [6:0]  RESET_PRESET_FINE        = 7'd64,
+    parameter logic [23:0] RESET_PRESET_GAIN        = -24'sd819200,
+    parameter logic [17:0] RESET_PRESET_DITHER_GAIN = 18'd15729,
+    parameter logic [23:0] RESET_PRESET_PHASE       = 24'd0
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        div16,
+    input  logic [15:0] q,
+    input  logic        q_lsb,
+    input  logic        q_lsb_fall,
+    input  logic [3:0]  rv,
+    input  logic        reg_write,
+    input  logic [4:0]  reg_address,
+    input  logic [31:0] reg_write_data,
+    output logic [31:0] reg_read_data,
+    output logic [4:0]  cb,
+    output logic [6:0]  fb,
+    output logic [1:0]  dither,
+    output logic        sw_sel,
+    output logic        sw_force,
+    output logic        locked,
+    output logic        lock_lost,
+    output logic        holdover,
+    output logic        cal_fail,
+    output logic        word_refused
+);
+
+    localparam logic [4:0] RESET_BAND  = 5'd24;
+    localparam logic [6:0] RESET_FINE  = 7'd64;
+    localparam logic [6:0] SEARCH_FINE = 7'd24;
+    localparam logic signed [23:0] SMALL_ERROR = 24'sd131072;
+
+    localparam logic [3:0] IDLE     = 4'd0;
+    localparam logic [3:0] SWITCH   = 4'd1;
+    localparam logic [3:0] SEARCH   = 4'd2;
+    localparam logic [3:0] ESTIMATE = 4'd3;
+    localparam logic [3:0] ACQUIRE  = 4'd4;
+    localparam logic [3:0] TRACK    = 4'd5;
+    localparam logic [3:0] HOLDOVER = 4'd6;
+
+    logic [1:0]  reset_sync;
+    logic        running;
+    logic [18:0] fcw_register;
+    logic        fcw_written;
+    logic        enable;
+    logic        preset_start;
+    logic        dither_enable;
+    logic        hold_code;
+    logic [7:0]  acq_cycles;
+    logic [4:0]  preset_band;
+    logic [6:0]  preset_fine;
+    logic [23:0] preset_gain;
+    logic [17:0] preset_dither_gain;
+    logic [23:0] preset_phase;
+    logic        clear_lock_lost;
+
+    logic [3:0]  state;
+    logic [18:0] fcw_active;
+    logic        from_preset;
+    logic        offset_armed;
+    logic        search_start;
+    logic        estimate_start;
+    logic        restart;
+    logic        realign;
+    logic        freeze;
+    logic        learn_allow;
+    logic        lock_enable;
+    logic        lock_pause;
+    logic        lock_pause_late;
+    logic        spine_dco;
+    logic        force_hold;
+    logic [4:0]  restore_band;
+    logic [6:0]  restore_fine;
+    logic        select_preset;
+
+    logic [4:0]  search_band;
+    logic        search_done;
+    logic        search_fail;
+    logic [6:0]  estimate_fine;
+    logic        estimate_done;
+    logic        estimate_fail;
+    logic signed [23:0] estimate_gain;
+    logic [6:0]  estimate_target;
+    logic [31:0] kdco_hz;
+
+    logic        lock_found;
+    logic        loss;
+    logic        error_small;
+
+    logic [4:0]  loop_band;
+    logic [6:0]  loop_centre;
+    logic signed [23:0] loop_gain;
+    logic [6:0]  loop_fine;
+    logic signed [23:0] phase_error;
+    logic [23:0] theta;
+    logic [17:0] dither_gain;
+    logic signed [23:0] gain;
+    logic        theta_valid;
+
+    // Core outputs that heist_top does not use
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [4:0]  core_cb;
+    logic        core_sw_sel;
+    logic        core_sw_force;
+    logic        core_code_illegal;
+    logic        core_tracking;
+    logic        core_parity;
+    logic [3:0]  core_count;
+    logic signed [43:0] core_control;
+    logic        search_busy;
+    logic        estimate_busy;
+    /* verilator lint_on UNUSEDSIGNAL */
+
+    logic [2:0]  activity_count;
+    logic        activity;
+    logic        stopped;
+    logic        force_dco;
+    logic [4:0]  hold_band;
+    logic [6:0]  hold_fine;
+    logic [1:0]  hold_sync;
+    logic        hold_request;
+
+    logic [4:0]  code_band;
+    logic [6:0]  code_fine;
+
+    // Release reset in step with ckr
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign running = reset_sync[1];
+
+    // Registers
+    regs #(
+        .RESET_FCW                (RESET_FCW),
+        .RESET_CONTROL            (RESET_CONTROL),
+        .RESET_ACQ_CYCLES         (RESET_ACQ_CYCLES),
+        .RESET_PRESET_BAND        (RESET_PRESET_BAND),
+        .RESET_PRESET_FINE        (RESET_PRESET_FINE),
+        .RESET_PRESET_GAIN        (RESET_PRESET_GAIN),
+        .RESET_PRESET_DITHER_GAIN (RESET_PRESET_DITHER_GAIN),
+        .RESET_PRESET_PHASE       (RESET_PRESET_PHASE)
+    ) registers (
+        .clk                (clk),
+        .rst_n              (running),
+        .reg_write          (reg_write),
+        .reg_address        (reg_address),
+        .reg_write_data     (reg_write_data),
+        .reg_read_data      (reg_read_data),
+        .locked             (locked),
+        .lock_lost          (lock_lost),
+        .holdover           (holdover),
+        .cal_fail           (cal_fail),
+        .state              (state),
+        .band               (cb),
+        .fine               (fb),
+        .fcw_active         (fcw_active),
+        .kdco_hz            (kdco_hz),
+        .gain               (gain),
+        .dither_gain        (dither_gain),
+        .fcw                (fcw_register),
+        .fcw_written        (fcw_written),
+        .enable             (enable),
+        .preset_start       (preset_start),
+        .dither_enable      (dither_enable),
+        .hold_code          (hold_code),
+        .acq_cycles         (acq_cycles),
+        .preset_band        (preset_band),
+        .preset_fine        (preset_fine),
+        .preset_gain        (preset_gain),
+        .preset_dither_gain (preset_dither_gain),
+        .preset_phase       (preset_phase),
+        .clear_lock_lost    (clear_lock_lost),
+        .word_refused       (word_refused)
+    );
+
+    // Sequencer
+    assign error_small = phase_error < SMALL_ERROR && phase_error > -SMALL_ERROR;
+
+    sequencer #(
+        .RESET_BAND (RESET_BAND),
+        .RESET_FINE (RESET_FINE)
+    ) control (
+        .clk            (clk),
+        .rst_n          (running),
+        .enable         (enable),
+        .preset_start   (preset_start),
+        .hold_code      (hold_code),
+        .fcw_register   (fcw_register),
+        .fcw_written    (fcw_written),
+        .hold_request   (hold_request),
+        .search_done    (search_done),
+        .search_fail    (search_fail),
+        .estimate_done  (estimate_done),
+        .estimate_fail  (estimate_fail),
+        .locked         (lock_found),
+        .loss           (loss),
+        .error_small    (error_small),
+        .loop_fine      (loop_fine),
+        .loop_band      (loop_band),
+        .gain           (gain),
+        .state          (state),
+        .fcw_active     (fcw_active),
+        .from_preset    (from_preset),
+        .offset_armed   (offset_armed),
+        .search_start   (search_start),
+        .estimate_start (estimate_start),
+        .restart        (restart),
+        .realign        (realign),
+        .freeze         (freeze),
+        .learn_allow    (learn_allow),
+        .lock_enable    (lock_enable),
+        .lock_pause     (lock_pause),
+        .spine_dco      (spine_dco),
+        .force_dco      (force_hold),
+        .cal_fail       (cal_fail),
+        .restore_band   (restore_band),
+        .restore_fine   (restore_fine)
+    );
+
+    // Search the band, then estimate the gain in it
+    band_search search (
+        .clk    (clk),
+        .rst_n  (running),
+        .start  (search_start),
+        .valid  (theta_valid),
+        .theta  (theta),
+        .fcw    (fcw_active),
+        .band   (search_band),
+        .busy   (search_busy),
+        .done   (search_done),
+        .fail   (search_fail)
+    );
+
+    gain_estimate estimate (
+        .clk         (clk),
+        .rst_n       (running),
+        .start       (estimate_start),
+        .valid       (theta_valid),
+        .theta       (theta),
+        .fcw         (fcw_active),
+        .fine        (estimate_fine),
+        .busy        (estimate_busy),
+        .done        (estimate_done),
+        .fail        (estimate_fail),
+        .gain        (estimate_gain),
+        .fine_target (estimate_target),
+        .kdco_hz     (kdco_hz)
+    );
+
+    // Choose the loop's start values
+    assign select_preset = state == IDLE ? preset_start : from_preset;
+    assign loop_band     = select_preset ? preset_band : search_band;
+    assign loop_centre   = select_preset ? preset_fine : estimate_target;
+    assign loop_gain     = select_preset ? $signed(preset_gain) : estimate_gain;
+
+    // Loop core
+    heist_logic #(
+        .LEARN_SHIFT (10)
+    ) core (
+        .clk                (clk),
+        .rst_n              (rst_n),
+        .q                  (q),
+        .q_lsb              (q_lsb),
+        .q_lsb_fall         (q_lsb_fall),
+        .rv                 (rv),
+        .fcw                (state == IDLE ? fcw_register : fcw_active),
+        .preset_band        (loop_band),
+        .preset_fine        (loop_centre),
+        .preset_gain        (loop_gain),
+        .preset_dither_gain (preset_dither_gain),
+        .preset_phase       (offset_armed ? preset_phase : 24'd0),
+        .acq_cycles         (acq_cycles),
+        .dither_enable      (dither_enable && !hold_code),
+        .freeze             (freeze),
+        .restart            (restart),
+        .realign            (realign),
+        .learn_enable       (learn_allow),
+        .cb                 (core_cb),
+        .fb                 (loop_fine),
+        .dither             (dither),
+        .sw_sel             (core_sw_sel),
+        .sw_force           (core_sw_force),
+        .phase_error        (phase_error),
+        .code_illegal       (core_code_illegal),
+        .tracking           (core_tracking),
+        .parity             (core_parity),
+        .count              (core_count),
+        .theta              (theta),
+        .dither_gain        (dither_gain),
+        .gain               (gain),
+        .control            (core_control),
+        .valid              (theta_valid)
+    );
+
+    // Detect lock
+    // The core's phase error is registered, so a pause lasts one cycle longer here.
+    always_ff @(posedge clk or negedge running) begin
+        if (!running) lock_pause_late <= 1'b0;
+        else          lock_pause_late <= lock_pause;
+    end
+
+    lock_detect lock (
+        .clk         (clk),
+        .rst_n       (running),
+        .enable      (lock_enable),
+        .pause       (lock_pause || lock_pause_late),
+        .clear_lost  (clear_lock_lost),
+        .phase_error (phase_error),
+        .locked      (lock_found),
+        .loss        (loss),
+        .lock_lost   (lock_lost)
+    );
+
+    // Toggle reference activity every eight ckr cycles
+    // Each level lasts 16 ns, longer than a div16 period at the slowest DCO code, so div16
+    // samples every level and the toggle can never alias to a constant.
+    always_ff @(posedge clk or negedge running) begin
+        if (!running) begin
+            activity_count <= '0;
+            activity       <= 1'b0;
+        end else begin
+            activity_count <= activity_count + 1'b1;
+            if (activity_count == 3'd7) activity <= !activity;
+        end
+    end
+
+    watchdog guard (
+        .div16        (div16),
+        .rst_n        (rst_n),
+        .activity     (activity),
+        .restore_band (restore_band),
+        .restore_fine (restore_fine),
+        .stopped      (stopped),
+        .force_dco    (force_dco),
+        .hold_band    (hold_band),
+        .hold_fine    (hold_fine)
+    );
+
+    // Bring the stop into the ckr domain, set at once and released on ckr
+    // The filter must be frozen from the first ckr edge after the reference returns, so the
+    // request is asserted asynchronously and only its release is synchronised.
+    always_ff @(posedge clk or posedge stopped) begin
+        if (stopped) hold_sync <= 2'b11;
+        else         hold_sync <= {hold_sync[0], 1'b0};
+    end
+
+    assign hold_request = hold_sync[1] && running;
+
+    // Pick the DCO code for the state
+    always_comb begin
+        case (state)
+            IDLE:     {code_band, code_fine} = preset_start ? {preset_band, preset_fine} : {RESET_BAND, RESET_FINE};
+            SEARCH:   {code_band, code_fine} = {search_band, SEARCH_FINE};
+            ESTIMATE: {code_band, code_fine} = {search_band, estimate_fine};
+            ACQUIRE,
+            TRACK:    {code_band, code_fine} = {loop_band, loop_fine};
+            SWITCH,
+            HOLDOVER: {code_band, code_fine} = {restore_band, restore_fine};
+            default:  {code_band, code_fine} = {RESET_BAND, RESET_FINE};
+        endcase
+    end
+
+    // Drive the DCO and the switch
+    // While the watchdog holds, the code comes from the div16 domain because ckr has stopped.
+    assign cb       = stopped ? hold_band : code_band;
+    assign fb       = stopped ? hold_fine : code_fine;
+    assign sw_sel   = spine_dco || (state == IDLE && enable && preset_start);
+    assign sw_force = force_dco || force_hold;
+    assign holdover = stopped || state == HOLDOVER;
+    assign locked   = lock_found && !holdover;
+
+endmodule

@@ -1,0 +1,284 @@
+// Start-up and band-change sequencer
+
+module sequencer #(
+    parameter logic [4:0] RESET_BAND      = 5'd24,
+    parameter logic [6:0] RESET_FINE      = 7'd64,
+    parameter int         SWITCH_CYCLES   = 4,
+    parameter int         RESUME_CYCLES   = 16,
+    parameter int         SATURATE_CYCLES = 8,
+    parameter int         LEARN_PAUSE     = 64,
+    parameter int         ACQUIRE_LIMIT   = 255,
+    parameter int         FINE_GUARD      = 8,
+    parameter int         GAIN_WIDTH      = 24,
+    parameter int         GAIN_FRACTION   = 12
+) (
+    input  logic                         clk,
+    input  logic                         rst_n,
+    input  logic                         enable,
+    input  logic                         preset_start,
+    input  logic                         hold_code,
+    input  logic [18:0]                  fcw_register,
+    input  logic                         fcw_written,
+    input  logic                         hold_request,
+    input  logic                         search_done,
+    input  logic                         search_fail,
+    input  logic                         estimate_done,
+    input  logic                         estimate_fail,
+    input  logic                         locked,
+    input  logic                         loss,
+    input  logic                         error_small,
+    input  logic [6:0]                   loop_fine,
+    input  logic [4:0]                   loop_band,
+    input  logic signed [GAIN_WIDTH-1:0] gain,
+    output logic [3:0]                   state,
+    output logic [18:0]                  fcw_active,
+    output logic                         from_preset,
+    output logic                         offset_armed,
+    output logic                         search_start,
+    output logic                         estimate_start,
+    output logic                         restart,
+    output logic                         realign,
+    output logic                         freeze,
+    output logic                         learn_allow,
+    output logic                         lock_enable,
+    output logic                         lock_pause,
+    output logic                         spine_dco,
+    output logic                         force_dco,
+    output logic                         cal_fail,
+    output logic [4:0]                   restore_band,
+    output logic [6:0]                   restore_fine
+);
+
+    localparam logic [3:0] IDLE     = 4'd0;
+    localparam logic [3:0] SWITCH   = 4'd1;
+    localparam logic [3:0] SEARCH   = 4'd2;
+    localparam logic [3:0] ESTIMATE = 4'd3;
+    localparam logic [3:0] ACQUIRE  = 4'd4;
+    localparam logic [3:0] TRACK    = 4'd5;
+    localparam logic [3:0] HOLDOVER = 4'd6;
+    localparam logic [3:0] FAIL     = 4'd7;
+
+    localparam int PRODUCT_WIDTH = GAIN_WIDTH + 21;
+
+    logic [7:0]  wait_count;
+    logic [6:0]  pause_count;
+    logic [3:0]  saturate_count;
+    logic        word_locked;
+    logic signed [19:0]              word_change;
+    logic signed [PRODUCT_WIDTH-1:0] fine_change;
+    logic signed [PRODUCT_WIDTH-1:0] fine_predicted;
+    logic        word_in_band;
+    logic        saturated;
+    logic        loop_running;
+    logic        resume_time;
+    logic [10:0] fine_sum;
+    logic [3:0]  sum_count;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [10:0] fine_rounded;
+    /* verilator lint_on UNUSEDSIGNAL */
+    logic        resume_track;
+
+    // Predict the fine code for a new word from the present gain
+    assign word_change    = $signed({1'b0, fcw_register}) - $signed({1'b0, fcw_active});
+    assign fine_change    = (PRODUCT_WIDTH'(gain) * PRODUCT_WIDTH'(word_change) +
+                             (PRODUCT_WIDTH'(1) <<< (GAIN_FRACTION + 14))) >>> (GAIN_FRACTION + 15);
+    assign fine_predicted = fine_change + PRODUCT_WIDTH'({1'b0, loop_fine});
+    assign word_in_band   = fine_predicted >= PRODUCT_WIDTH'(FINE_GUARD) &&
+                            fine_predicted <= PRODUCT_WIDTH'(127 - FINE_GUARD);
+    assign saturated      = loop_fine == 7'd0 || loop_fine == 7'd127;
+
+    // Start from the presets straight out of reset, or on the first enable
+    assign restart = (state == IDLE && enable && preset_start && !hold_request) ||
+                     (state == ESTIMATE && estimate_done && !estimate_fail && !fcw_written && !hold_request);
+
+    // Leave holdover after 16 cycles of reference
+    // Tracking resumes only in a band locked for the present word. RR is set to thetaV by the
+    // realign on the way out, while the filter is still frozen, and the integrator is kept.
+    assign resume_time  = state == HOLDOVER && !hold_request && wait_count == 8'(RESUME_CYCLES - 1);
+    assign resume_track = enable && !cal_fail && ((word_locked && fcw_register == fcw_active) || from_preset);
+    assign realign      = resume_time && resume_track;
+
+    assign loop_running = state == ACQUIRE || state == TRACK;
+    assign fine_rounded = fine_sum + 11'd8 + 11'(loop_fine);
+    assign freeze       = hold_code || hold_request || !loop_running;
+    assign lock_enable  = (loop_running || state == HOLDOVER) && !hold_code;
+    assign lock_pause   = state == HOLDOVER || hold_request || realign;
+    assign learn_allow  = state == TRACK && locked && error_small && pause_count == '0;
+    assign force_dco    = state == HOLDOVER;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state          <= IDLE;
+            fcw_active     <= '0;
+            from_preset    <= 1'b0;
+            search_start   <= 1'b0;
+            estimate_start <= 1'b0;
+            offset_armed   <= 1'b0;
+            spine_dco      <= 1'b0;
+            cal_fail       <= 1'b0;
+            wait_count     <= '0;
+            pause_count    <= '0;
+            saturate_count <= '0;
+            word_locked    <= 1'b0;
+            restore_band   <= RESET_BAND;
+            restore_fine   <= RESET_FINE;
+            fine_sum       <= '0;
+            sum_count      <= '0;
+        end else begin
+            search_start   <= 1'b0;
+            estimate_start <= 1'b0;
+            if (pause_count != '0) pause_count <= pause_count - 1'b1;
+
+            // Keep the last locked code for holdover, as the mean of 16 tracking cycles
+            // The mean leaves out the proportional path's cycle-to-cycle steps, so holdover
+            // runs at the average locked frequency and resumes without a kick.
+            if (state == TRACK && locked && !hold_request && !hold_code) begin
+                sum_count <= sum_count + 1'b1;
+                if (sum_count == 4'd15) begin
+                    restore_band <= loop_band;
+                    restore_fine <= fine_rounded[10:4];
+                    fine_sum     <= '0;
+                end else begin
+                    fine_sum <= fine_sum + 11'(loop_fine);
+                end
+            end else begin
+                sum_count <= '0;
+                fine_sum  <= '0;
+            end
+
+            // Enter holdover from any state while the reference is missing
+            if (hold_request && state != HOLDOVER) begin
+                state      <= HOLDOVER;
+                wait_count <= '0;
+            end else begin
+                case (state)
+                    IDLE: begin
+                        if (enable && preset_start) begin
+                            state       <= ACQUIRE;
+                            fcw_active  <= fcw_register;
+                            from_preset  <= 1'b1;
+                            offset_armed <= 1'b1;
+                            spine_dco    <= 1'b1;
+                            pause_count <= 7'(LEARN_PAUSE);
+                        end else if (enable) begin
+                            state      <= SWITCH;
+                            wait_count <= '0;
+                        end
+                    end
+
+                    // Move the spine to fref, then latch the word and search
+                    SWITCH: begin
+                        spine_dco  <= 1'b0;
+                        wait_count <= wait_count + 1'b1;
+                        if (wait_count == 8'(SWITCH_CYCLES - 1)) begin
+                            state        <= SEARCH;
+                            fcw_active   <= fcw_register;
+                            from_preset  <= 1'b0;
+                            offset_armed <= 1'b0;
+                            word_locked  <= 1'b0;
+                            search_start <= 1'b1;
+                        end
+                    end
+
+                    // A new word restarts the search until the spine is back on the DCO
+                    SEARCH, ESTIMATE: begin
+                        if (fcw_written) begin
+                            state        <= SEARCH;
+                            fcw_active   <= fcw_register;
+                            search_start <= 1'b1;
+                        end else if (state == SEARCH && search_done) begin
+                            if (search_fail) begin
+                                state    <= FAIL;
+                                cal_fail <= 1'b1;
+                            end else begin
+                                state          <= ESTIMATE;
+                                estimate_start <= 1'b1;
+                            end
+                        end else if (state == ESTIMATE && estimate_done) begin
+                            if (estimate_fail) begin
+                                state    <= FAIL;
+                                cal_fail <= 1'b1;
+                            end else begin
+                                state       <= ACQUIRE;
+                                wait_count  <= '0;
+                                pause_count <= 7'(LEARN_PAUSE);
+                            end
+                        end
+                    end
+
+                    // Acquire, then move the spine back once locked
+                    ACQUIRE: begin
+                        if (!from_preset && fcw_written) begin
+                            state        <= SEARCH;
+                            fcw_active   <= fcw_register;
+                            search_start <= 1'b1;
+                        end else if (locked) begin
+                            state          <= TRACK;
+                            spine_dco      <= 1'b1;
+                            word_locked    <= 1'b1;
+                            saturate_count <= '0;
+                        end else if (!from_preset) begin
+                            if (wait_count != 8'(ACQUIRE_LIMIT)) wait_count <= wait_count + 1'b1;
+                            else begin
+                                state    <= FAIL;
+                                cal_fail <= 1'b1;
+                            end
+                        end
+                    end
+
+                    // Follow in-band words; leave the band on a far word, saturation or loss
+                    TRACK: begin
+                        // Count saturated cycles up and others down, because the
+                        // proportional path and the dither pull the code off the end
+                        if (saturated)                   saturate_count <= saturate_count + 1'b1;
+                        else if (saturate_count != '0)   saturate_count <= saturate_count - 1'b1;
+
+                        if (loss || (saturated && saturate_count == 4'(SATURATE_CYCLES - 1))) begin
+                            state      <= SWITCH;
+                            wait_count <= '0;
+                        end else if (fcw_register != fcw_active) begin
+                            if (word_in_band) begin
+                                fcw_active  <= fcw_register;
+                                pause_count <= 7'(LEARN_PAUSE);
+                            end else begin
+                                state      <= SWITCH;
+                                wait_count <= '0;
+                            end
+                        end
+                    end
+
+                    HOLDOVER: begin
+                        wait_count <= hold_request ? '0 : wait_count + 1'b1;
+                        if (resume_time) begin
+                            wait_count   <= '0;
+                            offset_armed <= 1'b0;
+                            pause_count  <= 7'(LEARN_PAUSE);
+                            if (!enable)                    state <= IDLE;
+                            else if (cal_fail)              state <= FAIL;
+                            else if (!resume_track)         state <= SWITCH;
+                            else if (from_preset && !word_locked) state <= ACQUIRE;
+                            else                            state <= TRACK;
+                        end
+                    end
+
+                    // Stay on fref until a new word or a disable
+                    FAIL: begin
+                        spine_dco <= 1'b0;
+                        if (!enable) begin
+                            state    <= IDLE;
+                            cal_fail <= 1'b0;
+                        end else if (fcw_written) begin
+                            state        <= SEARCH;
+                            fcw_active   <= fcw_register;
+                            search_start <= 1'b1;
+                            cal_fail     <= 1'b0;
+                        end
+                    end
+
+                    default: state <= IDLE;
+                endcase
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,70 @@
+// Loss-of-reference watchdog
+
+module watchdog #(
+    parameter int STOP_CYCLES  = 8,
+    parameter int FORCE_CYCLES = 10
+) (
+    input  logic       div16,
+    input  logic       rst_n,
+    input  logic       activity,
+    input  logic [4:0] restore_band,
+    input  logic [6:0] restore_fine,
+    output logic       stopped,
+    output logic       force_dco,
+    output logic [4:0] hold_band,
+    output logic [6:0] hold_fine
+);
+
+    logic [1:0] reset_sync;
+    logic       running;
+    logic [2:0] activity_sync;
+    logic [3:0] count;
+    logic       armed;
+
+    // Release reset in step with div16
+    always_ff @(posedge div16 or negedge rst_n) begin
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign running = reset_sync[1];
+
+    // Count div16 cycles since the activity toggle last changed
+    // Counting starts at the first change, so a slow start of ckr after reset is not a stop.
+    always_ff @(posedge div16 or negedge running) begin
+        if (!running) begin
+            activity_sync <= '0;
+            count         <= '0;
+            armed         <= 1'b0;
+        end else begin
+            activity_sync <= {activity_sync[1:0], activity};
+            if (activity_sync[2] != activity_sync[1]) begin
+                count <= '0;
+                armed <= 1'b1;
+            end else if (armed && count != 4'hf) begin
+                count <= count + 1'b1;
+            end
+        end
+    end
+
+    // Restore the code first, then force the spine to the DCO
+    // The restore code comes from the ckr domain without a synchroniser. It is taken only
+    // after eight div16 cycles without reference activity, so ckr has stopped and the code
+    // has been still for that long.
+    always_ff @(posedge div16 or negedge running) begin
+        if (!running) begin
+            stopped   <= 1'b0;
+            force_dco <= 1'b0;
+            hold_band <= '0;
+            hold_fine <= '0;
+        end else begin
+            if (count == 4'(STOP_CYCLES - 1) && activity_sync[2] == activity_sync[1]) begin
+                hold_band <= restore_band;
+                hold_fine <= restore_fine;
+            end
+            stopped   <= count >= 4'(STOP_CYCLES - 1) && activity_sync[2] == activity_sync[1];
+            force_dco <= count >= 4'(FORCE_CYCLES - 1) && activity_sync[2] == activity_sync[1];
+        end
+    end
+
+endmodule
