@@ -8,16 +8,22 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import kitcells  # noqa: E402
+from measure.frequency import duty_cycle  # noqa: E402
+from measure.waveform import read_wrdata  # noqa: E402
 
 COARSE_BITS = 5
 FINE_BITS = 7
-BUFFER = "BUFx4_ASAP7_75t_R"
-CYCLES = 2
+BUFFER = "INVx1_ASAP7_75t_R"
+CYCLES = 1
+WAVE_CYCLES = 4
 SETTLE_CYCLES = 0.5
-# The varactor banks load their bit lines heavily, and the kit buffer takes about
-# 0.5 ns to bring the cb4 line to 90%, so each bit waits in proportion to its weight.
-LINE_SETTLE = 60e-12
+# At ss and 125 C the kit inverter brings a one-fin fine line to 90% in 50 ps and the
+# cb4 line, with its 384 switch fins, in 0.29 ns, so each bit waits a fixed delay and a
+# time in proportion to its weight.
+LINE_DELAY = 60e-12
+LINE_SETTLE = 20e-12
 STARTUP = 0.4e-9
 # Every deck starts at code 0, because the operating point with .ic failed to converge
 # at some codes, and moves to its first code after LEAD.
@@ -49,7 +55,7 @@ def header_vdd(header):
 
 def guess_hz(cb, fb):
     """Return a rough typical frequency, used only to size each run."""
-    return 7.4e9 / (1.0 + 0.125 * (cb + fb / 64.0))
+    return 6.7e9 / (1.0 + 0.174 * (cb + fb / 92.0))
 
 
 def check_code(cb, fb):
@@ -61,7 +67,7 @@ def bench_circuit(vdd):
     """Return the testbench around one dco instance: supply, bank drivers and loads."""
     lines = ["Vsupply vdd 0 {vdd}"]
 
-    # Drive each bank line through a kit buffer and 2 fF of wire
+    # Drive each bank line as the tile does, through a kit inverter and 2 fF of wire
     lines.append("* bank drivers")
     for name in [f"cb{i}" for i in range(COARSE_BITS)] + [f"fb{i}" for i in range(FINE_BITS)]:
         lines.append(f"R{name} {name}_source {name}_in 1k")
@@ -100,14 +106,14 @@ def line_settle(previous, code):
     settle = 0.0
     for bit in range(COARSE_BITS):
         if (previous[0] ^ code[0]) >> bit & 1:
-            settle = max(settle, LINE_SETTLE * 2**bit)
+            settle = max(settle, LINE_DELAY + LINE_SETTLE * 2**bit)
     for bit in range(FINE_BITS):
         if (previous[1] ^ code[1]) >> bit & 1:
-            settle = max(settle, LINE_SETTLE * 2 ** (bit - FINE_BITS + 1))
+            settle = max(settle, LINE_DELAY + LINE_SETTLE * 2 ** (bit - FINE_BITS + 3))
     return settle
 
 
-def schedule(codes, slow):
+def schedule(codes, slow, cycles=CYCLES):
     """Return (cb, fb, start, settle, end) slots that hold each code long enough."""
     slots, time = [], 0.0
     for number, (cb, fb) in enumerate(codes):
@@ -117,27 +123,29 @@ def schedule(codes, slow):
         else:
             settle = line_settle(codes[number - 1], (cb, fb))
         settle += SETTLE_CYCLES / slowest
-        length = settle + (CYCLES + 1) / slowest
+        length = settle + (cycles + 1) / slowest
         slots.append((cb, fb, time, time + settle, time + length))
         time += length
     return slots
 
 
 def bit_source(name, levels, slots, vdd):
-    """Return a PWL source that steps one bank bit at each slot boundary."""
-    points = [(0.0, 0.0)]
+    """Return a PWL source that steps one bank bit at each slot boundary.
+
+    The source drives the bit's inverter, so it is low while the bit is high."""
+    points = [(0.0, vdd)]
     if levels[0]:
-        points += [(LEAD, 0.0), (LEAD + EDGE, vdd)]
+        points += [(LEAD, vdd), (LEAD + EDGE, 0.0)]
     for number in range(1, len(slots)):
         if levels[number] != levels[number - 1]:
             edge = slots[number][2]
-            points.append((edge, vdd * levels[number - 1]))
-            points.append((edge + EDGE, vdd * levels[number]))
+            points.append((edge, vdd * (1 - levels[number - 1])))
+            points.append((edge + EDGE, vdd * (1 - levels[number])))
     text = " ".join(f"{t:.6g} {v:.4g}" for t, v in points)
     return f"V{name} {name}_source 0 pwl({text})"
 
 
-def write_deck(path, slots, header, netlist, kitcells_file, vdd, speed):
+def write_deck(path, slots, header, netlist, kitcells_file, vdd, speed, cycles=CYCLES, waves=None):
     """Write one deck that steps through every slot in one transient run."""
     threshold = vdd / 2
     fastest = max(guess_hz(cb, fb) for cb, fb, *_ in slots) * speed
@@ -163,15 +171,17 @@ def write_deck(path, slots, header, netlist, kitcells_file, vdd, speed):
         lines.append(f"let first{number} = -1")
         lines.append(f"let last{number} = -1")
         lines.append(f"meas tran first{number} when v(p0)={threshold} rise=1 td={settle:.6g}")
-        lines.append(f"meas tran last{number} when v(p0)={threshold} rise={CYCLES + 1} td={settle:.6g}")
+        lines.append(f"meas tran last{number} when v(p0)={threshold} rise={cycles + 1} td={settle:.6g}")
         lines.append(f"echo \"code {number} {cb} {fb} $&first{number} $&last{number} {end:.6g}\"")
+    if waves is not None:
+        lines += ["set wr_vecnames", "set wr_singlescale", f"wrdata {waves} v(ckv)"]
     lines.append("echo \"runs done\"")
     lines.append(".endc")
     lines.append(".end")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def run_deck(path):
+def run_deck(path, cycles=CYCLES):
     """Run one deck and return {index: Hz} for every code whose measures found their events."""
     folder = Path(path).parent
     log_path = Path(path).with_suffix(".log")
@@ -183,10 +193,10 @@ def run_deck(path):
     text = log_path.read_text(errors="replace")
     if result.returncode != 0:
         raise RuntimeError(f"ngspice did not finish {path} (exit {result.returncode}), see {log_path}")
-    return parse_log(text, f"{log_path}")
+    return parse_log(text, f"{log_path}", cycles)
 
 
-def parse_log(text, name="the log"):
+def parse_log(text, name="the log", cycles=CYCLES):
     """Return {index: Hz} from a run's echo lines, for every code whose edges fell in its slot."""
     if "runs done" not in text:
         raise RuntimeError(f"ngspice did not finish, see {name}")
@@ -199,7 +209,7 @@ def parse_log(text, name="the log"):
             raise RuntimeError(f"{name}: unreadable line {match.group(0)!r}") from None
         # A code whose last edge falls in the next slot is taken as missed
         if 0 < first < last <= end:
-            found[number] = CYCLES / (last - first)
+            found[number] = cycles / (last - first)
     return found
 
 
@@ -236,13 +246,8 @@ def run_codes(pending, folder, tag, slow, speed, header, netlist, kitcells_file,
     return results
 
 
-def frequencies(codes, folder, header, netlist, kitcells_file=None, processes=2):
-    """Return the DCO frequency in Hz for each (cb, fb) in codes."""
-    codes = [(int(cb), int(fb)) for cb, fb in codes]
-    if not codes:
-        raise ValueError("no codes given")
-    for cb, fb in codes:
-        check_code(cb, fb)
+def prepare(folder, header, netlist, kitcells_file):
+    """Make the run folder with its ngspice start-up file and return resolved inputs and vdd."""
     folder = Path(folder).resolve()
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -252,8 +257,17 @@ def frequencies(codes, folder, header, netlist, kitcells_file=None, processes=2)
         spiceinit.write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {bsimcmg}\n")
     if kitcells_file is None:
         kitcells_file = kitcells.extract([BUFFER], folder / "kitcells.sp")
-    kitcells_file = Path(kitcells_file).resolve()
-    vdd = header_vdd(header)
+    return folder, header, netlist, Path(kitcells_file).resolve(), header_vdd(header)
+
+
+def frequencies(codes, folder, header, netlist, kitcells_file=None, processes=2):
+    """Return the DCO frequency in Hz for each (cb, fb) in codes."""
+    codes = [(int(cb), int(fb)) for cb, fb in codes]
+    if not codes:
+        raise ValueError("no codes given")
+    for cb, fb in codes:
+        check_code(cb, fb)
+    folder, header, netlist, kitcells_file, vdd = prepare(folder, header, netlist, kitcells_file)
 
     # Scale the slot lengths from the fastest code on a long run
     slow, speed = SLOW_FACTOR, FAST_FACTOR
@@ -283,6 +297,76 @@ def frequencies(codes, folder, header, netlist, kitcells_file=None, processes=2)
         missed = ", ".join(f"cb={cb} fb={fb}" for _, (cb, fb) in pending)
         raise RuntimeError(f"no frequency measured for {missed}")
     return [results[index] for index in range(len(codes))]
+
+
+def ckv_duty_pct(time, value, level, start, stop, cycles=WAVE_CYCLES):
+    """Return ckv's high time as a share of its period in percent, over whole cycles in the window."""
+    return 100.0 * duty_cycle(time, value, level, start=start, stop=stop, min_cycles=cycles)
+
+
+def band_for(target_hz, high, low):
+    """Return (band, fine) that give target_hz nearest the middle of a band's fine range.
+
+    high[b] and low[b] are band b's frequencies at fine code 0 and at the top fine code.
+    The fine code is interpolated in period, which the switched capacitance moves evenly."""
+    if len(high) != len(low) or not high:
+        raise ValueError(f"{len(high)} band tops against {len(low)} band bottoms")
+    top = 2**FINE_BITS - 1
+    candidates = []
+    for band, (fast, slow) in enumerate(zip(high, low)):
+        if not 0 < slow < fast:
+            raise ValueError(f"band {band} runs from {slow:.6g} to {fast:.6g} Hz")
+        if slow <= target_hz <= fast:
+            share = (1 / target_hz - 1 / fast) / (1 / slow - 1 / fast)
+            candidates.append((abs(share - 0.5), band, share))
+    if not candidates:
+        raise ValueError(f"no band reaches {target_hz / 1e9:.4g} GHz")
+    _, band, share = min(candidates)
+    return band, int(round(share * top))
+
+
+def fine_lsb_hz(upper_hz, lower_hz, codes_apart, at_hz):
+    """Return the fine step in Hz at at_hz from two fine codes of one band codes_apart apart.
+
+    upper_hz belongs to the lower code. The step is taken in period and scaled by at_hz
+    squared, so codes a little away from at_hz give its step all the same."""
+    if codes_apart <= 0:
+        raise ValueError(f"codes must lie apart, got {codes_apart}")
+    if not upper_hz > lower_hz > 0:
+        raise ValueError(f"the higher code must give the lower frequency ({upper_hz:.6g}, {lower_hz:.6g} Hz)")
+    return at_hz**2 * (1 / lower_hz - 1 / upper_hz) / codes_apart
+
+
+def waveforms(codes, folder, header, netlist, kitcells_file=None, ratio=1.0):
+    """Return (Hz, ckv duty in percent) for each (cb, fb) in codes, from one deck.
+
+    ratio is the measured frequency over guess_hz near these codes, which sets the slot length."""
+    codes = [(int(cb), int(fb)) for cb, fb in codes]
+    if not codes:
+        raise ValueError("no codes given")
+    for cb, fb in codes:
+        check_code(cb, fb)
+    folder, header, netlist, kitcells_file, vdd = prepare(folder, header, netlist, kitcells_file)
+
+    # Run every code in one deck with its ckv waveform
+    slots = schedule(codes, MARGIN * ratio, WAVE_CYCLES)
+    path = folder / "dco_waves.sp"
+    waves = folder / "dco_waves.txt"
+    waves.unlink(missing_ok=True)
+    write_deck(path, slots, header, netlist, kitcells_file, vdd, HEADROOM * ratio, WAVE_CYCLES, waves.name)
+    found = run_deck(path, WAVE_CYCLES)
+    data = read_wrdata(waves, ["v(ckv)"])
+
+    # Take the duty over each slot after its settling time
+    results = []
+    for number, (cb, fb, start, settle, end) in enumerate(slots):
+        if number not in found:
+            raise RuntimeError(f"no frequency measured for cb={cb} fb={fb}, see {path.with_suffix('.log')}")
+        # The run stops at the last slot's end as printed, which can fall a little short
+        stop = min(end, float(data["time"][-1]))
+        duty = ckv_duty_pct(data["time"], data["v(ckv)"], vdd / 2, settle, stop)
+        results.append((found[number], duty))
+    return results
 
 
 if __name__ == "__main__":

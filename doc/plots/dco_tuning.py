@@ -1,9 +1,6 @@
-"""Generates doc/plots/dco_tuning.png, the DCO tuning curves at tt and 25 C.
+"""DCO tuning plot"""
 
-Run it from anywhere with python3 doc/plots/dco_tuning.py. It simulates the dco
-schematic with benches/dcochar.py and takes a few minutes.
-"""
-
+import argparse
 import os
 import sys
 import tempfile
@@ -23,8 +20,12 @@ OUTPUT = ROOT / "doc" / "plots" / "dco_tuning.png"
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Draw the DCO tuning curves at tt, 0.70 V and 25 C.")
+    parser.add_argument("--folder", help="run folder (a new temporary one by default)")
+    folder = parser.parse_args().folder
+    folder = Path(folder) if folder else Path(tempfile.mkdtemp(prefix="dco_tuning_"))
+    folder.mkdir(parents=True, exist_ok=True)
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    folder = Path(tempfile.mkdtemp(prefix="dco_tuning_"))
     print(f"dco_tuning: running in {folder}", flush=True)
 
     # Write a typical-corner header and the cell netlist
@@ -40,20 +41,23 @@ def main():
     # Measure every band at a few fine codes
     bands = 2**dcochar.COARSE_BITS
     codes = [(band, fine) for band in range(bands) for fine in FINE_CODES]
+    print(f"dco_tuning: simulating {len(codes)} codes", flush=True)
     hz = dict(zip(codes, dcochar.frequencies(codes, folder, header, netlist)))
 
     # Draw one line for each band
-    figure, axes = plt.subplots(figsize=(8, 5), dpi=100)
+    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=90)
     colours = plt.cm.viridis([band / (bands - 1) for band in range(bands)])
     for band in range(bands):
         axes.plot(FINE_CODES, [hz[(band, fine)] / 1e9 for fine in FINE_CODES],
-                  color=colours[band], marker=".", linewidth=1)
+                  color=colours[band], marker=".", markersize=3, linewidth=0.8)
     axes.axhspan(2.0, 4.0, color="0.9", zorder=0, label="2.0 to 4.0 GHz")
+    axes.set_yscale("log")
+    axes.set_yticks([1, 1.5, 2, 3, 4, 5, 6, 7])
+    axes.set_yticklabels(["1", "1.5", "2", "3", "4", "5", "6", "7"])
     axes.set_xlabel("fine code fb")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("DCO tuning at tt, 0.70 V, 25 C (coarse code cb = 0 at the top, 31 at the bottom)",
-                   fontsize=10)
-    axes.legend(loc="upper right")
+    axes.set_title("DCO schematic at tt, 0.70 V, 25 C (cb = 0 at the top, 31 at the bottom)", fontsize=8)
+    axes.legend(loc="upper right", fontsize=7)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(OUTPUT)
