@@ -45,21 +45,48 @@ Cdco_s3_mid dco_s3_mid vss {0.15f*cap_scale*wire_scale}
 
 * Hold the flop output
 * The last flop stage floats while its clock is low, which also leaves the
-* operating point undefined, so a weak keeper pair makes it static.
+* operating point undefined, so a weak keeper pair makes it static. The kit
+* has one gate length, so each keeper device is a stack of three 20 nm gates.
 Xdcoholdn dco_q dco_q_b vss vss nfet_lvt nfin=1  $ 1 fin: drives only the keeper
 Xdcoholdp dco_q dco_q_b vdd vdd pfet_lvt nfin=1  $ 1 fin: drives only the keeper
-Xdcokeepn dco_q_b dco_q vss vss nfet nfin=1 l=60n  $ 1 fin, long: the flop overrides it
-Xdcokeepp dco_q_b dco_q vdd vdd pfet nfin=1 l=60n  $ 1 fin, long: the flop overrides it
+Xdcokeepn1 dco_q_b dco_q dcokeep_n1 vss nfet nfin=1  $ 1 fin, three in series: the flop overrides it
+Xdcokeepn2 dcokeep_n1 dco_q dcokeep_n2 vss nfet nfin=1  $ 1 fin, three in series: the flop overrides it
+Xdcokeepn3 dcokeep_n2 dco_q vss vss nfet nfin=1  $ 1 fin, three in series: the flop overrides it
+Xdcokeepp1 dco_q_b dco_q dcokeep_p1 vdd pfet nfin=1  $ 1 fin, three in series: the flop overrides it
+Xdcokeepp2 dcokeep_p1 dco_q dcokeep_p2 vdd pfet nfin=1  $ 1 fin, three in series: the flop overrides it
+Xdcokeepp3 dcokeep_p2 dco_q vdd vdd pfet nfin=1  $ 1 fin, three in series: the flop overrides it
 Cdco_q dco_q vss {0.15f*cap_scale*wire_scale}
+Cdcokeep_n1 dcokeep_n1 vss {0.15f*cap_scale*wire_scale}
+Cdcokeep_n2 dcokeep_n2 vss {0.15f*cap_scale*wire_scale}
+Cdcokeep_p1 dcokeep_p1 vss {0.15f*cap_scale*wire_scale}
+Cdcokeep_p2 dcokeep_p2 vss {0.15f*cap_scale*wire_scale}
 
 * Pass the DCO enable while ckv is low
-Xdcolp dcol_mid dco_q_b vdd vdd pfet_lvt nfin=2  $ 2 fins: drives the gate, the reference flop and ack
-Xdcolpc ack ckv dcol_mid vdd pfet_lvt nfin=2  $ 2 fins: drives the gate, the reference flop and ack
-Xdcolnc ack ckv_b dcol_nmid vss nfet_lvt nfin=2  $ 2 fins: drives the gate, the reference flop and ack
-Xdcoln dcol_nmid dco_q_b vss vss nfet_lvt nfin=2  $ 2 fins: drives the gate, the reference flop and ack
+Xdcolp dcol_mid dco_q_b vdd vdd pfet_lvt nfin=2  $ 2 fins: drives ack, its keeper and the reference flop
+Xdcolpc ack ckv dcol_mid vdd pfet_lvt nfin=2  $ 2 fins: drives ack, its keeper and the reference flop
+Xdcolnc ack ckv_b dcol_nmid vss nfet_lvt nfin=2  $ 2 fins: drives ack, its keeper and the reference flop
+Xdcoln dcol_nmid dco_q_b vss vss nfet_lvt nfin=2  $ 2 fins: drives ack, its keeper and the reference flop
 Cdcol_mid dcol_mid vss {0.15f*cap_scale*wire_scale}
 Cdcol_nmid dcol_nmid vss {0.15f*cap_scale*wire_scale}
 Cack ack vss {0.15f*cap_scale*wire_scale}
+
+* Keep the latch while ckv is high
+* A floating ack would pick up the reference flop, whose input devices it
+* drives, and carry it into the DCO gate.
+Xackbn ack_b ack vss vss nfet_lvt nfin=1  $ 1 fin: drives the keeper and the gate copy
+Xackbp ack_b ack vdd vdd pfet_lvt nfin=1  $ 1 fin: drives the keeper and the gate copy
+Xackkeepp ackkeep_mid ack_b vdd vdd pfet nfin=1  $ 1 fin: keeper only
+Xackkeeppc ack ckv_b ackkeep_mid vdd pfet nfin=1  $ 1 fin: keeper only
+Xackkeepnc ack ckv ackkeep_nmid vss nfet nfin=1  $ 1 fin: keeper only
+Xackkeepn ackkeep_nmid ack_b vss vss nfet nfin=1  $ 1 fin: keeper only
+Cack_b ack_b vss {0.15f*cap_scale*wire_scale}
+Cackkeep_mid ackkeep_mid vss {0.15f*cap_scale*wire_scale}
+Cackkeep_nmid ackkeep_nmid vss {0.15f*cap_scale*wire_scale}
+
+* Copy ack for the DCO gate
+Xackgaten ack_gate ack_b vss vss nfet_lvt nfin=2  $ 2 fins: drives the 6-fin gate input
+Xackgatep ack_gate ack_b vdd vdd pfet_lvt nfin=2  $ 2 fins: drives the 6-fin gate input
+Cack_gate ack_gate vss {0.15f*cap_scale*wire_scale}
 
 * Sample the reference release on rising fref
 * The first stage is a NOR of sel, force and ack, so the reference side
@@ -89,9 +116,17 @@ Cref_s3_mid ref_s3_mid vss {0.15f*cap_scale*wire_scale}
 * Hold the flop output
 Xrefholdn ref_q ref_q_b vss vss nfet_lvt nfin=1  $ 1 fin: drives only the keeper
 Xrefholdp ref_q ref_q_b vdd vdd pfet_lvt nfin=1  $ 1 fin: drives only the keeper
-Xrefkeepn ref_q_b ref_q vss vss nfet nfin=1 l=60n  $ 1 fin, long: the flop overrides it
-Xrefkeepp ref_q_b ref_q vdd vdd pfet nfin=1 l=60n  $ 1 fin, long: the flop overrides it
+Xrefkeepn1 ref_q_b ref_q refkeep_n1 vss nfet nfin=1  $ 1 fin, three in series: the flop overrides it
+Xrefkeepn2 refkeep_n1 ref_q refkeep_n2 vss nfet nfin=1  $ 1 fin, three in series: the flop overrides it
+Xrefkeepn3 refkeep_n2 ref_q vss vss nfet nfin=1  $ 1 fin, three in series: the flop overrides it
+Xrefkeepp1 ref_q_b ref_q refkeep_p1 vdd pfet nfin=1  $ 1 fin, three in series: the flop overrides it
+Xrefkeepp2 refkeep_p1 ref_q refkeep_p2 vdd pfet nfin=1  $ 1 fin, three in series: the flop overrides it
+Xrefkeepp3 refkeep_p2 ref_q vdd vdd pfet nfin=1  $ 1 fin, three in series: the flop overrides it
 Cref_q ref_q vss {0.15f*cap_scale*wire_scale}
+Crefkeep_n1 refkeep_n1 vss {0.15f*cap_scale*wire_scale}
+Crefkeep_n2 refkeep_n2 vss {0.15f*cap_scale*wire_scale}
+Crefkeep_p1 refkeep_p1 vss {0.15f*cap_scale*wire_scale}
+Crefkeep_p2 refkeep_p2 vss {0.15f*cap_scale*wire_scale}
 
 * Pass the reference enable while fref is low
 Xreflp refl_mid ref_q_b vdd vdd pfet_lvt nfin=1  $ 1 fin: drives one gate pair
@@ -119,22 +154,48 @@ Xkeepn keep_nmid en_ref vss vss nfet nfin=1  $ 1 fin: keeper only
 Ckeep_mid keep_mid vss {0.15f*cap_scale*wire_scale}
 Ckeep_nmid keep_nmid vss {0.15f*cap_scale*wire_scale}
 
-* Gate and merge the clocks
-Xgaten1 gate_b ckv gate_n1 vss nfet_lvt nfin=4  $ 4 fins: two in series, matched to the pull-up
-Xgaten2 gate_n1 ack vss vss nfet_lvt nfin=4  $ 4 fins: two in series, matched to the pull-up
-Xgaten3 gate_b fref gate_n3 vss nfet_lvt nfin=6  $ 6 fins: two in series, sets the reference duty
-Xgaten4 gate_n3 en_ref vss vss nfet_lvt nfin=6  $ 6 fins: two in series, sets the reference duty
-Xgatep1 gate_b ckv gate_p vdd pfet_lvt nfin=5  $ 5 fins: balances the ckv edges against the pull-down
-Xgatep2 gate_b ack gate_p vdd pfet_lvt nfin=5  $ 5 fins: balances the ckv edges against the pull-down
-Xgatep3 gate_p fref vdd vdd pfet_lvt nfin=6  $ 6 fins: in series with every pull-up
-Xgatep4 gate_p en_ref vdd vdd pfet_lvt nfin=6  $ 6 fins: in series with every pull-up
+* Gate the DCO
+* Each source has its own NAND, with the enable next to the output and the
+* clock at the bottom of the stack, so an idle clock moves no node of the
+* selected path.
+Xgatean1 gate_a ack_gate gate_an vss nfet_slvt nfin=4  $ 4 fins: two in series, matched to the pull-up
+Xgatean2 gate_an ckv vss vss nfet_slvt nfin=4  $ 4 fins: two in series, matched to the pull-up
+Xgateap1 gate_a ckv vdd vdd pfet_slvt nfin=3  $ 3 fins: balances the two-high pull-down
+Xgateap2 gate_a ack_gate vdd vdd pfet_slvt nfin=2  $ 2 fins: holds gate_a high with the DCO off
+Cgate_a gate_a vss {0.15f*cap_scale*wire_scale}
+Cgate_an gate_an vss {0.15f*cap_scale*wire_scale}
+
+* Gate the reference
+Xgatebn1 gate_b en_ref gate_bn vss nfet_lvt nfin=2  $ 2 fins: 500 MHz only
+Xgatebn2 gate_bn fref vss vss nfet_lvt nfin=2  $ 2 fins: 500 MHz only
+Xgatebp1 gate_b fref vdd vdd pfet_lvt nfin=1  $ 1 fin: 500 MHz only
+Xgatebp2 gate_b en_ref vdd vdd pfet_lvt nfin=2  $ 2 fins: holds gate_b high with the reference off
 Cgate_b gate_b vss {0.15f*cap_scale*wire_scale}
-Cgate_n1 gate_n1 vss {0.15f*cap_scale*wire_scale}
-Cgate_n3 gate_n3 vss {0.15f*cap_scale*wire_scale}
-Cgate_p gate_p vss {0.15f*cap_scale*wire_scale}
+Cgate_bn gate_bn vss {0.15f*cap_scale*wire_scale}
+
+* Buffer the gated reference
+* Two stages keep the fref pull-up, whose strength differs between the fref
+* levels, away from the merge, where the DCO edges would feel it.
+Xrefpassn ref_pass gate_b vss vss nfet_lvt nfin=2  $ 2 fins: 500 MHz only
+Xrefpassp ref_pass gate_b vdd vdd pfet_lvt nfin=2  $ 2 fins: 500 MHz only
+Xrefpassbn ref_pass_b ref_pass vss vss nfet_lvt nfin=3  $ 3 fins: drives the 10-fin merge input
+Xrefpassbp ref_pass_b ref_pass vdd vdd pfet_lvt nfin=3  $ 3 fins: drives the 10-fin merge input
+Cref_pass ref_pass vss {0.15f*cap_scale*wire_scale}
+Cref_pass_b ref_pass_b vss {0.15f*cap_scale*wire_scale}
+
+* Merge the gated clocks
+Xmergen1 merge gate_a merge_n vss nfet_slvt nfin=6  $ 6 fins: two in series, matched to the pull-up
+Xmergen2 merge_n ref_pass_b vss vss nfet_slvt nfin=6  $ 6 fins: two in series, matched to the pull-up
+Xmergep1 merge gate_a vdd vdd pfet_slvt nfin=4  $ 4 fins: drives the output predriver
+Xmergep2 merge ref_pass_b vdd vdd pfet_slvt nfin=4  $ 4 fins: drives the output predriver
+Cmerge merge vss {0.15f*cap_scale*wire_scale}
+Cmerge_n merge_n vss {0.15f*cap_scale*wire_scale}
 
 * Drive the spine input
-Xoutn clk_out gate_b vss vss nfet_slvt nfin=16  $ 16 fins: drives the 108-fin spine input and its wire
-Xoutp clk_out gate_b vdd vdd pfet_slvt nfin=20  $ 20 fins: matches the n edge
+Xpredrivern clk_out_b merge vss vss nfet_slvt nfin=5  $ 5 fins: fan-out of four into the output stage
+Xpredriverp clk_out_b merge vdd vdd pfet_slvt nfin=6  $ 6 fins: matches the n edge
+Cclk_out_b clk_out_b vss {0.15f*cap_scale*wire_scale}
+Xoutn clk_out clk_out_b vss vss nfet_slvt nfin=18  $ 18 fins: drives the 108-fin spine input, and sets the path duty against the 20-fin p
+Xoutp clk_out clk_out_b vdd vdd pfet_slvt nfin=20  $ 20 fins: matches the n edge
 
 .ends clock_switch
