@@ -18,12 +18,12 @@ loop:
 include rtl/rtl.mk
 
 # Build from source and run every test, then the whole sign-off
-# The fref_d sweep runs beside the sign-off and its verdict is read at the end. CI sweeps
-# 3 and 4 GHz; the 2 GHz sweep takes three CPU-hours more and runs in make sweep.
+# The fref_d sweep runs beside the sign-off on the samples that decide it, and its verdict is
+# read at the end. The whole sweeps at every corner run in make sweep.
 check: test
 	@mkdir -p build && rm -f build/sweep.status build/signoff.status
-	@echo "== fref_d sweep at $(TYPICAL), 3 and 4 GHz, started beside the sign-off (build/sweep.log)"
-	@( $(PYTHON) benches/sweep.py --corner $(TYPICAL) --targets 3 4 > build/sweep.log 2>&1; echo $$? > build/sweep.status ) &
+	@echo "== fref_d sweep at $(TYPICAL), decisive samples at 2, 3 and 4 GHz, beside the sign-off (build/sweep.log)"
+	@( $(PYTHON) benches/sweep.py --corner $(TYPICAL) --decisive --jobs 3 > build/sweep.log 2>&1; echo $$? > build/sweep.status ) &
 	@echo "== signoff run, whole"
 	@$(SIGNOFF) run $(CONFIG); echo $$? > build/signoff.status
 	@while [ ! -f build/sweep.status ]; do sleep 20; done
@@ -39,10 +39,16 @@ test-measure:
 	@echo "== measurement code tests"
 	$(PYTHON) -m pytest -q tests
 
-# Sweep fref_d over two ckv periods through counter, retimer and TDC
+# Sweep fref_d over two ckv periods at 2, 3 and 4 GHz at every corner
+# Each corner's summary is kept in build/sweep/CORNER.log, and every corner runs even after a
+# failure, so that the record is whole.
 sweep:
-	@echo "== fref_d sweep through counter, retimer and TDC at $(TYPICAL)"
-	$(PYTHON) benches/sweep.py --corner $(TYPICAL)
+	@mkdir -p build/sweep; failed=0; \
+	for corner in $(CORNERS); do \
+	  echo "== whole fref_d sweep at $$corner, 2, 3 and 4 GHz (build/sweep/$$corner.log)"; \
+	  $(PYTHON) benches/sweep.py --corner $$corner > build/sweep/$$corner.log 2>&1 || failed=1; \
+	  tail -n 20 build/sweep/$$corner.log; \
+	done; test $$failed = 0
 
 signoff:
 	@echo "== signoff run, whole"

@@ -2,8 +2,8 @@
 """Loop bench"""
 
 import argparse
+import importlib.util
 import os
-import re
 import subprocess
 import sys
 import time
@@ -16,34 +16,67 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import dcochar  # noqa: E402
 import kitcells  # noqa: E402
-from measure import lock, power, spur, waveform  # noqa: E402
+from measure import agreement, cycles, leaves, lock, power, spur, waveform  # noqa: E402
 from measure.frequency import crossings, frequency  # noqa: E402
 
 F_REF = 500e6
 FCW = 6.0
 TARGET_HZ = FCW * F_REF
 FINE_OFFSET = 16
+PREFERRED_FINE = (24, 103 - FINE_OFFSET)
+MIN_ROOM = 8
 PHASE_ERROR_UI = 0.5
 STEP_UI = 0.75
-STEP_CYCLE = 5
 LOCK_TOLERANCE_UI = 1 / 8
 LOCK_MIN_CYCLES = 40
 ACQ_CYCLES = 64
-SPUR_FROM_S = 50e-9
 POWER_FROM_S = 20e-9
 HOLD_RUN_S = 8e-9
 HOLD_FROM_S = 3e-9
 DITHER_STEP_S = 5e-12
-MAX_STEP = "5p"
 FREF_EDGE_S = 20e-12
 FREF_DELAY_S = 1e-9
 LOOP_BLOCKS = ["dco", "tdc", "counter", "retimer", "switch"]
+LEAVES = [f"leaf{k}" for k in range(16)]
+TYPICAL = "tt_0p70_25c"
 
-LOGIC_IN = ["rst_n", "ckr"] + [f"q{i}" for i in range(15, -1, -1)] + ["q_lsb", "q_lsb_fall"] + [f"rv{i}" for i in range(3, -1, -1)]
-LOGIC_OUT = [f"lo_cb{i}" for i in range(4, -1, -1)] + [f"lo_fb{i}" for i in range(6, -1, -1)] + ["lo_dither1", "lo_dither0", "lo_sel", "lo_force"]
+# Trap with a 3 ps maximum step at every corner and in every deck. With 5 ps one step at the
+# fref_d edge at ff ends in a singular matrix, and ngspice 45 cannot recover from it, because
+# the OSDI devices restart every retry from the diverged iterate. 3 ps ran the ff slice through.
+MAX_STEP = "3p"
+INTEGRATION = "method=trap"
+
+# The lock run stops once |phiE| has stayed within tolerance for the lock rule's cycles and a
+# margin, and at the latest at LOCK_RUN_S (the 67.7 ns of the first tt run plus 40 cycles would
+# need about 150 ns).
+LOCK_RUN_S = 260e-9
+LOCK_MARGIN_CYCLES = 10
+WATCH_SECONDS = 15
+
+# In-lock run: the step lands on reference cycle STEP_CYCLE of the deck, which must leave at
+# least IN_LOCK_CYCLES traced cycles in lock before it, then 40 cycles for the agreement
+STEP_CYCLE = 20
+IN_LOCK_CYCLES = 8
+AGREEMENT_CYCLES = 40
+AGREEMENT_SLACK = 4
+COUNTED_CYCLES = 10
+SPUR_AFTER_STEP_CYCLES = 20
+STEP_RUN_S = 128e-9
+
+# CPU minutes of the 200 ns whole-transistor lock run with trap and 5 ps steps, from the table
+# "Simulation time of the transistor loop" in the README: tt and ss from the clean-clone run of
+# .ci/run, ff extrapolated from its 20 ns slice because trap stopped its lock run. A corner over
+# CPU_LIMIT_MIN takes the two runs, except the typical corner, whose lock run on transistors is
+# row lock_typical.
+LOCK_RUN_CPU_MIN = {"tt_0p70_25c": 34.2, "ss_0p665_125c": 25.6, "ff_0p735_m40c": 42.0}
+CPU_LIMIT_MIN = 30
+
 TILE_PORTS = ("fref lo_cb0 lo_cb1 lo_cb2 lo_cb3 lo_cb4 lo_fb0 lo_fb1 lo_fb2 lo_fb3 lo_fb4 lo_fb5 lo_fb6 "
               "lo_dither0 lo_dither1 lo_sel lo_force ckr " + " ".join(f"q{i}" for i in range(16)) +
               " q_lsb q_lsb_fall rv0 rv1 rv2 rv3 div16 ack vdd_in 0")
+LOGIC_IN = (["rst_n", "ckr", "div16"] + [f"q{i}" for i in range(15, -1, -1)] + ["q_lsb", "q_lsb_fall"]
+            + [f"rv{i}" for i in range(3, -1, -1)])
+LOGIC_OUT = [f"lo_cb{i}" for i in range(4, -1, -1)] + [f"lo_fb{i}" for i in range(6, -1, -1)] + ["lo_dither1", "lo_dither0", "lo_sel", "lo_force"]
 
 
 def progress(message):
@@ -72,6 +105,7 @@ def find_preset(folder, header, netlist, cells):
         else:
             high = middle
     band = low
+    measured = {}
     for _ in range(3):
         with ThreadPoolExecutor(max_workers=2) as pool:
             upper, lower = pool.map(lambda fine: in_place_hz(folder / f"hold_{band}_{fine}", header, netlist, cells, band, fine),
@@ -81,14 +115,30 @@ def find_preset(folder, header, netlist, cells):
         if gain <= 0:
             raise RuntimeError(f"band {band}: the fine bank does not lower the frequency")
         fine = 32 + (upper - TARGET_HZ) / gain
+        measured[band] = {"band": band, "fine": int(round(fine)), "kdco": gain, "f32": upper, "f96": lower}
+        if PREFERRED_FINE[0] <= fine <= PREFERRED_FINE[1]:
+            return measured[band]
+
         # Move to a faster band below the fine range and to a slower one above it
-        if fine < 24:
-            band -= 1
-        elif fine > 103 - FINE_OFFSET:
-            band += 1
-        else:
-            return {"band": band, "fine": int(round(fine)), "kdco": gain, "f32": upper, "f96": lower}
-    raise RuntimeError("3.0 GHz lies in no band with room for the preset")
+        band = band - 1 if fine < PREFERRED_FINE[0] else band + 1
+        if band in measured:
+            break
+    return roomiest(measured)
+
+
+def roomiest(measured):
+    """Return the preset with the most room for the runs where no band holds 3.0 GHz centrally.
+
+    Both runs push the code up by about FINE_OFFSET (the lock run starts there, the in-lock
+    run's step drives it there), so the upper side counts FINE_OFFSET codes short."""
+    def room(preset):
+        return min(preset["fine"], 127 - FINE_OFFSET - preset["fine"])
+    best = max(measured.values(), key=room, default=None)
+    if best is None or room(best) < MIN_ROOM:
+        raise RuntimeError("3.0 GHz lies in no band with room for the preset")
+    progress(f"no band holds 3.0 GHz between fine codes {PREFERRED_FINE[0]} and {PREFERRED_FINE[1]}, "
+             f"so band {best['band']} at fine {best['fine']} leaves the most room")
+    return best
 
 
 def in_place_hz(folder, header, netlist, cells, band, fine):
@@ -97,7 +147,7 @@ def in_place_hz(folder, header, netlist, cells, band, fine):
     vvp = build_logic(folder, {"band": band, "kdco": 2.5e6}, fine, 0.0, 0, "trace.txt", hold=True)
     deck = write_deck(folder, header, netlist, cells, vvp, HOLD_RUN_S, reference_pwl(HOLD_RUN_S), ["v(xtile.ckv)"])
     run_ngspice(folder, deck)
-    data = waveform.read_wrdata(folder / "waves.txt", ["v(xtile.ckv)"])
+    data = read_waves(folder / "waves.txt", ["v(xtile.ckv)"], HOLD_RUN_S)
     vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
     return frequency(data["time"], data["v(xtile.ckv)"], vdd / 2, start=HOLD_FROM_S)
 
@@ -177,7 +227,7 @@ Alogic [{bits_in}] [{bits_out}] null logic
 Aout [{bits_out}] [{analog_out}] from_logic
 .model from_logic dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=20p t_fall=20p
 
-.option method=trap
+.option {INTEGRATION}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -191,37 +241,43 @@ wrdata waves.txt {" ".join(saves)}
     return path
 
 
-# Integration settings, in the order tried. A run that stops with "timestep too small" is run
-# again with another setting, because the stop comes from the simulator meeting XSPICE events on
-# a fast edge, not from the circuit. At ff damped trap carried the lock run through but stopped
-# the in-lock run, and gear costs about three times as much CPU, so the long lock run tries damped
-# trap first and the short in-lock run gear. Gear is not tried on the lock run, because it would
-# need over an hour of CPU at ff.
-LOCK_INTEGRATION = ("method=trap", "method=trap xmu=0.45")
-STEP_INTEGRATION = ("method=trap", "method=gear", "method=trap xmu=0.45")
+def run_ngspice(folder, deck, watch=None):
+    """Run one deck and return (CPU seconds, True where watch() ended it early).
 
-
-def run_ngspice(folder, deck, integration=LOCK_INTEGRATION):
-    """Run one deck and return the CPU seconds that ngspice used, over every attempt."""
+    watch is asked every WATCH_SECONDS while ngspice runs, and a true answer ends the run.
+    """
     log = folder / "ngspice.log"
-    text, seconds = deck.read_text(), 0.0
-    for attempt, option in enumerate(integration):
-        deck.write_text(re.sub(r"(?m)^\.option method=.*$", f".option {option}", text))
-        with open(log, "w") as out:
-            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-            _, status, usage = os.wait4(process.pid, 0)
-        seconds += usage.ru_utime + usage.ru_stime
-        result = log.read_text(errors="replace")
-        stopped = "Timestep too small" in result
-        if os.waitstatus_to_exitcode(status) == 0 and not stopped and "simulation(s) aborted" not in result:
-            if attempt:
-                progress(f"{folder.name}: ran with .option {option}")
-            return seconds
-        if not stopped:
-            break
-        progress(f"{folder.name}: timestep too small with .option {option}")
-        (folder / f"ngspice.{attempt}.log").write_text(result)
-    raise RuntimeError(f"ngspice failed in {folder}; see {log}")
+    stopped = False
+    with open(log, "w") as out:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        try:
+            while True:
+                pid, status, usage = os.wait4(process.pid, os.WNOHANG if watch else 0)
+                if pid:
+                    break
+                time.sleep(WATCH_SECONDS)
+                if not stopped and watch():
+                    process.terminate()
+                    stopped = True
+        except BaseException:
+            process.kill()
+            os.wait4(process.pid, 0)
+            raise
+    seconds = usage.ru_utime + usage.ru_stime
+    result = log.read_text(errors="replace")
+    if "Timestep too small" in result or "simulation(s) aborted" in result:
+        raise RuntimeError(f"ngspice stopped the run in {folder} with {INTEGRATION} and a {MAX_STEP} step; see {log}")
+    if not stopped and os.waitstatus_to_exitcode(status) != 0:
+        raise RuntimeError(f"ngspice failed in {folder}; see {log}")
+    return seconds, stopped
+
+
+def read_waves(path, saves, stop_s):
+    """Read a run's waveforms and check that the analysis reached its end."""
+    data = waveform.read_wrdata(path, saves)
+    if data["time"][-1] < stop_s * (1 - 1e-6):
+        raise RuntimeError(f"{path} ends at {data['time'][-1] * 1e9:.3f} ns, before {stop_s * 1e9:.3f} ns")
+    return data
 
 
 # Trace of the logic
@@ -229,8 +285,7 @@ def run_ngspice(folder, deck, integration=LOCK_INTEGRATION):
 TRACE_HEADER = "cycle time_ps rv c parity rvn d theta_ui phie_ui fine band g_ui align tracking"
 
 
-def read_trace(path, minimum=10):
-    lines = Path(path).read_text().splitlines()
+def parse_trace(lines, path):
     if not lines or lines[0].split() != TRACE_HEADER.split():
         raise RuntimeError(f"{path} does not start with the trace header")
     rows = []
@@ -239,98 +294,150 @@ def read_trace(path, minimum=10):
         if len(fields) != 14:
             raise RuntimeError(f"{path}: a trace line has {len(fields)} fields, not 14: {line!r}")
         rows.append({"cycle": int(fields[0]), "time": float(fields[1]) * 1e-12, "rv": int(fields[2]),
-                     "code": int(fields[3]), "phie": float(fields[8]), "fine": int(fields[9]),
-                     "band": int(fields[10]), "dither_gain": float(fields[11]), "align": int(fields[12]),
-                     "tracking": int(fields[13])})
+                     "code": int(fields[3]), "rvn": int(fields[5]), "phie": float(fields[8]),
+                     "fine": int(fields[9]), "band": int(fields[10]), "dither_gain": float(fields[11]),
+                     "align": int(fields[12]), "tracking": int(fields[13])})
+    return rows
+
+
+def read_trace(path, minimum=10):
+    rows = parse_trace(Path(path).read_text().splitlines(), path)
     if len(rows) < minimum:
         raise RuntimeError(f"{path}: only {len(rows)} cycles traced")
     return rows
 
 
-def lock_figure(trace):
+def lock_figure(trace, min_cycles=LOCK_MIN_CYCLES, quiet=False):
     """Return the lock time in s, or None where the run gives no figure."""
     loads = [row for row in trace if row["align"]]
     if len(loads) != 1:
-        progress(f"RR was loaded {len(loads)} times, not once, so the lock run gives no figure")
+        if not quiet:
+            progress(f"RR was loaded {len(loads)} times, not once, so the lock run gives no figure")
         return None
     found = lock.lock_time([row["time"] for row in trace], [row["phie"] for row in trace],
-                           LOCK_TOLERANCE_UI, LOCK_MIN_CYCLES)
-    if found is None:
-        progress(f"|phiE| never stayed within {LOCK_TOLERANCE_UI} UI for {LOCK_MIN_CYCLES} cycles to the end")
+                           LOCK_TOLERANCE_UI, min_cycles)
+    if found is None and not quiet:
+        progress(f"|phiE| never stayed within {LOCK_TOLERANCE_UI} UI for {min_cycles} cycles to the end")
     return found
+
+
+def lock_reached(path):
+    """Tell whether the trace so far meets the lock rule with the margin."""
+    # Icarus writes the header with the first row, so an empty file is a run just started
+    lines = path.read_text().splitlines(keepends=True) if path.exists() else []
+    complete = [line for line in lines if line.endswith("\n")]
+    if len(complete) < 2:
+        return False
+    rows = parse_trace(complete, path)
+    return len(rows) > 1 and lock_figure(rows, LOCK_MIN_CYCLES + LOCK_MARGIN_CYCLES, quiet=True) is not None
 
 
 # Runs
 
-def lock_run(folder, header, netlist, cells, preset, stop_s, minimum=10):
+def lock_run(folder, header, netlist, cells, preset, stop_s, minimum=10, early=True):
     folder.mkdir(parents=True, exist_ok=True)
     vvp = build_logic(folder, preset, preset["fine"] + FINE_OFFSET, PHASE_ERROR_UI, ACQ_CYCLES, "trace.txt")
     deck = write_deck(folder, header, netlist, cells, vvp, stop_s, reference_pwl(stop_s), ["v(xtile.ckv)"])
-    progress(f"lock run: {stop_s * 1e9:.0f} ns from band {preset['band']}, fine {preset['fine'] + FINE_OFFSET}, {PHASE_ERROR_UI} UI off")
-    seconds = run_ngspice(folder, deck)
+    progress(f"lock run: up to {stop_s * 1e9:.0f} ns from band {preset['band']}, fine {preset['fine'] + FINE_OFFSET}, "
+             f"{PHASE_ERROR_UI} UI off")
+    watch = (lambda: lock_reached(folder / "trace.txt")) if early else None
+    seconds, stopped = run_ngspice(folder, deck, watch)
+    trace = read_trace(folder / "trace.txt", minimum)
+    if stopped:
+        progress(f"lock run stopped at {trace[-1]['time'] * 1e9:.1f} ns, {LOCK_MIN_CYCLES} + {LOCK_MARGIN_CYCLES} "
+                 f"cycles within {LOCK_TOLERANCE_UI} UI")
+    else:
+        read_waves(folder / "waves.txt", ["v(xtile.ckv)"], stop_s)
     progress(f"lock run took {seconds / 60:.1f} min of CPU")
-    return read_trace(folder / "trace.txt", minimum), seconds
+    return trace, seconds
+
+
+STEP_SAVES = (["v(xtile.ckv)", "v(xtile.fref_d)", "v(ckr)"] + [f"v(xtile.{leaf})" for leaf in LEAVES]
+              + [f"v(xtile.vdd_{block})" for block in LOOP_BLOCKS] + [f"i(v.xtile.vi_{block})" for block in LOOP_BLOCKS])
 
 
 def step_run(folder, header, netlist, cells, preset, stop_s):
     folder.mkdir(parents=True, exist_ok=True)
     vvp = build_logic(folder, preset, preset["fine"], 0.0, 0, "trace.txt")
-    saves = ["v(xtile.ckv)"] + [f"v(xtile.vdd_{block})" for block in LOOP_BLOCKS] + [f"i(v.xtile.vi_{block})" for block in LOOP_BLOCKS]
     reference = reference_pwl(stop_s, STEP_CYCLE, STEP_UI / TARGET_HZ)
-    deck = write_deck(folder, header, netlist, cells, vvp, stop_s, reference, saves)
-    progress(f"in-lock run: {stop_s * 1e9:.0f} ns, {STEP_UI} UI reference step at cycle {STEP_CYCLE}")
-    seconds = run_ngspice(folder, deck, STEP_INTEGRATION)
+    deck = write_deck(folder, header, netlist, cells, vvp, stop_s, reference, STEP_SAVES)
+    progress(f"in-lock run: {stop_s * 1e9:.0f} ns, {STEP_UI} UI reference step at reference cycle {STEP_CYCLE}")
+    seconds, _ = run_ngspice(folder, deck)
     progress(f"in-lock run took {seconds / 60:.1f} min of CPU")
-    return folder / "waves.txt", read_trace(folder / "trace.txt"), seconds, saves
+    data = read_waves(folder / "waves.txt", STEP_SAVES, stop_s)
+    return data, read_trace(folder / "trace.txt"), seconds
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--lock-ns", type=float, default=200.0)
-    parser.add_argument("--step-ns", type=float, default=100.0)
-    arguments = parser.parse_args()
+# Figures of the in-lock run
 
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    if not header or not netlist:
-        sys.exit("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the header and the cells")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
-    cells = kitcells.extract(["INVx1_ASAP7_75t_R", "BUFx4_ASAP7_75t_R"], folder / "kitcells.sp")
+def find_step(trace, references):
+    """Return the index of the first traced cycle that samples a stepped reference edge."""
+    step_s = FREF_DELAY_S + (STEP_CYCLE - 0.5) / F_REF
+    after = [index for index, edge in enumerate(references) if edge > step_s]
+    if not after:
+        raise RuntimeError("no traced cycle samples the stepped reference")
+    return after[0]
 
-    # Preset from the DCO at this corner
-    progress(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}: finding the 3.0 GHz band")
-    preset = find_preset(folder / "dco", header, netlist, cells)
-    progress(f"preset band {preset['band']}, fine {preset['fine']}, KDCO {preset['kdco'] / 1e6:.3f} MHz per LSB")
 
-    # Time a slice of the lock run only
-    slice_ns = float(os.environ.get("LOOP_SLICE_NS", "0"))
-    if slice_ns > 0:
-        trace, seconds = lock_run(folder / "slice", header, netlist, cells, preset, slice_ns * 1e-9, minimum=1)
-        estimate = seconds * arguments.lock_ns / slice_ns
-        progress(f"{slice_ns:g} ns took {seconds:.0f} s of CPU, so {arguments.lock_ns:g} ns takes about {estimate / 60:.1f} min")
-        print(f"slice_cpu_s = {seconds:.1f}")
-        print(f"lock_run_estimate_min = {estimate / 60:.2f}")
-        return
+def cycle_errors(trace, data, references, step, gain_sign, vdd):
+    """Return the number of wrong cycles among the first ten after the step, or None."""
+    before = trace[step - IN_LOCK_CYCLES:step] if step >= IN_LOCK_CYCLES else []
+    if len(before) < IN_LOCK_CYCLES or any(abs(row["phie"]) > LOCK_TOLERANCE_UI for row in before):
+        progress(f"the step landed on traced cycle {trace[step]['cycle']} without {IN_LOCK_CYCLES} cycles in lock before it, "
+                 "so the in-lock run gives no cycle_errors")
+        return None
+    if step + COUNTED_CYCLES > len(trace):
+        raise RuntimeError(f"only {len(trace) - step} cycles traced after the step")
+    rows = trace[step - 1:step + COUNTED_CYCLES]
 
-    # Run both transistor decks side by side
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        locking = pool.submit(lock_run, folder / "lock", header, netlist, cells, preset, arguments.lock_ns * 1e-9)
-        stepping = pool.submit(step_run, folder / "step", header, netlist, cells, preset, arguments.step_ns * 1e-9)
-        trace, lock_seconds = locking.result()
-        waves, step_trace, step_seconds, saves = stepping.result()
+    # Count against the ckv edges between the same fref_d edges
+    ckv = crossings(data["time"], data["v(xtile.ckv)"], vdd / 2, "rise")
+    window = references[step - 1:step + COUNTED_CYCLES]
+    miscounted = cycles.count_errors(ckv, window, [row["rvn"] for row in rows], [row["code"] for row in rows])
+    between = cycles.edges_between(ckv, window)
 
-    # Lock time
-    found = lock_figure(trace)
-    if found is not None:
-        print(f"lock_ns = {found * 1e9:.2f}")
+    # Sign of the fine-code correction against phiE
+    baseline = sum(row["fine"] for row in before) / len(before)
+    wrong, decided = cycles.correction_sign_errors([row["phie"] for row in rows[1:]], [row["fine"] for row in rows[1:]],
+                                                   baseline, gain_sign, LOCK_TOLERANCE_UI)
+    for k, row in enumerate(rows[1:]):
+        logic = (row["rvn"] - rows[k]["rvn"]) % 16
+        progress(f"cycle {row['cycle']}: {between[k]} ckv edges, RVn step {logic}, c {rows[k]['code']} -> {row['code']}, "
+                 f"phiE {row['phie']:+.3f} UI, fine {row['fine']} against {baseline:.1f}"
+                 + (" COUNT WRONG" if miscounted[k] else "") + (" SIGN WRONG" if wrong[k] else "")
+                 + ("" if decided[k] else " (sign undecided)"))
+    if not decided.any():
+        progress("no cycle after the step had |phiE| large enough to decide the correction's sign")
+        return None
+    return int((miscounted | wrong).sum())
 
-    # Spur and power from the in-lock run
-    data = waveform.read_wrdata(waves, saves)
+
+def leaf_figures(folder, data, start_s, vdd):
+    """Print the worst leaf spur over both edges and log the leaf duty cycle by cycle."""
     time_s = data["time"]
-    # Take the spur once the step response has died away, 20 cycles after the step
-    edges = crossings(time_s, data["v(xtile.ckv)"], vdd / 2, "rise")
-    print(f"spur_dbc = {spur.reference_spur_dbc(edges, F_REF, start=SPUR_FROM_S, stop=time_s[-1]):.2f}")
-    total = 0.0
+    waves = {leaf: data[f"v(xtile.{leaf})"] for leaf in LEAVES}
+    spurs = leaves.leaf_spurs(time_s, waves, vdd / 2, F_REF, start=start_s, stop=time_s[-1])
+    for (leaf, edge), value in spurs.items():
+        progress(f"spur on {leaf}, {edge} edges: {value:.2f} dBc")
+    ckv = crossings(time_s, data["v(xtile.ckv)"], vdd / 2, "rise")
+    progress(f"spur on ckv, rising edges: {spur.reference_spur_dbc(ckv, F_REF, start=start_s, stop=time_s[-1]):.2f} dBc")
+    (leaf, edge), value = leaves.worst(spurs)
+    progress(f"spur_dbc from the in-lock run: worst of {len(spurs)} leaf edges is {leaf}, {edge} edges")
+    print(f"spur_dbc = {value:.2f}")
+
+    # Log the duty of every leaf cycle against 50%
+    duties = leaves.leaf_duty_errors(time_s, waves, vdd / 2, start=start_s, stop=time_s[-1])
+    lines = ["leaf cycle duty_error_pct"]
+    for name, values in duties.items():
+        lines += [f"{name} {k} {value:.3f}" for k, value in enumerate(values)]
+    (folder / "leaf_duty.txt").write_text("\n".join(lines) + "\n")
+    leaf, cycle, error = leaves.worst_duty_error(duties)
+    progress(f"leaf duty cycle by cycle from {start_s * 1e9:.1f} ns: worst {50 + error:.2f}% ({leaf}, cycle {cycle}), "
+             "every cycle in leaf_duty.txt")
+
+
+def power_figure(data):
+    time_s, total = data["time"], 0.0
     for block in LOOP_BLOCKS:
         volts = data[f"v(xtile.vdd_{block})"]
         current = data[f"i(v.xtile.vi_{block})"]
@@ -339,7 +446,131 @@ def main():
         progress(f"power of {block}: {share:.3f} mW")
         total += share
     print(f"power_mw = {total:.3f}")
+
+
+def agreement_figure(model, folder, params, preset, trace, step):
+    """Print the largest model-to-transistor phiE difference over the 40 cycles after the step."""
+    first = trace[step]["cycle"]
+    # The model's list holds cycle k at index k - 1, and each response is taken from its own step
+    predicted = model.step_response(folder, params, preset, STEP_UI, first, first + AGREEMENT_CYCLES + AGREEMENT_SLACK)
+    start = agreement.step_index(predicted, STEP_UI, max(0, first - 1 - AGREEMENT_SLACK))
+    if start != first - 1:
+        progress(f"the model shows the step on its cycle {start + 1}, the transistors on cycle {first}")
+    worst = agreement.agreement_pct(predicted[start:], [row["phie"] for row in trace[step:]], STEP_UI, AGREEMENT_CYCLES)
+    progress(f"model_error_pct from the in-lock run (transistors) against the model's step response (model), "
+             f"{AGREEMENT_CYCLES} cycles from cycle {first}")
+    print(f"model_error_pct = {worst:.2f}")
+
+
+# Corners and the model
+
+def two_runs(corner):
+    """Tell whether the corner takes the settling run on the model in place of the lock run."""
+    if corner not in LOCK_RUN_CPU_MIN:
+        raise RuntimeError(f"corner {corner!r} has no recorded lock-run CPU time")
+    return corner != TYPICAL and LOCK_RUN_CPU_MIN[corner] > CPU_LIMIT_MIN
+
+
+def load_model():
+    """Return the model bench's module, or None while it is not in place."""
+    path = ROOT / "benches" / "model.py"
+    if not path.exists():
+        return None
+    spec = importlib.util.spec_from_file_location("model", path)
+    module = importlib.util.module_from_spec(spec)
+    sys.modules["model"] = module
+    spec.loader.exec_module(module)
+    return module
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--lock-ns", type=float, default=LOCK_RUN_S * 1e9)
+    parser.add_argument("--step-ns", type=float, default=STEP_RUN_S * 1e9)
+    arguments = parser.parse_args()
+
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    if not header or not netlist:
+        sys.exit("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the header and the cells")
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
+    cells = kitcells.extract(["INVx1_ASAP7_75t_R", "BUFx4_ASAP7_75t_R"], folder / "kitcells.sp")
+    settle = two_runs(corner)
+    model = load_model()
+
+    # Preset from the DCO at this corner
+    progress(f"corner {corner}: finding the 3.0 GHz band")
+    preset = find_preset(folder / "dco", header, netlist, cells)
+    progress(f"preset band {preset['band']}, fine {preset['fine']}, KDCO {preset['kdco'] / 1e6:.3f} MHz per LSB")
+
+    # Time a slice of the lock run only
+    slice_ns = float(os.environ.get("LOOP_SLICE_NS", "0"))
+    if slice_ns > 0:
+        trace, seconds = lock_run(folder / "slice", header, netlist, cells, preset, slice_ns * 1e-9, minimum=1, early=False)
+        estimate = seconds * arguments.lock_ns / slice_ns
+        progress(f"{slice_ns:g} ns took {seconds:.0f} s of CPU, so {arguments.lock_ns:g} ns takes about {estimate / 60:.1f} min")
+        print(f"slice_cpu_s = {seconds:.1f}")
+        print(f"lock_run_estimate_min = {estimate / 60:.2f}")
+        return
+
+    # Say which run gives lock_ns
+    if settle:
+        progress(f"{corner}: the lock run took {LOCK_RUN_CPU_MIN[corner]:.0f} CPU-minutes in the record, so the settling "
+                 "run on the model gives lock_ns here and the in-lock run the ten counted cycles")
+    if model is None:
+        progress("benches/model.py is not in place, so this corner prints no model_error_pct"
+                 + (" and no lock_ns" if settle else ""))
+    # Keep to two simulations at once: the fit runs two of its own, so it comes before the
+    # in-lock run where the model stands in for the lock run, and after the figures elsewhere
+    params = settling = locking = None
+    if model is not None and settle:
+        params = model.fit(folder / "model", header, netlist, cells)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        stepping = pool.submit(step_run, folder / "step", header, netlist, cells, preset, arguments.step_ns * 1e-9)
+        if not settle:
+            locking = pool.submit(lock_run, folder / "lock", header, netlist, cells, preset, arguments.lock_ns * 1e-9)
+        elif model is not None:
+            settling = pool.submit(model.settle_run, folder / "settle", params, preset)
+        data, step_trace, step_seconds = stepping.result()
+        trace, lock_seconds = locking.result() if locking else (None, 0.0)
+        settled = settling.result() if settling else None
+
+    # Lock time
+    if trace is not None:
+        found = lock_figure(trace)
+        if found is not None:
+            progress("lock_ns from the whole-transistor lock run")
+            print(f"lock_ns = {found * 1e9:.2f}")
+    elif settled is not None:
+        progress("lock_ns from the settling run on the behavioural models fitted at this corner, with the real logic")
+        print(f"lock_ns = {settled * 1e9:.2f}")
+    elif model is not None:
+        progress("the settling run on the model gave no lock time")
+
+    # Map every traced cycle to the fref_d edge that it samples
+    references = cycles.sampled_references([row["time"] for row in step_trace],
+                                           crossings(data["time"], data["v(ckr)"], vdd / 2, "rise"),
+                                           crossings(data["time"], data["v(xtile.fref_d)"], vdd / 2, "rise"),
+                                           1 / F_REF)
+    step = find_step(step_trace, references)
+    progress(f"the step lands on traced cycle {step_trace[step]['cycle']}, {step} cycles after the first traced one")
+
+    # Figures of the in-lock run
+    gain_sign = -1 if preset["kdco"] > 0 else 1
+    wrong = cycle_errors(step_trace, data, references, step, gain_sign, vdd)
+    if wrong is not None:
+        progress("cycle_errors from the in-lock run (transistors), the ten cycles after the step")
+        print(f"cycle_errors = {wrong}")
+    leaf_figures(folder / "step", data, references[step] + SPUR_AFTER_STEP_CYCLES / F_REF, vdd)
+    power_figure(data)
     progress(f"CPU: lock run {lock_seconds / 60:.1f} min, in-lock run {step_seconds / 60:.1f} min")
+
+    # Compare the step response with the model
+    if model is not None:
+        if params is None:
+            params = model.fit(folder / "model", header, netlist, cells)
+        agreement_figure(model, folder / "agreement", params, preset, step_trace, step)
 
 
 if __name__ == "__main__":

@@ -46,6 +46,12 @@ WARMUP_CYCLES = 6
 OVERLAP_SAMPLES = 3
 OVERLAP_SHARE = 0.03
 PRERUN_CYCLES = 14
+# Decisive samples: a walk of a third of a code over both periods crosses every code threshold,
+# and a fine walk covers each count wrap, where the TDC code wraps and where the retimer's choice
+# of ckv edge flips. The guard covers the drift of the ring's period between two runs.
+COARSE_WALK_SHARE = 1 / 48
+COARSE_SEGMENT_SAMPLES = 52
+WRAP_GUARD_S = 3e-12
 MAX_STEP = "5p"
 WRAP_CODES = (12, 13, 14, 15, 0, 1, 2, 3)
 NORMAL_OFFSET = 1
@@ -336,10 +342,10 @@ def coverage_gaps(segments, period_s):
     return gaps, max(0.0, SWEEP_PERIODS * period_s - reach)
 
 
-def run_segment(folder, run, period_s, periods_per_cycle, offset_s, samples):
+def run_segment(folder, run, period_s, periods_per_cycle, offset_s, samples, walk_s=WALK_TARGET_S):
     folder.mkdir(parents=True, exist_ok=True)
-    cycle_s = periods_per_cycle * period_s + WALK_TARGET_S
-    first_s = FIRST_EDGE_S + offset_s - WARMUP_CYCLES * WALK_TARGET_S
+    cycle_s = periods_per_cycle * period_s + walk_s
+    first_s = FIRST_EDGE_S + offset_s - WARMUP_CYCLES * walk_s
     cycles = WARMUP_CYCLES + samples + 2
     stop_s = first_s + (cycles - 1) * cycle_s + PERIODS_PER_CYCLE * period_s
     measure_from = first_s + WARMUP_CYCLES * cycle_s
@@ -416,6 +422,126 @@ def judge(label, result, periods_per_cycle, cases):
     cases.append((f"{label} walk and coverage", walked, detail))
 
 
+# Decisive samples
+
+def coarse_plan(period_s):
+    """Return (offsets, samples a segment, walk) of the coarse walk over the sweep."""
+    walk = period_s * COARSE_WALK_SHARE
+    total = math.ceil(SWEEP_PERIODS / COARSE_WALK_SHARE) + 1
+    share = COARSE_SEGMENT_SAMPLES - OVERLAP_SAMPLES
+    segments = math.ceil((total - OVERLAP_SAMPLES) / share)
+    return [index * share * walk for index in range(segments)], COARSE_SEGMENT_SAMPLES, walk
+
+
+def wraps_between(before, after, periods_per_cycle):
+    """Tell whether RVn, less N, or rv less RVn changes from one sample to the next."""
+    wrapped = (after["rvn"] - before["rvn"] - periods_per_cycle) % 16 != 0
+    return wrapped or rv_offset(before) != rv_offset(after)
+
+
+def wrap_windows(segments, periods_per_cycle):
+    """Return merged (start, stop) offsets around every count wrap and retimer flip of a walk.
+
+    A wrap is a step of RVn, less N, between neighbouring samples of one segment, and a flip
+    a change of rv less RVn. Each window spans the pair and a guard either side.
+    """
+    windows = []
+    for segment in segments:
+        samples = segment["samples"]
+        for index in range(1, len(samples)):
+            if wraps_between(samples[index - 1], samples[index], periods_per_cycle):
+                low = segment["offset"] + (index - 1) * segment["walk"]
+                windows.append((low - WRAP_GUARD_S, low + segment["walk"] + WRAP_GUARD_S))
+    merged = []
+    for start, stop in sorted(windows):
+        if merged and start <= merged[-1][1]:
+            merged[-1] = (merged[-1][0], max(merged[-1][1], stop))
+        else:
+            merged.append((start, stop))
+    return merged
+
+
+def count_wraps(segments, periods_per_cycle):
+    """Return the number of RVn steps, less N, along a walk, counting the overlap of segments once."""
+    offsets = set()
+    for segment in segments:
+        samples = segment["samples"]
+        for index in range(1, len(samples)):
+            if (samples[index]["rvn"] - samples[index - 1]["rvn"] - periods_per_cycle) % 16:
+                offsets.add(round((segment["offset"] + index * segment["walk"]) * 1e13))
+    merged = sorted(offsets)
+    # Neighbouring segments see the same change a fraction of a walk apart
+    return sum(1 for k, offset in enumerate(merged) if k == 0 or offset - merged[k - 1] > 20)
+
+
+def judge_decisive(label, result, periods_per_cycle, cases):
+    """Add the decisive sweep's cases of one frequency."""
+    coarse, windows = result["coarse"], result["windows"]
+    segments = coarse + windows
+    everything = [sample for segment in segments for sample in segment["samples"]]
+    period = sum(segment["period"] for segment in coarse) / len(coarse)
+
+    bad = []
+    for number, segment in enumerate(segments):
+        for index, step in bad_steps(segment["samples"], periods_per_cycle):
+            sample = segment["samples"][index]
+            bad.append(f"run {number} fref_d {sample['fref_ps']:.1f} ps, step {step:+d}/16")
+    for line in bad[:20]:
+        progress(f"{label}: bad step in {line}")
+    cases.append((f"{label} thetaV steps", not bad, f"{len(bad)} bad steps over {len(everything)} samples"))
+
+    codes = {sample["c"] for segment in coarse for sample in segment["samples"]}
+    missing = sorted(set(range(16)) - codes)
+    cases.append((f"{label} all codes", not missing, f"missing {missing}" if missing else "16 codes"))
+
+    walks = [segment["walk"] for segment in coarse]
+    gaps, shortfall = coverage_gaps(coarse, period)
+    below = all(0 < walk <= period / 32 for walk in walks)
+    cases.append((f"{label} coarse walk", below and not gaps and shortfall == 0,
+                  f"{min(walks) * 1e12:.2f} to {max(walks) * 1e12:.2f} ps a cycle, {len(gaps)} gaps, "
+                  f"{shortfall * 1e12:.2f} ps short"))
+
+    wraps = count_wraps(coarse, periods_per_cycle)
+    cases.append((f"{label} count wraps", wraps == SWEEP_PERIODS, f"{wraps} wraps over {SWEEP_PERIODS} periods"))
+
+    held = [any(wraps_between(samples[k - 1], samples[k], periods_per_cycle) for k in range(1, len(samples)))
+            for samples in (segment["samples"] for segment in windows)]
+    fine = all(0 < segment["walk"] <= WALK_LIMIT_S for segment in windows)
+    cases.append((f"{label} wrap windows", bool(windows) and all(held) and fine,
+                  f"{len(windows)} windows, {sum(held)} hold their wrap or flip"))
+
+    near = sorted({rv_offset(sample) for sample in everything if sample["c"] in WRAP_CODES})
+    seen = ", ".join("RVn" if offset == 0 else f"RVn+{offset}" for offset in near)
+    cases.append((f"{label} retimer outcomes", NORMAL_OFFSET in near and len(near) >= 2, f"rv near the wrap: {seen}"))
+
+    worst, smallest, changed = settle_figures(everything)
+    detail = ("no q change traced" if smallest is None else
+              f"worst settle {worst * 1e12:.1f} ps, smallest margin {smallest * 1e12:.1f} ps over {changed} samples")
+    cases.append((f"{label} settle before ckr", smallest is not None and smallest > 0, detail))
+
+
+def decisive_runs(prepared, labels, folder, pool):
+    """Run the coarse walks, then the fine walks across their wraps, of every frequency."""
+    coarse = []
+    for number, ((frequency_run, period, n), label) in enumerate(zip(prepared, labels)):
+        offsets, samples, walk = coarse_plan(period)
+        progress(f"{label}: coarse walk of {walk * 1e12:.2f} ps in {len(offsets)} runs of {samples} samples")
+        coarse.append([pool.submit(run_segment, folder / f"f{number}" / f"coarse{index}", frequency_run, period, n,
+                                   offset, samples, walk) for index, offset in enumerate(offsets)])
+    coarse = [[future.result() for future in futures] for futures in coarse]
+
+    fine = []
+    for number, ((frequency_run, period, n), label, walks) in enumerate(zip(prepared, labels, coarse)):
+        windows = wrap_windows(walks, n)
+        progress(f"{label}: {len(windows)} wrap windows, "
+                 + ", ".join(f"{start * 1e12:.1f} to {stop * 1e12:.1f} ps" for start, stop in windows))
+        fine.append([pool.submit(run_segment, folder / f"f{number}" / f"wrap{index}", frequency_run, period, n, start,
+                                 math.ceil((stop - start) / WALK_TARGET_S) + 1)
+                     for index, (start, stop) in enumerate(windows)])
+    return [{"coarse": walks, "windows": [future.result() for future in futures]}
+            for walks, futures in zip(coarse, fine)]
+
+
 # Self-test of the checks
 
 def self_test():
@@ -466,6 +592,28 @@ def self_test():
     gaps, shortfall = coverage_gaps([segment(0, 0.9, 11), segment(10, 1.0, 11)], 12e-12)
     expect("short walk leaves a gap", len(gaps) == 1 and abs(gaps[0] - 1e-12) < 1e-16
            and abs(shortfall - 4e-12) < 1e-16)
+
+    # The coarse walk covers the sweep below a third of a code a step
+    offsets, count, coarse = coarse_plan(333e-12)
+    expect("coarse walk covers both periods", abs(coarse - 333e-12 / 48) < 1e-18
+           and offsets[-1] + (count - 1) * coarse >= SWEEP_PERIODS * 333e-12)
+
+    # Wraps and retimer flips open windows, which merge where they meet
+    def walked(rvns, rvs, offset=0.0, step=7.0):
+        samples = [{"rvn": rvn % 16, "rv": rv % 16} for rvn, rv in zip(rvns, rvs)]
+        return {"offset": offset * 1e-12, "walk": step * 1e-12, "samples": samples}
+    steady = [3 * k for k in range(10)]
+    wrapped = [3 * k + (k >= 6) for k in range(10)]
+    expect("a steady count opens no window", wrap_windows([walked(steady, steady)], 3) == [])
+    windows = wrap_windows([walked(wrapped, wrapped)], 3)
+    expect("a wrap opens one window", len(windows) == 1
+           and abs(windows[0][0] - (35e-12 - WRAP_GUARD_S)) < 1e-16 and abs(windows[0][1] - (42e-12 + WRAP_GUARD_S)) < 1e-16)
+    flipped = [3 * k + (k >= 5) for k in range(10)]
+    windows = wrap_windows([walked(wrapped, flipped)], 3)
+    expect("a flip next to a wrap merges with it", len(windows) == 1 and abs(windows[0][0] - (28e-12 - WRAP_GUARD_S)) < 1e-16)
+    expect("a wrap seen by two segments counts once",
+           count_wraps([walked(wrapped, wrapped), walked(wrapped[4:], wrapped[4:], offset=28.0)], 3) == 1)
+    expect("the wrap count needs N", count_wraps([walked(wrapped, wrapped)], 4) == 8)
 
     # A missing, garbled or truncated trace fails
     with tempfile.TemporaryDirectory(prefix="sweep_self_test_") as name:
@@ -522,6 +670,53 @@ def prepare_frequency(label, folder, run, band, fine, hertz):
     return run, period, periods_per_cycle
 
 
+def full_runs(prepared, labels, folder, jobs, segment_ns):
+    """Walk every frequency over both periods in 0.9 ps steps, in segments spread over the jobs."""
+    # Spread the segments over the jobs
+    total_s = sum((math.ceil(SWEEP_PERIODS * period / WALK_TARGET_S) + 1) * (n * period + WALK_TARGET_S)
+                  for _, period, n in prepared)
+    target_segment_s = segment_ns * 1e-9 or total_s / (2 * jobs)
+
+    # The ring's period moves by some 10 to 30 fs over the first tens of nanoseconds, so the
+    # short pre-run's T would set the walk 0.03 to 0.09 ps off. T is measured again in a run of
+    # a segment's length and window, and the segments are planned from that.
+    with ThreadPoolExecutor(max_workers=min(jobs, len(prepared))) as pool:
+        futures = []
+        for number, (frequency_run, period, n) in enumerate(prepared):
+            _, per_segment, _ = plan_segments(period, n * period + WALK_TARGET_S, target_segment_s)
+            futures.append(pool.submit(run_segment, folder / f"f{number}" / "prerun_long", frequency_run,
+                                       period, n, 0.0, per_segment))
+        longs = [future.result() for future in futures]
+    for label, long_run in zip(labels, longs):
+        progress(f"{label}: long pre-run gives T = {long_run['period'] * 1e12:.4f} ps, "
+                 f"{long_run['seconds']:.0f} s")
+    prepared = [(frequency_run, long_run["period"], n)
+                for (frequency_run, _, n), long_run in zip(prepared, longs)]
+
+    runs = []
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for number, ((frequency_run, period, n), label) in enumerate(zip(prepared, labels)):
+            segments, per_segment, step_s = plan_segments(period, n * period + WALK_TARGET_S, target_segment_s)
+            progress(f"{label}: {segments} segments of {per_segment} samples, "
+                     f"{SWEEP_PERIODS} periods in {WALK_TARGET_S * 1e12:.2f} ps steps")
+            futures = [pool.submit(run_segment, folder / f"f{number}" / f"segment{index}", frequency_run,
+                                   period, n, index * step_s, per_segment)
+                       for index in range(segments)]
+            runs.append((label, n, futures))
+
+        results = []
+        for number, (label, n, futures) in enumerate(runs):
+            segments = []
+            for index, future in enumerate(futures):
+                segment = future.result()
+                progress(f"{label}: segment {index} done in {segment['seconds']:.0f} s, "
+                         f"walk {segment['walk'] * 1e12:.4f} ps")
+                segments.append(segment)
+            write_samples(folder / f"f{number}" / "samples.txt", segments)
+            results.append((label, n, {"segments": segments}))
+    return results
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", required=True, choices=sorted(CORNERS))
@@ -530,6 +725,8 @@ def main():
                         help="simulated length of one segment; 0 spreads the sweep over two rounds of jobs")
     parser.add_argument("--targets", type=float, nargs="+", default=[hertz / 1e9 for hertz in TARGETS_HZ],
                         help="frequencies in GHz")
+    parser.add_argument("--decisive", action="store_true",
+                        help="only the samples that decide the sweep: a coarse walk and fine walks across the wraps")
     arguments = parser.parse_args()
     jobs = max(1, arguments.jobs)
     started = time.time()
@@ -557,48 +754,16 @@ def main():
                        for number, (label, pick) in enumerate(zip(labels, picks))]
             prepared = [future.result() for future in futures]
 
-        # Spread the segments over the jobs
-        total_s = sum((math.ceil(SWEEP_PERIODS * period / WALK_TARGET_S) + 1) * (n * period + WALK_TARGET_S)
-                      for _, period, n in prepared)
-        target_segment_s = arguments.segment_ns * 1e-9 or total_s / (2 * jobs)
-
-        # The ring's period moves by some 10 to 30 fs over the first tens of nanoseconds, so the
-        # short pre-run's T would set the walk 0.03 to 0.09 ps off. T is measured again in a run of
-        # a segment's length and window, and the segments are planned from that.
-        with ThreadPoolExecutor(max_workers=min(jobs, len(prepared))) as pool:
-            futures = []
-            for number, (frequency_run, period, n) in enumerate(prepared):
-                _, per_segment, _ = plan_segments(period, n * period + WALK_TARGET_S, target_segment_s)
-                futures.append(pool.submit(run_segment, folder / f"f{number}" / "prerun_long", frequency_run,
-                                           period, n, 0.0, per_segment))
-            longs = [future.result() for future in futures]
-        for label, long_run in zip(labels, longs):
-            progress(f"{label}: long pre-run gives T = {long_run['period'] * 1e12:.4f} ps, "
-                     f"{long_run['seconds']:.0f} s")
-        prepared = [(frequency_run, long_run["period"], n)
-                    for (frequency_run, _, n), long_run in zip(prepared, longs)]
-
-        runs = []
-        with ThreadPoolExecutor(max_workers=jobs) as pool:
-            for number, ((frequency_run, period, n), label) in enumerate(zip(prepared, labels)):
-                segments, per_segment, step_s = plan_segments(period, n * period + WALK_TARGET_S, target_segment_s)
-                progress(f"{label}: {segments} segments of {per_segment} samples, "
-                         f"{SWEEP_PERIODS} periods in {WALK_TARGET_S * 1e12:.2f} ps steps")
-                futures = [pool.submit(run_segment, folder / f"f{number}" / f"segment{index}", frequency_run,
-                                       period, n, index * step_s, per_segment)
-                           for index in range(segments)]
-                runs.append((label, n, futures))
-
-            results = []
-            for number, (label, n, futures) in enumerate(runs):
-                segments = []
-                for index, future in enumerate(futures):
-                    segment = future.result()
-                    progress(f"{label}: segment {index} done in {segment['seconds']:.0f} s, "
-                             f"walk {segment['walk'] * 1e12:.4f} ps")
-                    segments.append(segment)
-                write_samples(folder / f"f{number}" / "samples.txt", segments)
-                results.append((label, n, {"segments": segments}))
+        # Walk the decisive samples only, or every sample
+        results = []
+        if arguments.decisive:
+            with ThreadPoolExecutor(max_workers=jobs) as pool:
+                decided = decisive_runs(prepared, labels, folder, pool)
+            for number, ((_, _, n), label, result) in enumerate(zip(prepared, labels, decided)):
+                write_samples(folder / f"f{number}" / "samples.txt", result["coarse"] + result["windows"])
+                results.append((label, n, dict(result, segments=result["coarse"] + result["windows"])))
+        else:
+            results = full_runs(prepared, labels, folder, jobs, arguments.segment_ns)
     except (RuntimeError, ValueError, OSError, subprocess.CalledProcessError) as error:
         progress(f"failed: {error}")
         cases.append(("simulation and parse", False, str(error)))
@@ -606,7 +771,10 @@ def main():
 
     # Judge and summarise each frequency
     for label, n, result in results:
-        judge(label, result, n, cases)
+        if "coarse" in result:
+            judge_decisive(label, result, n, cases)
+        else:
+            judge(label, result, n, cases)
         everything = [sample for segment in result["segments"] for sample in segment["samples"]]
         near = {}
         for sample in everything:

@@ -50,12 +50,11 @@ def frequency(time, value, level, start=None, stop=None, min_cycles=4):
     return float((edges.size - 1) / (edges[-1] - edges[0]))
 
 
-def duty_cycle(time, value, level, start=None, stop=None, min_cycles=4):
-    """Return the high time over the period (a fraction, 0 to 1).
+def cycle_duties(time, value, level, start=None, stop=None, min_cycles=1):
+    """Return the high time over the period of each whole cycle (fractions, 0 to 1).
 
-    The average runs over the whole cycles between the first and last
-    rising crossing in the window. Every cycle must hold exactly one
-    falling crossing.
+    A cycle runs from one rising crossing in the window to the next and
+    must hold exactly one falling crossing.
     """
     time, value, rises = _rising_in_window(time, value, level, start, stop, min_cycles)
     falls = crossings(time, value, level, "fall")
@@ -71,5 +70,16 @@ def duty_cycle(time, value, level, start=None, stop=None, min_cycles=4):
             f"cycle starting at {rises[cycle]:.6g} has {count[cycle]} falling "
             f"crossings, exactly 1 is expected"
         )
-    high = falls[first] - rises[:-1]
-    return float(np.sum(high) / (rises[-1] - rises[0]))
+    return (falls[first] - rises[:-1]) / np.diff(rises)
+
+
+def duty_cycle(time, value, level, start=None, stop=None, min_cycles=4):
+    """Return the high time over the period (a fraction, 0 to 1).
+
+    The average runs over the whole cycles between the first and last
+    rising crossing in the window. Every cycle must hold exactly one
+    falling crossing.
+    """
+    time, value, rises = _rising_in_window(time, value, level, start, stop, min_cycles)
+    duties = cycle_duties(time, value, level, start, stop, min_cycles)
+    return float(np.sum(duties * np.diff(rises)) / (rises[-1] - rises[0]))

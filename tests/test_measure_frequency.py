@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.frequency import crossings, duty_cycle, frequency
+from measure.frequency import crossings, cycle_duties, duty_cycle, frequency
 from measure.waveform import read_wrdata
 
 CASES = Path(__file__).parent / "cases"
@@ -63,6 +63,20 @@ def test_duty_40_percent_not_60():
 def test_duty_60_percent():
     time, value = square(2.5e9, 0.6)
     assert duty_cycle(time, value, 0.35, start=1e-9) == pytest.approx(0.60, abs=0.002)
+
+
+def test_duty_of_each_cycle():
+    time, value = square(3.0e9, 0.45, cycles=6)
+    assert cycle_duties(time, value, 0.35) == pytest.approx(np.full(5, 0.45), abs=0.002)
+    assert cycle_duties(time, -value, -0.35) == pytest.approx(np.full(5, 0.55), abs=0.002)
+
+
+def test_glitch_shows_as_a_bad_cycle():
+    time, value = square(3.0e9, 0.5, cycles=6)
+    glitch = (time > 0.70e-9) & (time < 0.72e-9)
+    duties = cycle_duties(time, np.where(glitch, 0.0, value), 0.35)
+    assert duties.size == 6
+    assert np.sum(np.abs(duties - 0.5) > 0.05) == 2
 
 
 def test_too_few_cycles_raise():
