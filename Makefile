@@ -68,6 +68,7 @@ cputime:
 plots:
 	$(PYTHON) doc/plots/dco_tuning.py
 	$(PYTHON) doc/plots/lock_transient.py
+	$(PYTHON) doc/plots/phase_noise.py
 
 clean:
 	rm -rf build
