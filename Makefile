@@ -6,12 +6,16 @@ PYTHON ?= python3
 TYPICAL := tt_0p70_25c
 CORNERS := tt_0p70_25c ss_0p665_125c ff_0p735_m40c
 
-.PHONY: all loop check test test-measure rtl sweep signoff pending cputime plots clean
+.PHONY: all deps loop check test test-measure rtl sweep signoff pending cputime plots clean
 
 all: loop
 
+# Install the Python packages that the benches and tests import, where they are missing
+deps:
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
+
 # Run the typical-corner loop and print its figures
-loop:
+loop: deps
 	@echo "== loop bench at $(TYPICAL): block runs, lock run and in-lock run"
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(TYPICAL)
 
@@ -33,7 +37,7 @@ check: test
 	@cat signoff/pending
 	@test "$$(cat build/signoff.status)" = 0 && test "$$(cat build/sweep.status)" = 0
 
-test: test-measure rtl-lint rtl-test
+test: deps test-measure rtl-lint rtl-test
 
 test-measure:
 	@echo "== measurement code tests"
@@ -65,7 +69,8 @@ cputime:
 	  LOOP_SLICE_NS=20 $(SIGNOFF) sim $(CONFIG) loop --corner $$corner || exit 1; \
 	done
 
-plots:
+plots: deps
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) doc/plots/dco_tuning.py
 	$(PYTHON) doc/plots/lock_transient.py
 	$(PYTHON) doc/plots/phase_noise.py

@@ -28,15 +28,18 @@ First review of the plan
        thetaV = RVn + c/16.
      - ``make sweep`` (``benches/sweep.py``): fref_d walks two ckv periods in 1 ps steps at 2, 3
        and 4 GHz through the transistor counter, retimer and TDC, and any step of thetaV other
-       than one LSB fails. Typical corner now, ss and ff pending (``d1_every_corner``).
+       than one LSB fails. CI runs the samples that decide it at 2, 3 and 4 GHz at tt
+       (``--decisive``). The whole sweeps at ss and ff are ``make sweep`` and have not been run
+       on the present circuits (pending ``d1_every_corner``).
    * - D2
      - At FCW 6.0 the T/16 quantiser is not white and the loop limit-cycles (about 22 ps peak to
        peak without noise, 5 to 6.5 ps rms against the 5 ps row).
      - high
      - Subtractive 2-bit dither of the sampling instant, learnt gain (sign-LMS), fine LSB at most
        2.5 MHz.
-     - Dither and its subtraction run in the transistor loop now. The jitter with and without
-       dither waits for the model bench (pending ``model``).
+     - ``model/noise_budget.py`` in the model bench at FCW 6.000: 2.82 ps with dither and
+       6.57 ps without at tt, 4.11 and 8.02 ps at ss, 1.87 and 5.95 ps at ff (estimate, with the
+       tracking alpha at 25/256 before it moved to 23/256).
    * - D3
      - Feed-forward was scaled by G twice, so a 3.0 to 3.1 GHz in-band step pinned the fine bank
        for about 6 us. G also lacked the bank's sign.
@@ -56,34 +59,39 @@ First review of the plan
      - high
      - Holdover is a sequencer state, left after 16 reference cycles through RR := thetaV with the
        integrator kept.
-     - Waits for the watchdog, sequencer and logic bench (pending).
+     - Logic bench: the reference stops for 1 us at FCW 4.0 and 8.0 and returns at 16 phases.
+       Every case holds the fine code within 2 LSB over the next 32 cycles with no loss of lock
+       (model).
    * - D6
      - Losing fref during a band search left a trial band above 4 GHz on the spine.
      - high
      - The watchdog restores the last locked code, or the reset code, before forcing the switch.
        The reset code stays below 4 GHz at ff.
-     - The DCO bench reports the reset code's frequency. The logic-bench cases wait for the
-       watchdog (pending).
+     - Logic bench: the reference stops in each of the five search steps and at both estimate
+       codes, and the held frequency equals the last locked one (model).
    * - D7
      - A ckr cycle is 2 ns give or take one ckv period, down to 1.46 ns during a search, while the
        flow timed 2 ns less 5%.
      - medium
      - The logic is timed at 1.1 ns.
-     - Waits for the flow and the model bench's shortest-cycle log (pending).
+     - The model bench logs the shortest ckr cycle: 1.36 ns at tt, 1.02 ns at ss and 1.51 ns at
+       ff, during the search from reset. The ss figure is below 1.1 ns, so the flow must time the
+       logic at 1.0 ns (pending ``d7_ckr_period``).
    * - D8
      - The 0.1% settling band is finer than one TDC step through the filter, so a per-cycle
        measure never settles, and two directions need two full sequences.
      - high
      - Frequency averaged over 16 reference cycles, the larger of the two directions, each timed
        from its own word change.
-     - Waits for the model bench and its settling measure (pending).
+     - ``measure/settle.py`` with its known-answer tests, and ``step_settle_ns`` from the model
+       bench at every corner, both directions printed.
    * - D9
      - KDCO grows with f squared, so after an in-band move to a band edge the bandwidth reaches
        12.3 to 13.8 MHz or falls to 7.5 MHz.
      - medium
      - G is scaled by (FCW_est/FCW)^2 on every in-band change.
-     - The loop filter carries the scaling now. The bandwidth at both band ends waits for the
-       model bench (pending).
+     - Logic bench (G scaled by (6/6.2)^2 on an in-band step), and the model bench's bandwidth
+       after in-band moves to fine 20 and 107 with a 10% estimate error.
    * - D10
      - RR re-aligned as RV + eps leaves phiE = 2 eps, up to 1.9 UI, which trips loss of lock.
      - medium
@@ -94,7 +102,8 @@ First review of the plan
      - The gain estimate misses 10% at FCW 4 on ff with codes 64 apart.
      - medium
      - Codes at least 96 apart.
-     - Waits for the gain estimate and logic bench (pending).
+     - Logic bench at FCW 4 with a fast-corner parameter set over 8 start phases: the estimate
+       is within -1.9 to -4.6% (model).
    * - D12
      - The transistor loop had no CPU budget, and ten in-lock cycles could not give the model
        agreement over 40 cycles.
@@ -102,7 +111,7 @@ First review of the plan
      - A 400 ns lock run from preset and a 100 ns in-lock run with the phase step.
      - ``make cputime`` times a 20 ns slice of the lock run at each corner (203, 161 and 251 s
        at tt, ss and ff, so about 34, 27 and 42 min for the 200 ns run), recorded in the README.
-       The two-run form for tt and ff waits for the model (pending ``d12_cpu_record``).
+       The lock run now stops once it has settled, and ff uses the two-run form (R7).
 
 Second review of the plan
 -------------------------
@@ -124,15 +133,16 @@ Second review of the plan
      - high
      - Holdover resumes tracking only when the restored code was locked for the present word.
        Otherwise the spine moves to fref and the loop searches, estimates and acquires.
-     - Logic-bench dropouts in a search and in the first search after reset, waiting for the
-       sequencer and watchdog (pending ``holdover_band_match``).
+     - Logic bench: dropouts in each search step and estimate code, after which the loop relocks
+       at the new word (model).
    * - S2
      - Supply or temperature drift at a constant word saturates the fine code, and only a word
        outside the band starts a search, so the spine stays on an off-frequency DCO.
      - high
      - A saturated fine code in tracking counts as leaving the band.
-     - Logic-bench case that drifts the DCO model at constant FCW, waiting for the sequencer
-       (pending ``drift_out_of_band``).
+     - Logic bench: the DCO model drifts by 5000 ppm per us at FCW 6. The loop leaves tracking
+       and relocks, but 36 cycles after the fine code first saturates, against the case's bound
+       of 12 (a listed miss, pending ``logic_bench``).
    * - S3
      - A 2 UI step trips loss of lock after four cycles, and reacquisition erases the remaining
        error, so only about five cycles of the response are compared with the model. Acquisition
@@ -148,8 +158,7 @@ Second review of the plan
      - medium
      - The word is latched when a search starts, and a write before the spine has moved back
        restarts the search.
-     - Logic-bench write in every sequencer state, waiting for the registers, sequencer and band
-       search (pending ``fcw_write_in_search``).
+     - Logic bench: a write in each of the eight sequencer states relocks at the new word (model).
    * - S5
      - Branches of 100, 50, 25 and 12.5 um cover only 250 by 125 um of the 400 by 400 um tile.
      - medium
@@ -175,7 +184,7 @@ z-domain calculation, without circuit simulation, and found the five changes oth
      - Severity
      - Fix
      - Covered by
-   * - R1
+   * - V1
      - The decode assumed rv = RVn + 1 or RVn + 2, but a retimer that takes fref_d one edge early
        gives rv = RVn. With fref_d 5 ps after a ring edge at 3 GHz (c = 0) the rule picks rv - 2
        and thetaV comes out 2 UI low, which the dither turns into about 83 ps rms.
@@ -185,38 +194,163 @@ z-domain calculation, without circuit simulation, and found the five changes oth
        lsb_fall's transition at 4 GHz, so they moved to 7..14 for q_lsb.
      - Verilator cases over every code with both retimer outcomes and copy delays of 0.05, 0.15
        and 0.3 UI, and ``make sweep`` across every ckv edge.
-   * - R2
+   * - V2
      - A lock run held in the tracking gear from a 16 LSB and 0.5 UI start stays outside 1/8 UI
        until 364 to 390 ns, so the 400 ns run prints no figure.
      - high
      - The lock run starts in the acquisition gear and changes to tracking after 64 cycles,
        bumplessly. It locks in 67.7 ns at tt and 71.7 ns at ss, so the run is 200 ns long.
      - ``benches/loop.py`` lock run (the gear and its cycle count are in the trace).
-   * - R3
+   * - V3
      - The switch's 45% pulse and the spine's 3% duty error add up. A 112.5 ps switch pulse less
        7.5 ps in the spine is 42% at a leaf, and 1% plus 3% in steady state exceeds 50 +/- 3%.
      - medium
      - The duty error is budgeted as a chain (ckv 1%, switch 0.5%, spine 1.5%), and the switch's
        shortest pulse at clk_out must exceed 45% by the spine's share and a margin.
      - The switch and spine benches, measured at the leaves at every corner (pending).
-   * - R4
+   * - V4
      - With a 0.75 UI step one TDC code is 8.3% of the step, so two code disagreements use most of
        the 20% agreement limit and the last 23 of 40 cycles compare quantisation thresholds.
      - low
      - The agreement compares the filter's tuning word per reference cycle, with the one-code
        floor stated beside the figure.
-     - The in-lock run against the model (pending ``model``).
-   * - R5
+     - ``model_error_pct`` compares phiE, the row's own figure, per reference cycle: 12.1% at tt
+       (model against schematic).
+   * - V5
      - At 20 minutes a lock run and 5 minutes an in-lock run, three corners take 75 minutes in
        series, and trap's step control cuts below 5 ps at fast edges.
      - low
      - The corners run as parallel jobs, and the CPU figure comes from a measured slice with its
        step count.
      - ``make cputime`` and the README's CPU table.
-   * - R6
+   * - V6
      - Acquisition from a fine code 96 LSB from the target takes 144 to 184 ns, over the 120 ns
        budgeted for it.
      - low
      - The sequencer loads the fine code computed from the two readings and KDCO_est before
        acquiring.
-     - The model bench's step_settle_ns (pending ``model`` and ``sequencer``).
+     - The model bench's ``step_settle_ns``: 282 ns at tt, 312 ns at ss, 276 ns at ff (model, with the tracking alpha at 25/256).
+
+Review of the first landed loop
+-------------------------------
+
+The first landed loop, with all six blocks as transistors and locked at tt and ss, was read block
+by block with its benches and logic, and run again from a clean clone. Each finding was checked
+against the netlist and a run. The ids R1 to R8 below belong to this review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The DCO's varactors had 200 nm and 100 nm gates and the switch's keepers 60 nm, but the
+       kit has one gate length, so the range rested on the model's extrapolation.
+     - high
+     - Both DCO banks are ideal capacitors (scaled by ``cap_scale``) behind kit nfet switches at
+       20 nm, and the keepers are stacks of 20 nm gates.
+     - ``tests/test_device_lengths.py`` in ``make check`` fails on any other length. The DCO bench
+       at both temperatures of every corner: fmin 0.577 to 1.836 GHz, fmax 4.499 to 9.796 GHz,
+       overlap 25.0 to 27.0% (schematic).
+   * - R2
+     - The switch's merge stacked the fref pair under the ckv pair, so the idle reference moved
+       every leaf edge (-36.4 dBc rising, -27.5 dBc falling at leaf0, tt).
+     - high
+     - NAND2(ckv, ack) and NAND2(fref, en_ref) into a NAND2, with the gated fref behind two
+       inverters and a static ack with a copy of its own for the DCO gate.
+     - ``benches/switch_unit.py``: the leaf0 edge split by the idle source's level is below
+       0.001 ps at every corner and temperature. The loop bench's leaf spur at every corner.
+   * - R3
+     - The spur was measured on ckv, and the unit bench's duty against its input.
+     - high
+     - The loop bench measures the spur on both edges of every leaf and prints the worst, and logs
+       each leaf's duty cycle by cycle against 50%.
+     - ``benches/loop.py`` in-lock run (``tests/test_measure_leaves.py`` for the measures). The
+       spine duty row itself belongs to the spine bench (pending).
+   * - R4
+     - ckv's duty was 48.0 to 48.7% and the switch took up to 1.3% more before any mismatch.
+     - medium
+     - A differential ckv buffer, and an 18-fin output pull-down in the switch.
+     - The DCO bench prints ckv's duty at 3 and 4 GHz (49.85 to 50.07%). ``benches/switch_unit.py``
+       gives -0.17 to +0.24% of distortion at every corner. With 15 mV of mismatch the switch
+       alone spreads by 0.25% (one sigma, four seeds at tt), so the share with mismatch waits for
+       the spine bench (pending ``duty_chain``).
+   * - R5
+     - The dither gain learnt from transients (0.035 UI against a true 0.017 UI after the step),
+       and the in-lock run's step came on the first aligned cycle.
+     - medium
+     - Learning runs only in lock with \|phiE\| below 1/8 UI, pauses 64 cycles after an alignment
+       or a word step, and steps by 2^-10. The step comes after at least 8 traced cycles in lock.
+     - Logic bench case with a phase step and a word step (the learned gain stays within 12%), the
+       in-lock run's trace, and the model, which runs the same RTL.
+   * - R6
+     - At ff one 5 ps trap step ended in a singular matrix, and ngspice's retries failed down to
+       the step floor because the OSDI devices restart from the diverged iterate.
+     - high
+     - Every loop deck runs with trap and a 3 ps maximum step, with no retries by other methods.
+     - ``lock`` and ``ref_spur`` at ff in ``signoff run``. The 45 ns slices of both ff decks ran
+       through (618 s of CPU for the lock deck).
+   * - R7
+     - CI took 67 to 96 minutes against its 30-minute aim.
+     - high
+     - The lock run stops once 50 cycles have stayed within 1/8 UI. ff, whose lock run took over
+       30 CPU-minutes, uses the two-run form (the settling run on the models fitted at ff, and the
+       ten transistor cycles). The sweep in CI keeps the samples that decide it.
+     - CI's wall time, printed by ``.ci/run`` and recorded in the README.
+   * - R8
+     - The plan's budgets after these changes, found by one more review (C1 to C5 below).
+     - high
+     - As in C1 to C5.
+     - As in C1 to C5.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Ideal bank capacitors follow ``cap_scale``, so a bank sized for 1.55 GHz at tt leaves FCW
+       4.0 without a band at ff.
+     - high
+     - Banks sized for at most 1.8 GHz at ff and at least 4.4 GHz at ss.
+     - ``dco_fmin`` and ``dco_fmax`` at both temperatures of every corner: ff at -40 C 1.836 GHz,
+       ss at 125 C 4.499 GHz (schematic). Both rows are met, and the plan's 1.8 GHz is missed by
+       36 MHz at ff.
+   * - C2
+     - A fine span of 1.25 coarse steps gives 4% of overlap at ss, where ideal coarse capacitors
+       grow and gate loads do not.
+     - high
+     - Both banks are switched capacitors of one kind, so they scale together.
+     - ``dco_overlap``: 25.0 to 27.0% at every point. The fine LSB at 3 GHz is 2.62 MHz at tt
+       against the plan's 2.5 MHz, because the range and the overlap leave no room for a smaller
+       one (4.77 MHz at ss and 125 C). The noise budget carries the figure of each corner.
+   * - C3
+     - The leaf duty budget added up to 4% against the 3% row.
+     - high
+     - Shares of 0.5% (ckv), 0.5% (switch) and 1.5% (spine), each with mismatch.
+     - ckv and switch without mismatch as in R4. The spine bench with its seeds (pending).
+   * - C4
+     - ``lock_cycles`` had no figure at corners that kept the whole lock run, and a count compared
+       with the nominal FCW reads 7 for 6 where the fraction wraps.
+     - high
+     - Ten cycles after the in-lock run's step at every corner, counted against the ckv edges in
+       the waveform, with the fraction carried.
+     - ``cycle_errors`` from ``benches/loop.py`` (0 at tt), ``tests/test_measure_cycles.py``.
+   * - C5
+     - The decisive sweep samples were kept at 3 and 4 GHz only, and the TDC model was not fitted
+       at 2 GHz, where the blend paths span the widest gap.
+     - medium
+     - Decisive samples at 2, 3 and 4 GHz in CI, and the TDC fitted at all three.
+     - ``benches/sweep.py --decisive`` in ``make check``. The model bench's fit checks its
+       thresholds against a walk at 2, 3 and 4 GHz (24 of 24 codes at every corner).

@@ -35,6 +35,44 @@ Sign-sign LMS learnt the wrong dither gain
    quantiser's output is correlated with it. The model bench with seeded DCO noise will show
    whether that costs jitter.
 
+False slip after a realignment
+   The lock detector reads the registered phiE, so it saw a 2.3 UI jump on the cycle after RR was
+   realigned and flagged a slip. Its pause after an alignment is now one cycle longer (logic
+   bench, model).
+
+phiE of -5.5 UI after a preset start
+   The word reached the core one cycle late while the sequencer was idle. In the idle state the
+   core now takes the word straight from the register (logic bench, model).
+
+Model dither one edge late
+   In Verilator the intra-assignment delay in the TDC model used the previous edge's dither
+   code, so the learned dither gain drifted to zero. The delay is now passed to a task by value.
+
+Icarus crashed on the parameter reader
+   vvp failed on string indexing in the model's parameter reader, and ``$isunknown`` flagged known
+   values. The reader parses only the key's own line, and the unknown checks compare the reduced
+   XOR with x.
+
+Saturation exit restarted its count
+   A count of consecutive saturated fine codes kept restarting because the code bounced off 127
+   while the phase error built up. It is now an up and down count. The drifting-DCO case still
+   leaves tracking 33 cycles after the first saturation, against the logic bench's bound of 12,
+   and stays a listed miss.
+
+Holdover code at FCW 4.0
+   Restoring the last instantaneous code moved the fine code by 4 LSB when the reference came
+   back. The watchdog now restores the mean of the last 16 locked cycles, which gives 3 LSB.
+   One TDC step through the proportional path is 3.1 fine LSB at 2 GHz, so the logic bench's
+   2 LSB bound for this case stays a listed miss.
+
+Bandwidth over 12 MHz
+   With the tracking alpha at 25/256 the model bench gave 12.23 MHz at tt and 12.12 MHz at ff.
+   The code reaches the DCO 1.2 to 1.45 cycles after its sample, not the one cycle that the plan's
+   10.2 MHz assumed, and the gain estimate, taken between fine codes 16 and 112, differs from the
+   gain at the settled code by 5 to 14%. With the 10% estimate error that the bench injects, the
+   loop-gain ratio spans 0.87 to 1.15. Alpha is now 23/256, which the z-domain model puts at 8.3
+   to 11.7 MHz over that span.
+
 TDC
 ---
 
@@ -73,7 +111,8 @@ Floating flop output in the switch
    The last flop stage floated while its clock was low, which left the operating point undefined
    and gave the reference side a 1 ns hold. A keeper driven from the latch output put the old
    value back when the latch opened, so the switch never changed source. Each flop output now has
-   an inverter and a long 1-fin keeper inverter that the flop overrides.
+   an inverter and a weak keeper inverter that the flop overrides. The keeper was first a 60 nm
+   device, which the kit cannot draw, and is now three 1-fin 20 nm gates in series.
 
 Spine mismatch
    With lvt stages of 24/30 fins the worst of 8 seeds at tt gave a 5.2% duty error and 10.4 ps of
@@ -83,7 +122,19 @@ Spine mismatch
 
 Switch duty distortion
    The DCO path gave +1.0% at tt and +1.76% at ss, and the reference path -0.8 to -1.05%. Output
-   pull-ups of 5 and 6 fins and a 6-fin reference pull-down keep every corner within 0.5%.
+   pull-ups of 5 and 6 fins and a 6-fin reference pull-down kept every corner within 0.5%.
+   After the merge was rebuilt as three NAND2 gates, a 16-fin output pull-down gave +0.54% at ss
+   and 125 C. 18 fins give -0.17 to +0.24% at every corner and temperature
+   (``benches/switch_unit.py``, group dco). A 4-fin pull-up in the DCO gate overshot to -0.79%.
+
+The reference moved every leaf edge
+   The merge was one AOI22 with the fref pair stacked under the ckv pair, so with the DCO
+   selected the idle fref changed the pull-up strength and loaded gate_b. Leaf0 edges moved by
+   2.35 ps (rising) and 6.21 ps (falling) between the fref levels at tt and 4 GHz, a spur of
+   -34.3 and -25.6 dBc. The merge is now NAND2(ckv, ack) and NAND2(fref, en_ref) into a NAND2, and
+   the gated fref passes two inverters before the merge. The split is below 0.001 ps at every
+   corner (``benches/switch_unit.py``). ack also had to be static with a copy of its own for the
+   DCO gate, because a floating ack carried the fref flop's switching into the DCO path.
 
 Select sweep tested one timing
    4 GHz is locked to 500 MHz, so moving only the select time always met the same ckv phase. The
@@ -93,10 +144,24 @@ DCO
 ---
 
 Varactor range too small
-   Plain 20 nm varactors changed their capacitance by only about 1.9 times between off and on,
-   and an nfet switch with a capacitor behind it did worse. Neither gives the 4.5 times range
-   that the corner spread needs. pfet varactors with 200 nm gates (coarse, on to off about 10)
-   and 100 nm gates (fine, about 5) do (``benches/dcochar.py`` at tt, ss and ff).
+   Plain 20 nm varactors changed their capacitance by only about 1.9 times between off and on.
+   pfet varactors with 200 nm gates (coarse) and 100 nm gates (fine) gave the range, but the kit
+   has one gate length, so those devices rested on the model's extrapolation and could not be
+   drawn. Both banks are now ideal capacitors behind kit nfet switches at 20 nm, which change
+   their load about 22 to 43 times, and they scale together over the corners.
+
+Fixed gate loads stopped the ring at ff
+   MOS gate loads with drain, source and bulk on a rail gave a singular matrix at their internal
+   drain node and "timestep too small" at ff and -40 C. They were removed, and the top band is set
+   by 3-fin coarse switches and 14-fin cross-coupled pairs instead.
+
+Band overlap of 23.4% at tt and -40 C
+   The binary steps of the switched banks gave a large step between bands 15 and 16. Coarse bits
+   3 and 4 were trimmed and the fine capacitors raised by 2%, which gives 26.4%.
+
+Duty window past the data
+   The transient stop was printed to six digits and fell short of the last slot's end, so the DCO
+   bench exited with an error at tt and 125 C. The window is now clipped to the last sample.
 
 Ring latched in its common mode
    With cross-coupled pairs at half the stage strength, the latched common-mode state held at ff
@@ -107,6 +172,11 @@ Ring latched in its common mode
 Slow ckv edges
    A 2-fin and 8-fin buffer gave a 17.7 ps rising edge at 4 GHz. A 3-fin and 12-fin buffer gives
    12.8 ps.
+
+ckv duty of 48.0 to 48.7%
+   The single-ended buffer on p0 gave unequal edges. The buffer is now differential (p0 and p4
+   drive two halves with cross-coupled keepers, one half into a dummy load), which gives 49.85 to
+   50.07% at 3 and 4 GHz at every corner and temperature (DCO bench).
 
 Bands measured out of order
    The cb4 line (1024 fins of 200 nm varactor) takes about 0.5 ns to settle through its driver,
@@ -172,7 +242,11 @@ Timestep too small at ff
    extracted view. Each still stopped at such an instant, between 9 and 101 ns. The cause inside
    ngspice is not found. The loop bench reruns a stopped lock run with damped trap only (gear would
    need over an hour of CPU at ff), and a stopped in-lock run with gear and then damped trap, and
-   says which it used. The rows lock and ref_spur stay open at ff.
+   says which it used. The cause was then traced to a restart fault in ngspice 45: after a failed
+   Newton step the OSDI BSIM-CMG instances restart every retry from the diverged iterate, not
+   from the last accepted solution, so each retry fails down to the step floor. A smaller maximum
+   step makes the first failure unlikely. Every loop deck now runs with trap and a 3 ps maximum
+   step, with no retries by other methods, and the 45 ns ff slices of both decks run through.
 
 Characteriser and tile disagree by 3.5%
    The first lock runs started 35 LSB from the lock code instead of 16, because the DCO bench's
@@ -206,3 +280,34 @@ Sweep walk too short at 3 GHz
    333.771 ps: the ring's period was still moving, most likely with the coarse lines settling
    through the kit inverters. The sweep now measures T again in a run of a segment's length and
    window, and plans the segments from that.
+
+Lock-run watcher crashed on an empty trace
+   Icarus writes the trace header only with the first row, so the watcher that stops the lock run
+   once it has settled read an empty file and left ngspice running. Incomplete lines are ignored,
+   and ngspice is ended on any error.
+
+Count compared as whole edges
+   The ckv waveform's edge lags the TDC's code 0 by 30 to 50 ps, so a plain count comparison
+   flagged cycles where a ckv edge sat next to fref_d (5 edges against an RVn step of 6 at tt,
+   cycle 20). The check now compares the advance of the count plus the code with the advance of
+   the edges plus the fraction.
+
+Preset search bounced between two bands at ff
+   With the new DCO, 3.0 GHz falls at fine 110 of band 16 and fine 17 of band 17, so the preset
+   search moved between them and failed. It now falls back to the band with the most room.
+
+Model response one cycle late
+   The model showed the reference step one cycle after the transistor trace did. Each response
+   is now aligned at its own step.
+
+Noise budget
+------------
+
+Charge kicks carried half their charge
+   The triangular kick had the height of a rectangle, which understated the impulse sensitivity
+   by 2 and L(f) by 6 dB. The check against injected white noise found it, and a test now checks
+   each kick's charge.
+
+Ring drift read as sensitivity
+   The switched banks let the ring's period drift slowly, which gave an impulse sensitivity of one
+   sign and -73.6 dBc/Hz. The kicked run is now compared with the same run without kicks.

@@ -45,7 +45,7 @@ CHECK_SIGMA_A = 6e-6
 CHECK_SPANS = (1, 2, 4, 8, 16, 24, 32)
 
 # Quantised loop
-ALPHA = 25 / 256
+ALPHA = 23 / 256
 RHO = 2**-10
 TDC_STEPS = 16
 DITHER_STEP_S = 5e-12

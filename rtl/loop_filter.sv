@@ -24,7 +24,9 @@ module loop_filter #(
 
     // Gears: alpha in steps of 2^-8, rho as a right shift
     localparam logic signed [9:0] ALPHA_ACQUIRE = 10'sd64;
-    localparam logic signed [9:0] ALPHA_TRACK   = 10'sd25;
+    // The code reaches the DCO 1.2 to 1.45 cycles after its sample, not one, so 25/256 put the
+    // bandwidth over 12 MHz at the edges of the gain estimate's spread. 23/256 keeps 8 to 12 MHz.
+    localparam logic signed [9:0] ALPHA_TRACK   = 10'sd23;
     localparam int RHO_ACQUIRE_SHIFT = 7;
     localparam int RHO_TRACK_SHIFT   = 10;
     localparam int PHASE_TO_INTEGRATOR = INTEGRATOR_FRACTION - PHASE_FRACTION;

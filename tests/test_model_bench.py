@@ -1,0 +1,165 @@
+"""Model bench tests"""
+
+import importlib.util
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def load_bench():
+    # Restore the search path afterwards, so that benches/model.py does not hide the model folder
+    saved = list(sys.path)
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    sys.modules[spec.name] = module
+    spec.loader.exec_module(module)
+    sys.path[:] = saved
+    return module
+
+
+bench = load_bench()
+HEADER = " ".join(bench.MODEL_TRACE_HEADER)
+
+
+def trace_text(rows):
+    lines = [HEADER]
+    for k, phie in enumerate(rows):
+        lines.append(f"{k + 1} {2000 * (k + 1)} 6.000000 {phie:.6f} 64 7 3000000000.0 1 0 0 0 5 2150000 1")
+    return "\n".join(lines) + "\n"
+
+
+def test_trace_reads(tmp_path):
+    path = tmp_path / "trace.txt"
+    path.write_text(trace_text([0.1, -0.2, 0.0]))
+    rows = bench.read_model_trace(path, 3)
+    assert [row["phie_ui"] for row in rows] == pytest.approx([0.1, -0.2, 0.0])
+    assert rows[1]["time"] == pytest.approx(4e-9)
+
+
+@pytest.mark.parametrize("mangle", [
+    lambda text: text.replace("cycle time_ps", "cycle time"),
+    lambda text: text + "4 8000 6.0 0.1\n",
+    lambda text: text.replace("-0.200000", "minus"),
+    lambda text: "",
+])
+def test_garbled_trace_fails(tmp_path, mangle):
+    path = tmp_path / "trace.txt"
+    path.write_text(mangle(trace_text([0.1, -0.2, 0.0])))
+    with pytest.raises(RuntimeError):
+        bench.read_model_trace(path, 3)
+
+
+def test_short_trace_fails(tmp_path):
+    path = tmp_path / "trace.txt"
+    path.write_text(trace_text([0.1, -0.2]))
+    with pytest.raises(RuntimeError):
+        bench.read_model_trace(path, 3)
+
+
+def test_step_is_found_with_its_sign():
+    error = np.zeros(100)
+    error[52:] = -0.75 * 0.9 ** np.arange(48)
+    assert bench.step_start(error, 50, 0.75) == 52
+    _, index, sign = bench.step_record([{"cycle": k + 1, "phie_ui": value} for k, value in enumerate(error)], 51, 0.75)
+    assert (index, sign) == (52, -1.0)
+    _, index, sign = bench.step_record([{"cycle": k + 1, "phie_ui": -value} for k, value in enumerate(error)], 51, 0.75)
+    assert (index, sign) == (52, 1.0)
+    assert bench.step_start(np.zeros(100), 50, 0.75) is None
+
+
+def test_worst_bandwidth_in_both_orders():
+    low = {"label": "low", "bw_mhz": 8.4, "peaking_db": 0.9}
+    middle = {"label": "middle", "bw_mhz": 10.0, "peaking_db": 0.6}
+    high = {"label": "high", "bw_mhz": 11.8, "peaking_db": 0.5}
+    assert bench.worst_bandwidth([low, middle, high]) == (high, low)
+    assert bench.worst_bandwidth([high, middle, low]) == (high, low)
+    lower = dict(low, bw_mhz=8.1)
+    assert bench.worst_bandwidth([lower, high])[0] is lower
+    assert bench.worst_bandwidth([high, lower])[0] is lower
+    outside = dict(high, bw_mhz=12.3)
+    assert bench.worst_bandwidth([middle, outside])[0] is outside
+
+
+def test_loop_delay_follows_the_ckv_period():
+    params = {"tdc_delay_s": 40e-12, "dco_update_s": 70e-12, "fref_hz": 500e6}
+    at_two = bench.loop_delay(params, 2e9)
+    at_four = bench.loop_delay(params, 4e9)
+    assert at_two == pytest.approx(1 + (40e-12 + 0.75e-9 + 70e-12) * 500e6)
+    assert at_two > at_four > 1.0
+
+
+@pytest.fixture(scope="module")
+def typical(tmp_path_factory):
+    """Return a built model loop, the typical parameters and a preset at 3 GHz."""
+    folder = tmp_path_factory.mktemp("model")
+    binary = bench.build(folder / "build")
+    params = bench.block_fit.read_params(ROOT / "tests" / "cases" / "model_params_tt.txt")
+    band = bench.band_for(params, 3e9)
+    # The tile runs 2% faster than the DCO bench here, as the loop bench's preset runs find
+    fine = min(range(128), key=lambda code: abs(1.02 * bench.block_fit.dco_hz(params, band, code) - 3e9))
+    preset = {"band": band, "fine": fine, "kdco": bench.block_fit.kdco_hz(params, band, fine),
+              "f32": bench.block_fit.dco_hz(params, band, 32) * 1.02,
+              "f96": bench.block_fit.dco_hz(params, band, 96) * 1.02}
+    return folder, binary, params, preset
+
+
+def test_preset_scaling_matches_the_tile(typical, tmp_path):
+    folder, _, params, preset = typical
+    path, scaled = bench.model_params_for_preset(tmp_path, params, preset)
+    assert bench.block_fit.dco_hz(scaled, preset["band"], 32) == pytest.approx(preset["f32"], rel=1e-9)
+    assert bench.block_fit.read_params(path)["dco_k"] == pytest.approx(params["dco_k"] * 1.02, rel=1e-6)
+
+
+def test_settle_run_locks_from_the_preset(typical, tmp_path, monkeypatch):
+    folder, binary, params, preset = typical
+    monkeypatch.setenv("MODEL_LOOP", str(binary))
+    # The tile is 2% faster than the model here, so the preset code after scaling sits near 3 GHz
+    found = bench.settle_run(tmp_path, params, preset)
+    assert found is not None
+    assert 20e-9 < found < 300e-9
+
+
+def test_settle_run_gives_no_figure_without_lock(typical, tmp_path, monkeypatch):
+    folder, binary, params, preset = typical
+    monkeypatch.setenv("MODEL_LOOP", str(binary))
+    # A gain of the wrong sign drives the loop away, so no lock time may come out
+    wrong = dict(preset, kdco=-preset["kdco"])
+    assert bench.settle_run(tmp_path, params, wrong) is None
+
+
+def test_step_response_shows_the_step(typical, tmp_path, monkeypatch):
+    folder, binary, params, preset = typical
+    monkeypatch.setenv("MODEL_LOOP", str(binary))
+    error = np.array(bench.step_response(tmp_path, params, preset, 0.75, 100, 160))
+    assert error.size == 160
+    index = bench.step_start(error, 100, 0.75)
+    assert index is not None and abs(index - 100) <= 2
+    # A later reference edge reads more DCO phase, so phiE steps down, then decays as the
+    # z-domain loop does, whose integral path leaves about 0.2 UI after 40 cycles
+    offset = np.mean(error[80:95])
+    assert error[index] - offset == pytest.approx(-0.75, abs=0.12)
+    expected = bench.zdomain.step_response(61, 1, -0.75, delay=1.3)[1:]
+    assert np.mean(error[index + 40:index + 60]) - offset == pytest.approx(np.mean(expected[40:]), abs=0.06)
+    assert np.mean(error[index + 40:index + 60]) - offset > -0.4
+
+
+def test_missing_model_binary_fails(typical, tmp_path, monkeypatch):
+    _, _, params, preset = typical
+    monkeypatch.setenv("MODEL_LOOP", str(tmp_path / "nothing"))
+    with pytest.raises(RuntimeError):
+        bench.settle_run(tmp_path, params, preset)
+
+
+def test_seen_gain_is_the_slope_over_the_visited_codes():
+    params = bench.block_fit.read_params(ROOT / "tests" / "cases" / "model_params_tt.txt")
+    rows = [{"band": 7, "fine": fine} for fine in (40, 44, 48, 52, 56, 48)]
+    slope = (bench.block_fit.dco_hz(params, 7, 40) - bench.block_fit.dco_hz(params, 7, 56)) / 16
+    assert bench.seen_kdco(rows, params) == pytest.approx(slope, rel=0.01)
+    with pytest.raises(RuntimeError):
+        bench.seen_kdco([{"band": 7, "fine": 48}, {"band": 7, "fine": 49}] * 3, params)
+    with pytest.raises(RuntimeError):
+        bench.seen_kdco(rows + [{"band": 8, "fine": 48}], params)

@@ -9,7 +9,9 @@ fractional bits) can change while it runs.
 The TDC samples the eight ring phases and eight inverter-blended phases between them, so its
 fraction is code/16 of the present DCO period and needs no gain calibration. A 2-bit delay on the
 reference, driven by a PRBS and subtracted again in the phase detector, breaks up the limit cycle
-that a T/16 quantiser gives at an integer FCW.
+that a T/16 quantiser gives at an integer FCW. The logic searches the coarse band, estimates the
+DCO gain, acquires and tracks, moves the spine to the reference while it relocks for a word
+outside the present band, and holds the DCO code in holdover when the reference stops.
 
 ## Block diagram
 
@@ -19,97 +21,118 @@ that a T/16 quantiser gives at an integer FCW.
                 │       └──► retimer ◄── ckv
                 │              │ ckr      │        ▲ dither0..1
                 │   ┌──────────▼──────────▼────────┴─────────────────────────────┐
-                │   │ logic on ckr: decode, thetaV, phiE = RR - thetaV (mod 16)  │
-                │   │ loop filter (two gears, G = -f_R/KDCO_est), PRBS, preset   │
+                │   │ heist_top on ckr: decode, thetaV, phiE = RR - thetaV       │
+                │   │ loop filter (two gears, G = -f_R/KDCO_est), PRBS, regs,    │
+                │   │ sequencer, band search, gain estimate, lock detect         │
+                │   │ watchdog on div16                                          │
                 │   └───────┬─────────────────────────────────▲──────────────────┘
-                │           │ cb, fb, sel (kit inverters)     │ rv0..rv3 (falling-edge copies,
-                │           ▼                                 │ sampled on ckr)
+                │           │ cb, fb, sel, force (kit inverters) │ rv0..rv3, div16
+                │           ▼                                 │
                 │     dco, 4-stage pseudo-differential ──► ckv ──► counter (TSPC) ──► div16
-                │                                     │
+                │     switched-capacitor banks         │
                 │                                     ▼
-                └────────────────────────────► clock_switch ◄── force
+                └────────────────────────────► clock_switch (NAND merge) ◄── force
                                                       │
                                     spine (H-tree, 200/100/100/50/50 um) ──► leaf0..leaf15
 ```
 
 ## Results
 
-Figures come from the schematic (ngspice on the transistor netlists in `spice/`) unless the
-source says model. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; until
-then the open rows stand in `signoff/pending`.
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Until then every open row
+stands in `signoff/pending` with its reason, and CI prints that list. Figures are from the
+schematic (ngspice on the netlists in `spice/`) or from the model (the RTL with the real-number
+block models in Verilator), as each row says. Random jitter is an estimate.
 
 | row | limit | result | source and run |
 |---|---|---|---|
-| lock_typical: lock from preset at tt | at most 300 ns | 67.7 ns, met | schematic, whole transistor loop with the logic by d_cosim: `benches/loop.py` 200 ns lock run at tt_0p70_25c, in a clean-clone run of `.ci/run` |
-| lock: lock at every corner | at most 300 ns | tt 67.7 ns, ss 71.7 ns, met; ff open: ngspice stops the lock run with "timestep too small" at 39 ns (trap) and at 163 ns (damped trap), after \|phiE\| had stayed within 1/8 UI from 57 ns, so the bench prints no figure | schematic, `benches/loop.py` lock run at each corner, the same clean-clone run |
-| ref_spur at 3.0 GHz | at most -35 dBc | -62.3 dBc tt, -66.0 dBc ss | schematic, `benches/loop.py` in-lock run, ckv edges from 50 to 100 ns, the same run |
-| loop_power at 3.0 GHz, tt | at most 30 mW | 0.58 mW (DCO 0.50, TDC 0.03, switch 0.02, counter 0.015, retimer 0.004) | schematic, `benches/loop.py` in-lock run at tt, block supplies from 20 to 100 ns |
-| dco_fmin, dco_fmax | at most 2.0 GHz, at least 4.0 GHz | worst 1.59 GHz (ff, -40 C) and 4.71 GHz (ss, 125 C); every corner and temperature in the table below | schematic, `benches/dco.py` through `signoff sim ... dco` at each corner |
-| dco_overlap | at least 20% | worst 42.5% (ff, 125 C) | schematic, the same runs |
-| model_agreement, bandwidth, peaking, fcw_step, jitter | see `signoff/heist_tile.limits.toml` | pending | the model is not built yet |
-| switch_pulse, spine_duty | at least 45%, at most 3% | pending | the switch and spine benches are not built yet |
-| logic and flow rows | see the limits | pending | the logic bench and the flow are not built yet |
+| dco_fmin, dco_fmax | at most 2.0 GHz, at least 4.0 GHz | met: worst 1.836 GHz (ff, -40 C) and 4.499 GHz (ss, 125 C); every point in the table below | schematic, `signoff sim ... dco` at each corner and temperature |
+| dco_overlap | at least 20% | met: worst 25.0% (ff, -40 C) | schematic, the same runs |
+| lock_typical | at most 300 ns | met: 67.65 ns | schematic, whole transistor loop with the logic by d_cosim, `signoff sim ... loop --corner tt_0p70_25c` (tracking alpha 25/256) |
+| lock | at most 300 ns, every corner | tt 67.65 ns; ss (whole transistor loop) and ff (settling run on the models fitted at ff) not run outside CI on the present circuits | tt as above |
+| lock_cycles | 0 | tt 0 | schematic, the ten cycles after the in-lock run's step, same run |
+| ref_spur | at most -35 dBc | tt -59.83 dBc (leaf0 rising edges, the worst of 32 leaf edges; ckv alone -61.30 dBc) | schematic, in-lock run, same run |
+| loop_power | at most 30 mW at tt | 0.629 mW (DCO 0.551, TDC 0.034, switch 0.025, counter 0.015, retimer 0.004) | schematic, in-lock run, same run |
+| model_agreement | at most 20% | tt 12.07% | model against schematic, 40 cycles after a 0.75 UI step, same run |
+| bandwidth | 8 to 12 MHz | missed with the tracking alpha at 25/256: 12.23 (tt), 11.86 (ss), 12.12 MHz (ff); alpha is now 23/256 | model, `benches/model.py` at each corner |
+| peaking | at most 1.5 dB | 0.73 dB or less | model, the same runs |
+| fcw_step | at most 1000 ns (500 ns stretch) | 282 (tt), 312 (ss), 276 ns (ff) | model, the same runs |
+| jitter | at most 5.0 ps (4.0 ps stretch) | 2.80 (tt), 3.91 (ss), 1.90 ps (ff); without dither 6.6, 7.9 and 6.0 ps | estimate, `model/noise_budget.py` in the same runs |
+| logic_bench | 0 failures | 1: the drifting-DCO case leaves tracking 36 cycles after the fine code first saturates, against its bound of 12 | model, `benches/logic.py` |
+| logic_cal_fail, logic_holdover, logic_reset | 1, 1, 0 | met: 1, 1, 0 | model (Verilator) and Icarus, `benches/logic.py` |
+| switch_pulse, spine_duty | at least 45%, at most 3% | pending: the switch and spine benches are not built yet | |
+| flow rows | see the limits | pending: the flow is not built yet | |
 
-| DCO bench | fmin | fmax | overlap |
-|---|---|---|---|
-| tt_0p70_25c at -40 C / 125 C | 1.568 / 1.192 GHz | 7.281 / 6.224 GHz | 45.2 / 44.3% |
-| ss_0p665_125c at -40 C / 125 C | 1.450 / 1.091 GHz | 5.481 / 4.714 GHz | 46.6 / 45.8% |
-| ff_0p735_m40c at -40 C / 125 C | 1.586 / 1.225 GHz | 9.423 / 8.047 GHz | 43.3 / 42.5% |
+| DCO bench | fmin | fmax | overlap | 3.0 GHz at (band, fine) | fine LSB at 3 GHz | ckv duty at 3 / 4 GHz |
+|---|---|---|---|---|---|---|
+| tt_0p70_25c at -40 C | 1.095 GHz | 7.267 GHz | 26.41% | 8, 53 | 2.40 MHz | 49.98 / 50.00% |
+| tt_0p70_25c at 125 C | 0.947 GHz | 6.208 GHz | 26.55% | 6, 62 | 2.78 MHz | 50.04 / 50.03% |
+| ss_0p665_125c at -40 C | 0.662 GHz | 5.236 GHz | 26.99% | 3, 76 | 4.07 MHz | 49.94 / 49.89% |
+| ss_0p665_125c at 125 C | 0.577 GHz | 4.499 GHz | 26.89% | 2, 63 | 4.77 MHz | 49.89 / 49.85% |
+| ff_0p735_m40c at -40 C | 1.836 GHz | 9.796 GHz | 25.01% | 17, 20 | 1.35 MHz | 49.89 / 50.02% |
+| ff_0p735_m40c at 125 C | 1.584 GHz | 8.363 GHz | 25.48% | 13, 83 | 1.55 MHz | 50.06 / 50.07% |
+
+The clock switch's unit bench (`benches/switch_unit.py`, schematic) shows no reference on the
+DCO-selected leaves: the leaf0 edges move by less than 0.001 ps between the reference's levels at
+every corner and temperature, and its duty distortion at 4 GHz is -0.17 to +0.24%.
+
+The bandwidth, fcw_step and jitter figures above came from model-bench runs with the tracking
+alpha at 25/256. The z-domain model puts 23/256 at 8.3 to 11.7 MHz over the loop-gain spread that
+those runs measured, and the figures of the present alpha come from CI's `signoff run`.
 
 ![Lock from preset at tt](doc/plots/lock_transient.png)
 
 ![DCO tuning at tt](doc/plots/dco_tuning.png)
 
+![Phase noise by source at tt](doc/plots/phase_noise.png)
+
 ### Simulation time of the transistor loop
 
-The whole loop has about 650 device instances and runs with trap integration and a 5 ps
-maximum step. ngspice cuts the truncation tolerance to 1 whenever XSPICE devices are present, so
-the average step is about 3.3 ps. The 20 ns slices come from `make cputime` (each corner's own
-preset, lock run cut at 20 ns), and the full runs from `benches/loop.py` in a clean-clone run of
-`.ci/run`. Every figure was taken on an 8-core machine with 10 to 20 runs in parallel, which
-inflates CPU time.
+The whole loop has about 650 device instances. Every deck runs with trap integration and a 3 ps
+maximum step, because ngspice 45 restarts a failed Newton step of the OSDI devices from the
+diverged iterate, and a smaller step keeps that from happening at ff. The lock run stops itself
+once 40 + 10 cycles have stayed within 1/8 UI, with 260 ns as its ceiling.
 
-| corner | 20 ns slice | lock run (200 ns) from the slice | full runs |
-|---|---|---|---|
-| tt_0p70_25c | 203 s | 34 min | lock run (200 ns) 34.2 min of CPU, in-lock run (100 ns) 16.1 min |
-| ss_0p665_125c | 161 s | 27 min | lock run 25.6 min of CPU, in-lock run 12.0 min |
-| ff_0p735_m40c | 251 s | 42 min | trap stopped both runs with "timestep too small" (39 and 47 ns); damped trap (xmu 0.45) stopped the lock run at 163 ns, and gear ran the in-lock run through in 41.4 min of CPU |
+The loop bench chooses the two-run form from the recorded CPU time of the 200 ns lock run with
+5 ps steps, below. A corner over 30 CPU-minutes, other than tt, takes the settling run on the
+models fitted at that corner in place of its transistor lock run, so ff does. tt stays the whole
+transistor loop, because it serves row lock_typical.
 
-The tt and ff lock runs take over 30 minutes. The specification's two-run form (a settling run
-with behavioural oscillator and dividers, and ten in-lock cycles on transistors) comes with the
-model and the corners, and stands in `signoff/pending` as `d12_cpu_record`. A clean-clone run
-of `.ci/run` took 88 minutes of wall time on an 8-core machine that was running other
-simulations too. The sign-off took 83 minutes of that, most of it the ff loop bench and its
-reruns, so CI is well over its 30-minute aim until the two-run form comes.
+| corner | recorded 200 ns lock run, 5 ps steps | present runs, 3 ps steps |
+|---|---|---|
+| tt_0p70_25c | 34.2 min of CPU (clean-clone run of `.ci/run`) | lock run 37.9 min (stopped at 167.6 ns), in-lock run 28.8 min (128 ns) |
+| ss_0p665_125c | 25.6 min (the same run) | not run outside CI |
+| ff_0p735_m40c | 42.0 min (extrapolated from a 20 ns slice, because trap stopped the run) | 45 ns slice of the lock deck 10.3 min, 62 ns slice of the in-lock deck 13.5 min |
 
-Every open row stands in `signoff/pending` with its reason. The design review and its tests
-are in `doc/design_review.rst`, the design failures met on the way in `doc/failures.rst`, and
-the fref_d sweep in `doc/sweep.rst`.
+CI's wall time is printed at the end of `.ci/run`.
 
 ## Using it
 
 You need the machine's EDA set: ngspice 45 with the BSIM-CMG OSDI model, Icarus Verilog,
-Verilator, Yosys, Python 3 with numpy and pytest, the ASAP7 kit under `$PDK_ROOT`, and `signoff`,
-the project's sign-off tool, which judges every figure against the locked limits in
-`signoff/heist_tile.limits.toml`.
+Verilator, Yosys, Python 3, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the project's
+sign-off tool, which judges every figure against the locked limits in
+`signoff/heist_tile.limits.toml`. The make targets install numpy and pytest (and matplotlib for
+the plots) with pip where they are missing.
 
 | command | what it does |
 |---|---|
-| `make` | runs the loop bench at the typical corner: DCO runs for the preset, the lock run and the in-lock run, and prints `lock_ns`, `spur_dbc` and `power_mw` |
-| `make check` | builds the logic from source, runs the measurement tests and the logic's known-answer tests, then `signoff run signoff/heist_tile.toml` whole with the fref_d sweep at 3 and 4 GHz beside it, and prints `signoff/pending` |
-| `make sweep` | sweeps fref_d at 2, 3 and 4 GHz (about five CPU-hours) |
+| `make` | runs the loop bench at the typical corner: DCO runs for the preset, the lock run, the in-lock run and the model comparison |
+| `make check` | builds the logic from source, runs the measurement tests and the logic's known-answer tests, then `signoff run signoff/heist_tile.toml` whole with the decisive fref_d sweep beside it, and prints `signoff/pending` |
+| `make sweep` | sweeps fref_d over two ckv periods at 2, 3 and 4 GHz at every corner (several CPU-hours) |
 | `make cputime` | times a 20 ns slice of the lock run at each corner |
 | `make plots` | redraws the PNG plots in `doc/plots/` |
 
 `.ci/run` installs what the project uses and calls `make check`.
+
+The register map is in `doc/registers.rst`.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, `devices.sp` (FinFET wrappers with junction areas) and `heist_tile.sp`, the level above |
-| `rtl/` | the loop's logic in SystemVerilog |
-| `benches/` | sign-off benches (`dco.py`, `loop.py`), the fref_d sweep, unit benches of each block and the d_cosim wrappers |
-| `measure/` | frequency, duty, lock time, spur, power and band-overlap measurement, with tests in `tests/` |
-| `doc/` | design review, design failures, plots |
+| `rtl/` | the logic in SystemVerilog, with `heist_top` at the top |
+| `model/` | real-number models of the DCO, TDC and counter, the model loop, their fit, the z-domain loop and the noise budget |
+| `benches/` | sign-off benches (`dco.py`, `loop.py`, `model.py`, `logic.py`), the fref_d sweep, unit benches of each block and the d_cosim wrappers |
+| `measure/` | frequency, duty, lock time, settling, spur, cycle count, agreement, power and band-overlap measurement, with tests in `tests/` |
+| `doc/` | design review, design failures, register map, plots |
 | `signoff/` | the configuration, the locked limits and the pending list |
