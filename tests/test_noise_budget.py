@@ -231,13 +231,13 @@ def test_loop_rejects_bad_input():
 
 
 def test_raw_file_from_ngspice():
-    vectors = nb.read_raw(CASES / "noise_pinned.raw")
+    vectors = nb.read_raw(CASES / "noise_pinned.txt")
     assert vectors["onoise_n.xn.nfet"] == pytest.approx([4.440187191994364e-12, 2.535137399345687e-12])
     assert vectors["onoise_n.xn.nfet_1overf"][1] == pytest.approx(2.104660195506242e-14)
 
 
 def test_garbled_raw_file_fails(tmp_path):
-    text = (CASES / "noise_pinned.raw").read_text()
+    text = (CASES / "noise_pinned.txt").read_text()
     broken = tmp_path / "broken.raw"
     broken.write_text(text.replace("2.535137399345687e-12", "2.53513x7399e-12"))
     with pytest.raises(ValueError):
