@@ -52,6 +52,7 @@ PRERUN_CYCLES = 14
 COARSE_WALK_SHARE = 1 / 48
 COARSE_SEGMENT_SAMPLES = 52
 WRAP_GUARD_S = 3e-12
+WINDOW_PLAN_WALK_S = 0.6e-12
 MAX_STEP = "5p"
 WRAP_CODES = (12, 13, 14, 15, 0, 1, 2, 3)
 NORMAL_OFFSET = 1
@@ -461,17 +462,30 @@ def wrap_windows(segments, periods_per_cycle):
     return merged
 
 
-def count_wraps(segments, periods_per_cycle):
-    """Return the number of RVn steps, less N, along a walk, counting the overlap of segments once."""
-    offsets = set()
+def count_wraps(segments, periods_per_cycle, period_s):
+    """Return the offsets of the RVn steps, less N, along a walk, each wrap once.
+
+    Neighbouring segments see the same wrap up to a few walks apart, because each segment's
+    offset is planned with the pre-run's period, so steps closer than half a period are one wrap.
+    """
+    offsets = []
     for segment in segments:
         samples = segment["samples"]
         for index in range(1, len(samples)):
             if (samples[index]["rvn"] - samples[index - 1]["rvn"] - periods_per_cycle) % 16:
-                offsets.add(round((segment["offset"] + index * segment["walk"]) * 1e13))
-    merged = sorted(offsets)
-    # Neighbouring segments see the same change a fraction of a walk apart
-    return sum(1 for k, offset in enumerate(merged) if k == 0 or offset - merged[k - 1] > 20)
+                offsets.append(segment["offset"] + index * segment["walk"])
+    wraps = []
+    for offset in sorted(offsets):
+        if not wraps or offset - wraps[-1] > period_s / 2:
+            wraps.append(offset)
+    return wraps
+
+
+def wraps_a_period_apart(wraps, period_s, walk_s):
+    """Tell whether the walk saw a wrap in every period, one period apart within two walks."""
+    if len(wraps) < SWEEP_PERIODS:
+        return False
+    return all(abs(later - earlier - period_s) <= 2 * walk_s for earlier, later in zip(wraps, wraps[1:]))
 
 
 def judge_decisive(label, result, periods_per_cycle, cases):
@@ -501,8 +515,11 @@ def judge_decisive(label, result, periods_per_cycle, cases):
                   f"{min(walks) * 1e12:.2f} to {max(walks) * 1e12:.2f} ps a cycle, {len(gaps)} gaps, "
                   f"{shortfall * 1e12:.2f} ps short"))
 
-    wraps = count_wraps(coarse, periods_per_cycle)
-    cases.append((f"{label} count wraps", wraps == SWEEP_PERIODS, f"{wraps} wraps over {SWEEP_PERIODS} periods"))
+    walk = max(segment["walk"] for segment in coarse)
+    wraps = count_wraps(coarse, periods_per_cycle, period)
+    spacing = ", ".join(f"{(later - earlier) * 1e12:.1f}" for earlier, later in zip(wraps, wraps[1:]))
+    cases.append((f"{label} count wraps", wraps_a_period_apart(wraps, period, walk),
+                  f"{len(wraps)} wraps over {SWEEP_PERIODS} periods and more, {spacing or 'no'} ps apart"))
 
     held = [any(wraps_between(samples[k - 1], samples[k], periods_per_cycle) for k in range(1, len(samples)))
             for samples in (segment["samples"] for segment in windows)]
@@ -530,13 +547,19 @@ def decisive_runs(prepared, labels, folder, pool):
                                    offset, samples, walk) for index, offset in enumerate(offsets)])
     coarse = [[future.result() for future in futures] for futures in coarse]
 
+    # Plan the windows with the coarse runs' period
+    # The ring's mean period falls with a run's length while its banks settle (500.285 ps over
+    # 22 periods, 500.21 ps over 64 and 500.18 ps over 161 at 2 GHz, tt), so the pre-run's period
+    # gave the windows walks of 1.12 to 1.14 ps. The coarse runs' period makes each walk shorter
+    # than aimed instead, and the windows take enough samples for a walk of WINDOW_PLAN_WALK_S.
     fine = []
-    for number, ((frequency_run, period, n), label, walks) in enumerate(zip(prepared, labels, coarse)):
+    for number, ((frequency_run, _, n), label, walks) in enumerate(zip(prepared, labels, coarse)):
+        period = sum(segment["period"] for segment in walks) / len(walks)
         windows = wrap_windows(walks, n)
-        progress(f"{label}: {len(windows)} wrap windows, "
+        progress(f"{label}: {len(windows)} wrap windows at T = {period * 1e12:.3f} ps, "
                  + ", ".join(f"{start * 1e12:.1f} to {stop * 1e12:.1f} ps" for start, stop in windows))
         fine.append([pool.submit(run_segment, folder / f"f{number}" / f"wrap{index}", frequency_run, period, n, start,
-                                 math.ceil((stop - start) / WALK_TARGET_S) + 1)
+                                 math.ceil((stop - start) / WINDOW_PLAN_WALK_S) + 1)
                      for index, (start, stop) in enumerate(windows)])
     return [{"coarse": walks, "windows": [future.result() for future in futures]}
             for walks, futures in zip(coarse, fine)]
@@ -612,8 +635,11 @@ def self_test():
     windows = wrap_windows([walked(wrapped, flipped)], 3)
     expect("a flip next to a wrap merges with it", len(windows) == 1 and abs(windows[0][0] - (28e-12 - WRAP_GUARD_S)) < 1e-16)
     expect("a wrap seen by two segments counts once",
-           count_wraps([walked(wrapped, wrapped), walked(wrapped[4:], wrapped[4:], offset=28.0)], 3) == 1)
-    expect("the wrap count needs N", count_wraps([walked(wrapped, wrapped)], 4) == 8)
+           len(count_wraps([walked(wrapped, wrapped), walked(wrapped[4:], wrapped[4:], offset=33.0)], 3, 250e-12)) == 1)
+    expect("the wrap count needs N", len(count_wraps([walked(wrapped, wrapped)], 4, 20e-12)) == 5)
+    expect("wraps a period apart pass", wraps_a_period_apart([40e-12, 290e-12, 541e-12], 250e-12, 5e-12))
+    expect("a missed wrap fails", not wraps_a_period_apart([40e-12, 540e-12], 250e-12, 5e-12))
+    expect("a lone wrap fails", not wraps_a_period_apart([40e-12], 250e-12, 5e-12))
 
     # A missing, garbled or truncated trace fails
     with tempfile.TemporaryDirectory(prefix="sweep_self_test_") as name:
