@@ -37,9 +37,9 @@ First review of the plan
      - high
      - Subtractive 2-bit dither of the sampling instant, learnt gain (sign-LMS), fine LSB at most
        2.5 MHz.
-     - ``model/noise_budget.py`` in the model bench at FCW 6.000: 2.82 ps with dither and
-       6.57 ps without at tt, 4.11 and 8.02 ps at ss, 1.87 and 5.95 ps at ff (estimate, with the
-       tracking alpha at 25/256 before it moved to 23/256).
+     - ``model/noise_budget.py`` in the model bench at FCW 6.000: 2.81 ps with dither and
+       6.57 ps without at tt, 4.13 and 8.02 ps at ss, 1.89 and 5.95 ps at ff (estimate, clean-clone
+       run of ``.ci/run``).
    * - D3
      - Feed-forward was scaled by G twice, so a 3.0 to 3.1 GHz in-band step pinned the fine bank
        for about 6 us. G also lacked the bank's sign.
@@ -75,7 +75,7 @@ First review of the plan
      - medium
      - The logic is timed at 1.1 ns.
      - The model bench logs the shortest ckr cycle: 1.36 ns at tt, 1.02 ns at ss and 1.51 ns at
-       ff, during the search from reset. The ss figure is below 1.1 ns, so the flow must time the
+       ff, during the search from reset (clean-clone run of ``.ci/run``). The ss figure is below 1.1 ns, so the flow must time the
        logic at 1.0 ns (pending ``d7_ckr_period``).
    * - D8
      - The 0.1% settling band is finer than one TDC step through the filter, so a per-cycle
@@ -229,7 +229,7 @@ z-domain calculation, without circuit simulation, and found the five changes oth
      - low
      - The sequencer loads the fine code computed from the two readings and KDCO_est before
        acquiring.
-     - The model bench's ``step_settle_ns``: 282 ns at tt, 312 ns at ss, 276 ns at ff (model, with the tracking alpha at 25/256).
+     - The model bench's ``step_settle_ns``: 334.5 ns at tt, 311.7 ns at ss, 340.2 ns at ff (model, clean-clone run of ``.ci/run``).
 
 Review of the first landed loop
 -------------------------------
@@ -263,7 +263,8 @@ against the netlist and a run. The ids R1 to R8 below belong to this review.
      - NAND2(ckv, ack) and NAND2(fref, en_ref) into a NAND2, with the gated fref behind two
        inverters and a static ack with a copy of its own for the DCO gate.
      - ``benches/switch_unit.py``: the leaf0 edge split by the idle source's level is below
-       0.001 ps at every corner and temperature. The loop bench's leaf spur at every corner.
+       0.001 ps at every corner and temperature. The loop bench's leaf spur: -64.40 (tt), -73.10
+       (ss) and -57.74 dBc (ff).
    * - R3
      - The spur was measured on ckv, and the unit bench's duty against its input.
      - high
@@ -292,15 +293,16 @@ against the netlist and a run. The ids R1 to R8 below belong to this review.
        the step floor because the OSDI devices restart from the diverged iterate.
      - high
      - Every loop deck runs with trap and a 3 ps maximum step, with no retries by other methods.
-     - ``lock`` and ``ref_spur`` at ff in ``signoff run``. The 45 ns slices of both ff decks ran
-       through (618 s of CPU for the lock deck).
+     - ``lock_cycles`` and ``ref_spur`` at ff in ``signoff run``: the ff in-lock run ran through
+       (34.1 CPU-minutes), with 0 cycle errors and -57.74 dBc.
    * - R7
      - CI took 67 to 96 minutes against its 30-minute aim.
      - high
      - The lock run stops once 50 cycles have stayed within 1/8 UI. ff, whose lock run took over
        30 CPU-minutes, uses the two-run form (the settling run on the models fitted at ff, and the
        ten transistor cycles). The sweep in CI keeps the samples that decide it.
-     - CI's wall time, printed by ``.ci/run`` and recorded in the README.
+     - CI's wall time, printed by ``.ci/run``: 82 minutes in a clean-clone run, against the
+       30-minute aim, with the tt lock run (39.7 CPU-minutes) the longest run.
    * - R8
      - The plan's budgets after these changes, found by one more review (C1 to C5 below).
      - high
@@ -346,7 +348,7 @@ Review of the changed plan
      - high
      - Ten cycles after the in-lock run's step at every corner, counted against the ckv edges in
        the waveform, with the fraction carried.
-     - ``cycle_errors`` from ``benches/loop.py`` (0 at tt), ``tests/test_measure_cycles.py``.
+     - ``cycle_errors`` from ``benches/loop.py`` (0 at every corner), ``tests/test_measure_cycles.py``.
    * - C5
      - The decisive sweep samples were kept at 3 and 4 GHz only, and the TDC model was not fitted
        at 2 GHz, where the blend paths span the widest gap.

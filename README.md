@@ -47,16 +47,16 @@ block models in Verilator), as each row says. Random jitter is an estimate.
 |---|---|---|---|
 | dco_fmin, dco_fmax | at most 2.0 GHz, at least 4.0 GHz | met: worst 1.836 GHz (ff, -40 C) and 4.499 GHz (ss, 125 C); every point in the table below | schematic, `signoff sim ... dco` at each corner and temperature |
 | dco_overlap | at least 20% | met: worst 25.0% (ff, -40 C) | schematic, the same runs |
-| lock_typical | at most 300 ns | met: 67.65 ns | schematic, whole transistor loop with the logic by d_cosim, `signoff sim ... loop --corner tt_0p70_25c` (tracking alpha 25/256) |
-| lock | at most 300 ns, every corner | tt 67.65 ns; ss (whole transistor loop) and ff (settling run on the models fitted at ff) not run outside CI on the present circuits | tt as above |
-| lock_cycles | 0 | tt 0 | schematic, the ten cycles after the in-lock run's step, same run |
-| ref_spur | at most -35 dBc | tt -59.83 dBc (leaf0 rising edges, the worst of 32 leaf edges; ckv alone -61.30 dBc) | schematic, in-lock run, same run |
-| loop_power | at most 30 mW at tt | 0.629 mW (DCO 0.551, TDC 0.034, switch 0.025, counter 0.015, retimer 0.004) | schematic, in-lock run, same run |
-| model_agreement | at most 20% | tt 12.07% | model against schematic, 40 cycles after a 0.75 UI step, same run |
-| bandwidth | 8 to 12 MHz | missed with the tracking alpha at 25/256: 12.23 (tt), 11.86 (ss), 12.12 MHz (ff); alpha is now 23/256 | model, `benches/model.py` at each corner |
-| peaking | at most 1.5 dB | 0.73 dB or less | model, the same runs |
-| fcw_step | at most 1000 ns (500 ns stretch) | 282 (tt), 312 (ss), 276 ns (ff) | model, the same runs |
-| jitter | at most 5.0 ps (4.0 ps stretch) | 2.80 (tt), 3.91 (ss), 1.90 ps (ff); without dither 6.6, 7.9 and 6.0 ps | estimate, `model/noise_budget.py` in the same runs |
+| lock_typical | at most 300 ns | met: 67.65 ns | schematic, whole transistor loop with the logic by d_cosim, `benches/loop.py` in a clean-clone run of `.ci/run` |
+| lock | at most 300 ns, every corner | met: tt 67.65 ns and ss 119.53 ns (whole transistor loop), ff 96.67 ns (settling run on the models fitted at ff, with the real logic) | schematic at tt and ss, model at ff, the same run |
+| lock_cycles | 0 | met: 0 at every corner | schematic, the ten cycles after the in-lock run's step, the same run |
+| ref_spur | at most -35 dBc | met: -64.40 (tt), -73.10 (ss), -57.74 dBc (ff), the worst of both edges of the 16 leaves | schematic, in-lock run, the same run |
+| loop_power | at most 30 mW at tt | met: 0.629 mW (DCO 0.551, TDC 0.034, switch 0.025, counter 0.015, retimer 0.004) | schematic, in-lock run, the same run |
+| model_agreement | at most 20% | open: 24.47% at ss; tt 12.07%, ff 8.33% | model against schematic, 40 cycles after a 0.75 UI step, the same run |
+| bandwidth | 8 to 12 MHz | met: 8.53 (tt), 8.67 (ss), 8.63 MHz (ff), the case nearest a limit (a 10% estimate error after an in-band move) | model, `benches/model.py` at each corner in a clean-clone run of `.ci/run` |
+| peaking | at most 1.5 dB | met: 0.83 (tt), 0.83 (ss), 0.82 dB (ff) | model, the same runs |
+| fcw_step | at most 1000 ns (500 ns stretch) | met, stretch met: 334.5 (tt), 311.7 (ss), 340.2 ns (ff), the slower direction | model, the same runs |
+| jitter | at most 5.0 ps (4.0 ps stretch) | met: 2.81 (tt), 4.13 (ss), 1.89 ps (ff); the stretch is missed at ss | estimate, `model/noise_budget.py` in the same runs |
 | logic_bench | 0 failures | 1: the drifting-DCO case leaves tracking 36 cycles after the fine code first saturates, against its bound of 12 | model, `benches/logic.py` |
 | logic_cal_fail, logic_holdover, logic_reset | 1, 1, 0 | met: 1, 1, 0 | model (Verilator) and Icarus, `benches/logic.py` |
 | switch_pulse, spine_duty | at least 45%, at most 3% | pending: the switch and spine benches are not built yet | |
@@ -75,9 +75,9 @@ The clock switch's unit bench (`benches/switch_unit.py`, schematic) shows no ref
 DCO-selected leaves: the leaf0 edges move by less than 0.001 ps between the reference's levels at
 every corner and temperature, and its duty distortion at 4 GHz is -0.17 to +0.24%.
 
-The bandwidth, fcw_step and jitter figures above came from model-bench runs with the tracking
-alpha at 25/256. The z-domain model puts 23/256 at 8.3 to 11.7 MHz over the loop-gain spread that
-those runs measured, and the figures of the present alpha come from CI's `signoff run`.
+With the tracking alpha at 25/256 the model bench gave 12.23 MHz at tt and 12.12 MHz at ff,
+because the code reaches the DCO 1.2 to 1.45 cycles after its sample. Alpha is now 23/256. Without the
+dither the noise budget gives 6.57 (tt), 8.02 (ss) and 5.95 ps (ff) in the same runs (estimate).
 
 ![Lock from preset at tt](doc/plots/lock_transient.png)
 
@@ -97,13 +97,17 @@ The loop bench chooses the two-run form from the recorded CPU time of the 200 ns
 models fitted at that corner in place of its transistor lock run, so ff does. tt stays the whole
 transistor loop, because it serves row lock_typical.
 
-| corner | recorded 200 ns lock run, 5 ps steps | present runs, 3 ps steps |
+| corner | recorded 200 ns lock run, 5 ps steps | present runs, 3 ps steps (clean-clone run of `.ci/run`) |
 |---|---|---|
-| tt_0p70_25c | 34.2 min of CPU (clean-clone run of `.ci/run`) | lock run 37.9 min (stopped at 167.6 ns), in-lock run 28.8 min (128 ns) |
-| ss_0p665_125c | 25.6 min (the same run) | not run outside CI |
-| ff_0p735_m40c | 42.0 min (extrapolated from a 20 ns slice, because trap stopped the run) | 45 ns slice of the lock deck 10.3 min, 62 ns slice of the in-lock deck 13.5 min |
+| tt_0p70_25c | 34.2 min of CPU (clean-clone run of `.ci/run`) | lock run 39.7 min (stopped once settled at 167.6 ns), in-lock run 30.0 min (128 ns) |
+| ss_0p665_125c | 25.6 min (the same run) | lock run 45.7 min, in-lock run 26.4 min |
+| ff_0p735_m40c | 42.0 min (extrapolated from a 20 ns slice, because trap stopped the run) | settling run on the model, in-lock run 34.1 min |
 
-CI's wall time is printed at the end of `.ci/run`.
+The ss lock run now takes over 30 CPU-minutes too. It stays a whole transistor run, which is the
+stronger evidence, while CI keeps within its 120-minute limit.
+
+A clean-clone run of `.ci/run` took 82 minutes of wall time on an 8-core machine, with one more
+model-bench run beside it for part of the time. The tt lock run is the longest run.
 
 ## Using it
 
