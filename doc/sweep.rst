@@ -16,8 +16,23 @@ output has settled before ckr rises (the margin must be positive). Its own check
 the start of every run against known answers, both orders of a worst value, and garbled, short,
 headless and missing traces.
 
-You run it with ``make sweep`` (all three frequencies). ``make check`` sweeps 3 and 4 GHz only,
-because 2 GHz adds about three CPU-hours, and that choice stands in ``signoff/pending``.
+You run the whole sweep at 2, 3 and 4 GHz at every corner with ``make sweep``. ``make check``
+runs only the samples that decide it, at 2, 3 and 4 GHz at tt (``--decisive``). A coarse walk of
+T/48 a sample crosses every code threshold over both periods, and then a walk of at most 1 ps
+covers each count wrap and retimer flip that the coarse walk found, with 3 ps either side. The
+coarse walk must see one wrap a period, one period apart. The switched DCO banks settle over the
+first tens of nanoseconds, so a run's mean period falls with its length (500.285 ps over 22
+periods, 500.21 ps over 64 and 500.18 ps over 161 at 2 GHz, tt). The windows are therefore
+planned with the coarse runs' period, which makes their walk shorter than the 0.9 ps aimed at,
+and take enough samples for a walk of 0.6 ps.
+
+The decisive sweep on the present circuits (``benches/sweep.py --corner tt_0p70_25c --decisive
+--jobs 5``, schematic) passed all 22 of its cases: no bad step over 220, 200 and 217 samples at
+2, 3 and 4 GHz, all 16 codes, both retimer outcomes near the wrap, and a smallest settling margin
+to ckr of 450, 260 and 205 ps. It took 1491 s of wall time and 6087 s of CPU. Its first run in a
+clean-clone run of ``.ci/run`` failed 4 cases, because the windows were planned with the short
+pre-run's period (walks of 1.12 to 1.14 ps) and one wrap at 4 GHz was counted twice. The whole
+sweeps at ss and ff have not been run on the present circuits.
 
 Results
 -------
