@@ -292,6 +292,14 @@ Count compared as whole edges
    cycle 20). The check now compares the advance of the count plus the code with the advance of
    the edges plus the fraction.
 
+Decisive sweep walked too far
+   Its first clean-clone run failed 4 of 22 cases. The switched DCO banks settle over the first
+   tens of nanoseconds, so the short pre-run's period (500.285 ps at 2 GHz) was longer than a wrap
+   window's (500.21 ps), and the windows walked 1.12 to 1.14 ps against the 1.0 ps limit. The
+   coarse walk also over-covered by 9% at 4 GHz, and a wrap seen by two segments 4.9 ps apart was
+   counted twice. The windows are now planned with the coarse runs' period and sized for a 0.6 ps
+   walk, and wraps closer than half a period are one wrap (``doc/sweep.rst``).
+
 Preset search bounced between two bands at ff
    With the new DCO, 3.0 GHz falls at fine 110 of band 16 and fine 17 of band 17, so the preset
    search moved between them and failed. It now falls back to the band with the most room.
