@@ -70,6 +70,10 @@ ACQUIRE_STATE = 4
 TRACK_STATE = 5
 
 
+class LoopMiss(Exception):
+    """The loop did not do what a case needs, such as lock or stay in its band."""
+
+
 def progress(message):
     print(f"[model {time.strftime('%H:%M:%S')}] {message}", file=sys.stderr, flush=True)
 
@@ -188,7 +192,7 @@ def step_record(rows, nominal, step_ui):
     error = np.array([row["phie_ui"] for row in rows])
     index = step_start(error, row_index(rows, nominal), step_ui)
     if index is None:
-        raise RuntimeError(f"phiE shows no step near cycle {nominal}")
+        raise LoopMiss(f"phiE shows no step near cycle {nominal}")
     sign = math.copysign(1.0, error[index] - np.mean(error[index - 18:index - 2]))
     return error, index, sign
 
@@ -201,13 +205,13 @@ def seen_kdco(rows, params):
     fine = np.array([row["fine"] for row in rows])
     band = {int(row["band"]) for row in rows}
     if len(band) != 1:
-        raise RuntimeError(f"the band changed during the step response ({sorted(band)})")
+        raise LoopMiss(f"the band changed during the step response ({sorted(band)})")
     if np.unique(fine).size < 4:
-        raise RuntimeError(f"the step response visits only fine codes {sorted(set(fine.tolist()))}")
+        raise LoopMiss(f"the step response visits only fine codes {sorted(set(fine.tolist()))}")
     frequency = np.array([block_fit.dco_hz(params, int(row["band"]), int(row["fine"])) for row in rows])
     slope = np.polyfit(fine, frequency, 1)[0]
     if slope >= 0:
-        raise RuntimeError("the model DCO does not slow down with the fine code over the step response")
+        raise LoopMiss("the model DCO does not slow down with the fine code over the step response")
     return -slope
 
 
@@ -260,14 +264,14 @@ def bandwidth_after_estimate(binary, folder, params_path, params, fcw):
     probe = run_model(binary, folder, params_path, f"{name}_lock", 600, fcw=f"{fcw:.6f}", start="reset")
     found = locked_cycle(probe, 0)
     if found is None:
-        raise RuntimeError(f"the model loop did not lock at FCW {fcw:g} in 600 cycles")
+        raise LoopMiss(f"the model loop did not lock at FCW {fcw:g} in 600 cycles")
     nominal = int(probe[found]["cycle"]) + LOCK_WAIT_CYCLES
     step = away_from_edge(probe[row_index(probe, nominal) - 1]["fine"])
     rows = run_model(binary, folder, params_path, name, nominal + STEP_RECORD_CYCLES + 10, fcw=f"{fcw:.6f}",
                      start="reset", step_cycle=nominal, step_ui=step)
     estimate = rows[row_index(rows, nominal) - 1]["kdco_est_hz"]
     if estimate <= 0:
-        raise RuntimeError(f"FCW {fcw:g}: the logic reports no gain estimate")
+        raise LoopMiss(f"FCW {fcw:g}: the logic reports no gain estimate")
     return loop_figures(rows, params, nominal, estimate, f"FCW {fcw:g} after estimate")
 
 
@@ -294,11 +298,21 @@ def bandwidth_after_move(binary, folder, params_path, params, fine_end, error):
                      phase_offset_ui="0.0", acq_cycles=ACQ_CYCLES, fcw_change_cycle=change,
                      fcw_new=f"{end_fcw:.6f}", step_cycle=nominal, step_ui=away_from_edge(fine_end))
     if int(rows[-1]["band"]) != band:
-        raise RuntimeError(f"{name}: the move to fine {fine_end} left band {band}")
+        raise LoopMiss(f"{name}: the move to fine {fine_end} left band {band}")
     # The logic scales G by (FCW_est / FCW)^2 on the in-band move
     kdco_effective = kdco_preset * (end_fcw / start_fcw) ** 2
     label = f"band {band} moved from FCW {start_fcw:.4f} to {end_fcw:.4f}, estimate {error * 100:+.0f}%"
     return loop_figures(rows, params, nominal, kdco_effective, label)
+
+
+def attempt(misses, case, *arguments):
+    """Run one case and return its result, or None after listing why the loop gave no figure."""
+    try:
+        return case(*arguments)
+    except LoopMiss as miss:
+        progress(f"MISS: {miss}")
+        misses.append(str(miss))
+        return None
 
 
 def worst_bandwidth(cases):
@@ -312,16 +326,16 @@ def worst_bandwidth(cases):
 # Word step
 
 def word_step(binary, folder, params_path, params, start_fcw, end_fcw):
-    """Return the settling time in s of one word change from a locked loop, or None."""
+    """Return the settling time in s of one word change from a locked loop."""
     name = f"step_{start_fcw:g}_to_{end_fcw:g}"
     cycles = SETTLE_FIRST_CYCLE + SETTLE_RECORD_CYCLES
     rows = run_model(binary, folder, params_path, name, cycles, fcw=f"{start_fcw:.6f}", start="reset",
                      fcw_change_cycle=SETTLE_FIRST_CYCLE, fcw_new=f"{end_fcw:.6f}")
     if locked_cycle(rows[:SETTLE_FIRST_CYCLE], 0) is None:
-        raise RuntimeError(f"{name}: the loop did not lock at FCW {start_fcw:g} before the change")
+        raise LoopMiss(f"{name}: the loop did not lock at FCW {start_fcw:g} before the change")
     changed = [index for index, row in enumerate(rows) if abs(row["fcw"] - end_fcw) < 2**-16]
     if not changed:
-        raise RuntimeError(f"{name}: the word never changed")
+        raise LoopMiss(f"{name}: the word never changed")
     change_index = changed[0]
     times = [row["time"] for row in rows]
     frequency = [row["freq_hz"] for row in rows]
@@ -330,10 +344,12 @@ def word_step(binary, folder, params_path, params, start_fcw, end_fcw):
     found = settle.settle_time(times, frequency, change_time, end_fcw * params["fref_hz"], SETTLE_TOLERANCE,
                                SETTLE_WINDOW, SETTLE_WINDOW)
     states = sorted({int(row["state"]) for row in rows[change_index:]})
-    shown = "never" if found is None else f"{found * 1e9:.1f} ns"
-    progress(f"{name}: settled within {SETTLE_TOLERANCE * 100:g}% (16-cycle average) after {shown}, "
-             f"sequencer states {states}, spine on fref for "
-             f"{sum(1 for row in rows[change_index:] if not row['sw_sel'])} cycles")
+    fref_cycles = sum(1 for row in rows[change_index:] if not row["sw_sel"])
+    if found is None:
+        raise LoopMiss(f"{name}: never settled within {SETTLE_TOLERANCE * 100:g}% over {SETTLE_RECORD_CYCLES} "
+                       f"cycles, sequencer states {states}")
+    progress(f"{name}: settled within {SETTLE_TOLERANCE * 100:g}% (16-cycle average) after {found * 1e9:.1f} ns, "
+             f"sequencer states {states}, spine on fref for {fref_cycles} cycles")
     return found
 
 
@@ -427,26 +443,33 @@ def main():
     runs = folder / "runs"
 
     # Bandwidth after estimation, and after in-band moves with an estimate error
-    cases = [bandwidth_after_estimate(binary, runs, params_path, params, fcw) for fcw in BANDWIDTH_FCW]
+    misses = []
+    cases = [attempt(misses, bandwidth_after_estimate, binary, runs, params_path, params, fcw)
+             for fcw in BANDWIDTH_FCW]
     for fine_end in EDGE_FINE:
         for error in (ESTIMATE_ERROR, -ESTIMATE_ERROR):
-            cases.append(bandwidth_after_move(binary, runs, params_path, params, fine_end, error))
-    nearest, peaked = worst_bandwidth(cases)
-    spread = max(abs(case["bw_mhz"] / case["fitted_bw_mhz"] - 1.0) for case in cases)
-    progress(f"bandwidth nearest a limit: {nearest['label']}; most peaking: {peaked['label']}")
-    progress(f"z-domain bandwidth from the gain ratio and from the fitted step differ by up to {spread * 100:.1f}%")
-    print(f"bw_mhz = {nearest['bw_mhz']:.3f}")
-    print(f"peaking_db = {peaked['peaking_db']:.3f}")
+            cases.append(attempt(misses, bandwidth_after_move, binary, runs, params_path, params, fine_end, error))
+    # A case without a figure leaves the row unprinted, so that the row fails as not measured
+    if misses:
+        progress(f"{len(misses)} bandwidth case(s) gave no figure, so the bench prints no bw_mhz or peaking_db")
+    else:
+        nearest, peaked = worst_bandwidth(cases)
+        spread = max(abs(case["bw_mhz"] / case["fitted_bw_mhz"] - 1.0) for case in cases)
+        progress(f"bandwidth nearest a limit: {nearest['label']}; most peaking: {peaked['label']}")
+        progress(f"z-domain bandwidth from the gain ratio and from the fitted step differ by up to {spread * 100:.1f}%")
+        print(f"bw_mhz = {nearest['bw_mhz']:.3f}")
+        print(f"peaking_db = {peaked['peaking_db']:.3f}")
 
     # Word step both ways
     times = {}
     for start_fcw, end_fcw in ((4.0, 8.0), (8.0, 4.0)):
-        times[(start_fcw, end_fcw)] = word_step(binary, runs, params_path, params, start_fcw, end_fcw)
-    if any(value is None for value in times.values()):
-        progress("a word step never settled, so the bench prints no step_settle_ns")
+        found = attempt(misses, word_step, binary, runs, params_path, params, start_fcw, end_fcw)
+        if found is not None:
+            times[(start_fcw, end_fcw)] = found
+            progress(f"FCW {start_fcw:g} to {end_fcw:g}: {found * 1e9:.1f} ns")
+    if len(times) < 2:
+        progress("a word step gave no figure, so the bench prints no step_settle_ns")
     else:
-        for (start_fcw, end_fcw), value in times.items():
-            progress(f"FCW {start_fcw:g} to {end_fcw:g}: {value * 1e9:.1f} ns")
         print(f"step_settle_ns = {max(times.values()) * 1e9:.1f}")
 
     # The logic is timed for a ckr cycle of 1.1 ns
@@ -465,6 +488,10 @@ def main():
     progress(f"jitter estimate {result['jitter_ps']:.3f} ps, without dither {result['jitter_no_dither_ps']:.3f} ps "
              f"(model with the noise budget, an estimate)")
     print(f"jitter_ps = {result['jitter_ps']:.3f}")
+
+    # Every simulation ran, so the bench exits 0 and signoff fails the rows left unprinted
+    if misses:
+        progress(f"{len(misses)} case(s) gave no figure: " + "; ".join(misses))
     return 0
 
 

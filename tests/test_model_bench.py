@@ -159,7 +159,24 @@ def test_seen_gain_is_the_slope_over_the_visited_codes():
     rows = [{"band": 7, "fine": fine} for fine in (40, 44, 48, 52, 56, 48)]
     slope = (bench.block_fit.dco_hz(params, 7, 40) - bench.block_fit.dco_hz(params, 7, 56)) / 16
     assert bench.seen_kdco(rows, params) == pytest.approx(slope, rel=0.01)
-    with pytest.raises(RuntimeError):
+    with pytest.raises(bench.LoopMiss):
         bench.seen_kdco([{"band": 7, "fine": 48}, {"band": 7, "fine": 49}] * 3, params)
-    with pytest.raises(RuntimeError):
+    with pytest.raises(bench.LoopMiss):
         bench.seen_kdco(rows + [{"band": 8, "fine": 48}], params)
+
+
+def test_a_miss_is_listed_and_a_crash_is_not_caught():
+    misses = []
+
+    def unlocked():
+        raise bench.LoopMiss("no lock at FCW 4")
+
+    def broken():
+        raise RuntimeError("model_loop run failed")
+
+    assert bench.attempt(misses, lambda value: value * 2, 3) == 6
+    assert bench.attempt(misses, unlocked) is None
+    assert misses == ["no lock at FCW 4"]
+    with pytest.raises(RuntimeError):
+        bench.attempt(misses, broken)
+    assert misses == ["no lock at FCW 4"]
