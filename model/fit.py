@@ -195,18 +195,27 @@ def dco_codes():
     return codes
 
 
-def measure_dco(folder, header, netlist, cells):
+def measure_dco(folder, header, netlist, cells, pool):
     """Return the fit codes and their frequencies from the DCO characteriser.
 
-    The two extreme codes are run first to size the slots, then every code runs in one deck
-    over several cycles, because a single cycle leaves the smallest fine bits too uncertain."""
+    The two extreme codes are run first to size the slots. Then the codes of the fine band run in
+    one deck and the rest in another, each over several cycles, because a single cycle leaves the
+    smallest fine bits too uncertain."""
     codes = dco_codes()
     ends = [(0, 0), (COARSE_TOP, FINE_TOP)]
     measured = dcochar.frequencies(ends, folder, header, netlist, cells, processes=1)
     ratio = min(hertz / dcochar.guess_hz(*code) for code, hertz in zip(ends, measured))
-    log(f"dco: {len(codes)} codes in one deck, slots sized at {ratio:.2f} of the characteriser's guess")
-    found = dcochar.waveforms(codes, folder, header, netlist, cells, ratio=ratio)
-    return codes, np.array([hertz for hertz, _ in found])
+    groups = {"fine_band": [k for k, code in enumerate(codes) if code[0] == FINE_BAND]}
+    groups["others"] = [k for k, code in enumerate(codes) if code[0] != FINE_BAND]
+    log(f"dco: {len(groups['fine_band'])} codes of band {FINE_BAND} and {len(groups['others'])} others in two "
+        f"decks, slots sized at {ratio:.2f} of the characteriser's guess")
+    decks = {name: pool.submit(dcochar.waveforms, [codes[k] for k in group], Path(folder) / name, header, netlist,
+                               cells, ratio=ratio) for name, group in groups.items()}
+    found = np.zeros(len(codes))
+    for name, group in groups.items():
+        for k, (hertz, _) in zip(group, decks[name].result(), strict=True):
+            found[k] = hertz
+    return codes, found
 
 
 # Shared deck parts
@@ -640,8 +649,8 @@ def fit(folder, header, netlist, cells):
     started = time.time()
 
     # DCO frequency against code, beside the TDC walks, which need no code
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        dco_future = pool.submit(measure_dco, folder / "dco", header, netlist, cells)
+    with ThreadPoolExecutor(max_workers=3) as pool, ThreadPoolExecutor(max_workers=1) as lead:
+        dco_future = lead.submit(measure_dco, folder / "dco", header, netlist, cells, pool)
         walks = [job for job in tdc_jobs() if job[3]]
         walk_futures = [pool.submit(tdc_run, folder / "tdc", header, netlist, vdd, job) for job in walks]
         codes, found = dco_future.result()

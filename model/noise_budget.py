@@ -9,6 +9,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -518,8 +519,10 @@ def measure_isf(folder, lines, period, first_rise, vdd):
 
     # Run with the kicks and without, because the switched banks let the ring drift slowly
     step = period / STEPS_PER_CYCLE
-    plain = phase_events(transient(folder, "reference", lines, stop, step), vdd)
-    kicked = phase_events(transient(folder, "kicks", lines + [kick_source(kicks)], stop, step), vdd)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        plain = pool.submit(transient, folder, "reference", lines, stop, step)
+        kicked = pool.submit(transient, folder, "kicks", lines + [kick_source(kicks)], stop, step)
+        plain, kicked = phase_events(plain.result(), vdd), phase_events(kicked.result(), vdd)
     kicked = {name: t[t > SETTLE_S] for name, t in kicked.items()}
     shifts = paired_shifts(kicked, plain, kicks, KICK_SKIP_CYCLES * period, 0.02 * period)
 
@@ -661,12 +664,16 @@ def find_code(folder, header, netlist, vdd, f_out):
     # Place the band from two, because 1/f is close to linear in the band
     bands = 2**dcochar.COARSE_BITS
     low_band, high_band = 0, bands // 2
-    low, high = 1 / hertz(low_band, 64, f_out / 3), 1 / hertz(high_band, 64, f_out / 3)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(hertz, b, 64, f_out / 3) for b in (low_band, high_band)]
+        low, high = (1 / run.result() for run in runs)
     band = int(min(max(round(low_band + (1 / f_out - low) / (high - low) * (high_band - low_band)), 0), bands - 1))
 
     # Set the fine code from two more, moving band when it falls off the fine range
     for _ in range(3):
-        upper, lower = hertz(band, 32, 0.8 * f_out), hertz(band, 96, 0.8 * f_out)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            runs = [pool.submit(hertz, band, code, 0.8 * f_out) for code in (32, 96)]
+            upper, lower = (run.result() for run in runs)
         slope = (upper - lower) / 64
         if slope <= 0:
             raise RuntimeError(f"band {band}: the fine bank does not lower the frequency")
