@@ -63,12 +63,12 @@ COUNTED_CYCLES = 10
 SPUR_AFTER_STEP_CYCLES = 20
 STEP_RUN_S = 128e-9
 
-# CPU minutes of the 200 ns whole-transistor lock run with trap and 5 ps steps, from the table
-# "Simulation time of the transistor loop" in the README: tt and ss from the clean-clone run of
-# .ci/run, ff extrapolated from its 20 ns slice because trap stopped its lock run. A corner over
-# CPU_LIMIT_MIN takes the two runs, except the typical corner, whose lock run on transistors is
-# row lock_typical.
-LOCK_RUN_CPU_MIN = {"tt_0p70_25c": 34.2, "ss_0p665_125c": 25.6, "ff_0p735_m40c": 42.0}
+# CPU minutes of the whole-transistor lock run, from the table "Simulation time of the transistor
+# loop" in the README: tt and ss from the clean-clone run of .ci/run (trap, 3 ps steps, stopped
+# once settled), ff extrapolated to 200 ns from its 20 ns slice with 5 ps steps, because trap
+# stopped its lock run. A corner over CPU_LIMIT_MIN takes the two runs, except the typical corner,
+# whose lock run on transistors is row lock_typical.
+LOCK_RUN_CPU_MIN = {"tt_0p70_25c": 39.7, "ss_0p665_125c": 45.7, "ff_0p735_m40c": 42.0}
 CPU_LIMIT_MIN = 30
 
 TILE_PORTS = ("fref lo_cb0 lo_cb1 lo_cb2 lo_cb3 lo_cb4 lo_fb0 lo_fb1 lo_fb2 lo_fb3 lo_fb4 lo_fb5 lo_fb6 "
@@ -521,20 +521,23 @@ def main():
     if model is None:
         progress("benches/model.py is not in place, so this corner prints no model_error_pct"
                  + (" and no lock_ns" if settle else ""))
-    # Keep to two simulations at once: the fit runs two of its own, so it comes before the
-    # in-lock run where the model stands in for the lock run, and after the figures elsewhere
-    params = settling = locking = None
-    if model is not None and settle:
-        params = model.fit(folder / "model", header, netlist, cells)
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # Fit the models beside the transistor runs, and run the settling run on them where it stands
+    # in for the lock run
+    def fit_and_settle():
+        fitted = model.fit(folder / "model", header, netlist, cells)
+        return fitted, model.settle_run(folder / "settle", fitted, preset) if settle else None
+
+    params = settled = locking = fitting = None
+    with ThreadPoolExecutor(max_workers=3) as pool:
         stepping = pool.submit(step_run, folder / "step", header, netlist, cells, preset, arguments.step_ns * 1e-9)
         if not settle:
             locking = pool.submit(lock_run, folder / "lock", header, netlist, cells, preset, arguments.lock_ns * 1e-9)
-        elif model is not None:
-            settling = pool.submit(model.settle_run, folder / "settle", params, preset)
+        if model is not None:
+            fitting = pool.submit(fit_and_settle)
         data, step_trace, step_seconds = stepping.result()
         trace, lock_seconds = locking.result() if locking else (None, 0.0)
-        settled = settling.result() if settling else None
+        if fitting is not None:
+            params, settled = fitting.result()
 
     # Lock time
     if trace is not None:
@@ -568,8 +571,6 @@ def main():
 
     # Compare the step response with the model
     if model is not None:
-        if params is None:
-            params = model.fit(folder / "model", header, netlist, cells)
         agreement_figure(model, folder / "agreement", params, preset, step_trace, step)
 
 

@@ -21,10 +21,11 @@ def trace_text(errors, aligns=(0,)):
     return "\n".join(lines) + "\n"
 
 
-def test_two_runs_only_where_the_record_is_over_30_minutes():
-    assert not loop.two_runs("tt_0p70_25c")
-    assert not loop.two_runs("ss_0p665_125c")
+def test_two_runs_only_where_the_record_is_over_30_minutes(monkeypatch):
+    assert loop.two_runs("ss_0p665_125c")
     assert loop.two_runs("ff_0p735_m40c")
+    monkeypatch.setitem(loop.LOCK_RUN_CPU_MIN, "ss_0p665_125c", 29.0)
+    assert not loop.two_runs("ss_0p665_125c")
 
 
 def test_typical_corner_keeps_the_transistor_lock_run():
