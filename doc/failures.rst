@@ -308,6 +308,27 @@ Model response one cycle late
    The model showed the reference step one cycle after the transistor trace did. Each response
    is now aligned at its own step.
 
+Model bench
+-----------
+
+Model bench stopped at the first case without a figure
+   Two fine-bank slips (bit 6 capacitors copied from bit 5, and bit 5 from bit 4) moved the loop
+   far out of its rows at tt (a gain ratio of 2.7, and 39.6 MHz at FCW 6), but the bench raised
+   an error on a later case (no lock at FCW 4, and a band change during a step response), so
+   nothing was printed and the run counted as a crash. A case whose loop gives no figure is now
+   listed as a miss, every other case still runs, and only the rows that the miss touches stay
+   unprinted, which signoff fails as not measured. The bench exits non-zero only when a
+   simulation or a model run fails.
+
+A heavy fine MSB left holes in the band
+   With every bit-6 capacitor 15% heavy (``signoff sim ... model`` at tt on the patched copy),
+   the frequency falls by about 11 LSB where bit 6 turns on, so about 10 LSB of each band can't
+   be reached. The loop took an in-band move as out of band, so the bench printed no bandwidth.
+   In model runs on the ss fit with the bit-6 weight scaled by 1.125, the loop sat in the hole at
+   FCW 6 and 8 and never settled the word step from 4 to 8. The circuit fault of the model
+   bench is therefore a light bit 6 (7/8 of its capacitor), which folds the band instead of
+   leaving holes.
+
 Noise budget
 ------------
 
