@@ -246,8 +246,9 @@ def loop_figures(rows, params, nominal, kdco_effective, label):
 def away_from_edge(fine):
     """Return the reference step that moves the fine code towards the middle of its band.
 
-    A later reference edge raises the fine code, and near the top of the band the first kick of
-    the step would saturate it, which the sequencer takes as leaving the band."""
+    A later reference edge raises the fine code, and within a few LSB of a rail the step can hold
+    the code on the rail for longer than the sequencer waits before it takes that as leaving the
+    band."""
     return STEP_UI if fine < 64 else -STEP_UI
 
 

@@ -40,6 +40,8 @@ module heist_logic #(
     output logic [DITHER_GAIN_WIDTH-1:0]       dither_gain,
     output logic signed [GAIN_WIDTH-1:0]       gain,
     output logic signed [INTEGRATOR_WIDTH-1:0] control,
+    output logic                               drive_up,
+    output logic                               drive_down,
     output logic                               valid
 );
 
@@ -188,7 +190,9 @@ module heist_logic #(
         .fine_center (preset_fine),
         .control     (control),
         .fine_code   (fine_code),
-        .fine_loaded (fine_loaded)
+        .fine_loaded (fine_loaded),
+        .drive_up    (drive_up),
+        .drive_down  (drive_down)
     );
 
     // Dither the reference edge

@@ -104,6 +104,8 @@ module heist_top #(
     logic [17:0] dither_gain;
     logic signed [23:0] gain;
     logic        theta_valid;
+    logic        drive_up;
+    logic        drive_down;
 
     // Core outputs that heist_top does not use
     /* verilator lint_off UNUSEDSIGNAL */
@@ -206,6 +208,8 @@ module heist_top #(
         .loss           (loss),
         .error_small    (error_small),
         .loop_fine      (loop_fine),
+        .drive_up       (drive_up),
+        .drive_down     (drive_down),
         .loop_band      (loop_band),
         .gain           (gain),
         .state          (state),
@@ -299,6 +303,8 @@ module heist_top #(
         .dither_gain        (dither_gain),
         .gain               (gain),
         .control            (core_control),
+        .drive_up           (drive_up),
+        .drive_down         (drive_down),
         .valid              (theta_valid)
     );
 

@@ -6,6 +6,8 @@ module loop_filter #(
     parameter int INTEGRATOR_WIDTH     = 44,
     parameter int GAIN_WIDTH           = 24,
     parameter int GAIN_FRACTION        = 12,
+    parameter int DRIVE_SHIFT          = 3,
+    parameter int DRIVE_THRESHOLD      = 1 << (PHASE_FRACTION - 5),
     localparam int PHASE_WIDTH         = PHASE_FRACTION + 4
 ) (
     input  logic                               clk,
@@ -19,7 +21,9 @@ module loop_filter #(
     input  logic [6:0]                         fine_center,
     output logic signed [INTEGRATOR_WIDTH-1:0] control,
     output logic [6:0]                         fine_code,
-    output logic                               fine_loaded
+    output logic                               fine_loaded,
+    output logic                               drive_up,
+    output logic                               drive_down
 );
 
     // Gears: alpha in steps of 2^-8, rho as a right shift
@@ -46,6 +50,11 @@ module loop_filter #(
     logic signed [PRODUCT_WIDTH-1:0]    offset_wide;
     logic signed [PRODUCT_WIDTH-1:0]    fine_wide;
     logic [6:0]                         fine_next;
+    logic signed [PHASE_WIDTH-1:0]      drive;
+    logic signed [PHASE_WIDTH:0]        drive_error;
+    logic signed [PHASE_WIDTH-1:0]      drive_step;
+    logic                               drive_high;
+    logic                               drive_low;
 
     assign error_wide = INTEGRATOR_WIDTH'(phase_error) <<< PHASE_TO_INTEGRATOR;
     assign alpha = tracking ? ALPHA_TRACK : ALPHA_ACQUIRE;
@@ -76,21 +85,35 @@ module loop_filter #(
         else                                       fine_next = 7'(fine_wide);
     end
 
+    // Average the phase error that the integral path integrates
+    // A drift of r Hz a cycle holds this mean at r * 2^10 / f_R UI in tracking (0.061 UI for 30 kHz),
+    // while TDC and dither noise average out, so the threshold is half a TDC step (1/32 UI). The
+    // direction in fine LSB carries the sign of the gain.
+    assign drive_error = (PHASE_WIDTH + 1)'(phase_error) - (PHASE_WIDTH + 1)'(drive);
+    assign drive_step  = PHASE_WIDTH'(drive_error >>> DRIVE_SHIFT);
+    assign drive_high = drive > PHASE_WIDTH'(DRIVE_THRESHOLD);
+    assign drive_low  = drive < -PHASE_WIDTH'(DRIVE_THRESHOLD);
+    assign drive_up   = gain < 0 ? drive_low : drive_high;
+    assign drive_down = gain < 0 ? drive_high : drive_low;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             integral       <= '0;
             alpha_previous <= ALPHA_ACQUIRE;
             fine_code      <= '0;
             fine_loaded    <= 1'b0;
+            drive          <= '0;
         end else if (clear) begin
             integral       <= '0;
             alpha_previous <= ALPHA_ACQUIRE;
             fine_loaded    <= 1'b0;
+            drive          <= '0;
         end else if (update) begin
             integral       <= integral_next;
             alpha_previous <= alpha;
             fine_code      <= fine_next;
             fine_loaded    <= 1'b1;
+            drive          <= drive + drive_step;
         end
     end
 

@@ -5,7 +5,7 @@ module sequencer #(
     parameter logic [6:0] RESET_FINE      = 7'd64,
     parameter int         SWITCH_CYCLES   = 4,
     parameter int         RESUME_CYCLES   = 16,
-    parameter int         SATURATE_CYCLES = 8,
+    parameter int         DRIVE_CYCLES    = 64,
     parameter int         LEARN_PAUSE     = 64,
     parameter int         ACQUIRE_LIMIT   = 255,
     parameter int         FINE_GUARD      = 8,
@@ -28,6 +28,8 @@ module sequencer #(
     input  logic                         loss,
     input  logic                         error_small,
     input  logic [6:0]                   loop_fine,
+    input  logic                         drive_up,
+    input  logic                         drive_down,
     input  logic [4:0]                   loop_band,
     input  logic signed [GAIN_WIDTH-1:0] gain,
     output logic [3:0]                   state,
@@ -62,7 +64,7 @@ module sequencer #(
 
     logic [7:0]  wait_count;
     logic [6:0]  pause_count;
-    logic [3:0]  saturate_count;
+    logic [6:0]  drive_count;
     logic        word_locked;
     logic signed [19:0]              word_change;
     logic signed [PRODUCT_WIDTH-1:0] fine_change;
@@ -85,7 +87,13 @@ module sequencer #(
     assign fine_predicted = fine_change + PRODUCT_WIDTH'({1'b0, loop_fine});
     assign word_in_band   = fine_predicted >= PRODUCT_WIDTH'(FINE_GUARD) &&
                             fine_predicted <= PRODUCT_WIDTH'(127 - FINE_GUARD);
-    assign saturated      = loop_fine == 7'd0 || loop_fine == 7'd127;
+
+    // Take a rail as saturation only after the integral path has driven towards it for a while
+    // The proportional path and the dither put single codes on a rail at a band edge, but only a
+    // demand that the rail cannot meet keeps the mean phase error on one side. A 0.75 UI reference
+    // step also sets the drive, for up to about 60 cycles, so a shorter drive does not count.
+    assign saturated = drive_count == 7'(DRIVE_CYCLES) &&
+                       ((loop_fine == 7'd127 && drive_up) || (loop_fine == 7'd0 && drive_down));
 
     // Start from the presets straight out of reset, or on the first enable
     assign restart = (state == IDLE && enable && preset_start && !hold_request) ||
@@ -118,7 +126,7 @@ module sequencer #(
             cal_fail       <= 1'b0;
             wait_count     <= '0;
             pause_count    <= '0;
-            saturate_count <= '0;
+            drive_count    <= '0;
             word_locked    <= 1'b0;
             restore_band   <= RESET_BAND;
             restore_fine   <= RESET_FINE;
@@ -128,6 +136,10 @@ module sequencer #(
             search_start   <= 1'b0;
             estimate_start <= 1'b0;
             if (pause_count != '0) pause_count <= pause_count - 1'b1;
+
+            // Time the drive in tracking
+            if (state != TRACK || (!drive_up && !drive_down)) drive_count <= '0;
+            else if (drive_count != 7'(DRIVE_CYCLES))       drive_count <= drive_count + 1'b1;
 
             // Keep the last locked code for holdover, as the mean of 16 tracking cycles
             // The mean leaves out the proportional path's cycle-to-cycle steps, so holdover
@@ -213,10 +225,9 @@ module sequencer #(
                             fcw_active   <= fcw_register;
                             search_start <= 1'b1;
                         end else if (locked) begin
-                            state          <= TRACK;
-                            spine_dco      <= 1'b1;
-                            word_locked    <= 1'b1;
-                            saturate_count <= '0;
+                            state       <= TRACK;
+                            spine_dco   <= 1'b1;
+                            word_locked <= 1'b1;
                         end else if (!from_preset) begin
                             if (wait_count != 8'(ACQUIRE_LIMIT)) wait_count <= wait_count + 1'b1;
                             else begin
@@ -228,12 +239,7 @@ module sequencer #(
 
                     // Follow in-band words; leave the band on a far word, saturation or loss
                     TRACK: begin
-                        // Count saturated cycles up and others down, because the
-                        // proportional path and the dither pull the code off the end
-                        if (saturated)                   saturate_count <= saturate_count + 1'b1;
-                        else if (saturate_count != '0)   saturate_count <= saturate_count - 1'b1;
-
-                        if (loss || (saturated && saturate_count == 4'(SATURATE_CYCLES - 1))) begin
+                        if (loss || saturated) begin
                             state      <= SWITCH;
                             wait_count <= '0;
                         end else if (fcw_register != fcw_active) begin

@@ -8,7 +8,8 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
-TESTS = ["tb_tdc_decode", "tb_phase_detector", "tb_loop_filter", "tb_closed_loop", "tb_lock_detect", "tb_calibration"]
+TESTS = ["tb_tdc_decode", "tb_phase_detector", "tb_loop_filter", "tb_closed_loop", "tb_saturation", "tb_lock_detect",
+         "tb_calibration"]
 
 
 def build(name, build_root):

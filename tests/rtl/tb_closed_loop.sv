@@ -13,6 +13,7 @@ module tb_closed_loop;
     localparam real PHASE_UI = 2.0 ** 20;
     localparam real FCW_UNIT = 2.0 ** 15;
     localparam real GAIN_UNIT = 2.0 ** 12;
+    localparam real RAMP_HZ = 30.0e3;
 
     logic               clk = 0;
     logic               rst_n = 0;
@@ -47,10 +48,13 @@ module tb_closed_loop;
     logic [17:0]        dither_gain;
     logic signed [23:0] gain;
     logic signed [43:0] control;
+    logic               drive_up;
+    logic               drive_down;
 
     real phase;
     real frequency;
     real retime_offset;
+    real drift_hz = 0.0;
     int  cycle;
     int  failures = 0;
 
@@ -65,7 +69,7 @@ module tb_closed_loop;
     endtask
 
     function automatic real dco_frequency(logic [6:0] fine);
-        return CENTER_FREQUENCY - KDCO * (real'(fine) - CENTER_FINE);
+        return CENTER_FREQUENCY + drift_hz - KDCO * (real'(fine) - CENTER_FINE);
     endfunction
 
     function automatic logic [15:0] run_ending_at(int c);
@@ -132,10 +136,24 @@ module tb_closed_loop;
         end
     endtask
 
+    // Count the cycles with each drive flag while the DCO drifts by rate_hz a cycle
+    task automatic drive_cycles(int cycles, real rate_hz, output int up_cycles, output int down_cycles);
+        up_cycles = 0;
+        down_cycles = 0;
+        repeat (cycles) begin
+            drift_hz += rate_hz;
+            reference_cycle();
+            if (drive_up) up_cycles++;
+            if (drive_down) down_cycles++;
+        end
+    endtask
+
     initial begin
         real worst;
         int  fine_before;
         int  move;
+        int  up_cycles;
+        int  down_cycles;
 
         // Lock from preset with half a UI of phase error
         $display("closed_loop: lock from preset at FCW 6.0");
@@ -193,6 +211,33 @@ module tb_closed_loop;
         end
         check("dither_gain_learns", magnitude(real'(dither_gain) / PHASE_UI - 0.015) < 0.003,
               $sformatf("%.5f UI against 0.015", real'(dither_gain) / PHASE_UI));
+
+        // Drive flags: quiet in lock, set by a frequency ramp each way
+        // The mean phase error follows a ramp with the integral path's time constant, about
+        // alpha/rho = 92 cycles, so each ramp is judged over its last 100 of 300 cycles.
+        $display("closed_loop: drive flags at FCW 6.0");
+        fcw = 19'(6.0 * FCW_UNIT);
+        preset_dither_gain = 18'(0.015 * PHASE_UI);
+        start_loop(0.0, 0.3);
+        repeat (300) reference_cycle();
+        drive_cycles(2000, 0.0, up_cycles, down_cycles);
+        check("drive_quiet_in_lock", up_cycles == 0 && down_cycles == 0,
+              $sformatf("%0d up and %0d down cycles in 2000 locked cycles", up_cycles, down_cycles));
+        for (int side = 0; side < 2; side++) begin
+            real rate;
+            rate = side == 0 ? RAMP_HZ : -RAMP_HZ;
+            drive_cycles(200, rate, up_cycles, down_cycles);
+            drive_cycles(100, rate, up_cycles, down_cycles);
+            check(side == 0 ? "drive_up_on_rising_ramp" : "drive_down_on_falling_ramp",
+                  side == 0 ? up_cycles == 100 && down_cycles == 0 : down_cycles == 100 && up_cycles == 0,
+                  $sformatf("%0d up and %0d down cycles in the last 100 of 300 cycles of a %.0f kHz per cycle ramp, fine %0d",
+                            up_cycles, down_cycles, rate / 1.0e3, fb));
+        end
+        drive_cycles(300, 0.0, up_cycles, down_cycles);
+        drive_cycles(600, RAMP_HZ / 4.0, up_cycles, down_cycles);
+        check("drive_quiet_on_slow_ramp", up_cycles == 0 && down_cycles == 0,
+              $sformatf("%0d up and %0d down cycles in 600 cycles of a %.1f kHz per cycle ramp", up_cycles, down_cycles,
+                        RAMP_HZ / 4.0e3));
 
         $display("closed_loop: %0d failures", failures);
         $finish;

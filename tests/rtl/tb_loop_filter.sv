@@ -17,6 +17,8 @@ module tb_loop_filter;
     logic signed [43:0] control;
     logic [6:0]         fine_code;
     logic               fine_loaded;
+    logic               drive_up;
+    logic               drive_down;
     int                 failures = 0;
 
     loop_filter dut (.*);
@@ -99,6 +101,52 @@ module tb_loop_filter;
         fcw_step = -20'sd131072;
         tick();
         check("saturate_high", fine_code == 7'd127);
+
+        // Average the phase error into the drive flags
+        // A steady -1/16 UI crosses the 1/32 UI threshold on the sixth update, because
+        // 1 - (7/8)^5 is below one half and 1 - (7/8)^6 above it.
+        $display("loop_filter: drive average");
+        fcw_step = 0;
+        clear = 1;
+        tick();
+        clear = 0;
+        tracking = 1;
+        gain = -24'sd1204706;
+        phase_error = -24'sd65536;
+        repeat (5) tick();
+        check("drive_quiet_after_five", !drive_up && !drive_down);
+        tick();
+        check("drive_up_after_six", drive_up && !drive_down);
+
+        // The direction in fine LSB follows the sign of the gain
+        gain = 24'sd1204706;
+        #1;
+        check("drive_down_with_positive_gain", drive_down && !drive_up);
+        gain = -24'sd1204706;
+
+        // Hold the average while frozen, then reverse the error after twelve updates
+        // From -0.0499 UI a steady +1/16 UI clears the drive on the second update and crosses
+        // +1/32 UI on the tenth.
+        repeat (6) tick();
+        update = 0;
+        phase_error = 24'sd65536;
+        repeat (8) tick();
+        check("drive_held_while_frozen", drive_up);
+        update = 1;
+        tick();
+        check("drive_up_after_one_reversed", drive_up && !drive_down);
+        tick();
+        check("drive_quiet_after_two_reversed", !drive_up && !drive_down);
+        repeat (7) tick();
+        check("drive_quiet_after_nine_reversed", !drive_up && !drive_down);
+        tick();
+        check("drive_down_after_ten_reversed", drive_down && !drive_up);
+
+        // Clear with the presets
+        clear = 1;
+        tick();
+        clear = 0;
+        check("drive_cleared", !drive_up && !drive_down);
 
         $display("loop_filter: %0d failures", failures);
         $finish;
