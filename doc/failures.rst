@@ -55,9 +55,13 @@ Icarus crashed on the parameter reader
 
 Saturation exit restarted its count
    A count of consecutive saturated fine codes kept restarting because the code bounced off 127
-   while the phase error built up. It is now an up and down count. The drifting-DCO case still
-   leaves tracking 33 cycles after the first saturation, against the logic bench's bound of 12,
-   and stays a listed miss.
+   while the phase error built up. An up and down count still left tracking 36 cycles after the
+   first saturation, against the logic bench's bound of 12. The loop filter now keeps a running
+   mean of the phase error (weight 1/8), and a rail counts as saturation once that mean has
+   pointed into the rail by over 1/32 UI for 64 cycles. A drift sets it long before the code
+   reaches the rail, so the case leaves tracking one cycle after the first saturation. The
+   64-cycle wait is needed because a reference step also sets the mean, for 26 to 63 cycles
+   after steps of 0.25 to 0.75 UI (``tests/rtl/tb_saturation.sv``).
 
 Holdover code at FCW 4.0
    Restoring the last instantaneous code moved the fine code by 4 LSB when the reference came
@@ -327,7 +331,8 @@ A heavy fine MSB left holes in the band
    In model runs on the ss fit with the bit-6 weight scaled by 1.125, the loop sat in the hole at
    FCW 6 and 8 and never settled the word step from 4 to 8. The circuit fault of the model
    bench is therefore a light bit 6 (7/8 of its capacitor), which folds the band instead of
-   leaving holes.
+   leaving holes. On the patched copy at tt the fit reads bit 6 as 1.71 times bit 5, every case
+   locks, and the bandwidth is 12.74 MHz against the 12 MHz limit (``signoff sim ... model``).
 
 Noise budget
 ------------

@@ -57,7 +57,7 @@ block models in Verilator), as each row says. Random jitter is an estimate.
 | peaking | at most 1.5 dB | met: 0.83 (tt), 0.83 (ss), 0.82 dB (ff) | model, the same runs |
 | fcw_step | at most 1000 ns (500 ns stretch) | met, stretch met: 334.5 (tt), 311.7 (ss), 340.2 ns (ff), the slower direction | model, the same runs |
 | jitter | at most 5.0 ps (4.0 ps stretch) | met: 2.81 (tt), 4.13 (ss), 1.89 ps (ff); the stretch is missed at ss | estimate, `model/noise_budget.py` in the same runs |
-| logic_bench | 0 failures | 1: the drifting-DCO case leaves tracking 36 cycles after the fine code first saturates, against its bound of 12 | model, `benches/logic.py` |
+| logic_bench | 0 failures | met: 0 | model, `benches/logic.py` |
 | logic_cal_fail, logic_holdover, logic_reset | 1, 1, 0 | met: 1, 1, 0 | model (Verilator) and Icarus, `benches/logic.py` |
 | switch_pulse, spine_duty | at least 45%, at most 3% | pending: the switch and spine benches are not built yet | |
 | flow rows | see the limits | pending: the flow is not built yet | |
@@ -128,6 +128,16 @@ the plots) with pip where they are missing.
 `.ci/run` installs what the project uses and calls `make check`.
 
 The register map is in `doc/registers.rst`.
+
+### Planted faults
+
+`signoff run` applies each patch in `tests/faults/` to a copy of the project and reruns the row
+that the fault must fail. Each patch begins by saying that it is a deliberate test bug.
+
+| fault | what it breaks | row that must fail |
+|---|---|---|
+| `logic_freeze_misses_filter` | the filter freeze leaves out the watchdog's hold request, so the filter updates once after the reference returns | `logic_holdover` (logic bench) |
+| `dco_fine_msb_light` | every capacitor of fine bit 6 is drawn at 7/8 of its value, so the fine code is no longer binary and the gain estimate reads a KDCO below the one near the loop's code | `bandwidth` (model bench, every corner) |
 
 ## Layout of the repository
 
