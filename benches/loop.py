@@ -546,8 +546,13 @@ def main():
             progress("lock_ns from the whole-transistor lock run")
             print(f"lock_ns = {found * 1e9:.2f}")
     elif settled is not None:
-        progress("lock_ns from the settling run on the behavioural models fitted at this corner, with the real logic")
-        print(f"lock_ns = {settled * 1e9:.2f}")
+        # Count from the deck's start, as the lock run does: the transistor decks preset the logic at
+        # reset and reach their first loop cycle at the in-lock run's first traced time
+        lead = step_trace[0]["time"]
+        progress(f"lock_ns from the settling run on the behavioural models fitted at this corner, with the real logic: "
+                 f"{settled * 1e9:.2f} ns from its first loop cycle, plus the {lead * 1e9:.2f} ns that the in-lock run "
+                 "(transistors) takes from its start to its first loop cycle")
+        print(f"lock_ns = {(settled + lead) * 1e9:.2f}")
     elif model is not None:
         progress("the settling run on the model gave no lock time")
 

@@ -69,6 +69,11 @@ LOCK_RUN_CYCLES = 200
 ACQUIRE_STATE = 4
 TRACK_STATE = 5
 
+# Dither gain preset of both transistor runs
+# The loop bench presets it for a nominal 5 ps step at 3.0 GHz, and the gain is learned only in
+# lock after a pause, so the lock run and the compared cycles of the in-lock run keep it.
+TILE_DITHER_UI = 5e-12 * 3.0e9
+
 
 class LoopMiss(Exception):
     """The loop did not do what a case needs, such as lock or stay in its band."""
@@ -379,15 +384,17 @@ def settle_run(folder, params, preset):
     """Return the lock time in s of the behavioural lock run from the preset, or None.
 
     The run starts as the transistor lock run does: the preset band, the fine code 16 LSB off,
-    RR loaded once with thetaV + 0.5 UI and 64 acquisition cycles. The time counts from the
-    start of the run, reset and register writes included, as the transistor lock run's does."""
+    the same dither gain, RR loaded once with thetaV + 0.5 UI and 64 acquisition cycles. The time
+    counts from the first loop cycle, because the model writes its presets through the register
+    port, which the transistor decks do not."""
     folder = Path(folder)
     path, scaled = model_params_for_preset(folder, params, preset)
     binary = binary_for(folder)
     gain = -F_REF / preset["kdco"]
     rows = run_model(binary, folder, path, "settle_run", LOCK_RUN_CYCLES, fcw="6.0", start="preset",
                      preset_band=preset["band"], preset_fine=preset["fine"] + FINE_OFFSET,
-                     preset_gain=f"{gain:.4f}", phase_offset_ui=f"{PHASE_ERROR_UI}", acq_cycles=ACQ_CYCLES)
+                     preset_gain=f"{gain:.4f}", preset_dither_ui=f"{TILE_DITHER_UI:.6f}",
+                     phase_offset_ui=f"{PHASE_ERROR_UI}", acq_cycles=ACQ_CYCLES)
     # RR is loaded again only by a restart or on leaving holdover, which take the sequencer out of
     # acquisition and tracking
     states = {int(row["state"]) for row in rows}
@@ -400,21 +407,24 @@ def settle_run(folder, params, preset):
     if found is None:
         progress(f"|phiE| never stayed within {LOCK_TOLERANCE_UI} UI for {LOCK_MIN_CYCLES} cycles to the end")
         return None
-    return found
+    return found - rows[0]["time"]
 
 
 def step_response(folder, params, preset, step_ui, step_cycle, cycles):
     """Return the model's phiE in UI for each cycle of a locked run with a reference step.
 
-    Element k belongs to the loop's cycle k + 1, and the reference moves by step_ui at cycle
-    step_cycle."""
+    Element k belongs to the loop's cycle k + 1, and the step first shows in cycle step_cycle.
+    The run starts as the transistor in-lock run does: the preset code and gain, the tracking
+    gear at once, the same dither preset and the PRBS from its seed on the first cycle."""
     folder = Path(folder)
     path, _ = model_params_for_preset(folder, params, preset)
     binary = binary_for(folder)
     gain = -F_REF / preset["kdco"]
+    # Step the edge before, because cycle k's line shows the sample of the reference edge before it
     rows = run_model(binary, folder, path, "step_response", cycles, fcw="6.0", start="preset",
                      preset_band=preset["band"], preset_fine=preset["fine"], preset_gain=f"{gain:.4f}",
-                     phase_offset_ui="0.0", acq_cycles=0, step_cycle=step_cycle, step_ui=f"{step_ui}")
+                     preset_dither_ui=f"{TILE_DITHER_UI:.6f}", phase_offset_ui="0.0", acq_cycles=0,
+                     step_cycle=step_cycle - 1, step_ui=f"{step_ui}")
     return [row["phie_ui"] for row in rows]
 
 

@@ -11,6 +11,7 @@ module model_loop;
     // Run settings
     real   fref_hz;
     real   dither_step_s;
+    real   preset_dither_ui;
     real   fcw;
     real   fcw_new;
     real   preset_gain;
@@ -123,7 +124,11 @@ module model_loop;
         .lsb_fall (lsb_fall)
     );
 
-    heist_top logic_top (
+    // Keep the dither off from reset until the run's own control write, so that the PRBS leaves
+    // its seed on the first loop cycle, as it does in the transistor runs that start out of reset.
+    heist_top #(
+        .RESET_CONTROL (4'b0000)
+    ) logic_top (
         .clk            (ckr),
         .rst_n          (rst_n),
         .div16          (div16),
@@ -164,6 +169,7 @@ module model_loop;
         fref_hz          = parameter_value("fref_hz");
         dither_step_s    = parameter_value("tdc_dither1_s");
         fcw              = real_plusarg("fcw", 6.0);
+        preset_dither_ui = real_plusarg("preset_dither_ui", dither_step_s * fcw * fref_hz);
         fcw_new          = real_plusarg("fcw_new", fcw);
         preset_gain      = real_plusarg("preset_gain", -200.0);
         phase_offset_ui  = real_plusarg("phase_offset_ui", 0.0);
@@ -233,11 +239,11 @@ module model_loop;
         write_register(5'd2, 32'(acq_cycles));
         write_register(5'd3, 32'((preset_fine << 8) | preset_band));
         write_register(5'd4, 32'($rtoi(preset_gain * GAIN_UNIT + (preset_gain < 0.0 ? -0.5 : 0.5))));
-        write_register(5'd5, 32'($rtoi(dither_step_s * fcw * fref_hz * PHASE_UI + 0.5)));
+        write_register(5'd5, 32'($rtoi(preset_dither_ui * PHASE_UI + 0.5)));
         write_register(5'd6, 32'($rtoi(phase_offset_ui * PHASE_UI + (phase_offset_ui < 0.0 ? -0.5 : 0.5))));
-        // Let the DCO settle on the preset code before the loop starts from it
+        // Let the DCO settle on the preset code before the loop starts from it, dither still off
         if (start_mode == "preset") begin
-            write_register(5'd1, 32'b0110);
+            write_register(5'd1, 32'b0010);
             repeat (8) @(posedge ckr);
             control = 32'b0111;
         end else begin

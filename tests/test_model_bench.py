@@ -180,3 +180,67 @@ def test_a_miss_is_listed_and_a_crash_is_not_caught():
     with pytest.raises(RuntimeError):
         bench.attempt(misses, broken)
     assert misses == ["no lock at FCW 4"]
+
+
+def loop_bench_constants():
+    saved = list(sys.path)
+    spec = importlib.util.spec_from_file_location("loop_bench_constants", ROOT / "benches" / "loop.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    sys.path[:] = saved
+    return module
+
+
+def prbs_codes(count):
+    """Return the dither codes of x^15 + x^14 + 1 from seed 0x5a5a, two steps a cycle."""
+    state, codes = 0x5A5A, []
+    for _ in range(count):
+        first = (state >> 14 ^ state >> 13) & 1
+        second = (state >> 13 ^ state >> 12) & 1
+        state = (state << 2 & 0x7FFF) | first << 1 | second
+        codes.append(2 * first + second)
+    return codes
+
+
+def test_step_response_starts_with_the_in_lock_dither_preset():
+    loop = loop_bench_constants()
+    assert bench.TILE_DITHER_UI == pytest.approx(loop.DITHER_STEP_S * loop.TARGET_HZ, rel=1e-12)
+
+
+@pytest.mark.parametrize("step_cycle", [17, 40])
+def test_step_response_shows_the_step_on_the_cycle_asked(typical, tmp_path, monkeypatch, step_cycle):
+    _, binary, params, preset = typical
+    monkeypatch.setenv("MODEL_LOOP", str(binary))
+    error = np.array(bench.step_response(tmp_path, params, preset, 0.75, step_cycle, step_cycle + 20))
+    # Element k belongs to cycle k + 1
+    assert bench.step_start(error, step_cycle - 1, 0.75) == step_cycle - 1
+
+
+def test_preset_start_dithers_from_the_seed(typical, tmp_path):
+    """The transistor runs start the PRBS out of reset, so their cycle k carries code k - 2."""
+    _, binary, params, _ = typical
+    band = bench.band_for(params, 3e9)
+    fine = min(range(128), key=lambda code: abs(bench.block_fit.dco_hz(params, band, code) - 3e9))
+    hertz = bench.block_fit.dco_hz(params, band, fine)
+
+    # Make each dither step one TDC code and subtract none of it, so phiE carries -d/16
+    known = dict(params)
+    for j in range(16):
+        known[f"tdc_threshold{j}"] = j / 16
+    for code in range(1, 4):
+        known[f"tdc_dither{code}_s"] = code / (16 * hertz)
+    path = bench.block_fit.write_params(tmp_path / "params.txt", known)
+    gain = -bench.F_REF / bench.block_fit.kdco_hz(params, band, fine)
+    rows = bench.run_model(binary, tmp_path, path, "dither", 40, fcw="6.0", start="preset", preset_band=band,
+                           preset_fine=fine, preset_gain=f"{gain:.4f}", preset_dither_ui="0.0",
+                           phase_offset_ui="0.0", acq_cycles=0)
+    error = -np.array([row["phie_ui"] for row in rows])[1:]
+    codes = np.array(prbs_codes(80))
+
+    # Correlate cycle k with code k - 2 + shift, for shifts of up to 30 codes
+    scores = {shift: np.corrcoef(error, codes[shift:shift + error.size])[0, 1] for shift in range(0, 30)}
+    best = max(scores, key=scores.get)
+    print(f"dither correlation {scores[best]:.2f} at a shift of {best} codes")
+    assert best == 0
+    assert scores[0] > 0.8
+    assert max(value for shift, value in scores.items() if shift != 0) < 0.7
