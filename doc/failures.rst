@@ -334,6 +334,26 @@ A heavy fine MSB left holes in the band
    leaving holes. On the patched copy at tt the fit reads bit 6 as 1.71 times bit 5, every case
    locks, and the bandwidth is 12.74 MHz against the 12 MHz limit (``signoff sim ... model``).
 
+Model started unlike the transistor runs
+   The model's step response differed from the in-lock run by 24.47% of the step at ss (limit
+   20%). Three differences in how the two runs started, found by comparing the traces cycle by
+   cycle: the logic left reset with the dither on, so the PRBS ran 24 codes ahead through the
+   register writes; the model preset its fitted dither step (9.33 ps at ss) where the loop bench
+   presets 5 ps; and the step landed one cycle late. The model now leaves reset with the dither
+   off, uses the loop bench's preset and steps on the cycle asked for, and the dither codes then
+   match on 50 of 50 cycles. On the saved traces of the clean-clone run this gives 8.33%, 16.67%
+   and 8.33% at tt, ss and ff (was 12.07%, 24.47% and 8.33%). What is left at ss comes from the
+   tile: its DCO speeds up by about 0.15% over the first 30 ns, because the off coarse-bank
+   switch nodes start at 0 V and pump up to about 0.2 V, which neither the preset search nor the
+   fit sees.
+
+Model lock time counted its register writes
+   The settling run counted from the start of the model run, so it included about 63 ns in which
+   the model writes its presets through the register port, which the transistor decks preset at
+   reset. It read 134 ns at tt and 220 ns at ss against 67.65 and 119.53 ns on transistors. It
+   now counts from the first loop cycle, plus the time that the in-lock run on transistors takes
+   to reach its first loop cycle, which gives about 71 ns at tt and 120 ns at ss on the same fits.
+
 Noise budget
 ------------
 
