@@ -53,7 +53,10 @@ COARSE_WALK_SHARE = 1 / 48
 COARSE_SEGMENT_SAMPLES = 52
 WRAP_GUARD_S = 3e-12
 WINDOW_PLAN_WALK_S = 0.6e-12
-MAX_STEP = "5p"
+# ngspice 45 restarts a failed Newton step of the OSDI devices from the diverged iterate, which
+# stopped the ff sweep's long pre-run at 18.7 ns with 5 ps steps, so ff takes the loop decks' 3 ps
+MAX_STEP = {"ff_0p735_m40c": "3p"}
+MAX_STEP_DEFAULT = "5p"
 WRAP_CODES = (12, 13, 14, 15, 0, 1, 2, 3)
 NORMAL_OFFSET = 1
 
@@ -232,7 +235,7 @@ def write_deck(folder, run, first_s, period_s, cycles, stop_s, measure_from_s, p
               ".option method=trap klu",
               ".control",
               "save v(ckv)",
-              f"tran 1p {stop_s:.6e} 0 {MAX_STEP} uic",
+              f"tran 1p {stop_s:.6e} 0 {run['max_step']} uic",
               "let first_edge = -1",
               "let last_edge = -1",
               f"meas tran first_edge when v(ckv)={vdd / 2} rise=1 td={measure_from_s:.6e}",
@@ -771,7 +774,8 @@ def main():
         cells = kitcells.extract([BUFFER, dcochar.BUFFER], folder / "kitcells.sp")
         targets = [ghz * 1e9 for ghz in arguments.targets]
         picks = pick_codes(folder / "dco", header, cells, jobs, targets)
-        run = {"header": header, "cells": cells, "vdd": CORNERS[arguments.corner][1]}
+        run = {"header": header, "cells": cells, "vdd": CORNERS[arguments.corner][1],
+               "max_step": MAX_STEP.get(arguments.corner, MAX_STEP_DEFAULT)}
 
         # Measure T in the sweep deck itself
         labels = [f"{target / 1e9:g} GHz" for target in targets]
