@@ -36,9 +36,8 @@ sweeps at ss and ff have not been completed on the present circuits. Both were s
 (``benches/sweep.py --corner CORNER --jobs 3``, schematic): the first ff run stopped in its long
 pre-run at 18.7 ns with a singular matrix and a time step too small, the ngspice restart fault that
 the loop decks avoid with 3 ps steps, so ff now takes 3 ps steps. The second ff run and the ss
-run picked their codes (ss: bands 6, 2 and 0; ff: bands 28, 17 and 11, at 2, 3 and 4 GHz) and measured T (ss:
-500.340, 333.350 and 249.707 ps; ff: 500.243, 333.175 and 249.779 ps), and were then stopped
-before any sample was judged, to leave the machine to the clean-clone run of ``.ci/run``.
+run picked their codes (ss: bands 6, 2 and 0; ff: bands 28, 17 and 11, at 2, 3 and 4 GHz) and measured T in their short pre-runs (ss:
+500.340, 333.350 and 249.707 ps; ff: 500.243, 333.175 and 249.779 ps), and were then stopped in their long pre-runs, before any sample was judged, to leave the machine to the clean-clone run of ``.ci/run``.
 
 Results
 -------

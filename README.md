@@ -92,19 +92,19 @@ maximum step, because ngspice 45 restarts a failed Newton step of the OSDI devic
 diverged iterate, and a smaller step keeps that from happening at ff. The lock run stops itself
 once 40 + 10 cycles have stayed within 1/8 UI, with 260 ns as its ceiling.
 
-The loop bench chooses the two-run form from the recorded CPU time of the 200 ns lock run with
-5 ps steps, below. A corner over 30 CPU-minutes, other than tt, takes the settling run on the
-models fitted at that corner in place of its transistor lock run, so ff does. tt stays the whole
-transistor loop, because it serves row lock_typical.
+The loop bench chooses the two-run form from the recorded CPU time of the whole-transistor lock
+run, below. A corner over 30 CPU-minutes, other than tt, takes the settling run on the models
+fitted at that corner in place of its transistor lock run, so ss and ff do. tt stays the whole
+transistor loop, because it serves row lock_typical. The settling run counts its lock time from
+its first loop cycle, plus the time that the in-lock run on transistors takes to reach its first
+loop cycle, because the model writes its presets through the register port. The fit runs beside
+the transistor runs.
 
-| corner | recorded 200 ns lock run, 5 ps steps | present runs, 3 ps steps (clean-clone run of `.ci/run`) |
+| corner | recorded lock run | present runs |
 |---|---|---|
-| tt_0p70_25c | 34.2 min of CPU (clean-clone run of `.ci/run`) | lock run 39.7 min (stopped once settled at 167.6 ns), in-lock run 30.0 min (128 ns) |
-| ss_0p665_125c | 25.6 min (the same run) | lock run 45.7 min, in-lock run 26.4 min |
-| ff_0p735_m40c | 42.0 min (extrapolated from a 20 ns slice, because trap stopped the run) | settling run on the model, in-lock run 34.1 min |
-
-The ss lock run now takes over 30 CPU-minutes too. It stays a whole transistor run, which is the
-stronger evidence, while CI keeps within its 120-minute limit.
+| tt_0p70_25c | 39.7 min of CPU (3 ps steps, stopped once settled, clean-clone run of `.ci/run` at commit 608afa0) | lock run and in-lock run on transistors |
+| ss_0p665_125c | 45.7 min (the same run) | settling run on the model, in-lock run 28.0 min (`signoff sim ... loop --corner ss_0p665_125c` at commit fefc43c) |
+| ff_0p735_m40c | 42.0 min (200 ns with 5 ps steps, extrapolated from a 20 ns slice, because trap stopped the run) | settling run on the model, in-lock run 34.1 min (clean-clone run at commit 608afa0) |
 
 A clean-clone run of `.ci/run` took 82 minutes of wall time on an 8-core machine, with one more
 model-bench run beside it for part of the time. The tt lock run is the longest run.
