@@ -301,9 +301,12 @@ against the netlist and a run. The ids R1 to R8 below belong to this review.
    * - R7
      - CI took 67 to 96 minutes against its 30-minute aim.
      - high
-     - The lock run stops once 50 cycles have stayed within 1/8 UI. ff, whose lock run took over
-       30 CPU-minutes, uses the two-run form (the settling run on the models fitted at ff, and the
-       ten transistor cycles). The sweep in CI keeps the samples that decide it.
+     - The lock run stops once 50 cycles have stayed within 1/8 UI. ss and ff, whose lock runs
+       took over 30 CPU-minutes (45.7 and 42.0), use the two-run form (the settling run on the
+       models fitted at that corner, and the ten transistor cycles). The fit runs beside the
+       transistor runs, and the fit and the noise budget run their independent decks side by
+       side, which brought the model bench from 24 to 9.4 minutes of wall time at tt. The sweep
+       in CI keeps the samples that decide it.
      - CI's wall time, printed by ``.ci/run``: 82 minutes in a clean-clone run, against the
        30-minute aim, with the tt lock run (39.7 CPU-minutes) the longest run.
    * - R8

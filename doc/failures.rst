@@ -362,6 +362,14 @@ Charge kicks carried half their charge
    by 2 and L(f) by 6 dB. The check against injected white noise found it, and a test now checks
    each kick's charge.
 
+Noise operating point failed on the fault
+   In the clean-clone run of ``.ci/run`` at commit 7cd5d89 the model bench on the fine-bank fault
+   stopped at ff, because the operating point of the pinned ring failed at two of its 64 bias
+   points (gmin and source stepping both failed), so ngspice wrote no noise there. An off bank
+   switch leaves its capacitor node without a DC path. The noise deck now sets rshunt to 1 TOhm,
+   which moved the summed white and flicker noise of the clean tt deck by less than 1e-9 and let
+   every bias point of the faulted ff deck converge.
+
 Ring drift read as sensitivity
    The switched banks let the ring's period drift slowly, which gave an impulse sensitivity of one
    sign and -73.6 dBc/Hz. The kicked run is now compared with the same run without kicks.

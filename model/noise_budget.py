@@ -611,6 +611,11 @@ def measure_noise(folder, lines, devices, bias, f_out):
     for k in range(PHASES):
         pins.append(f"Vpin{k} p{k} 0 dc {bias[k, 0]:.6f}" + (" ac 1" if k == 0 else ""))
     pins.append("Hsense sense 0 Vpin0 1")
+
+    # Give every node a DC path, because an off bank switch leaves its capacitor node floating,
+    # and at ff with a changed fine bank the operating point failed at two bias points. The
+    # shunts add about 1.6e-32 A^2/Hz each, far below the devices' noise.
+    pins.append(".option rshunt=1e12")
     control = [".control", "set filetype=ascii"]
     vectors = " ".join(f"onoise_{d} onoise_{d}_1overf" for d in devices)
     for j in range(bias.shape[1]):

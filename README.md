@@ -47,17 +47,17 @@ block models in Verilator), as each row says. Random jitter is an estimate.
 |---|---|---|---|
 | dco_fmin, dco_fmax | at most 2.0 GHz, at least 4.0 GHz | met: worst 1.836 GHz (ff, -40 C) and 4.499 GHz (ss, 125 C); every point in the table below | schematic, `signoff sim ... dco` at each corner and temperature |
 | dco_overlap | at least 20% | met: worst 25.0% (ff, -40 C) | schematic, the same runs |
-| lock_typical | at most 300 ns | met: 67.65 ns | schematic, whole transistor loop with the logic by d_cosim, `benches/loop.py` in a clean-clone run of `.ci/run` |
-| lock | at most 300 ns, every corner | met: tt 67.65 ns and ss 119.53 ns (whole transistor loop), ff 96.67 ns (settling run on the models fitted at ff, with the real logic) | schematic at tt and ss, model at ff, the same run |
+| lock_typical | at most 300 ns | met: 67.65 ns | schematic, whole transistor loop with the logic by d_cosim, `benches/loop.py` in a clean-clone run of `.ci/run` at commit 7cd5d89 |
+| lock | at most 300 ns, every corner | met: tt 67.65 ns (whole transistor loop), ss 119.57 ns and ff 31.44 ns (settling run on the models fitted at that corner, with the real logic, counted as the transistor decks count) | schematic at tt, model at ss and ff, the same run |
 | lock_cycles | 0 | met: 0 at every corner | schematic, the ten cycles after the in-lock run's step, the same run |
 | ref_spur | at most -35 dBc | met: -64.40 (tt), -73.10 (ss), -57.74 dBc (ff), the worst of both edges of the 16 leaves | schematic, in-lock run, the same run |
 | loop_power | at most 30 mW at tt | met: 0.629 mW (DCO 0.551, TDC 0.034, switch 0.025, counter 0.015, retimer 0.004) | schematic, in-lock run, the same run |
-| model_agreement | at most 20% | open: 24.47% at ss; tt 12.07%, ff 8.33% | model against schematic, 40 cycles after a 0.75 UI step, the same run |
-| bandwidth | 8 to 12 MHz | met: 8.53 (tt), 8.67 (ss), 8.63 MHz (ff), the case nearest a limit (a 10% estimate error after an in-band move) | model, `benches/model.py` at each corner in a clean-clone run of `.ci/run` |
+| model_agreement | at most 20% | open: 25.00% at ss; tt 8.33%, ff 8.33% | model against schematic, 40 cycles after a 0.75 UI step, the same run |
+| bandwidth | 8 to 12 MHz | met: 8.50 (tt), 8.52 (ss), 8.61 MHz (ff), the case nearest a limit | model, `benches/model.py` at each corner in the same run |
 | peaking | at most 1.5 dB | met: 0.83 (tt), 0.83 (ss), 0.82 dB (ff) | model, the same runs |
-| fcw_step | at most 1000 ns (500 ns stretch) | met, stretch met: 334.5 (tt), 311.7 (ss), 340.2 ns (ff), the slower direction | model, the same runs |
-| jitter | at most 5.0 ps (4.0 ps stretch) | met: 2.81 (tt), 4.13 (ss), 1.89 ps (ff); the stretch is missed at ss | estimate, `model/noise_budget.py` in the same runs |
-| logic_bench | 0 failures | met: 0 | model, `benches/logic.py` |
+| fcw_step | at most 1000 ns (500 ns stretch) | met, stretch met: 336.1 (tt), 307.7 (ss), 268.3 ns (ff), the slower direction | model, the same runs |
+| jitter | at most 5.0 ps (4.0 ps stretch) | met: 2.81 (tt), 4.15 (ss), 1.90 ps (ff); the stretch is missed at ss | estimate, `model/noise_budget.py` in the same runs |
+| logic_bench | 0 failures | met: 0 | model, `benches/logic.py` in the same run |
 | logic_cal_fail, logic_holdover, logic_reset | 1, 1, 0 | met: 1, 1, 0 | model (Verilator) and Icarus, `benches/logic.py` |
 | switch_pulse, spine_duty | at least 45%, at most 3% | pending: the switch and spine benches are not built yet | |
 | flow rows | see the limits | pending: the flow is not built yet | |
@@ -77,7 +77,7 @@ every corner and temperature, and its duty distortion at 4 GHz is -0.17 to +0.24
 
 With the tracking alpha at 25/256 the model bench gave 12.23 MHz at tt and 12.12 MHz at ff,
 because the code reaches the DCO 1.2 to 1.45 cycles after its sample. Alpha is now 23/256. Without the
-dither the noise budget gives 6.57 (tt), 8.02 (ss) and 5.95 ps (ff) in the same runs (estimate).
+dither the noise budget gives 6.56 (tt), 8.02 (ss) and 5.95 ps (ff) in the same runs (estimate).
 
 ![Lock from preset at tt](doc/plots/lock_transient.png)
 
