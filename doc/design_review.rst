@@ -307,8 +307,9 @@ against the netlist and a run. The ids R1 to R8 below belong to this review.
        transistor runs, and the fit and the noise budget run their independent decks side by
        side, which brought the model bench from 24 to 9.4 minutes of wall time at tt. The sweep
        in CI keeps the samples that decide it.
-     - CI's wall time, printed by ``.ci/run``: 82 minutes in a clean-clone run, against the
-       30-minute aim, with the tt lock run (39.7 CPU-minutes) the longest run.
+     - CI's wall time, printed by ``.ci/run``: 66.6 minutes in a clean-clone run at commit
+       74798b6, against the 30-minute aim, with the tt lock run (33.7 CPU-minutes) the longest
+       run.
    * - R8
      - The plan's budgets after these changes, found by one more review (C1 to C5 below).
      - high

@@ -368,7 +368,8 @@ Noise operating point failed on the fault
    points (gmin and source stepping both failed), so ngspice wrote no noise there. An off bank
    switch leaves its capacitor node without a DC path. The noise deck now sets rshunt to 1 TOhm,
    which moved the summed white and flicker noise of the clean tt deck by less than 1e-9 and let
-   every bias point of the faulted ff deck converge.
+   every bias point of the faulted ff deck converge. In the next clean-clone run (commit
+   74798b6) the fault gave 12.70 (tt), 2.57 (ss) and 12.67 MHz (ff) and was caught.
 
 Ring drift read as sensitivity
    The switched banks let the ring's period drift slowly, which gave an impulse sensitivity of one

@@ -27,17 +27,19 @@ planned with the coarse runs' period, which makes their walk shorter than the 0.
 and take enough samples for a walk of 0.6 ps.
 
 The decisive sweep on the present circuits (``benches/sweep.py --corner tt_0p70_25c --decisive
---jobs 5``, schematic) passed all 22 of its cases: no bad step over 220, 200 and 217 samples at
-2, 3 and 4 GHz, all 16 codes, both retimer outcomes near the wrap, and a smallest settling margin
-to ckr of 450, 260 and 205 ps. It took 1491 s of wall time and 6087 s of CPU. Its first run in a
+--jobs 5``, schematic) passed all 22 of its cases: no bad step over 220, 200 and 217 samples at 2,
+3 and 4 GHz, all 16 codes, both retimer outcomes near the wrap, and a smallest settling margin to
+ckr of 450, 260 and 205 ps. It took 1491 s of wall time and 6087 s of CPU. Its first run in a
 clean-clone run of ``.ci/run`` failed 4 cases, because the windows were planned with the short
 pre-run's period (walks of 1.12 to 1.14 ps) and one wrap at 4 GHz was counted twice. The whole
 sweeps at ss and ff have not been completed on the present circuits. Both were started
 (``benches/sweep.py --corner CORNER --jobs 3``, schematic): the first ff run stopped in its long
 pre-run at 18.7 ns with a singular matrix and a time step too small, the ngspice restart fault that
-the loop decks avoid with 3 ps steps, so ff now takes 3 ps steps. The second ff run and the ss
-run picked their codes (ss: bands 6, 2 and 0; ff: bands 28, 17 and 11, at 2, 3 and 4 GHz) and measured T in their short pre-runs (ss:
-500.340, 333.350 and 249.707 ps; ff: 500.243, 333.175 and 249.779 ps), and were then stopped in their long pre-runs, before any sample was judged, to leave the machine to the clean-clone run of ``.ci/run``.
+the loop decks avoid with 3 ps steps, so ff now takes 3 ps steps. The second ff run and the ss run
+picked their codes (ss: bands 6, 2 and 0; ff: bands 28, 17 and 11, at 2, 3 and 4 GHz) and measured
+T in their short pre-runs (ss: 500.340, 333.350 and 249.707 ps; ff: 500.243, 333.175 and 249.779
+ps), and were then stopped in their long pre-runs, before any sample was judged, to leave the
+machine to the clean-clone run of ``.ci/run``.
 
 Results
 -------
@@ -80,6 +82,13 @@ Results
        near the wrap, worst settling 190 ps, smallest margin to ckr 282 ps. 4 GHz (band 5,
        fine 59, T = 250.791 ps): 600 samples, walk 0.899 to 0.903 ps, no failed step, all 16
        codes, worst settling 220 ps, smallest margin 213 ps. 2974 s of wall time, 10267 s of CPU.
+   * - ``.ci/run`` in a clean clone at commit 7cd5d89, decisive samples
+     - 22 passed, 0 failed. 2 GHz (band 13, fine 85, T = 500.189 ps): 220 samples, no bad step,
+       all 16 codes, 2 wraps 500.0 ps apart, worst settling 195 ps and smallest margin to ckr
+       450 ps. 3 GHz (band 7, fine 51, T = 333.703 ps): 200 samples, no bad step, worst settling
+       260 ps, smallest margin 259.8 ps. 4 GHz (band 4, fine 26, T = 250.209 ps): 217 samples, no
+       bad step, worst settling 145 ps, smallest margin 205.2 ps. 3095 s of wall time beside the
+       sign-off, 5907 s of CPU.
 
 The CI run of ``make check`` prints its own summary in ``build/sweep.log`` and fails on any
 failed step.

@@ -47,7 +47,7 @@ block models in Verilator), as each row says. Random jitter is an estimate.
 |---|---|---|---|
 | dco_fmin, dco_fmax | at most 2.0 GHz, at least 4.0 GHz | met: worst 1.836 GHz (ff, -40 C) and 4.499 GHz (ss, 125 C); every point in the table below | schematic, `signoff sim ... dco` at each corner and temperature |
 | dco_overlap | at least 20% | met: worst 25.0% (ff, -40 C) | schematic, the same runs |
-| lock_typical | at most 300 ns | met: 67.65 ns | schematic, whole transistor loop with the logic by d_cosim, `benches/loop.py` in a clean-clone run of `.ci/run` at commit 7cd5d89 |
+| lock_typical | at most 300 ns | met: 67.65 ns | schematic, whole transistor loop with the logic by d_cosim, `benches/loop.py` in a clean-clone run of `.ci/run` at commit 74798b6 |
 | lock | at most 300 ns, every corner | met: tt 67.65 ns (whole transistor loop), ss 119.57 ns and ff 31.44 ns (settling run on the models fitted at that corner, with the real logic, counted as the transistor decks count) | schematic at tt, model at ss and ff, the same run |
 | lock_cycles | 0 | met: 0 at every corner | schematic, the ten cycles after the in-lock run's step, the same run |
 | ref_spur | at most -35 dBc | met: -64.40 (tt), -73.10 (ss), -57.74 dBc (ff), the worst of both edges of the 16 leaves | schematic, in-lock run, the same run |
@@ -100,14 +100,16 @@ its first loop cycle, plus the time that the in-lock run on transistors takes to
 loop cycle, because the model writes its presets through the register port. The fit runs beside
 the transistor runs.
 
-| corner | recorded lock run | present runs |
+| corner | recorded lock run | present runs (clean-clone run of `.ci/run` at commit 74798b6) |
 |---|---|---|
-| tt_0p70_25c | 39.7 min of CPU (3 ps steps, stopped once settled, clean-clone run of `.ci/run` at commit 608afa0) | lock run and in-lock run on transistors |
-| ss_0p665_125c | 45.7 min (the same run) | settling run on the model, in-lock run 28.0 min (`signoff sim ... loop --corner ss_0p665_125c` at commit fefc43c) |
-| ff_0p735_m40c | 42.0 min (200 ns with 5 ps steps, extrapolated from a 20 ns slice, because trap stopped the run) | settling run on the model, in-lock run 34.1 min (clean-clone run at commit 608afa0) |
+| tt_0p70_25c | 39.7 min of CPU (3 ps steps, stopped once settled, clean-clone run of `.ci/run` at commit 608afa0) | lock run 33.7 min, in-lock run 25.2 min, both on transistors |
+| ss_0p665_125c | 45.7 min (the same run) | settling run on the model, in-lock run 22.5 min |
+| ff_0p735_m40c | 42.0 min (200 ns with 5 ps steps, extrapolated from a 20 ns slice, because trap stopped the run) | settling run on the model, in-lock run 30.3 min |
 
-A clean-clone run of `.ci/run` took 82 minutes of wall time on an 8-core machine, with one more
-model-bench run beside it for part of the time. The tt lock run is the longest run.
+A clean-clone run of `.ci/run` at commit 74798b6 took 66 minutes 34 seconds of wall time on an
+8-core machine, with a whole fref_d sweep at ss running beside it at the lowest priority. The
+tt lock run is the longest run. CPU times vary by about 10% with the machine's load (the same
+tt lock run took 38.0 minutes in the run at commit 7cd5d89).
 
 ## Using it
 
