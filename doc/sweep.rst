@@ -39,7 +39,10 @@ the loop decks avoid with 3 ps steps, so ff now takes 3 ps steps. The second ff 
 picked their codes (ss: bands 6, 2 and 0; ff: bands 28, 17 and 11, at 2, 3 and 4 GHz) and measured
 T in their short pre-runs (ss: 500.340, 333.350 and 249.707 ps; ff: 500.243, 333.175 and 249.779
 ps), and were then stopped in their long pre-runs, before any sample was judged, to leave the
-machine to the clean-clone run of ``.ci/run``.
+machine to the clean-clone run of ``.ci/run``. The ss sweep was started once more, at the lowest
+priority and with 4 jobs, beside two clean-clone runs of ``.ci/run``. It finished its pre-runs,
+planned 5 segments of 233 samples at 2 GHz, 2 of 386 at 3 GHz and 1 of 575 at 4 GHz, and was
+stopped while its first 4 segments ran, again before any sample was judged.
 
 Results
 -------
