@@ -4,6 +4,7 @@
 import argparse
 import importlib.util
 import os
+import re
 import subprocess
 import sys
 import time
@@ -141,11 +142,31 @@ def roomiest(measured):
     return best
 
 
+def refine_preset(folder, header, netlist, cells, preset):
+    """Move the preset to the code that the tile itself puts nearest 3.0 GHz.
+
+    The runs at fine 32 and 96 give the gain, but the line between them passes a code by over an
+    LSB where a heavier bit turns on (at ss the tile at fine 64 ran 1.55 LSB slow), and the
+    in-lock run then starts with a frequency error that its integrator pulls in slowly. Across
+    such a bit the gain does not tell the neighbour's frequency either, so the tile runs at the
+    chosen code and both neighbours, and the nearest of the three is taken."""
+    band, fine = preset["band"], preset["fine"]
+    codes = sorted({min(max(code, 0), 127 - FINE_OFFSET) for code in (fine - 1, fine, fine + 1)})
+    with ThreadPoolExecutor(max_workers=len(codes)) as pool:
+        found = list(pool.map(lambda code: in_place_hz(folder / f"hold_{band}_{code}", header, netlist, cells, band, code),
+                              codes))
+    nearest = min(zip(codes, found), key=lambda pair: abs(pair[1] - TARGET_HZ))[0]
+    progress(f"tile cb={band}: " + ", ".join(f"fb={code} {hertz / 1e9:.4f} GHz" for code, hertz in zip(codes, found))
+             + f", so the preset is fine {nearest}")
+    return dict(preset, fine=nearest)
+
+
 def in_place_hz(folder, header, netlist, cells, band, fine):
     """Return the ckv frequency of the whole tile with the logic holding one code."""
     folder.mkdir(parents=True, exist_ok=True)
     vvp = build_logic(folder, {"band": band, "kdco": 2.5e6}, fine, 0.0, 0, "trace.txt", hold=True)
-    deck = write_deck(folder, header, netlist, cells, vvp, HOLD_RUN_S, reference_pwl(HOLD_RUN_S), ["v(xtile.ckv)"])
+    deck = write_deck(folder, header, netlist, cells, vvp, HOLD_RUN_S, reference_pwl(HOLD_RUN_S), ["v(xtile.ckv)"],
+                      (band, fine))
     run_ngspice(folder, deck)
     data = read_waves(folder / "waves.txt", ["v(xtile.ckv)"], HOLD_RUN_S)
     vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
@@ -180,6 +201,35 @@ def build_logic(folder, preset, fine, phase_ui, acq_cycles, trace, hold=False):
 
 # Decks
 
+# An off bank switch leaves its capacitor's node without a DC path. Started at 0 V, as a deck with
+# uic starts every node, the node of a phase that starts high is driven below ground when the
+# phase falls, the off switch clamps it, and the ring pumps the node up over tens of nanoseconds:
+# at ss and 125 C the DCO alone sped up by 0.16% over its first 90 ns and had not settled. In a
+# DCO that has run for a while the node follows its phase with almost no mean voltage across the
+# capacitor, so every deck starts each off switch node at its phase's start level (the capacitor
+# uncharged): the same DCO then moved by 0.04% over 50 ns. The bits that a deck turns on start
+# at 0 V, as their switches hold them.
+BANK_NODE = re.compile(r"^C(?:coarse|fine)\d+_\d+\s+p(\d)\s+((coarse|fine)(\d+)_\d+)\s", re.IGNORECASE | re.MULTILINE)
+RING_START_HIGH = (0, 1, 2, 3)
+
+
+def bank_nodes(netlist_text):
+    """Return [(bank, bit, phase, node)] for every switched capacitor of the DCO in a netlist."""
+    found = [(match.group(3).lower(), int(match.group(4)), int(match.group(1)), match.group(2).lower())
+             for match in BANK_NODE.finditer(netlist_text)]
+    if not any(bank == "coarse" for bank, *_ in found) or not any(bank == "fine" for bank, *_ in found):
+        raise ValueError("the netlist holds no coarse or no fine bank capacitor of the DCO")
+    return found
+
+
+def start_ic(nodes, band, fine):
+    """Return the .ic line that starts every off switch node of code (band, fine) at its phase."""
+    codes = {"coarse": band, "fine": fine}
+    parts = [f"v(xtile.xdco.{node})={{vdd}}" if phase in RING_START_HIGH else f"v(xtile.xdco.{node})=0"
+             for bank, bit, phase, node in nodes if not codes[bank] >> bit & 1]
+    return ".ic " + " ".join(parts) if parts else "* every bank bit is on"
+
+
 def reference_pwl(stop_s, step_cycle=None, step_s=0.0):
     points, period = ["0 0"], 1 / F_REF
     cycle = 0
@@ -194,7 +244,7 @@ def reference_pwl(stop_s, step_cycle=None, step_s=0.0):
     return "\n+ ".join(" ".join(points[k:k + 4]) for k in range(0, len(points), 4))
 
 
-def write_deck(folder, header, netlist, cells, vvp, stop_s, reference, saves):
+def write_deck(folder, header, netlist, cells, vvp, stop_s, reference, saves, code):
     bits_in = " ".join(f"d_{name}" for name in LOGIC_IN)
     analog_in = " ".join(LOGIC_IN)
     bits_out = " ".join(f"d_{name}" for name in LOGIC_OUT)
@@ -215,7 +265,10 @@ Rref fref_source fref 200
 Vreset rst_n 0 PWL(0 0 4n 0 4.02n {{vdd}})
 
 * start the ring in its differential mode
-.ic v(xtile.p0)={{vdd}} v(xtile.p1)={{vdd}} v(xtile.p2)={{vdd}} v(xtile.p3)={{vdd}} v(xtile.p4)=0 v(xtile.p5)=0 v(xtile.p6)=0 v(xtile.p7)=0
+.ic {" ".join(f"v(xtile.p{k})=" + ("{vdd}" if k in RING_START_HIGH else "0") for k in range(8))}
+
+* start each off bank switch node at its phase, the capacitor uncharged as in a running DCO
+{start_ic(bank_nodes(Path(netlist).read_text()), *code)}
 
 Xtile {TILE_PORTS} heist_tile
 
@@ -337,7 +390,8 @@ def lock_reached(path):
 def lock_run(folder, header, netlist, cells, preset, stop_s, minimum=10, early=True):
     folder.mkdir(parents=True, exist_ok=True)
     vvp = build_logic(folder, preset, preset["fine"] + FINE_OFFSET, PHASE_ERROR_UI, ACQ_CYCLES, "trace.txt")
-    deck = write_deck(folder, header, netlist, cells, vvp, stop_s, reference_pwl(stop_s), ["v(xtile.ckv)"])
+    deck = write_deck(folder, header, netlist, cells, vvp, stop_s, reference_pwl(stop_s), ["v(xtile.ckv)"],
+                      (preset["band"], preset["fine"] + FINE_OFFSET))
     progress(f"lock run: up to {stop_s * 1e9:.0f} ns from band {preset['band']}, fine {preset['fine'] + FINE_OFFSET}, "
              f"{PHASE_ERROR_UI} UI off")
     watch = (lambda: lock_reached(folder / "trace.txt")) if early else None
@@ -360,7 +414,8 @@ def step_run(folder, header, netlist, cells, preset, stop_s):
     folder.mkdir(parents=True, exist_ok=True)
     vvp = build_logic(folder, preset, preset["fine"], 0.0, 0, "trace.txt")
     reference = reference_pwl(stop_s, STEP_CYCLE, STEP_UI / TARGET_HZ)
-    deck = write_deck(folder, header, netlist, cells, vvp, stop_s, reference, STEP_SAVES)
+    deck = write_deck(folder, header, netlist, cells, vvp, stop_s, reference, STEP_SAVES,
+                      (preset["band"], preset["fine"]))
     progress(f"in-lock run: {stop_s * 1e9:.0f} ns, {STEP_UI} UI reference step at reference cycle {STEP_CYCLE}")
     seconds, _ = run_ngspice(folder, deck)
     progress(f"in-lock run took {seconds / 60:.1f} min of CPU")
@@ -501,7 +556,7 @@ def main():
 
     # Preset from the DCO at this corner
     progress(f"corner {corner}: finding the 3.0 GHz band")
-    preset = find_preset(folder / "dco", header, netlist, cells)
+    preset = refine_preset(folder / "dco", header, netlist, cells, find_preset(folder / "dco", header, netlist, cells))
     progress(f"preset band {preset['band']}, fine {preset['fine']}, KDCO {preset['kdco'] / 1e6:.3f} MHz per LSB")
 
     # Time a slice of the lock run only

@@ -363,3 +363,28 @@ Review of the changed plan
      - Decisive samples at 2, 3 and 4 GHz in CI, and the TDC fitted at all three.
      - ``benches/sweep.py --decisive`` in ``make check``. The model bench's fit checks its
        thresholds against a walk at 2, 3 and 4 GHz (24 of 24 codes at every corner).
+
+Found while building the tile
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - An off bank switch leaves its capacitor's node without a DC path, so the ring pumps the
+       node for about 100 ns after its bit turns off: the DCO alone at ss and 125 C sped up by
+       0.16% over 90 ns from a cold start (schematic), and a tile deck that starts its nodes at
+       0 V misleads the preset and the model comparison.
+     - low
+     - None in the circuit yet: the loop tracks a drift of this size (about one fine LSB at ss),
+       and a DC path (a bias resistor or device on each node) costs range through the added
+       load. The loop bench starts every off node at its phase, as in a DCO that has run, and
+       picks the preset from the tile's own runs at three codes.
+     - ``model_agreement`` and ``lock_cycles`` in the loop bench at every corner. The
+       frequency's history after a band change is not a row of the model.

@@ -312,6 +312,29 @@ Model response one cycle late
    The model showed the reference step one cycle after the transistor trace did. Each response
    is now aligned at its own step.
 
+Tile decks started with cold bank nodes
+   The model's step response differed from the in-lock run at ss by 25.00% of the step (limit
+   20%), with the model 1 to 2 TDC codes above the tile throughout. Every tile deck starts with
+   uic, so every node but the ring's phases starts at 0 V. An off bank switch leaves its
+   capacitor's node without a DC path: where the phase starts high, the node is driven below
+   ground when the phase falls, the off switch conducts, and the ring pumps the node up over
+   tens of nanoseconds. The DCO alone at ss and 125 C (band 2, fine 63, schematic) sped up from
+   3.0044 to 3.0094 GHz between 2 and 95 ns and was still moving, while the preset runs measured
+   the tile between 3 and 8 ns. Started with each off node at its phase's start level (the
+   capacitor uncharged, as in a DCO that has run for a while), the same DCO moved from 3.0161 to
+   3.0150 GHz over 50 ns. Every tile deck of the loop bench now starts so, and with the preset
+   of the next note the figure is 8.33% at tt, ss and ff (``signoff sim ... loop --corner
+   CORNER``, one run a corner, schematic against model). In the tile itself the pump still
+   moves the frequency for about 100 ns after a bit turns off (design review, W1).
+
+In-lock run started off its code
+   With the warm start the ss in-lock run reached 0.14 UI one cycle before its step (bound 1/8
+   UI), so it gave no cycle_errors: its preset, fine 64, lies on the line between the tile's
+   frequencies at fine 32 and 96, and the tile at fine 64 ran 1.55 LSB slow (2.9926 GHz), where
+   bit 6 turns on. The cold start's speed-up had hidden it. Across such a bit the gain does not
+   tell the neighbour's frequency either, so the tile now runs at the chosen code and both
+   neighbours, and the preset is the nearest of the three (fine 63 at ss, 3.0019 GHz).
+
 Model bench
 -----------
 

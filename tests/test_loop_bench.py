@@ -118,3 +118,43 @@ def test_no_room_fails():
         loop.roomiest({16: preset(16, 118), 17: preset(17, 4)})
     with pytest.raises(RuntimeError, match="no band"):
         loop.roomiest({})
+
+
+NETLIST = """.subckt dco cb0 fb0 p0 p1 ckv vdd vss
+Ccoarse0_0 p0 coarse0_0 {2.68f*cap_scale}  $ weight 1
+Xcoarse0_0 coarse0_0 cb0 vss vss nfet nfin=3
+Ccoarse1_5 p5 coarse1_5 {5.23f*cap_scale}  $ weight 2
+Cfine0_6 p6 fine0_6 {0.331f*cap_scale}  $ weight 1
+Cfine1_0 p0 fine1_0 {0.331f*cap_scale}  $ weight 2
+Cwire_fine1_0 fine1_0 vss {0.15f*cap_scale*wire_scale}
+.ends
+"""
+
+
+def test_bank_nodes_are_the_switched_capacitors_only():
+    assert loop.bank_nodes(NETLIST) == [("coarse", 0, 0, "coarse0_0"), ("coarse", 1, 5, "coarse1_5"),
+                                        ("fine", 0, 6, "fine0_6"), ("fine", 1, 0, "fine1_0")]
+
+
+def test_bank_nodes_fail_without_a_bank():
+    with pytest.raises(ValueError, match="no coarse or no fine"):
+        loop.bank_nodes(NETLIST.replace("Cfine", "Cother"))
+    with pytest.raises(ValueError, match="no coarse or no fine"):
+        loop.bank_nodes("")
+
+
+def test_off_switch_nodes_start_at_their_phase():
+    nodes = loop.bank_nodes(NETLIST)
+    # Band 1 turns coarse bit 0 on and fine code 2 turns fine bit 1 on
+    assert loop.start_ic(nodes, 1, 2) == ".ic v(xtile.xdco.coarse1_5)=0 v(xtile.xdco.fine0_6)=0"
+    assert loop.start_ic(nodes, 2, 1) == ".ic v(xtile.xdco.coarse0_0)={vdd} v(xtile.xdco.fine1_0)={vdd}"
+    assert loop.start_ic(nodes, 3, 3) == "* every bank bit is on"
+
+
+def test_deck_starts_the_ring_and_the_off_nodes_together(tmp_path):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(NETLIST)
+    deck = loop.write_deck(tmp_path, "header.sp", netlist, "kit.sp", tmp_path / "logic.vvp", 10e-9,
+                           loop.reference_pwl(10e-9), ["v(xtile.ckv)"], (2, 1)).read_text()
+    assert ".ic v(xtile.p0)={vdd} v(xtile.p1)={vdd} v(xtile.p2)={vdd} v(xtile.p3)={vdd} v(xtile.p4)=0" in deck
+    assert ".ic v(xtile.xdco.coarse0_0)={vdd} v(xtile.xdco.fine1_0)={vdd}\n" in deck
