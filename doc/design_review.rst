@@ -266,8 +266,8 @@ against the netlist and a run. The ids R1 to R8 below belong to this review.
      - NAND2(ckv, ack) and NAND2(fref, en_ref) into a NAND2, with the gated fref behind two
        inverters and a static ack with a copy of its own for the DCO gate.
      - ``benches/switch_unit.py``: the leaf0 edge split by the idle source's level is below
-       0.001 ps at every corner and temperature. The loop bench's leaf spur: -64.40 (tt), -73.10
-       (ss) and -57.74 dBc (ff).
+       0.001 ps at every corner and temperature. The loop bench's leaf spur: -71.87 (tt), -68.47
+       (ss) and -70.57 dBc (ff) in a clean-clone run of ``.ci/run`` at commit 940c748.
    * - R3
      - The spur was measured on ckv, and the unit bench's duty against its input.
      - high
@@ -297,7 +297,7 @@ against the netlist and a run. The ids R1 to R8 below belong to this review.
      - high
      - Every loop deck runs with trap and a 3 ps maximum step, with no retries by other methods.
      - ``lock_cycles`` and ``ref_spur`` at ff in ``signoff run``: the ff in-lock run ran through
-       (34.1 CPU-minutes), with 0 cycle errors and -57.74 dBc.
+       (35.5 CPU-minutes at commit 940c748), with 0 cycle errors and -70.57 dBc.
    * - R7
      - CI took 67 to 96 minutes against its 30-minute aim.
      - high
@@ -308,8 +308,9 @@ against the netlist and a run. The ids R1 to R8 below belong to this review.
        side, which brought the model bench from 24 to 9.4 minutes of wall time at tt. The sweep
        in CI keeps the samples that decide it.
      - CI's wall time, printed by ``.ci/run``: 66.6 minutes in a clean-clone run at commit
-       74798b6, against the 30-minute aim, with the tt lock run (33.7 CPU-minutes) the longest
-       run.
+       74798b6 and 84.5 minutes at commit 940c748 with two whole sweeps beside it at the lowest
+       priority, against the 30-minute aim, with the tt lock run (33.7 and 41.2 CPU-minutes) the
+       longest run.
    * - R8
      - The plan's budgets after these changes, found by one more review (C1 to C5 below).
      - high
@@ -386,5 +387,6 @@ Found while building the tile
        and a DC path (a bias resistor or device on each node) costs range through the added
        load. The loop bench starts every off node at its phase, as in a DCO that has run, and
        picks the preset from the tile's own runs at three codes.
-     - ``model_agreement`` and ``lock_cycles`` in the loop bench at every corner. The
+     - ``model_agreement`` (8.33% at tt, ss and ff, was 25.00% at ss) and ``lock_cycles`` (0 at
+       every corner) in the loop bench, clean-clone run of ``.ci/run`` at commit 940c748. The
        frequency's history after a band change is not a row of the model.

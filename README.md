@@ -47,12 +47,12 @@ block models in Verilator), as each row says. Random jitter is an estimate.
 |---|---|---|---|
 | dco_fmin, dco_fmax | at most 2.0 GHz, at least 4.0 GHz | met: worst 1.836 GHz (ff, -40 C) and 4.499 GHz (ss, 125 C); every point in the table below | schematic, `signoff sim ... dco` at each corner and temperature |
 | dco_overlap | at least 20% | met: worst 25.0% (ff, -40 C) | schematic, the same runs |
-| lock_typical | at most 300 ns | met: 67.65 ns | schematic, whole transistor loop with the logic by d_cosim, `benches/loop.py` in a clean-clone run of `.ci/run` at commit 74798b6 |
-| lock | at most 300 ns, every corner | met: tt 67.65 ns (whole transistor loop), ss 119.57 ns and ff 31.44 ns (settling run on the models fitted at that corner, with the real logic, counted as the transistor decks count) | schematic at tt, model at ss and ff, the same run |
+| lock_typical | at most 300 ns | met: 71.61 ns | schematic, whole transistor loop with the logic by d_cosim, `benches/loop.py` in a clean-clone run of `.ci/run` at commit 940c748 |
+| lock | at most 300 ns, every corner | met: tt 71.61 ns (whole transistor loop), ss 109.82 ns and ff 31.73 ns (settling run on the models fitted at that corner, with the real logic, counted as the transistor decks count) | schematic at tt, model at ss and ff, the same run |
 | lock_cycles | 0 | met: 0 at every corner | schematic, the ten cycles after the in-lock run's step, the same run |
-| ref_spur | at most -35 dBc | met: -64.40 (tt), -73.10 (ss), -57.74 dBc (ff), the worst of both edges of the 16 leaves | schematic, in-lock run, the same run |
-| loop_power | at most 30 mW at tt | met: 0.629 mW (DCO 0.551, TDC 0.034, switch 0.025, counter 0.015, retimer 0.004) | schematic, in-lock run, the same run |
-| model_agreement | at most 20% | open: 25.00% at ss; tt 8.33%, ff 8.33% | model against schematic, 40 cycles after a 0.75 UI step, the same run |
+| ref_spur | at most -35 dBc | met: -71.87 (tt), -68.47 (ss), -70.57 dBc (ff), the worst of both edges of the 16 leaves | schematic, in-lock run, the same run |
+| loop_power | at most 30 mW at tt | met: 0.630 mW (DCO 0.551, TDC 0.034, switch 0.025, counter 0.015, retimer 0.004) | schematic, in-lock run, the same run |
+| model_agreement | at most 20% | met: 8.33% at tt, ss and ff | model against schematic, 40 cycles after a 0.75 UI step, the same run |
 | bandwidth | 8 to 12 MHz | met: 8.50 (tt), 8.52 (ss), 8.61 MHz (ff), the case nearest a limit | model, `benches/model.py` at each corner in the same run |
 | peaking | at most 1.5 dB | met: 0.83 (tt), 0.83 (ss), 0.82 dB (ff) | model, the same runs |
 | fcw_step | at most 1000 ns (500 ns stretch) | met, stretch met: 336.1 (tt), 307.7 (ss), 268.3 ns (ff), the slower direction | model, the same runs |
@@ -81,6 +81,10 @@ dither the noise budget gives 6.56 (tt), 8.02 (ss) and 5.95 ps (ff) in the same 
 
 ![Lock from preset at tt](doc/plots/lock_transient.png)
 
+The lock transient is the tt lock run (schematic) of `signoff sim signoff/heist_tile.toml loop
+--corner tt_0p70_25c` on the sources of commit 940c748, drawn by `doc/plots/lock_transient.py`;
+the clean-clone run gave the same 71.61 ns.
+
 ![DCO tuning at tt](doc/plots/dco_tuning.png)
 
 ![Phase noise by source at tt](doc/plots/phase_noise.png)
@@ -90,7 +94,11 @@ dither the noise budget gives 6.56 (tt), 8.02 (ss) and 5.95 ps (ff) in the same 
 The whole loop has about 650 device instances. Every deck runs with trap integration and a 3 ps
 maximum step, because ngspice 45 restarts a failed Newton step of the OSDI devices from the
 diverged iterate, and a smaller step keeps that from happening at ff. The lock run stops itself
-once 40 + 10 cycles have stayed within 1/8 UI, with 260 ns as its ceiling.
+once 40 + 10 cycles have stayed within 1/8 UI, with 260 ns as its ceiling. Every tile deck starts
+each off bank switch node at its ring phase's start level, as in a DCO that has run for a while
+(an off switch leaves the node without a DC path, and from 0 V the ring pumps it for about
+100 ns), and the preset is the code nearest 3.0 GHz of three that the tile itself runs at
+(`doc/failures.rst`, Loop).
 
 The loop bench chooses the two-run form from the recorded CPU time of the whole-transistor lock
 run, below. A corner over 30 CPU-minutes, other than tt, takes the settling run on the models
@@ -100,16 +108,17 @@ its first loop cycle, plus the time that the in-lock run on transistors takes to
 loop cycle, because the model writes its presets through the register port. The fit runs beside
 the transistor runs.
 
-| corner | recorded lock run | present runs (clean-clone run of `.ci/run` at commit 74798b6) |
+| corner | recorded lock run | present runs (clean-clone run of `.ci/run` at commit 940c748) |
 |---|---|---|
-| tt_0p70_25c | 39.7 min of CPU (3 ps steps, stopped once settled, clean-clone run of `.ci/run` at commit 608afa0) | lock run 33.7 min, in-lock run 25.2 min, both on transistors |
-| ss_0p665_125c | 45.7 min (the same run) | settling run on the model, in-lock run 22.5 min |
-| ff_0p735_m40c | 42.0 min (200 ns with 5 ps steps, extrapolated from a 20 ns slice, because trap stopped the run) | settling run on the model, in-lock run 30.3 min |
+| tt_0p70_25c | 39.7 min of CPU (3 ps steps, stopped once settled, clean-clone run of `.ci/run` at commit 608afa0) | lock run 41.2 min, in-lock run 30.1 min, both on transistors |
+| ss_0p665_125c | 45.7 min (the same run) | settling run on the model, in-lock run 26.5 min |
+| ff_0p735_m40c | 42.0 min (200 ns with 5 ps steps, extrapolated from a 20 ns slice, because trap stopped the run) | settling run on the model, in-lock run 35.5 min |
 
-A clean-clone run of `.ci/run` at commit 74798b6 took 66 minutes 34 seconds of wall time on an
-8-core machine, with a whole fref_d sweep at ss running beside it at the lowest priority. The
-tt lock run is the longest run. CPU times vary by about 10% with the machine's load (the same
-tt lock run took 38.0 minutes in the run at commit 7cd5d89).
+A clean-clone run of `.ci/run` at commit 940c748 took 84 minutes 32 seconds of wall time on an
+8-core machine, with the whole fref_d sweeps at ss and ff running beside it at the lowest
+priority; the run at commit 74798b6, with one sweep beside it, took 66 minutes 34 seconds. The
+tt lock run is the longest run. CPU times grow with the machine's load: the same tt lock run took
+36.1 minutes in `signoff sim ... loop --corner tt_0p70_25c` on the same sources beside fewer runs.
 
 ## Using it
 
