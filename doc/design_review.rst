@@ -29,8 +29,9 @@ First review of the plan
      - ``make sweep`` (``benches/sweep.py``): fref_d walks two ckv periods in 1 ps steps at 2, 3
        and 4 GHz through the transistor counter, retimer and TDC, and any step of thetaV other
        than one LSB fails. CI runs the samples that decide it at 2, 3 and 4 GHz at tt
-       (``--decisive``). The whole sweeps at ss and ff are ``make sweep`` and have not been run
-       on the present circuits (pending ``d1_every_corner``).
+       (``--decisive``). The whole sweeps at ss and ff are ``make sweep``: ss fails at 4 GHz
+       with 16 bad steps at c = 15 (W2), and ff has not been completed (pending
+       ``d1_every_corner``).
    * - D2
      - At FCW 6.0 the T/16 quantiser is not white and the loop limit-cycles (about 22 ps peak to
        peak without noise, 5 to 6.5 ps rms against the 5 ps row).
@@ -390,3 +391,14 @@ Found while building the tile
      - ``model_agreement`` (8.33% at tt, ss and ff, was 25.00% at ss) and ``lock_cycles`` (0 at
        every corner) in the loop bench, clean-clone run of ``.ci/run`` at commit 940c748. The
        frequency's history after a band change is not a row of the model.
+   * - W2
+     - At ss and 125 C and 4 GHz the parity sample that the phase detector reads at c = 15
+       (``q_lsb_fall``) is still moving when it is sampled, over about 7 ps of fref_d, so thetaV
+       steps by -1 and +1 UI in turn there (16 bad steps in the whole ss sweep, schematic). A
+       locked loop at ss and 4 GHz would see a false 1 UI in phiE at each pass.
+     - high
+     - None yet. The split of the codes between ``q_lsb`` and ``q_lsb_fall`` (7..14) was set at
+       tt and has about three codes of room at 4 GHz, less than the shift to ss; the LSB copies'
+       timing against the ring, or a split that follows the corner, must change.
+     - ``make sweep`` at ss (``benches/sweep.py --corner ss_0p665_125c``): 15 of 16 cases
+       passed, 4 GHz thetaV steps failed (``doc/sweep.rst``). Pending ``d1_every_corner``.

@@ -304,6 +304,19 @@ Decisive sweep walked too far
    counted twice. The windows are now planned with the coarse runs' period and sized for a 0.6 ps
    walk, and wraps closer than half a period are one wrap (``doc/sweep.rst``).
 
+Parity sample in its own transition at ss and 4 GHz
+   The whole fref_d sweep at ss (``benches/sweep.py --corner ss_0p665_125c --jobs 4``,
+   schematic) failed at 4 GHz with 16 bad steps: over about 7 ps of fref_d, in two places, the
+   code stayed at c = 15 and the parity sample read 0 on every sample while the count's parity
+   alternated, so thetaV stepped by -1 and +1 UI in turn. At c = 15 the phase detector reads
+   ``q_lsb_fall``, chosen at tt to lie far from its own transition (the windows moved from 4..11
+   to 7..14 after a failure at c = 12 there). At ss and 125 C the counter's LSB copies move
+   later against the ring, and at 4 GHz a period is short enough that the falling copy is still
+   moving at c = 15. Not mended yet: a fixed split of the codes between the two copies has about
+   three codes of room at 4 GHz, less than the shift between tt and ss (design review, W2). In a
+   locked loop at ss and 4 GHz each pass of fref_d through that window would put a false 1 UI
+   into phiE.
+
 Preset search bounced between two bands at ff
    With the new DCO, 3.0 GHz falls at fine 110 of band 16 and fine 17 of band 17, so the preset
    search moved between them and failed. It now falls back to the band with the most room.

@@ -32,17 +32,33 @@ The decisive sweep on the present circuits (``benches/sweep.py --corner tt_0p70_
 ckr of 450, 260 and 205 ps. It took 1491 s of wall time and 6087 s of CPU. Its first run in a
 clean-clone run of ``.ci/run`` failed 4 cases, because the windows were planned with the short
 pre-run's period (walks of 1.12 to 1.14 ps) and one wrap at 4 GHz was counted twice. The whole
-sweeps at ss and ff have not been completed on the present circuits. Both were started
-(``benches/sweep.py --corner CORNER --jobs 3``, schematic): the first ff run stopped in its long
-pre-run at 18.7 ns with a singular matrix and a time step too small, the ngspice restart fault that
-the loop decks avoid with 3 ps steps, so ff now takes 3 ps steps. The second ff run and the ss run
-picked their codes (ss: bands 6, 2 and 0; ff: bands 28, 17 and 11, at 2, 3 and 4 GHz) and measured
-T in their short pre-runs (ss: 500.340, 333.350 and 249.707 ps; ff: 500.243, 333.175 and 249.779
-ps), and were then stopped in their long pre-runs, before any sample was judged, to leave the
-machine to the clean-clone run of ``.ci/run``. The ss sweep was started once more, at the lowest
-priority and with 4 jobs, beside two clean-clone runs of ``.ci/run``. It finished its pre-runs,
-planned 5 segments of 233 samples at 2 GHz, 2 of 386 at 3 GHz and 1 of 575 at 4 GHz, and was
-stopped while its first 4 segments ran, again before any sample was judged.
+sweep at ss has been run once on the present circuits (``benches/sweep.py --corner
+ss_0p665_125c --jobs 4``, schematic, at commit 15df8a1, whose circuits and sweep are those of
+commit a06a69c) and fails at 4 GHz; the whole sweep at ff has not been completed. Earlier
+starts: the first ff run stopped in its long pre-run at 18.7 ns with a singular matrix and a time
+step too small, the ngspice restart fault that the loop decks avoid with 3 ps steps, so ff now
+takes 3 ps steps. Three later starts (ss twice, ff once) were stopped before any sample was
+judged, to leave the machine to clean-clone runs of ``.ci/run``.
+
+The ss sweep (bands 6, 2 and 0; T from the long pre-runs 500.077, 332.941 and 249.232 ps) passed
+15 of its 16 cases and failed one. At 2 and 3 GHz every case passed: 1165 and 772 samples, walks
+of 0.894 to 0.904 ps, no bad step, all 16 codes, rv = RVn or RVn + 1 near the wrap, worst
+settling 515 and 340 ps and smallest margin to ckr 345.5 and 184.8 ps. At 4 GHz (575 samples,
+walk 0.891 ps, all 16 codes, worst settling 215 ps, smallest margin 159.2 ps) thetaV made 16 bad
+steps, in two runs of 8 samples (fref_d at 69.5 to 74.8 ns and 258.9 to 264.2 ns of the run):
+the code stayed at c = 15 and the parity sample read 0 on every sample while the count's parity
+alternated, so RVn alternated between rv - 1 and rv - 2 and thetaV stepped by -1 and +1 UI in
+turn. At c = 15 the phase detector reads ``q_lsb_fall``, and at ss and 4 GHz that copy of the
+counter LSB is still moving when the sense amplifier samples it, over about 7 ps of fref_d.
+Finding D1 is therefore open at ss and 4 GHz (design review, W2). The run took 11607 s of wall
+time and 22820 s of CPU, most of it at the lowest priority beside a clean-clone run of
+``.ci/run``.
+
+The ff sweep was started once more with 8 jobs (bands 28, 17 and 11; T 500.224, 333.083 and
+249.654 ps from the long pre-runs, which took 5231 to 6030 s of CPU each at the lowest priority).
+It planned 9 segments of 131 samples at 2 GHz, 4 of 195 at 3 GHz and 2 of 290 at 4 GHz, and its
+first 8 segments were still running when this record was written, so no ff sample has been
+judged.
 
 Results
 -------
@@ -92,6 +108,17 @@ Results
        260 ps, smallest margin 259.8 ps. 4 GHz (band 4, fine 26, T = 250.209 ps): 217 samples, no
        bad step, worst settling 145 ps, smallest margin 205.2 ps. 3095 s of wall time beside the
        sign-off, 5907 s of CPU.
+   * - ``benches/sweep.py --corner ss_0p665_125c --jobs 4``, whole sweep, commit 15df8a1
+     - 15 passed, 1 failed. 2 GHz (band 6, fine 36, T = 500.078 ps): 1165 samples, no bad step,
+       all 16 codes, worst settling 515 ps, smallest margin to ckr 345.5 ps. 3 GHz (band 2,
+       fine 63, T = 332.940 ps): 772 samples, no bad step, worst settling 340 ps, smallest margin
+       184.8 ps. 4 GHz (band 0, fine 58, T = 249.235 ps): 575 samples, 16 bad steps of -1 and
+       +1 UI at c = 15 (the parity sample stuck at 0), rv = RVn to RVn + 2 near the wrap, worst
+       settling 215 ps, smallest margin 159.2 ps. 11607 s of wall time, 22820 s of CPU.
+   * - ``.ci/run`` in a clean clone at commit 940c748, decisive samples
+     - 22 passed, 0 failed, with the same figures as at commit 7cd5d89 (T = 500.189, 333.703 and
+       250.209 ps; worst settling 195, 260 and 145 ps; smallest margin 450.0, 259.8 and
+       205.2 ps). 3138 s of wall time beside the sign-off, 5742 s of CPU.
 
 The CI run of ``make check`` prints its own summary in ``build/sweep.log`` and fails on any
 failed step.

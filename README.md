@@ -75,6 +75,13 @@ The clock switch's unit bench (`benches/switch_unit.py`, schematic) shows no ref
 DCO-selected leaves: the leaf0 edges move by less than 0.001 ps between the reference's levels at
 every corner and temperature, and its duty distortion at 4 GHz is -0.17 to +0.24%.
 
+The fref_d sweep (schematic) walks fref_d over two ckv periods through the transistor TDC,
+counter and retimer with the real logic decoding. Its decisive samples at 2, 3 and 4 GHz at tt
+pass in CI (22 of 22 in the clean-clone run at commit 940c748). The whole sweep at ss passes at
+2 and 3 GHz and fails at 4 GHz: 16 bad steps of 1 UI at c = 15, where the parity sample that the
+phase detector reads is still moving (`doc/sweep.rst`, design review W2, open). The whole sweep at
+ff has not been completed.
+
 With the tracking alpha at 25/256 the model bench gave 12.23 MHz at tt and 12.12 MHz at ff,
 because the code reaches the DCO 1.2 to 1.45 cycles after its sample. Alpha is now 23/256. Without the
 dither the noise budget gives 6.56 (tt), 8.02 (ss) and 5.95 ps (ff) in the same runs (estimate).
