@@ -30,8 +30,8 @@ First review of the plan
        and 4 GHz through the transistor counter, retimer and TDC, and any step of thetaV other
        than one LSB fails. CI runs the samples that decide it at 2, 3 and 4 GHz at tt
        (``--decisive``). The whole sweeps at ss and ff are ``make sweep``: ss fails at 4 GHz
-       with 16 bad steps at c = 15 (W2), and ff has not been completed (pending
-       ``d1_every_corner``).
+       with 16 bad steps at c = 15 (W2, pending ``d1_every_corner``), and ff passes every
+       case.
    * - D2
      - At FCW 6.0 the T/16 quantiser is not white and the loop limit-cycles (about 22 ps peak to
        peak without noise, 5 to 6.5 ps rms against the 5 ps row).

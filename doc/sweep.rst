@@ -32,9 +32,9 @@ The decisive sweep on the present circuits (``benches/sweep.py --corner tt_0p70_
 ckr of 450, 260 and 205 ps. It took 1491 s of wall time and 6087 s of CPU. Its first run in a
 clean-clone run of ``.ci/run`` failed 4 cases, because the windows were planned with the short
 pre-run's period (walks of 1.12 to 1.14 ps) and one wrap at 4 GHz was counted twice. The whole
-sweep at ss has been run once on the present circuits (``benches/sweep.py --corner
-ss_0p665_125c --jobs 4``, schematic, at commit 15df8a1, whose circuits and sweep are those of
-commit a06a69c) and fails at 4 GHz; the whole sweep at ff has not been completed. Earlier
+sweeps at ss and ff have each been run once on the present circuits (``benches/sweep.py
+--corner CORNER``, schematic, at commit 15df8a1, whose circuits and sweep are those of commit
+a06a69c): ss fails at 4 GHz and ff passes every case. Earlier
 starts: the first ff run stopped in its long pre-run at 18.7 ns with a singular matrix and a time
 step too small, the ngspice restart fault that the loop decks avoid with 3 ps steps, so ff now
 takes 3 ps steps. Three later starts (ss twice, ff once) were stopped before any sample was
@@ -54,11 +54,12 @@ Finding D1 is therefore open at ss and 4 GHz (design review, W2). The run took 1
 time and 22820 s of CPU, most of it at the lowest priority beside a clean-clone run of
 ``.ci/run``.
 
-The ff sweep was started once more with 8 jobs (bands 28, 17 and 11; T 500.224, 333.083 and
-249.654 ps from the long pre-runs, which took 5231 to 6030 s of CPU each at the lowest priority).
-It planned 9 segments of 131 samples at 2 GHz, 4 of 195 at 3 GHz and 2 of 290 at 4 GHz, and its
-first 8 segments were still running when this record was written, so no ff sample has been
-judged.
+The ff sweep (``--jobs 8``; bands 28, 17 and 11; T from the long pre-runs 500.224, 333.083 and
+249.654 ps) passed all 16 of its cases: 1179, 780 and 580 samples at 2, 3 and 4 GHz in 9, 4 and
+2 segments, walks of 0.895 to 0.905 ps, no bad step, all 16 codes, rv = RVn or RVn + 1 near the
+wrap, worst settling 162, 189 and 138 ps and smallest margin to ckr 387, 285 and 168 ps. It took
+11505 s of wall time and 36119 s of CPU, its pre-runs at the lowest priority beside a
+clean-clone run of ``.ci/run``.
 
 Results
 -------
@@ -115,6 +116,12 @@ Results
        184.8 ps. 4 GHz (band 0, fine 58, T = 249.235 ps): 575 samples, 16 bad steps of -1 and
        +1 UI at c = 15 (the parity sample stuck at 0), rv = RVn to RVn + 2 near the wrap, worst
        settling 215 ps, smallest margin 159.2 ps. 11607 s of wall time, 22820 s of CPU.
+   * - ``benches/sweep.py --corner ff_0p735_m40c --jobs 8``, whole sweep, commit 15df8a1
+     - 16 passed, 0 failed. 2 GHz (band 28, fine 110, T = 500.224 ps): 1179 samples, no bad
+       step, all 16 codes, worst settling 162 ps, smallest margin to ckr 387 ps. 3 GHz (band 17,
+       fine 20, T = 333.083 ps): 780 samples, no bad step, worst settling 189 ps, smallest margin
+       285 ps. 4 GHz (band 11, fine 19, T = 249.654 ps): 580 samples, no bad step, worst
+       settling 138 ps, smallest margin 168 ps. 11505 s of wall time, 36119 s of CPU.
    * - ``.ci/run`` in a clean clone at commit 940c748, decisive samples
      - 22 passed, 0 failed, with the same figures as at commit 7cd5d89 (T = 500.189, 333.703 and
        250.209 ps; worst settling 195, 260 and 145 ps; smallest margin 450.0, 259.8 and

@@ -80,7 +80,7 @@ counter and retimer with the real logic decoding. Its decisive samples at 2, 3 a
 pass in CI (22 of 22 in the clean-clone run at commit 940c748). The whole sweep at ss passes at
 2 and 3 GHz and fails at 4 GHz: 16 bad steps of 1 UI at c = 15, where the parity sample that the
 phase detector reads is still moving (`doc/sweep.rst`, design review W2, open). The whole sweep at
-ff has not been completed.
+ff passes every case at 2, 3 and 4 GHz.
 
 With the tracking alpha at 25/256 the model bench gave 12.23 MHz at tt and 12.12 MHz at ff,
 because the code reaches the DCO 1.2 to 1.45 cycles after its sample. Alpha is now 23/256. Without the
