@@ -37,7 +37,7 @@ sweeps at ss and ff have each been run once on the present circuits (``benches/s
 a06a69c): ss fails at 4 GHz and ff passes every case. Earlier
 starts: the first ff run stopped in its long pre-run at 18.7 ns with a singular matrix and a time
 step too small, the ngspice restart fault that the loop decks avoid with 3 ps steps, so ff now
-takes 3 ps steps. Three later starts (ss twice, ff once) were stopped before any sample was
+takes 3 ps steps. Four later starts (ss twice, ff twice) were stopped before any sample was
 judged, to leave the machine to clean-clone runs of ``.ci/run``.
 
 The ss sweep (bands 6, 2 and 0; T from the long pre-runs 500.077, 332.941 and 249.232 ps) passed
