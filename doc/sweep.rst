@@ -38,7 +38,8 @@ a06a69c): ss fails at 4 GHz and ff passes every case. Earlier
 starts: the first ff run stopped in its long pre-run at 18.7 ns with a singular matrix and a time
 step too small, the ngspice restart fault that the loop decks avoid with 3 ps steps, so ff now
 takes 3 ps steps. Four later starts (ss twice, ff twice) were stopped before any sample was
-judged, to leave the machine to clean-clone runs of ``.ci/run``.
+judged: three to leave the machine to clean-clone runs of ``.ci/run``, and the last ff start
+(3 jobs) to start again with 8.
 
 The ss sweep (bands 6, 2 and 0; T from the long pre-runs 500.077, 332.941 and 249.232 ps) passed
 15 of its 16 cases and failed one. At 2 and 3 GHz every case passed: 1165 and 772 samples, walks
