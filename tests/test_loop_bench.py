@@ -158,3 +158,39 @@ def test_deck_starts_the_ring_and_the_off_nodes_together(tmp_path):
                            loop.reference_pwl(10e-9), ["v(xtile.ckv)"], (2, 1)).read_text()
     assert ".ic v(xtile.p0)={vdd} v(xtile.p1)={vdd} v(xtile.p2)={vdd} v(xtile.p3)={vdd} v(xtile.p4)=0" in deck
     assert ".ic v(xtile.xdco.coarse0_0)={vdd} v(xtile.xdco.fine1_0)={vdd}\n" in deck
+
+
+def held_tile(frequencies):
+    """Return an in_place_hz stand-in that gives the tile's frequency at each fine code."""
+    def in_place_hz(folder, header, netlist, cells, band, fine):
+        return frequencies[fine]
+    return in_place_hz
+
+
+@pytest.mark.parametrize("frequencies, nearest", [
+    ({63: 3.0019e9, 64: 2.9926e9, 65: 2.9881e9}, 63),   # the ss case: the chosen code runs slow
+    ({63: 3.0081e9, 64: 3.0030e9, 65: 2.9990e9}, 65),   # the nearest above, unequal errors
+    ({63: 3.0010e9, 64: 3.0040e9, 65: 2.9850e9}, 63),   # the same errors in the other order
+])
+def test_preset_is_the_nearest_of_three_codes(monkeypatch, tmp_path, frequencies, nearest):
+    monkeypatch.setattr(loop, "in_place_hz", held_tile(frequencies))
+    preset = {"band": 2, "fine": 64, "kdco": 4.77e6, "f32": 3.15e9, "f96": 2.85e9}
+    moved = loop.refine_preset(tmp_path, "header.sp", "cells.sp", "kit.sp", preset)
+    assert moved["fine"] == nearest
+    assert {key: value for key, value in moved.items() if key != "fine"} == \
+        {key: value for key, value in preset.items() if key != "fine"}
+
+
+def test_preset_codes_stay_in_range(monkeypatch, tmp_path):
+    asked = []
+
+    def in_place_hz(folder, header, netlist, cells, band, fine):
+        asked.append(fine)
+        return 3.0e9 + 1e6 * fine
+    monkeypatch.setattr(loop, "in_place_hz", in_place_hz)
+    assert loop.refine_preset(tmp_path, "h", "n", "c", {"band": 0, "fine": 0, "kdco": 1e6})["fine"] == 0
+    assert sorted(asked) == [0, 1]
+    asked.clear()
+    top = 127 - loop.FINE_OFFSET
+    loop.refine_preset(tmp_path, "h", "n", "c", {"band": 0, "fine": top, "kdco": 1e6})
+    assert sorted(asked) == [top - 1, top]
