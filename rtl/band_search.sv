@@ -9,6 +9,7 @@ module band_search #(
     input  logic                   clk,
     input  logic                   rst_n,
     input  logic                   start,
+    input  logic                   abort,
     input  logic                   valid,
     input  logic [PHASE_WIDTH-1:0] theta,
     input  logic [18:0]            fcw,
@@ -65,6 +66,12 @@ module band_search #(
                 band       <= 5'b10000;
                 cycle      <= '0;
                 confirming <= 1'b0;
+                sum        <= '0;
+            // Drop a search that the sequencer has left, so that it never reports done
+            end else if (abort) begin
+                busy       <= 1'b0;
+                confirming <= 1'b0;
+                cycle      <= '0;
                 sum        <= '0;
             end else if (busy && valid) begin
                 cycle <= cycle + 1'b1;

@@ -14,6 +14,7 @@ module gain_estimate #(
     input  logic                         clk,
     input  logic                         rst_n,
     input  logic                         start,
+    input  logic                         abort,
     input  logic                         valid,
     input  logic [PHASE_WIDTH-1:0]       theta,
     input  logic [18:0]                  fcw,
@@ -117,6 +118,12 @@ module gain_estimate #(
                 fine  <= FINE_LOW;
                 busy  <= 1'b1;
                 fail  <= 1'b0;
+                cycle <= '0;
+                sum   <= '0;
+            // Drop an estimate that the sequencer has left, so that it never reports done
+            end else if (abort) begin
+                step  <= IDLE;
+                busy  <= 1'b0;
                 cycle <= '0;
                 sum   <= '0;
             end else begin

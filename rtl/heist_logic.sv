@@ -26,6 +26,7 @@ module heist_logic #(
     input  logic                               restart = 1'b0,
     input  logic                               realign = 1'b0,
     input  logic                               learn_enable = 1'b1,
+    input  logic                               slip_enable,
     output logic [4:0]                         cb,
     output logic [6:0]                         fb,
     output logic [1:0]                         dither,
@@ -42,6 +43,7 @@ module heist_logic #(
     output logic signed [INTEGRATOR_WIDTH-1:0] control,
     output logic                               drive_up,
     output logic                               drive_down,
+    output logic                               slip,
     output logic                               valid
 );
 
@@ -52,6 +54,8 @@ module heist_logic #(
     logic                         preload;
     logic                         align;
     logic                         update;
+    logic                         first_alignment;
+    logic [PHASE_WIDTH-1:0]       error_size;
     logic [15:0]                  q_sample;
     logic                         lsb_sample;
     logic                         lsb_fall_sample;
@@ -103,9 +107,16 @@ module heist_logic #(
     // on the next update, so the integrator and the gear are kept.
     assign preload  = !sample_valid || restart;
     assign align    = sample_valid && !aligned;
-    assign update   = sample_valid && !freeze && !restart;
+    assign update   = sample_valid && !freeze && !restart && !slip;
     assign valid    = sample_valid;
-    assign fcw_step = aligned ? $signed({1'b0, fcw}) - $signed({1'b0, fcw_previous}) : 20'sd0;
+    assign fcw_step = $signed({1'b0, fcw}) - $signed({1'b0, fcw_previous});
+
+    // Catch a slip before it reaches the code
+    // A phase error of a whole UI or more is a missing, extra or moved reference edge, not a
+    // frequency error, so the code is held on that cycle and RR is set to thetaV on the next.
+    assign error_size = error_now[PHASE_WIDTH-1] ? PHASE_WIDTH'(-error_now) : PHASE_WIDTH'(error_now);
+    assign slip       = slip_enable && sample_valid && aligned && !freeze && !restart &&
+                        error_size >= PHASE_WIDTH'(1 << FRACTION);
 
     always_ff @(posedge clk or negedge running) begin
         if (!running) begin
@@ -116,7 +127,7 @@ module heist_logic #(
             aligned       <= 1'b0;
             tracking      <= acq_cycles == 8'd0;
             acquire_count <= '0;
-        end else if (realign) begin
+        end else if (realign || slip) begin
             aligned       <= 1'b0;
         end else if (update) begin
             aligned <= 1'b1;
@@ -125,6 +136,13 @@ module heist_logic #(
                 if (acquire_count + 1'b1 >= acq_cycles) tracking <= 1'b1;
             end
         end
+    end
+
+    // Offset RR only on the first alignment after a preload
+    always_ff @(posedge clk or negedge running) begin
+        if (!running)      first_alignment <= 1'b1;
+        else if (preload)  first_alignment <= 1'b1;
+        else if (align)    first_alignment <= 1'b0;
     end
 
     // Decode and compare phases
@@ -151,7 +169,7 @@ module heist_logic #(
         .rv                 (rv),
         .dither_code        (dither_sample),
         .fcw                (fcw_applied),
-        .phase_offset       (preset_phase),
+        .phase_offset       (first_alignment ? preset_phase : '0),
         .preset_dither_gain (preset_dither_gain),
         .parity             (parity),
         .count              (count),

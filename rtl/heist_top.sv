@@ -75,6 +75,11 @@ module heist_top #(
     logic        lock_enable;
     logic        lock_pause;
     logic        lock_pause_late;
+    logic        search_abort;
+    logic        estimate_abort;
+    logic        slip;
+    logic        slip_late;
+    logic        slip_enable;
     logic        spine_dco;
     logic        force_hold;
     logic [4:0]  restore_band;
@@ -92,7 +97,6 @@ module heist_top #(
     logic [31:0] kdco_hz;
 
     logic        lock_found;
-    logic        loss;
     logic        error_small;
 
     logic [4:0]  loop_band;
@@ -119,10 +123,11 @@ module heist_top #(
     logic signed [43:0] core_control;
     logic        search_busy;
     logic        estimate_busy;
+    logic        loss;
     /* verilator lint_on UNUSEDSIGNAL */
 
     logic [2:0]  activity_count;
-    logic        activity;
+    logic [1:0]  activity;
     logic        stopped;
     logic        force_dco;
     logic [4:0]  hold_band;
@@ -142,6 +147,8 @@ module heist_top #(
     assign running = reset_sync[1];
 
     // Registers
+    // The register block takes rst_n itself, not its synchronised release, so that a write on
+    // the first ckr edge after release is kept. The state machines still wait for the release.
     regs #(
         .RESET_FCW                (RESET_FCW),
         .RESET_CONTROL            (RESET_CONTROL),
@@ -153,7 +160,7 @@ module heist_top #(
         .RESET_PRESET_PHASE       (RESET_PRESET_PHASE)
     ) registers (
         .clk                (clk),
-        .rst_n              (running),
+        .rst_n              (rst_n),
         .reg_write          (reg_write),
         .reg_address        (reg_address),
         .reg_write_data     (reg_write_data),
@@ -162,6 +169,7 @@ module heist_top #(
         .lock_lost          (lock_lost),
         .holdover           (holdover),
         .cal_fail           (cal_fail),
+        .slip               (slip),
         .state              (state),
         .band               (cb),
         .fine               (fb),
@@ -205,7 +213,7 @@ module heist_top #(
         .estimate_done  (estimate_done),
         .estimate_fail  (estimate_fail),
         .locked         (lock_found),
-        .loss           (loss),
+        .slip           (slip),
         .error_small    (error_small),
         .loop_fine      (loop_fine),
         .drive_up       (drive_up),
@@ -217,7 +225,9 @@ module heist_top #(
         .from_preset    (from_preset),
         .offset_armed   (offset_armed),
         .search_start   (search_start),
+        .search_abort   (search_abort),
         .estimate_start (estimate_start),
+        .estimate_abort (estimate_abort),
         .restart        (restart),
         .realign        (realign),
         .freeze         (freeze),
@@ -236,6 +246,7 @@ module heist_top #(
         .clk    (clk),
         .rst_n  (running),
         .start  (search_start),
+        .abort  (search_abort),
         .valid  (theta_valid),
         .theta  (theta),
         .fcw    (fcw_active),
@@ -249,6 +260,7 @@ module heist_top #(
         .clk         (clk),
         .rst_n       (running),
         .start       (estimate_start),
+        .abort       (estimate_abort),
         .valid       (theta_valid),
         .theta       (theta),
         .fcw         (fcw_active),
@@ -289,6 +301,7 @@ module heist_top #(
         .restart            (restart),
         .realign            (realign),
         .learn_enable       (learn_allow),
+        .slip_enable        (slip_enable),
         .cb                 (core_cb),
         .fb                 (loop_fine),
         .dither             (dither),
@@ -305,21 +318,30 @@ module heist_top #(
         .control            (core_control),
         .drive_up           (drive_up),
         .drive_down         (drive_down),
+        .slip               (slip),
         .valid              (theta_valid)
     );
 
     // Detect lock
-    // The core's phase error is registered, so a pause lasts one cycle longer here.
+    // The core's phase error is registered, so a pause lasts one cycle longer here. A slip
+    // pauses the detector over the slip and the realign that follows it, so it is no loss.
+    assign slip_enable = (state == ACQUIRE || state == TRACK) && !hold_code;
+
     always_ff @(posedge clk or negedge running) begin
-        if (!running) lock_pause_late <= 1'b0;
-        else          lock_pause_late <= lock_pause;
+        if (!running) begin
+            slip_late       <= 1'b0;
+            lock_pause_late <= 1'b0;
+        end else begin
+            slip_late       <= slip;
+            lock_pause_late <= lock_pause || slip || slip_late;
+        end
     end
 
     lock_detect lock (
         .clk         (clk),
         .rst_n       (running),
         .enable      (lock_enable),
-        .pause       (lock_pause || lock_pause_late),
+        .pause       (lock_pause || slip || slip_late || lock_pause_late),
         .clear_lost  (clear_lock_lost),
         .phase_error (phase_error),
         .locked      (lock_found),
@@ -327,16 +349,19 @@ module heist_top #(
         .lock_lost   (lock_lost)
     );
 
-    // Toggle reference activity every eight ckr cycles
-    // Each level lasts 16 ns, longer than a div16 period at the slowest DCO code, so div16
-    // samples every level and the toggle can never alias to a constant.
+    // Count reference activity in Gray code, a step every eight ckr cycles
+    // A div16 period can be longer than one 16 ns step (up to 28 ns at the slowest code at ss and
+    // 125 C) but never as long as four, so the count that div16 samples always differs from the
+    // last one when a step has passed and can never alias to a still count. Only one bit moves
+    // at a step, so a sample taken during a step reads either value. The watchdog's eight div16
+    // cycles outlast a step while the DCO runs below 8 GHz, which every search trial does.
     always_ff @(posedge clk or negedge running) begin
         if (!running) begin
             activity_count <= '0;
-            activity       <= 1'b0;
+            activity       <= 2'b00;
         end else begin
             activity_count <= activity_count + 1'b1;
-            if (activity_count == 3'd7) activity <= !activity;
+            if (activity_count == 3'd7) activity <= {activity[0], !activity[1]};
         end
     end
 

@@ -35,20 +35,23 @@ module loop_filter #(
     localparam int RHO_TRACK_SHIFT   = 10;
     localparam int PHASE_TO_INTEGRATOR = INTEGRATOR_FRACTION - PHASE_FRACTION;
     localparam int PRODUCT_WIDTH = INTEGRATOR_WIDTH + GAIN_WIDTH;
-    localparam int PRODUCT_FRACTION = INTEGRATOR_FRACTION + GAIN_FRACTION;
+    localparam logic signed [INTEGRATOR_WIDTH-1:0] INTEGRAL_LIMIT = INTEGRATOR_WIDTH'(1024) <<< INTEGRATOR_FRACTION;
 
     logic signed [INTEGRATOR_WIDTH-1:0] integral;
+    logic signed [INTEGRATOR_WIDTH-1:0] integral_sum;
     logic signed [INTEGRATOR_WIDTH-1:0] integral_next;
     logic signed [INTEGRATOR_WIDTH-1:0] error_wide;
     logic signed [INTEGRATOR_WIDTH-1:0] proportional;
     logic signed [INTEGRATOR_WIDTH-1:0] increment;
     logic signed [INTEGRATOR_WIDTH-1:0] gear_bridge;
     logic signed [INTEGRATOR_WIDTH-1:0] feed_forward;
+    logic signed [INTEGRATOR_WIDTH-1:0] integral_input;
     logic signed [9:0]                  alpha;
     logic signed [9:0]                  alpha_previous;
-    logic signed [PRODUCT_WIDTH-1:0]    product;
-    logic signed [PRODUCT_WIDTH-1:0]    offset_wide;
-    logic signed [PRODUCT_WIDTH-1:0]    fine_wide;
+    logic signed [PRODUCT_WIDTH-1:0]    integral_product;
+    logic signed [PRODUCT_WIDTH-1:0]    proportional_product;
+    logic signed [INTEGRATOR_WIDTH-1:0] control_rounded;
+    logic signed [INTEGRATOR_WIDTH-1:0] fine_wide;
     logic [6:0]                         fine_next;
     logic signed [PHASE_WIDTH-1:0]      drive;
     logic signed [PHASE_WIDTH:0]        drive_error;
@@ -59,30 +62,42 @@ module loop_filter #(
     assign error_wide = INTEGRATOR_WIDTH'(phase_error) <<< PHASE_TO_INTEGRATOR;
     assign alpha = tracking ? ALPHA_TRACK : ALPHA_ACQUIRE;
 
-    // Integrate, carrying a gear change and an FCW step
+    // Form the integral path's input in FCW units, with a gear change and an FCW step
     // The alpha difference goes into the integral on a gear change so that the control word
-    // stays continuous. The FCW step is in FCW units and must not pass through the gain.
+    // stays continuous. The FCW step is in FCW units and passes through the gain once.
     assign increment = tracking ? (error_wide >>> RHO_TRACK_SHIFT) : (error_wide >>> RHO_ACQUIRE_SHIFT);
     always_comb begin
         gear_bridge = (error_wide * INTEGRATOR_WIDTH'(alpha_previous - alpha)) >>> 8;
         if (!fine_loaded) gear_bridge = '0;
     end
     assign feed_forward = INTEGRATOR_WIDTH'(fcw_step) <<< (INTEGRATOR_FRACTION - 15);
-    assign integral_next = integral + increment + gear_bridge + feed_forward;
 
-    // Add the proportional path
-    assign proportional = (error_wide * INTEGRATOR_WIDTH'(alpha)) >>> 8;
-    assign control = proportional + integral_next;
+    // Integrate in fine LSB
+    // Scaling each increment by the gain in use keeps the integral in fine LSB, which is the
+    // integrator in FCW units rescaled by G_old/G_new on every change of G. A new gain then
+    // moves the code only through the errors that follow, so it takes effect without a bump.
+    assign integral_input   = increment + gear_bridge + feed_forward;
+    assign integral_product = PRODUCT_WIDTH'(gain) * PRODUCT_WIDTH'(integral_input);
+    assign integral_sum     = integral + INTEGRATOR_WIDTH'(integral_product >>> GAIN_FRACTION);
+    always_comb begin
+        if (integral_sum > INTEGRAL_LIMIT)       integral_next = INTEGRAL_LIMIT;
+        else if (integral_sum < -INTEGRAL_LIMIT) integral_next = -INTEGRAL_LIMIT;
+        else                                     integral_next = integral_sum;
+    end
 
-    // Scale to fine LSB, round and saturate
-    assign product = PRODUCT_WIDTH'(gain) * PRODUCT_WIDTH'(control);
-    assign offset_wide = (product + (PRODUCT_WIDTH'(1) <<< (PRODUCT_FRACTION - 1))) >>> PRODUCT_FRACTION;
-    assign fine_wide = offset_wide + PRODUCT_WIDTH'({1'b0, fine_center});
+    // Add the proportional path, in fine LSB
+    assign proportional         = (error_wide * INTEGRATOR_WIDTH'(alpha)) >>> 8;
+    assign proportional_product = PRODUCT_WIDTH'(gain) * PRODUCT_WIDTH'(proportional);
+    assign control              = INTEGRATOR_WIDTH'(proportional_product >>> GAIN_FRACTION) + integral_next;
+
+    // Round and saturate to the fine code
+    assign control_rounded = (control + (INTEGRATOR_WIDTH'(1) <<< (INTEGRATOR_FRACTION - 1))) >>> INTEGRATOR_FRACTION;
+    assign fine_wide       = control_rounded + INTEGRATOR_WIDTH'({1'b0, fine_center});
 
     always_comb begin
-        if (fine_wide < 0)                         fine_next = 7'd0;
-        else if (fine_wide > PRODUCT_WIDTH'(127))  fine_next = 7'd127;
-        else                                       fine_next = 7'(fine_wide);
+        if (fine_wide < 0)                            fine_next = 7'd0;
+        else if (fine_wide > INTEGRATOR_WIDTH'(127))  fine_next = 7'd127;
+        else                                          fine_next = 7'(fine_wide);
     end
 
     // Average the phase error that the integral path integrates

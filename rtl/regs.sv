@@ -21,6 +21,7 @@ module regs #(
     input  logic               lock_lost,
     input  logic               holdover,
     input  logic               cal_fail,
+    input  logic               slip,
     input  logic [3:0]         state,
     input  logic [4:0]         band,
     input  logic [6:0]         fine,
@@ -67,6 +68,7 @@ module regs #(
     logic [31:0] preset_gain_word;
     logic [31:0] preset_phase_word;
     logic [31:0] gain_word;
+    logic        slip_seen;
 
     assign {hold_code, dither_enable, preset_start, enable} = control;
     assign word_in_range = reg_write_data[31:19] == '0 &&
@@ -86,7 +88,9 @@ module regs #(
             preset_phase       <= RESET_PRESET_PHASE;
             clear_lock_lost    <= 1'b0;
             word_refused       <= 1'b0;
+            slip_seen          <= 1'b0;
         end else begin
+            if (slip) slip_seen <= 1'b1;
             fcw_written     <= 1'b0;
             clear_lock_lost <= 1'b0;
             if (reg_write) begin
@@ -112,6 +116,7 @@ module regs #(
                     STATUS_ADDRESS: begin
                         clear_lock_lost <= reg_write_data[1];
                         if (reg_write_data[4]) word_refused <= 1'b0;
+                        if (reg_write_data[5] && !slip) slip_seen <= 1'b0;
                     end
                     default: ;
                 endcase
@@ -133,7 +138,7 @@ module regs #(
             PRESET_GAIN_ADDRESS:   reg_read_data = preset_gain_word;
             PRESET_DITHER_ADDRESS: reg_read_data = {14'd0, preset_dither_gain};
             PRESET_PHASE_ADDRESS:  reg_read_data = preset_phase_word;
-            STATUS_ADDRESS:        reg_read_data = {20'd0, state, 3'd0, word_refused, cal_fail, holdover, lock_lost, locked};
+            STATUS_ADDRESS:        reg_read_data = {20'd0, state, 2'd0, slip_seen, word_refused, cal_fail, holdover, lock_lost, locked};
             KDCO_ADDRESS:          reg_read_data = kdco_hz;
             GAIN_ADDRESS:          reg_read_data = gain_word;
             DITHER_ADDRESS:        reg_read_data = {14'd0, dither_gain};

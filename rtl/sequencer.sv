@@ -25,7 +25,7 @@ module sequencer #(
     input  logic                         estimate_done,
     input  logic                         estimate_fail,
     input  logic                         locked,
-    input  logic                         loss,
+    input  logic                         slip,
     input  logic                         error_small,
     input  logic [6:0]                   loop_fine,
     input  logic                         drive_up,
@@ -37,7 +37,9 @@ module sequencer #(
     output logic                         from_preset,
     output logic                         offset_armed,
     output logic                         search_start,
+    output logic                         search_abort,
     output logic                         estimate_start,
+    output logic                         estimate_abort,
     output logic                         restart,
     output logic                         realign,
     output logic                         freeze,
@@ -79,6 +81,11 @@ module sequencer #(
     logic [10:0] fine_rounded;
     /* verilator lint_on UNUSEDSIGNAL */
     logic        resume_track;
+    logic        search_taken;
+    logic        estimate_taken;
+    logic        acquire_timeout;
+    logic        calibration_failed;
+    logic        retried;
 
     // Predict the fine code for a new word from the present gain
     assign word_change    = $signed({1'b0, fcw_register}) - $signed({1'b0, fcw_active});
@@ -95,15 +102,28 @@ module sequencer #(
     assign saturated = drive_count == 7'(DRIVE_CYCLES) &&
                        ((loop_fine == 7'd127 && drive_up) || (loop_fine == 7'd0 && drive_down));
 
+    // Take a search or estimate result only from the run that this state started
+    // A run that is restarted or left is aborted, and the done of the cycle on which a restart is
+    // issued may still be the old run's, so it is not taken either.
+    assign search_taken   = state == SEARCH && search_done && !search_start;
+    assign estimate_taken = state == ESTIMATE && estimate_done && !estimate_start;
+    assign search_abort   = state != SEARCH;
+    assign estimate_abort = state != ESTIMATE;
+
+    // Retry a failed calibration once before the fail state
+    assign acquire_timeout    = state == ACQUIRE && !from_preset && !locked && wait_count == 8'(ACQUIRE_LIMIT);
+    assign calibration_failed = (search_taken && search_fail) || (estimate_taken && estimate_fail) || acquire_timeout;
+
     // Start from the presets straight out of reset, or on the first enable
     assign restart = (state == IDLE && enable && preset_start && !hold_request) ||
-                     (state == ESTIMATE && estimate_done && !estimate_fail && !fcw_written && !hold_request);
+                     (estimate_taken && !estimate_fail && !fcw_written && !hold_request);
 
     // Leave holdover after 16 cycles of reference
-    // Tracking resumes only in a band locked for the present word. RR is set to thetaV by the
-    // realign on the way out, while the filter is still frozen, and the integrator is kept.
+    // Tracking resumes only in a band that was locked. RR is set to thetaV by the realign on the
+    // way out, while the filter is still frozen, and the integrator is kept. A word written in
+    // the meantime is then taken by tracking as any other word.
     assign resume_time  = state == HOLDOVER && !hold_request && wait_count == 8'(RESUME_CYCLES - 1);
-    assign resume_track = enable && !cal_fail && ((word_locked && fcw_register == fcw_active) || from_preset);
+    assign resume_track = enable && !cal_fail && (word_locked || from_preset);
     assign realign      = resume_time && resume_track;
 
     assign loop_running = state == ACQUIRE || state == TRACK;
@@ -113,6 +133,18 @@ module sequencer #(
     assign lock_pause   = state == HOLDOVER || hold_request || realign;
     assign learn_allow  = state == TRACK && locked && error_small && pause_count == '0;
     assign force_dco    = state == HOLDOVER;
+
+    // Search again with the same word after a first failure, else stop on fref with cal_fail
+    task automatic retry_or_fail();
+        if (!retried) begin
+            state      <= SWITCH;
+            wait_count <= '0;
+            retried    <= 1'b1;
+        end else begin
+            state    <= FAIL;
+            cal_fail <= 1'b1;
+        end
+    endtask
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -124,6 +156,7 @@ module sequencer #(
             offset_armed   <= 1'b0;
             spine_dco      <= 1'b0;
             cal_fail       <= 1'b0;
+            retried        <= 1'b0;
             wait_count     <= '0;
             pause_count    <= '0;
             drive_count    <= '0;
@@ -135,7 +168,9 @@ module sequencer #(
         end else begin
             search_start   <= 1'b0;
             estimate_start <= 1'b0;
-            if (pause_count != '0) pause_count <= pause_count - 1'b1;
+            if (slip)                   pause_count <= 7'(LEARN_PAUSE);
+            else if (pause_count != '0) pause_count <= pause_count - 1'b1;
+            if (fcw_written) retried <= 1'b0;
 
             // Time the drive in tracking
             if (state != TRACK || (!drive_up && !drive_down)) drive_count <= '0;
@@ -198,23 +233,15 @@ module sequencer #(
                             state        <= SEARCH;
                             fcw_active   <= fcw_register;
                             search_start <= 1'b1;
-                        end else if (state == SEARCH && search_done) begin
-                            if (search_fail) begin
-                                state    <= FAIL;
-                                cal_fail <= 1'b1;
-                            end else begin
-                                state          <= ESTIMATE;
-                                estimate_start <= 1'b1;
-                            end
-                        end else if (state == ESTIMATE && estimate_done) begin
-                            if (estimate_fail) begin
-                                state    <= FAIL;
-                                cal_fail <= 1'b1;
-                            end else begin
-                                state       <= ACQUIRE;
-                                wait_count  <= '0;
-                                pause_count <= 7'(LEARN_PAUSE);
-                            end
+                        end else if (calibration_failed) begin
+                            retry_or_fail();
+                        end else if (search_taken) begin
+                            state          <= ESTIMATE;
+                            estimate_start <= 1'b1;
+                        end else if (estimate_taken) begin
+                            state       <= ACQUIRE;
+                            wait_count  <= '0;
+                            pause_count <= 7'(LEARN_PAUSE);
                         end
                     end
 
@@ -228,18 +255,20 @@ module sequencer #(
                             state       <= TRACK;
                             spine_dco   <= 1'b1;
                             word_locked <= 1'b1;
+                            retried     <= 1'b0;
+                        end else if (acquire_timeout) begin
+                            retry_or_fail();
                         end else if (!from_preset) begin
-                            if (wait_count != 8'(ACQUIRE_LIMIT)) wait_count <= wait_count + 1'b1;
-                            else begin
-                                state    <= FAIL;
-                                cal_fail <= 1'b1;
-                            end
+                            wait_count <= wait_count + 1'b1;
                         end
                     end
 
-                    // Follow in-band words; leave the band on a far word, saturation or loss
+                    // Follow in-band words, and leave the band on a far word or saturation
+                    // A slip is mended in place by the realign and a loss of lock by the loop,
+                    // because the band still reaches the word. Only a rail that the loop keeps
+                    // driving into shows a frequency that the band cannot reach.
                     TRACK: begin
-                        if (loss || saturated) begin
+                        if (saturated) begin
                             state      <= SWITCH;
                             wait_count <= '0;
                         end else if (fcw_register != fcw_active) begin
@@ -267,9 +296,10 @@ module sequencer #(
                         end
                     end
 
-                    // Stay on fref until a new word or a disable
+                    // Stay on fref until a word is written, even the same one, or a disable
                     FAIL: begin
                         spine_dco <= 1'b0;
+                        retried   <= 1'b0;
                         if (!enable) begin
                             state    <= IDLE;
                             cal_fail <= 1'b0;

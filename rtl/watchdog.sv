@@ -6,7 +6,7 @@ module watchdog #(
 ) (
     input  logic       div16,
     input  logic       rst_n,
-    input  logic       activity,
+    input  logic [1:0] activity,
     input  logic [4:0] restore_band,
     input  logic [6:0] restore_fine,
     output logic       stopped,
@@ -17,7 +17,8 @@ module watchdog #(
 
     logic [1:0] reset_sync;
     logic       running;
-    logic [2:0] activity_sync;
+    logic [2:0][1:0] activity_sync;
+    logic       active;
     logic [3:0] count;
     logic       armed;
 
@@ -29,8 +30,10 @@ module watchdog #(
 
     assign running = reset_sync[1];
 
-    // Count div16 cycles since the activity toggle last changed
+    // Count div16 cycles since the activity count last changed
     // Counting starts at the first change, so a slow start of ckr after reset is not a stop.
+    assign active = activity_sync[2] != activity_sync[1];
+
     always_ff @(posedge div16 or negedge running) begin
         if (!running) begin
             activity_sync <= '0;
@@ -38,7 +41,7 @@ module watchdog #(
             armed         <= 1'b0;
         end else begin
             activity_sync <= {activity_sync[1:0], activity};
-            if (activity_sync[2] != activity_sync[1]) begin
+            if (active) begin
                 count <= '0;
                 armed <= 1'b1;
             end else if (armed && count != 4'hf) begin
@@ -58,12 +61,12 @@ module watchdog #(
             hold_band <= '0;
             hold_fine <= '0;
         end else begin
-            if (count == 4'(STOP_CYCLES - 1) && activity_sync[2] == activity_sync[1]) begin
+            if (count == 4'(STOP_CYCLES - 1) && !active) begin
                 hold_band <= restore_band;
                 hold_fine <= restore_fine;
             end
-            stopped   <= count >= 4'(STOP_CYCLES - 1) && activity_sync[2] == activity_sync[1];
-            force_dco <= count >= 4'(FORCE_CYCLES - 1) && activity_sync[2] == activity_sync[1];
+            stopped   <= count >= 4'(STOP_CYCLES - 1) && !active;
+            force_dco <= count >= 4'(FORCE_CYCLES - 1) && !active;
         end
     end
 

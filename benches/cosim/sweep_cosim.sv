@@ -56,6 +56,7 @@ module sweep_cosim (
         .acq_cycles         (8'd0),
         .dither_enable      (1'b0),
         .freeze             (1'b1),
+        .slip_enable        (1'b0),
         .cb                 (cb),
         .fb                 (fb),
         .dither             (dither),

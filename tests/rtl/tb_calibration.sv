@@ -9,6 +9,8 @@ module tb_calibration;
     logic        rst_n = 0;
     logic        search_start = 0;
     logic        estimate_start = 0;
+    logic        search_abort = 0;
+    logic        estimate_abort = 0;
     logic        valid = 1;
     logic [23:0] theta = 0;
     logic [18:0] fcw = 19'h30000;
@@ -31,12 +33,12 @@ module tb_calibration;
     real         target_words [4] = '{4.0, 5.1, 6.0, 8.0};
 
     band_search search (
-        .clk (clk), .rst_n (rst_n), .start (search_start), .valid (valid), .theta (theta), .fcw (fcw),
+        .clk (clk), .rst_n (rst_n), .start (search_start), .abort (search_abort), .valid (valid), .theta (theta), .fcw (fcw),
         .band (band), .busy (search_busy), .done (search_done), .fail (search_fail)
     );
 
     gain_estimate estimate (
-        .clk (clk), .rst_n (rst_n), .start (estimate_start), .valid (valid), .theta (theta), .fcw (fcw),
+        .clk (clk), .rst_n (rst_n), .start (estimate_start), .abort (estimate_abort), .valid (valid), .theta (theta), .fcw (fcw),
         .fine (fine), .busy (estimate_busy), .done (estimate_done), .fail (estimate_fail), .gain (gain),
         .fine_target (fine_target), .kdco_hz (kdco_hz)
     );
@@ -116,6 +118,52 @@ module tb_calibration;
         expected = $rtoi((3.0e9 - real'(fcw) / 32768.0 * FREF) / kdco + 0.5);
         check("estimate_fine_target", int'(fine_target) >= expected - 1 && int'(fine_target) <= expected + 1,
               $sformatf("fine %0d against %0d", fine_target, expected));
+
+        // An aborted run never reports done, at any cycle
+        $display("calibration: aborted runs");
+        begin
+            int done_seen;
+            done_seen = 0;
+            for (int at = 0; at < 70; at++) begin
+                searching = 1;
+                search_start = 1;
+                estimate_start = 1;
+                tick();
+                search_start = 0;
+                estimate_start = 0;
+                repeat (at) tick();
+                search_abort = 1;
+                estimate_abort = 1;
+                tick();
+                for (int i = 0; i < 100; i++) begin
+                    if (search_done || estimate_done || search_busy || estimate_busy) done_seen++;
+                    tick();
+                end
+                search_abort = 0;
+                estimate_abort = 0;
+                searching = 0;
+            end
+            check("abort_never_done", done_seen == 0, $sformatf("%0d cycles with done or busy after an abort", done_seen));
+        end
+
+        // A restart on the last edge of a search gives the new run's done only
+        searching = 1;
+        search_start = 1;
+        tick();
+        search_start = 0;
+        begin
+            int first_done;
+            first_done = -1;
+            for (int cycle = 1; cycle < 200 && first_done < 0; cycle++) begin
+                if (search_done) first_done = cycle;
+                search_start = cycle == 50;
+                tick();
+            end
+            search_start = 0;
+            check("restart_gives_one_done", first_done > 100 && !search_fail,
+                  $sformatf("first done %0d cycles after the first start, restarted on cycle 50, fail %0b", first_done, search_fail));
+        end
+        searching = 0;
 
         $display("calibration: %0d failures", failures);
         $finish;

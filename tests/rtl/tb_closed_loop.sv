@@ -14,6 +14,7 @@ module tb_closed_loop;
     localparam real FCW_UNIT = 2.0 ** 15;
     localparam real GAIN_UNIT = 2.0 ** 12;
     localparam real RAMP_HZ = 30.0e3;
+    localparam real SLIP_STEPS [5] = '{1.25, -2.0, 4.0, 0.75, -0.75};
 
     logic               clk = 0;
     logic               rst_n = 0;
@@ -33,6 +34,8 @@ module tb_closed_loop;
     logic               restart = 0;
     logic               realign = 0;
     logic               learn_enable = 1;
+    logic               slip_enable = 1;
+    logic               slip;
     logic               valid;
     logic [4:0]         cb;
     logic [6:0]         fb;
@@ -127,6 +130,14 @@ module tb_closed_loop;
         rst_n = 1;
     endtask
 
+    // A slip cycle must leave the code as it was before its edge
+    bit slip_before_edge = 0;
+    always @(posedge clk) slip_before_edge <= slip;
+
+    function automatic bit slip_seen_at_edge(int fine_then);
+        return slip_before_edge && int'(fb) != fine_then;
+    endfunction
+
     // Largest |phiE| over a number of cycles
     task automatic worst_error(int cycles, output real worst);
         worst = 0.0;
@@ -184,6 +195,39 @@ module tb_closed_loop;
         check("D3_step_down_fine_move", move inside {[53:65]}, $sformatf("fine %0d -> %0d", fine_before, fb));
         worst_error(300, worst);
         check("D3_step_down_lock_held", worst < 0.25, $sformatf("max |phiE| %.4f UI", worst));
+
+        // Move the DCO phase by a whole UI and more, then by less
+        // A move of 1.0 UI or more must hold the code for one cycle and realign on the next,
+        // and a 0.75 UI move is an ordinary phase error that the loop corrects.
+        foreach (SLIP_STEPS[i]) begin
+            int slips;
+            int held;
+            $display("closed_loop: DCO phase moved by %.2f UI", SLIP_STEPS[i]);
+            repeat (50) reference_cycle();
+            fine_before = fb;
+            phase = phase + SLIP_STEPS[i];
+            slips = 0;
+            held = 1;
+            for (int k = 0; k < 3; k++) begin
+                int fine_then;
+                #1;
+                fine_then = fb;
+                if (slip) slips++;
+                reference_cycle();
+                if (slip_seen_at_edge(fine_then)) held = 0;
+            end
+            if (SLIP_STEPS[i] >= 1.0 || SLIP_STEPS[i] <= -1.0) worst_error(200, worst);
+            else begin
+                repeat (60) reference_cycle();
+                worst_error(140, worst);
+            end
+            if (SLIP_STEPS[i] >= 1.0 || SLIP_STEPS[i] <= -1.0)
+                check($sformatf("slip_%0d_held_and_realigned", i), slips == 1 && held == 1 && worst < 0.125,
+                      $sformatf("%0d slips, code held %0b, then max |phiE| %.4f UI", slips, held, worst));
+            else
+                check($sformatf("no_slip_%0d_corrected", i), slips == 0 && worst < 0.125,
+                      $sformatf("%0d slips, max |phiE| %.4f UI from 60 cycles on", slips, worst));
+        end
 
         // Offset the retimer from the TDC both ways at FCW 6 + 1/32
         for (int side = 0; side < 2; side++) begin

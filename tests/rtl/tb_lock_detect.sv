@@ -25,11 +25,12 @@ module tb_lock_detect;
     logic [18:0] fcw;
     logic        fcw_written;
     logic        word_refused;
+    logic        slip = 0;
 
     regs registers (
         .clk (clk), .rst_n (rst_n), .reg_write (reg_write), .reg_address (reg_address),
         .reg_write_data (reg_write_data), .reg_read_data (reg_read_data),
-        .locked (1'b0), .lock_lost (1'b0), .holdover (1'b0), .cal_fail (1'b0), .state (4'd0),
+        .locked (1'b0), .lock_lost (1'b0), .holdover (1'b0), .cal_fail (1'b0), .slip (slip), .state (4'd0),
         .band (5'd0), .fine (7'd0), .fcw_active (19'd0), .kdco_hz (32'd0), .gain (24'd0),
         .dither_gain (18'd0), .fcw (fcw), .fcw_written (fcw_written), .enable (), .preset_start (),
         .dither_enable (), .hold_code (), .acq_cycles (), .preset_band (), .preset_fine (),
@@ -140,6 +141,24 @@ module tb_lock_detect;
         reg_address = 5'd0;
         #1;
         check("word_read_back", reg_read_data == 32'h40000, $sformatf("read %h", reg_read_data));
+
+        // Hold a slip in the sticky status bit until it is cleared
+        slip = 1;
+        tick();
+        slip = 0;
+        reg_address = 5'd7;
+        #1;
+        check("slip_flag_set", reg_read_data[5], $sformatf("status %h", reg_read_data));
+        write(5'd7, 32'h20);
+        reg_address = 5'd7;
+        #1;
+        check("slip_flag_cleared", !reg_read_data[5], $sformatf("status %h", reg_read_data));
+
+        // Take a write on the first edge after reset release
+        rst_n = 0;
+        #1 rst_n = 1;
+        write(5'd0, 32'h24000);
+        check("write_on_first_edge", fcw == 19'h24000, $sformatf("FCW %h", fcw));
 
         $display("lock_detect: %0d failures", failures);
         $finish;

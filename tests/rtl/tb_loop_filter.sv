@@ -4,6 +4,7 @@ module tb_loop_filter;
 
     localparam real PHASE_UI = 2.0 ** 20;
     localparam real CONTROL_UNIT = 2.0 ** 30;
+    localparam int  GAIN_FRACTION = 12;
 
     logic               clk = 0;
     logic               rst_n = 0;
@@ -31,6 +32,15 @@ module tb_loop_filter;
         end
     endtask
 
+    // Scale an FCW-unit control word to fine LSB with the gain in use
+    function automatic logic signed [43:0] scaled(logic signed [43:0] value);
+        return 44'((68'(gain) * 68'(value)) >>> GAIN_FRACTION);
+    endfunction
+
+    function automatic bit near(logic signed [43:0] value, logic signed [43:0] expected);
+        return value - expected <= 44'sd2 && expected - value <= 44'sd2;
+    endfunction
+
     task automatic tick();
         #1 clk = 1;
         #1 clk = 0;
@@ -47,7 +57,7 @@ module tb_loop_filter;
         update = 1;
         phase_error = 24'sd524288;
         #1;
-        check("acquire_control", control == 44'sd138412032);
+        check("acquire_control", control == scaled(44'sd134217728) + scaled(44'sd4194304));
         tick();
         check("acquire_fine_code", fine_code == 7'd26 && fine_loaded);
 
@@ -57,12 +67,12 @@ module tb_loop_filter;
         tick();
         tracking = 1;
         #1;
-        check("gear_change_continuous", control - earlier == 44'sd524288);
+        check("gear_change_continuous", near(control - earlier, scaled(44'sd524288)));
         tick();
         #1 earlier = control;
         tick();
         #1;
-        check("tracking_integral_step", control - earlier == 44'sd524288);
+        check("tracking_integral_step", near(control - earlier, scaled(44'sd524288)));
 
         // Step FCW by +0.2 from a cleared filter
         $display("loop_filter: feed-forward");
@@ -74,7 +84,7 @@ module tb_loop_filter;
         fine_before = fine_code;
         fcw_step = 20'sd6554;
         #1;
-        check("feed_forward_in_fcw_units", control - earlier == 44'sd6554 <<< 15);
+        check("feed_forward_through_gain", near(control - earlier, scaled(44'sd6554 <<< 15)));
         tick();
         fcw_step = 0;
         $display("  fine code %0d -> %0d", fine_before, fine_code);
@@ -91,7 +101,17 @@ module tb_loop_filter;
         phase_error = 0;
         update = 1;
         #1;
-        check("freeze_holds_integral", control == earlier + (44'sd6554 <<< 15));
+        check("freeze_holds_integral", near(control, earlier + scaled(44'sd6554 <<< 15)));
+
+        // Change the gain with the integral away from zero
+        $display("loop_filter: bumpless gain change");
+        fine_before = fine_code;
+        gain = -24'sd1000000;
+        tick();
+        check("gain_change_holds_fine", fine_code == fine_before);
+        gain = -24'sd1204706;
+        tick();
+        check("gain_change_back_holds_fine", fine_code == fine_before);
 
         // Saturate at the ends of the bank
         $display("loop_filter: saturation");
