@@ -6,7 +6,7 @@ PYTHON ?= python3
 TYPICAL := tt_0p70_25c
 CORNERS := tt_0p70_25c ss_0p665_125c ff_0p735_m40c
 
-.PHONY: all deps loop check test test-measure rtl sweep signoff pending cputime plots clean
+.PHONY: all deps loop check test test-measure rtl sweep signoff pending cputime logic-params plots clean
 
 all: loop
 
@@ -68,6 +68,11 @@ cputime:
 	  echo "== 20 ns slice of the lock run at $$corner"; \
 	  LOOP_SLICE_NS=20 $(SIGNOFF) sim $(CONFIG) loop --corner $$corner || exit 1; \
 	done
+
+# Fit the models at each corner and write the logic bench's sets tests/cases/logic_params_CORNER.txt
+# The three fits run side by side, each with up to 3 ngspice processes, in build/params/CORNER.
+logic-params: deps
+	$(PYTHON) model/logic_params.py $(CORNERS)
 
 plots: deps
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib

@@ -41,6 +41,8 @@ VERILATOR_FLAGS = ["--binary", "--timing", "-j", "1", "--timescale", "1ps/1fs", 
                    "-Wno-WIDTHTRUNC", "-Wno-REALCVT", "-Wno-ZERODLY", "--top-module", "model_loop"]
 SEED = 1
 SHORTEST_CKR = {}
+# With MODEL_FIT_ONLY=1 the bench stops after the fit and names params.txt after this note
+FIT_ONLY_NOTE = "fit only, parameters in"
 
 # Bandwidth runs
 BANDWIDTH_FCW = (4.0, 6.0, 8.0)
@@ -450,6 +452,11 @@ def main():
     # Fit the blocks
     params = fit(folder / "fit", header, netlist, cells)
     params_path = folder / "fit" / "params.txt"
+
+    # Fit only, for the logic bench's parameter sets (model/logic_params.py)
+    if os.environ.get("MODEL_FIT_ONLY") == "1":
+        progress(f"{FIT_ONLY_NOTE} {params_path}")
+        return 0
     binary = build(folder / "build")
     runs = folder / "runs"
 
