@@ -41,10 +41,11 @@ module band_search #(
 
     // Try each band bit from the top, keeping it while the DCO is still fast enough
     // A higher band code is slower, so the result is the slowest band that still reaches the
-    // word. Band 0 is never a trial of its own, so a result of 0 is measured once more.
+    // word. Band 0 is never a trial of its own, so a result of 0 is measured once more. The band
+    // resets to the first trial, because the DCO runs on it during the first search cycle.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            band           <= '0;
+            band           <= 5'b10000;
             busy           <= 1'b0;
             done           <= 1'b0;
             fail           <= 1'b0;
