@@ -24,6 +24,7 @@ module gain_estimate #(
     output logic                         fail,
     output logic signed [GAIN_WIDTH-1:0] gain,
     output logic [6:0]                   fine_target,
+    output logic [18:0]                  fcw_centre,
     output logic [31:0]                  kdco_hz
 );
 
@@ -36,6 +37,8 @@ module gain_estimate #(
         NUMERATOR_WIDTH'(SPAN * COUNT_CYCLES) << (GAIN_FRACTION + FRACTION);
     localparam int QUOTIENT_BITS = GAIN_WIDTH - 1;
     localparam int PRODUCT_WIDTH = GAIN_WIDTH + SUM_WIDTH + 2;
+    // The mean of the two counts in FCW units is their sum over 2 * COUNT_CYCLES * 2^(FRACTION - 15)
+    localparam int CENTRE_SHIFT  = 1 + $clog2(COUNT_CYCLES) + FRACTION - 15;
     // Hz per LSB is dN * f_R / (SPAN * COUNT_CYCLES * 2^FRACTION), as a 16-bit fraction
     localparam longint KDCO_SCALE = longint'(500.0e6 * 65536.0 / (real'(SPAN * COUNT_CYCLES) * 2.0 ** FRACTION) + 0.5);
 
@@ -99,6 +102,7 @@ module gain_estimate #(
             fail           <= 1'b0;
             gain           <= '0;
             fine_target    <= 7'd64;
+            fcw_centre     <= '0;
             kdco_hz        <= '0;
             theta_previous <= '0;
             sum            <= '0;
@@ -169,6 +173,7 @@ module gain_estimate #(
                     TARGET: begin
                         gain    <= -$signed({1'b0, quotient});
                         kdco_hz <= 32'((64'(spread) * 64'(KDCO_SCALE)) >> 16);
+                        fcw_centre <= 19'((((SUM_WIDTH + 1)'(sum_low) << 1) - (SUM_WIDTH + 1)'(spread)) >> CENTRE_SHIFT);
                         if (target_wide < PRODUCT_WIDTH'(FINE_MARGIN) || target_wide > PRODUCT_WIDTH'(127 - FINE_MARGIN)) begin
                             fail <= 1'b1;
                         end else begin

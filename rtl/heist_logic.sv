@@ -18,6 +18,7 @@ module heist_logic #(
     input  logic [4:0]                         preset_band,
     input  logic [6:0]                         preset_fine,
     input  logic signed [GAIN_WIDTH-1:0]       preset_gain,
+    input  logic [18:0]                        preset_fcw,
     input  logic [DITHER_GAIN_WIDTH-1:0]       preset_dither_gain,
     input  logic signed [PHASE_WIDTH-1:0]      preset_phase,
     input  logic [7:0]                         acq_cycles,
@@ -63,6 +64,8 @@ module heist_logic #(
     logic [18:0]                  fcw_previous;
     logic [18:0]                  fcw_applied;
     logic signed [19:0]           fcw_step;
+    logic [18:0]                  fcw_now;
+    logic signed [GAIN_WIDTH-1:0] step_gain;
     logic [7:0]                   acquire_count;
     logic [3:0]                   code;
     logic                         illegal;
@@ -96,8 +99,8 @@ module heist_logic #(
             lsb_sample      <= q_lsb;
             lsb_fall_sample <= q_lsb_fall;
             dither_sample   <= dither;
-            fcw_previous    <= fcw;
-            fcw_applied     <= (sample_valid && !restart) ? fcw_previous : fcw;
+            fcw_previous    <= fcw_now;
+            fcw_applied     <= (sample_valid && !restart) ? fcw_previous : fcw_now;
             sample_valid    <= 1'b1;
         end
     end
@@ -109,7 +112,7 @@ module heist_logic #(
     assign align    = sample_valid && !aligned;
     assign update   = sample_valid && !freeze && !restart && !slip;
     assign valid    = sample_valid;
-    assign fcw_step = $signed({1'b0, fcw}) - $signed({1'b0, fcw_previous});
+    assign fcw_step = $signed({1'b0, fcw_now}) - $signed({1'b0, fcw_previous});
 
     // Catch a slip before it reaches the code
     // A phase error of a whole UI or more is a missing, extra or moved reference edge, not a
@@ -178,16 +181,19 @@ module heist_logic #(
         .dither_gain        (dither_gain)
     );
 
-    // Rescale the gain on an FCW change
+    // Rescale the gain and move the word in use
     gain_scale #(
         .GAIN_WIDTH (GAIN_WIDTH)
     ) scaler (
         .clk         (clk),
         .rst_n       (running),
         .preload     (preload),
-        .start       (update && fcw_step != '0),
+        .enable      (update),
         .fcw         (fcw),
         .preset_gain (preset_gain),
+        .preset_fcw  (preset_fcw),
+        .fcw_now     (fcw_now),
+        .step_gain   (step_gain),
         .gain        (gain)
     );
 
@@ -204,6 +210,7 @@ module heist_logic #(
         .tracking    (tracking),
         .phase_error (error_now),
         .fcw_step    (fcw_step),
+        .step_gain   (step_gain),
         .gain        (gain),
         .fine_center (preset_fine),
         .control     (control),

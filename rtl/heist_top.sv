@@ -94,6 +94,8 @@ module heist_top #(
     logic        estimate_fail;
     logic signed [23:0] estimate_gain;
     logic [6:0]  estimate_target;
+    logic [18:0] estimate_fcw;
+    logic [18:0] core_fcw;
     logic [31:0] kdco_hz;
 
     logic        lock_found;
@@ -270,6 +272,7 @@ module heist_top #(
         .fail        (estimate_fail),
         .gain        (estimate_gain),
         .fine_target (estimate_target),
+        .fcw_centre  (estimate_fcw),
         .kdco_hz     (kdco_hz)
     );
 
@@ -278,6 +281,7 @@ module heist_top #(
     assign loop_band     = select_preset ? preset_band : search_band;
     assign loop_centre   = select_preset ? preset_fine : estimate_target;
     assign loop_gain     = select_preset ? $signed(preset_gain) : estimate_gain;
+    assign core_fcw      = state == IDLE ? fcw_register : fcw_active;
 
     // Loop core
     heist_logic #(
@@ -289,10 +293,11 @@ module heist_top #(
         .q_lsb              (q_lsb),
         .q_lsb_fall         (q_lsb_fall),
         .rv                 (rv),
-        .fcw                (state == IDLE ? fcw_register : fcw_active),
+        .fcw                (core_fcw),
         .preset_band        (loop_band),
         .preset_fine        (loop_centre),
         .preset_gain        (loop_gain),
+        .preset_fcw         (select_preset ? core_fcw : estimate_fcw),
         .preset_dither_gain (preset_dither_gain),
         .preset_phase       (offset_armed ? preset_phase : 24'd0),
         .acq_cycles         (acq_cycles),

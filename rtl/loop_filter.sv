@@ -17,6 +17,7 @@ module loop_filter #(
     input  logic                               tracking,
     input  logic signed [PHASE_WIDTH-1:0]      phase_error,
     input  logic signed [19:0]                 fcw_step,
+    input  logic signed [GAIN_WIDTH-1:0]       step_gain,
     input  logic signed [GAIN_WIDTH-1:0]       gain,
     input  logic [6:0]                         fine_center,
     output logic signed [INTEGRATOR_WIDTH-1:0] control,
@@ -46,9 +47,14 @@ module loop_filter #(
     logic signed [INTEGRATOR_WIDTH-1:0] gear_bridge;
     logic signed [INTEGRATOR_WIDTH-1:0] feed_forward;
     logic signed [INTEGRATOR_WIDTH-1:0] integral_input;
+    logic signed [INTEGRATOR_WIDTH-1:0] error_step;
+    logic                               wound;
+    logic                               railed_high;
+    logic                               railed_low;
     logic signed [9:0]                  alpha;
     logic signed [9:0]                  alpha_previous;
     logic signed [PRODUCT_WIDTH-1:0]    integral_product;
+    logic signed [INTEGRATOR_WIDTH-1:0] step_product;
     logic signed [PRODUCT_WIDTH-1:0]    proportional_product;
     logic signed [INTEGRATOR_WIDTH-1:0] control_rounded;
     logic signed [INTEGRATOR_WIDTH-1:0] fine_wide;
@@ -62,23 +68,32 @@ module loop_filter #(
     assign error_wide = INTEGRATOR_WIDTH'(phase_error) <<< PHASE_TO_INTEGRATOR;
     assign alpha = tracking ? ALPHA_TRACK : ALPHA_ACQUIRE;
 
-    // Form the integral path's input in FCW units, with a gear change and an FCW step
+    // Form the integral path's input in FCW units, with a gear change
     // The alpha difference goes into the integral on a gear change so that the control word
-    // stays continuous. The FCW step is in FCW units and passes through the gain once.
+    // stays continuous.
     assign increment = tracking ? (error_wide >>> RHO_TRACK_SHIFT) : (error_wide >>> RHO_ACQUIRE_SHIFT);
     always_comb begin
         gear_bridge = (error_wide * INTEGRATOR_WIDTH'(alpha_previous - alpha)) >>> 8;
         if (!fine_loaded) gear_bridge = '0;
     end
-    assign feed_forward = INTEGRATOR_WIDTH'(fcw_step) <<< (INTEGRATOR_FRACTION - 15);
 
-    // Integrate in fine LSB
+    // Integrate in fine LSB, with the word step through the secant gain
     // Scaling each increment by the gain in use keeps the integral in fine LSB, which is the
     // integrator in FCW units rescaled by G_old/G_new on every change of G. A new gain then
     // moves the code only through the errors that follow, so it takes effect without a bump.
-    assign integral_input   = increment + gear_bridge + feed_forward;
+    // The FCW step, in FCW units, passes through the gain once.
+    assign integral_input   = increment + gear_bridge;
     assign integral_product = PRODUCT_WIDTH'(gain) * PRODUCT_WIDTH'(integral_input);
-    assign integral_sum     = integral + INTEGRATOR_WIDTH'(integral_product >>> GAIN_FRACTION);
+    assign step_product     = INTEGRATOR_WIDTH'(step_gain) * INTEGRATOR_WIDTH'(fcw_step);
+    assign feed_forward     = step_product <<< (INTEGRATOR_FRACTION - 15 - GAIN_FRACTION);
+    assign error_step       = INTEGRATOR_WIDTH'(integral_product >>> GAIN_FRACTION);
+    assign integral_sum     = integral + (wound ? '0 : error_step) + feed_forward;
+
+    // Stop winding the integral into a rail that the code already sits on
+    // A phase step in acquisition can put the proportional path past a rail, and the integral
+    // would otherwise grow there and overshoot once the error turns. The rail of the last update
+    // is used, which keeps the adders out of their own path.
+    assign wound = (railed_high && error_step > 0) || (railed_low && error_step < 0);
     always_comb begin
         if (integral_sum > INTEGRAL_LIMIT)       integral_next = INTEGRAL_LIMIT;
         else if (integral_sum < -INTEGRAL_LIMIT) integral_next = -INTEGRAL_LIMIT;
@@ -118,17 +133,23 @@ module loop_filter #(
             fine_code      <= '0;
             fine_loaded    <= 1'b0;
             drive          <= '0;
+            railed_high    <= 1'b0;
+            railed_low     <= 1'b0;
         end else if (clear) begin
             integral       <= '0;
             alpha_previous <= ALPHA_ACQUIRE;
             fine_loaded    <= 1'b0;
             drive          <= '0;
+            railed_high    <= 1'b0;
+            railed_low     <= 1'b0;
         end else if (update) begin
             integral       <= integral_next;
             alpha_previous <= alpha;
             fine_code      <= fine_next;
             fine_loaded    <= 1'b1;
             drive          <= drive + drive_step;
+            railed_high    <= fine_wide > INTEGRATOR_WIDTH'(127);
+            railed_low     <= fine_wide < 0;
         end
     end
 

@@ -51,6 +51,7 @@ module sweep_cosim (
         .preset_band        (5'(`PRESET_BAND)),
         .preset_fine        (7'(`PRESET_FINE)),
         .preset_gain        ('0),
+        .preset_fcw         (19'd196608),
         .preset_dither_gain ('0),
         .preset_phase       ('0),
         .acq_cycles         (8'd0),

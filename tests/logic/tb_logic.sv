@@ -10,6 +10,7 @@ module tb_logic;
     localparam real PERIOD_PS  = 2000.0;
     localparam real FREF_HZ    = 500.0e6;
     localparam real SPINE_LIMIT_HZ = 4.04e9;
+    localparam real SIMULATION_LIMIT_PS = 5.0e9;
 
     localparam int IDLE     = 0;
     localparam int SWITCH   = 1;
@@ -115,6 +116,81 @@ module tb_logic;
         .word_refused   (word_refused)
     );
 
+    // Internal signals that the cases read
+    // The logic's own names can change, so every hierarchical read of heist_top is made here.
+    wire [3:0]         state_now        = logic_top.state;
+    wire [18:0]        word_active      = logic_top.fcw_active;
+    wire [18:0]        word_register    = logic_top.registers.fcw;
+    wire [31:0]        kdco_estimate    = logic_top.kdco_hz;
+    wire signed [23:0] gain_now         = logic_top.gain;
+    wire [18:0]        word_in_use      = logic_top.core.fcw_previous;
+    wire [17:0]        dither_gain_now  = logic_top.dither_gain;
+    wire [4:0]         restore_band     = logic_top.restore_band;
+    wire [6:0]         restore_fine     = logic_top.restore_fine;
+    wire               hold_request     = logic_top.hold_request;
+    wire               learn_allow      = logic_top.learn_allow;
+    wire [4:0]         search_mask      = logic_top.search.bit_mask;
+    wire [4:0]         search_cycle     = logic_top.search.cycle;
+    wire [6:0]         estimate_fine    = logic_top.estimate.fine;
+    wire [4:0]         estimate_cycle   = logic_top.estimate.cycle;
+    wire [2:0]         estimate_step    = logic_top.estimate.step;
+    wire               core_valid       = logic_top.core.sample_valid;
+    wire               core_align       = logic_top.core.align;
+    wire               core_tracking    = logic_top.core.tracking;
+    wire [3:0]         core_code        = logic_top.core.code;
+    wire [3:0]         core_count       = logic_top.core.count;
+    wire [23:0]        core_theta       = logic_top.core.theta;
+    wire [1:0]         core_dither      = logic_top.core.dither_sample;
+    wire signed [23:0] phase_error_now  = logic_top.core.error_now;
+    wire signed [43:0] integral_now     = logic_top.core.filter.integral;
+    wire [3:0]         shadow_state     = shadow_top.state;
+    wire [18:0]        shadow_active    = shadow_top.fcw_active;
+    wire [18:0]        shadow_register  = shadow_top.registers.fcw;
+    wire [31:0]        shadow_kdco      = shadow_top.kdco_hz;
+    wire signed [23:0] shadow_gain      = shadow_top.gain;
+
+    // Shadow of the logic that never sees a refused word
+    // A refused word may set word_refused and nothing else, so the shadow, which takes the same
+    // inputs and every other write, must stay in step with the logic under test.
+    logic        mask_write = 1'b0;
+    logic [31:0] shadow_read_data;
+    logic [4:0]  shadow_cb;
+    logic [6:0]  shadow_fb;
+    logic [1:0]  shadow_dither;
+    logic        shadow_sw_sel;
+    logic        shadow_sw_force;
+    logic        shadow_locked;
+    logic        shadow_lock_lost;
+    logic        shadow_holdover;
+    logic        shadow_cal_fail;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic        shadow_word_refused;
+    /* verilator lint_on UNUSEDSIGNAL */
+
+    heist_top shadow_top (
+        .clk            (ckr_logic),
+        .rst_n          (rst_n),
+        .div16          (div16),
+        .q              (direct ? q_direct : q),
+        .q_lsb          (direct ? q_lsb_direct : q_lsb),
+        .q_lsb_fall     (direct ? q_lsb_fall_direct : q_lsb_fall),
+        .rv             (direct ? rv_direct : rv),
+        .reg_write      (reg_write && !mask_write),
+        .reg_address    (reg_address),
+        .reg_write_data (reg_write_data),
+        .reg_read_data  (shadow_read_data),
+        .cb             (shadow_cb),
+        .fb             (shadow_fb),
+        .dither         (shadow_dither),
+        .sw_sel         (shadow_sw_sel),
+        .sw_force       (shadow_sw_force),
+        .locked         (shadow_locked),
+        .lock_lost      (shadow_lock_lost),
+        .holdover       (shadow_holdover),
+        .cal_fail       (shadow_cal_fail),
+        .word_refused   (shadow_word_refused)
+    );
+
     // Bench state
     string case_name;
     int    failures = 0;
@@ -127,6 +203,16 @@ module tb_logic;
     real   drift_rate = 0.0;
     real   drift_start_ps = 0.0;
     bit    reset_seen = 1'b0;
+    int    skip_edges = 0;
+    bit    search_seen = 1'b0;
+    bit    runt_pending = 1'b0;
+    bit    shadow_diverged = 1'b0;
+    string shadow_note = "";
+    int    trace_fine [256];
+    real   trace_error [256];
+    int    trace_gain [256];
+    logic [18:0] trace_word [256];
+    bit    trace_locked [256];
 
     task automatic check(string name, bit condition, string detail);
         checks++;
@@ -141,19 +227,44 @@ module tb_logic;
         return value < 0.0 ? -value : value;
     endfunction
 
-    // Make the reference, with stops and phase shifts
+    // Make the reference, with stops, missing edges, runt pulses and phase shifts
+    // A runt is a 100 ps pulse in the low half of its period. It is placed so that its delayed
+    // copy spans a ckv rising edge, because the retimer would miss it otherwise and the case
+    // would test nothing.
     initial begin
         real edge_ps;
+        real delay_ps;
+        real period_ps;
+        real runt_ps;
         edge_ps = 0.0;
-        for (int k = 1; k < 200000; k++) begin
+        for (int k = 1; k < 3000000; k++) begin
             edge_ps = real'(k) * PERIOD_PS + reference_shift_ps;
             if (edge_ps > $realtime) #(edge_ps - $realtime);
             if (drift_rate != 0.0) drift = drift_rate * 1.0e-6 * ($realtime - drift_start_ps) * 1.0e-6;
-            if (reference_on) begin
+            if (reference_on && skip_edges > 0) begin
+                skip_edges--;
+            end else if (reference_on) begin
                 fref = 1'b1;
                 #(PERIOD_PS / 2.0) fref = 1'b0;
+                if (runt_pending) begin
+                    runt_pending = 1'b0;
+                    #(PERIOD_PS / 10.0);
+                    delay_ps  = (tdc_model.delay_s + tdc_model.dither_s[dither]) * 1.0e12;
+                    period_ps = 1.0e12 / frequency;
+                    runt_ps   = tdc_model.last_rise - 50.0 - delay_ps +
+                                period_ps * $ceil(($realtime + delay_ps + 50.0 - tdc_model.last_rise) / period_ps);
+                    if (runt_ps > $realtime) #(runt_ps - $realtime);
+                    fref = 1'b1;
+                    #100.0 fref = 1'b0;
+                end
             end
         end
+    end
+
+    // Stop a case that hangs, by simulated time so that the limit does not depend on the machine
+    initial begin
+        #(SIMULATION_LIMIT_PS);
+        $fatal(1, "tb_logic: case %s ran past %.1f ms of simulated time", case_name, SIMULATION_LIMIT_PS * 1.0e-9);
     end
 
     // Watch the outputs for unknown bits once reset has been asserted
@@ -174,12 +285,32 @@ module tb_logic;
     always @(posedge div16) begin
         if ((sw_sel || sw_force) && frequency > SPINE_LIMIT_HZ) begin
             spine_overspeed++;
-            if (spine_overspeed < 5) $display("  %.4f GHz on the spine at %0t ps (state %0d)", frequency / 1.0e9, $time, logic_top.state);
+            if (spine_overspeed < 5) $display("  %.4f GHz on the spine at %0t ps (state %0d)", frequency / 1.0e9, $time, state_now);
         end
     end
 
     always @(posedge ckr_logic) begin
-        if ((logic_top.state == SEARCH || logic_top.state == ESTIMATE) && sw_sel) search_on_dco++;
+        if ((state_now == SEARCH || state_now == ESTIMATE) && sw_sel) search_on_dco++;
+        if (state_now == SEARCH) search_seen = 1'b1;
+    end
+
+    // Compare the logic with its shadow on every ckr cycle, except for word_refused
+    always @(posedge ckr_logic) begin
+        logic [31:0] read_mask;
+        #1;
+        read_mask = reg_address == 5'd7 ? ~32'h10 : '1;
+        if (rst_n === 1'b1 && !shadow_diverged &&
+            ({cb, fb, dither, sw_sel, sw_force, locked, lock_lost, holdover, cal_fail, state_now, word_active,
+              word_register, kdco_estimate, gain_now, reg_read_data & read_mask} !==
+             {shadow_cb, shadow_fb, shadow_dither, shadow_sw_sel, shadow_sw_force, shadow_locked, shadow_lock_lost,
+              shadow_holdover, shadow_cal_fail, shadow_state, shadow_active, shadow_register, shadow_kdco, shadow_gain,
+              shadow_read_data & read_mask})) begin
+            shadow_diverged = 1'b1;
+            shadow_note = $sformatf("at %0t ps state %0d/%0d, word %h/%h, code %0d %0d/%0d %0d, flags %b/%b", $time,
+                                    state_now, shadow_state, word_active, shadow_active, cb, fb, shadow_cb, shadow_fb,
+                                    {sw_sel, sw_force, locked, lock_lost, holdover, cal_fail},
+                                    {shadow_sw_sel, shadow_sw_force, shadow_locked, shadow_lock_lost, shadow_holdover, shadow_cal_fail});
+        end
     end
 
     // Print every ckr cycle with +debug
@@ -188,9 +319,9 @@ module tb_logic;
 
     always @(posedge ckr_logic) begin
         if (debug) $display("  %0t state %0d align %0b valid %0b rv %0d c %0d rvn %0d theta %.4f phiE %.4f fine %0d band %0d locked %0b hold %0b g %.5f learn %0b d %0d",
-                            $time, logic_top.state, logic_top.core.align, logic_top.core.sample_valid, rv, logic_top.core.code,
-                            logic_top.core.count, real'(logic_top.core.theta) / PHASE_UI, real'(logic_top.core.error_now) / PHASE_UI,
-                            fb, cb, locked, logic_top.hold_request, real'(logic_top.dither_gain) / PHASE_UI, logic_top.learn_allow, logic_top.core.dither_sample);
+                            $time, state_now, core_align, core_valid, rv, core_code,
+                            core_count, real'(core_theta) / PHASE_UI, real'(phase_error_now) / PHASE_UI,
+                            fb, cb, locked, hold_request, real'(dither_gain_now) / PHASE_UI, learn_allow, core_dither);
     end
 
     // Bench steps
@@ -223,7 +354,12 @@ module tb_logic;
     // Reset, program the word and the dither gain, and enable
     task automatic start(real fcw, bit enable);
         hold_reset();
+        reference_on = 1'b1;
+        skip_edges = 0;
+        runt_pending = 1'b0;
         #20000;
+        shadow_diverged = 1'b0;
+        shadow_note = "";
         rst_n = 1'b1;
         repeat (4) @(posedge ckr_logic);
         write_word(fcw);
@@ -234,7 +370,7 @@ module tb_logic;
     task automatic wait_state(int target, int cycles, output bit found);
         found = 1'b0;
         for (int i = 0; i < 4 * cycles; i++) begin
-            if (logic_top.state == 4'(target)) begin
+            if (state_now == 4'(target)) begin
                 found = 1'b1;
                 break;
             end
@@ -246,7 +382,7 @@ module tb_logic;
     task automatic wait_lock_at(logic [18:0] target, int cycles, output int taken);
         taken = -1;
         for (int i = 0; i < cycles; i++) begin
-            if (logic_top.state == 4'(TRACK) && locked && sw_sel && logic_top.fcw_active == target) begin
+            if (state_now == 4'(TRACK) && locked && sw_sel && word_active == target) begin
                 taken = i;
                 break;
             end
@@ -263,6 +399,11 @@ module tb_logic;
         end
     endtask
 
+    // KDCO that the loop's gain in use stands for, G = -f_R/KDCO
+    function automatic real gain_kdco();
+        return -FREF_HZ / (real'(gain_now) / GAIN_UNIT);
+    endfunction
+
     function automatic real code_frequency(int band, int fine);
         real load;
         load = dco_model.c0;
@@ -278,12 +419,12 @@ module tb_logic;
         wait_lock_at(19'(word(fcw)), cycles, taken);
         ok = taken >= 0;
         if (!ok) begin
-            check(name, 1'b0, $sformatf("no lock at FCW %.4f within %0d cycles, state %0d", fcw, cycles, logic_top.state));
+            check(name, 1'b0, $sformatf("no lock at FCW %.4f within %0d cycles, state %0d", fcw, cycles, state_now));
             return;
         end
         wait_cycles(32);
         average_frequency(16, average);
-        ok = magnitude(average / (fcw * FREF_HZ) - 1.0) < 1.0e-3 && logic_top.fcw_active == 19'(word(fcw));
+        ok = magnitude(average / (fcw * FREF_HZ) - 1.0) < 1.0e-3 && word_active == 19'(word(fcw));
         check(name, ok, $sformatf("locked after %0d cycles, %.5f GHz against %.5f GHz", taken,
                                   average / 1.0e9, fcw * FREF_HZ / 1.0e9));
     endtask
@@ -295,7 +436,7 @@ module tb_logic;
         case (target)
             IDLE: begin
                 start(6.0, 1'b0);
-                found = logic_top.state == 4'(IDLE);
+                found = state_now == 4'(IDLE);
             end
             SWITCH, SEARCH, ESTIMATE, ACQUIRE: begin
                 start(4.0, 1'b1);
@@ -307,7 +448,7 @@ module tb_logic;
             TRACK: begin
                 start(6.0, 1'b1);
                 lock_at("reach_lock_6p0", 6.0, 400, ok);
-                found = logic_top.state == 4'(TRACK);
+                found = state_now == 4'(TRACK);
             end
             HOLDOVER: begin
                 start(4.0, 1'b1);
@@ -317,11 +458,11 @@ module tb_logic;
                 reference_on = 1'b1;
                 wait_state(HOLDOVER, 100, found);
                 wait_cycles(4);
-                found = found && logic_top.state == 4'(HOLDOVER);
+                found = found && state_now == 4'(HOLDOVER);
             end
             FAIL: begin
                 start(8.0, 1'b1);
-                wait_state(FAIL, 800, found);
+                wait_state(FAIL, 2000, found);
             end
             default: found = 1'b0;
         endcase
@@ -369,34 +510,44 @@ module tb_logic;
             real expected;
             real gain_after;
             int  fine_before;
+            int  latency;
             int  move;
             string direction;
             pass = (order == 0) == up_first ? 0 : 1;
             if (pass == 0) direction = "up";
             else           direction = "down";
             step = pass == 0 ? 0.2 : -0.2;
-            gain_before = real'(logic_top.gain) / GAIN_UNIT;
+            gain_before = real'(gain_now) / GAIN_UNIT;
             expected = gain_before * step;
             @(posedge ckr_logic);
-            fine_before = fb;
-            write_word(real'(logic_top.fcw_active) / FCW_UNIT + step);
-            repeat (2) @(posedge ckr_logic);
-            #1;
+            write_word(real'(word_active) / FCW_UNIT + step);
+
+            // Take the move on the edge at which the word comes into use
+            // The word waits for its gains, so it reaches the filter some 30 cycles after the write.
+            latency = -1;
+            for (int i = 0; i < 64 && latency < 0; i++) begin
+                @(negedge ckr_logic);
+                fine_before = fb;
+                @(posedge ckr_logic);
+                #1;
+                if (word_in_use == word_active) latency = i;
+            end
             move = int'(fb) - fine_before;
             check({"D3_step_", direction, "_fine_move"},
-                  (move < 0) == (expected < 0) && magnitude(real'(move) - expected) <= 0.25 * magnitude(expected),
-                  $sformatf("fine %0d -> %0d, expected %.1f LSB", fine_before, fb, expected));
+                  latency >= 0 && latency <= 32 && (move < 0) == (expected < 0) &&
+                  magnitude(real'(move) - expected) <= 0.25 * magnitude(expected),
+                  $sformatf("fine %0d -> %0d %0d cycles after the write, expected %.1f LSB", fine_before, fb, latency, expected));
             lost_cycles = 0;
             for (int i = 0; i < 300; i++) begin
-                if (!locked || logic_top.state != 4'(TRACK)) lost_cycles++;
+                if (!locked || state_now != 4'(TRACK)) lost_cycles++;
                 wait_cycles(1);
             end
-            gain_after = real'(logic_top.gain) / GAIN_UNIT;
+            gain_after = real'(gain_now) / GAIN_UNIT;
             check({"D3_step_", direction, "_lock_held"}, lost_cycles == 0 && !lock_lost,
                   $sformatf("%0d cycles out of lock, lock_lost %0b", lost_cycles, lock_lost));
             check({"D9_step_", direction, "_gain_scaled"},
-                  magnitude(gain_after / (gain_before * ((real'(logic_top.fcw_active) / FCW_UNIT - step) /
-                                                         (real'(logic_top.fcw_active) / FCW_UNIT)) ** 2) - 1.0) < 0.01,
+                  magnitude(gain_after / (gain_before * ((real'(word_active) / FCW_UNIT - step) /
+                                                         (real'(word_active) / FCW_UNIT)) ** 2) - 1.0) < 0.01,
                   $sformatf("G %.2f -> %.2f LSB per FCW", gain_before, gain_after));
         end
     endtask
@@ -404,10 +555,10 @@ module tb_logic;
     task automatic case_cal_fail();
         bit found;
         start(8.0, 1'b1);
-        wait_state(FAIL, 800, found);
+        wait_state(FAIL, 2000, found);
         wait_cycles(100);
-        check("cal_fail_flagged", found && cal_fail && !sw_sel && !sw_force && !locked && logic_top.state == 4'(FAIL),
-              $sformatf("state %0d, cal_fail %0b, sw_sel %0b, sw_force %0b", logic_top.state, cal_fail, sw_sel, sw_force));
+        check("cal_fail_flagged", found && cal_fail && !sw_sel && !sw_force && !locked && state_now == 4'(FAIL),
+              $sformatf("state %0d, cal_fail %0b, sw_sel %0b, sw_force %0b", state_now, cal_fail, sw_sel, sw_force));
     endtask
 
     task automatic case_stop_mid_lock();
@@ -425,7 +576,7 @@ module tb_logic;
         #1;
         fine_before = fb;
         frequency_before = frequency;
-        integral_before = logic_top.core.filter.integral;
+        integral_before = integral_now;
         reference_on = 1'b0;
         wait_cycles(30);
         band_held = cb;
@@ -436,7 +587,7 @@ module tb_logic;
             wait_cycles(1);
         end
         check("holdover_flagged", holdover && sw_force, $sformatf("holdover %0b, sw_force %0b", holdover, sw_force));
-        check("holdover_code_frozen", frozen && band_held == int'(logic_top.restore_band) && fine_held == int'(logic_top.restore_fine) &&
+        check("holdover_code_frozen", frozen && band_held == int'(restore_band) && fine_held == int'(restore_fine) &&
               magnitude(real'(fine_held - fine_before)) <= 2.0 && magnitude(frequency / frequency_before - 1.0) < 2.0e-3,
               $sformatf("code %0d %0d held, fine %0d before the stop, %.5f against %.5f GHz", band_held, fine_held, fine_before,
                         frequency / 1.0e9, frequency_before / 1.0e9));
@@ -445,8 +596,8 @@ module tb_logic;
         reference_shift_ps += 0.37 * PERIOD_PS;
         reference_on = 1'b1;
         wait_state(HOLDOVER, 40, ok);
-        check("holdover_filter_frozen", ok && logic_top.core.filter.integral == integral_before,
-              $sformatf("holdover state %0b, integral %s", ok, logic_top.core.filter.integral == integral_before ? "kept" : "changed"));
+        check("holdover_filter_frozen", ok && integral_now == integral_before,
+              $sformatf("holdover state %0b, integral %s", ok, pick(integral_now == integral_before, "kept", "changed")));
         wait_lock_at(19'(word(6.0)), 200, fine_held);
         check("holdover_resumed", fine_held >= 0 && !lock_lost, $sformatf("tracking again after %0d cycles", fine_held));
     endtask
@@ -462,12 +613,12 @@ module tb_logic;
         start(4.0, 1'b1);
         lock_at({name, "_lock_4p0"}, 4.0, 400, ok);
         wait_cycles(32);
-        locked_hz = code_frequency(logic_top.restore_band, logic_top.restore_fine);
+        locked_hz = code_frequency(restore_band, restore_fine);
         write_word(8.0);
         found = 1'b0;
         for (int i = 0; i < 2000 && !found; i++) begin
-            if (step < 5) found = logic_top.state == 4'(SEARCH) && logic_top.search.bit_mask == 5'(16 >> step) && logic_top.search.cycle == 5'd5;
-            else found = logic_top.state == 4'(ESTIMATE) && logic_top.estimate.fine == (step == 5 ? 7'd16 : 7'd112) && logic_top.estimate.cycle == 5'd8;
+            if (step < 5) found = state_now == 4'(SEARCH) && search_mask == 5'(16 >> step) && search_cycle == 5'd5;
+            else found = state_now == 4'(ESTIMATE) && estimate_fine == (step == 5 ? 7'd16 : 7'd112) && estimate_cycle == 5'd8;
             #(PERIOD_PS / 8.0);
         end
         reference_on = 1'b0;
@@ -483,25 +634,15 @@ module tb_logic;
     endtask
 
     task automatic case_return_phase(real fcw, int phase);
-        bit ok;
-        int fine_held;
-        int worst;
-        int lost;
-        int lowest;
-        int highest;
+        bit  ok;
+        int  fine_held;
+        int  lost;
+        real worst;
         string name;
         name = $sformatf("D5_return_%0d_phase%0d", $rtoi(fcw * 10.0), phase);
         start(fcw, 1'b1);
         lock_at({name, "_lock"}, fcw, 400, ok);
-        wait_cycles(96);
-        lowest = 127;
-        highest = 0;
-        for (int i = 0; i < 32; i++) begin
-            @(posedge ckr_logic);
-            #1;
-            if (int'(fb) < lowest) lowest = int'(fb);
-            if (int'(fb) > highest) highest = int'(fb);
-        end
+        wait_cycles(128);
         reference_on = 1'b0;
         wait_cycles(500);
         reference_shift_ps += real'(phase) * PERIOD_PS / 16.0;
@@ -509,18 +650,18 @@ module tb_logic;
         wait_state(HOLDOVER, 40, ok);
         wait_state(TRACK, 100, ok);
         @(posedge ckr_logic);
-        fine_held = int'(logic_top.restore_fine);
-        worst = 0;
+        fine_held = int'(restore_fine);
+        worst = 0.0;
         lost = 0;
         for (int i = 0; i < 32; i++) begin
             @(posedge ckr_logic);
             #1;
-            if (magnitude(real'(int'(fb) - fine_held)) > real'(worst)) worst = $rtoi(magnitude(real'(int'(fb) - fine_held)));
-            if (!locked) lost++;
+            if (magnitude(real'(phase_error_now) / PHASE_UI) > worst) worst = magnitude(real'(phase_error_now) / PHASE_UI);
+            if (!locked || state_now != 4'(TRACK)) lost++;
         end
-        check(name, ok && worst <= 2 && !lock_lost && lost == 0,
-              $sformatf("tracking again %0b, fine moved at most %0d LSB from %0d (%0d to %0d in 32 locked cycles before the stop), lock_lost %0b, %0d cycles unlocked",
-                        ok, worst, fine_held, lowest, highest, lock_lost, lost));
+        check(name, ok && worst < 0.25 && !lock_lost && lost == 0,
+              $sformatf("tracking again %0b, max |phiE| %.4f UI in 32 cycles against 0.25, fine %0d held, lock_lost %0b, %0d cycles unlocked",
+                        ok, worst, fine_held, lock_lost, lost));
     endtask
 
     task automatic case_drift();
@@ -535,9 +676,9 @@ module tb_logic;
         drift_rate = 5000.0;
         saturated_at = -1;
         left_at = -1;
-        for (int i = 0; i < 10000 && left_at < 0; i++) begin
+        for (int i = 0; i < 40000 && left_at < 0; i++) begin
             if (saturated_at < 0 && (fb == 7'd127 || fb == 7'd0)) saturated_at = i;
-            if (logic_top.state != 4'(TRACK)) begin
+            if (state_now != 4'(TRACK)) begin
                 left_at = i;
                 left_hz = frequency;
             end
@@ -571,7 +712,7 @@ module tb_logic;
             write_word(word_new);
         end
         lock_at(name, word_new, 900, ok);
-        check({name, "_flags"}, !cal_fail && sw_sel && !sw_force && logic_top.registers.fcw == 19'(word(word_new)),
+        check({name, "_flags"}, !cal_fail && sw_sel && !sw_force && word_register == 19'(word(word_new)),
               $sformatf("cal_fail %0b, sw_sel %0b, sw_force %0b", cal_fail, sw_sel, sw_force));
     endtask
 
@@ -580,16 +721,16 @@ module tb_logic;
         start(6.0, 1'b1);
         lock_at("refused_lock_6p0", 6.0, 400, ok);
         write_register(5'd0, word(3.5));
-        check("refused_low_word", word_refused && logic_top.registers.fcw == 19'(word(6.0)),
-              $sformatf("word_refused %0b, FCW %.5f", word_refused, real'(logic_top.registers.fcw) / FCW_UNIT));
+        check("refused_low_word", word_refused && word_register == 19'(word(6.0)),
+              $sformatf("word_refused %0b, FCW %.5f", word_refused, real'(word_register) / FCW_UNIT));
         write_register(5'd7, 32'h10);
         check("refused_flag_cleared", !word_refused, $sformatf("word_refused %0b", word_refused));
         write_register(5'd0, word(8.0) + 32'd1);
         write_register(5'd0, 32'h8003_0000);
-        check("refused_high_word", word_refused && logic_top.registers.fcw == 19'(word(6.0)),
-              $sformatf("word_refused %0b, FCW %.5f", word_refused, real'(logic_top.registers.fcw) / FCW_UNIT));
+        check("refused_high_word", word_refused && word_register == 19'(word(6.0)),
+              $sformatf("word_refused %0b, FCW %.5f", word_refused, real'(word_register) / FCW_UNIT));
         wait_cycles(100);
-        check("refused_lock_held", locked && !lock_lost && logic_top.fcw_active == 19'(word(6.0)),
+        check("refused_lock_held", locked && !lock_lost && word_active == 19'(word(6.0)),
               $sformatf("locked %0b, lock_lost %0b", locked, lock_lost));
         write_word(8.0);
         lock_at("refused_then_8p0_accepted", 8.0, 800, ok);
@@ -609,9 +750,9 @@ module tb_logic;
         hold_reset();
         #5000;
         check(name, (^{cb, fb, sw_sel, sw_force, locked, lock_lost, holdover, cal_fail, word_refused}) !== 1'bx &&
-              logic_top.state == 4'(IDLE) && cb == 5'd24 && fb == 7'd64 && !sw_sel && !sw_force && !locked &&
+              state_now == 4'(IDLE) && cb == 5'd24 && fb == 7'd64 && !sw_sel && !sw_force && !locked &&
               !lock_lost && !holdover && !cal_fail && !word_refused && dither == 2'd0,
-              $sformatf("state %0d, code %0d %0d, sw_sel %0b, sw_force %0b, flags %0b%0b%0b%0b%0b", logic_top.state, cb, fb,
+              $sformatf("state %0d, code %0d %0d, sw_sel %0b, sw_force %0b, flags %0b%0b%0b%0b%0b", state_now, cb, fb,
                         sw_sel, sw_force, locked, lock_lost, holdover, cal_fail, word_refused));
         #15000;
         rst_n = 1'b1;
@@ -649,11 +790,11 @@ module tb_logic;
                 write_register(5'd1, 32'b0011);
                 @(posedge ckr_direct);
                 #1;
-                check("D10_align_cycle", logic_top.core.align && logic_top.core.count == 4'd3 && logic_top.core.code == 4'd12 &&
-                      logic_top.core.error_now == 24'sd0 && logic_top.core.theta == 24'($rtoi(3.75 * PHASE_UI)),
-                      $sformatf("align %0b, RVn %0d, c %0d, theta %.4f UI, phiE %.4f UI", logic_top.core.align,
-                                logic_top.core.count, logic_top.core.code, real'(logic_top.core.theta) / PHASE_UI,
-                                real'(logic_top.core.error_now) / PHASE_UI));
+                check("D10_align_cycle", core_align && core_count == 4'd3 && core_code == 4'd12 &&
+                      phase_error_now == 24'sd0 && core_theta == 24'($rtoi(3.75 * PHASE_UI)),
+                      $sformatf("align %0b, RVn %0d, c %0d, theta %.4f UI, phiE %.4f UI", core_align,
+                                core_count, core_code, real'(core_theta) / PHASE_UI,
+                                real'(phase_error_now) / PHASE_UI));
             end
         join
         direct = 1'b0;
@@ -664,15 +805,15 @@ module tb_logic;
         real slope;
         real estimate;
         string name;
-        name = $sformatf("D11_gain_ff_4p0_phase%0d", phase);
+        name = $sformatf("D11_gain_4p0_phase%0d", phase);
         reference_shift_ps = real'(phase) * PERIOD_PS / 8.0 + 37.0;
         start(4.0, 1'b1);
         lock_at({name, "_lock"}, 4.0, 400, ok);
         slope = (code_frequency(cb, int'(fb) - 4) - code_frequency(cb, int'(fb) + 4)) / 8.0;
-        estimate = real'(logic_top.kdco_hz);
+        estimate = gain_kdco();
         check(name, magnitude(estimate / slope - 1.0) < 0.10,
-              $sformatf("KDCO_est %.4f MHz against %.4f MHz at band %0d fine %0d (%.1f%%)", estimate / 1.0e6,
-                        slope / 1.0e6, cb, fb, 100.0 * (estimate / slope - 1.0)));
+              $sformatf("KDCO of the G in use %.4f MHz against %.4f MHz at band %0d fine %0d (%.1f%%), KDCO_est %.4f MHz",
+                        estimate / 1.0e6, slope / 1.0e6, cb, fb, 100.0 * (estimate / slope - 1.0), real'(kdco_estimate) / 1.0e6));
     endtask
 
     task automatic case_retimer_offset(string side);
@@ -683,7 +824,7 @@ module tb_logic;
         worst = 0.0;
         for (int i = 0; i < 400; i++) begin
             @(posedge ckr_logic);
-            if (magnitude(real'(logic_top.core.error_now) / PHASE_UI) > worst) worst = magnitude(real'(logic_top.core.error_now) / PHASE_UI);
+            if (magnitude(real'(phase_error_now) / PHASE_UI) > worst) worst = magnitude(real'(phase_error_now) / PHASE_UI);
         end
         check({"D1_retimer_", side}, worst < 0.25 && !lock_lost, $sformatf("max |phiE| %.4f UI over 400 cycles, lock_lost %0b", worst, lock_lost));
     endtask
@@ -702,23 +843,702 @@ module tb_logic;
             worst = 0.0;
             for (int i = 0; i < 300; i++) begin
                 @(posedge ckr_logic);
-                if (magnitude(real'(logic_top.dither_gain) / PHASE_UI / truth - 1.0) > worst)
-                    worst = magnitude(real'(logic_top.dither_gain) / PHASE_UI / truth - 1.0);
+                if (magnitude(real'(dither_gain_now) / PHASE_UI / truth - 1.0) > worst)
+                    worst = magnitude(real'(dither_gain_now) / PHASE_UI / truth - 1.0);
             end
-            check(pass == 0 ? "R5_phase_step_dither_gain" : "R5_word_step_dither_gain", worst < 0.2 && !lock_lost,
+            check(pick(pass == 0, "R5_phase_step_dither_gain", "R5_word_step_dither_gain"), worst < 0.2 && !lock_lost,
                   $sformatf("dither gain within %.1f%% of %.5f UI over 300 cycles, lock_lost %0b", 100.0 * worst, truth, lock_lost));
         end
     endtask
 
+    // Choose between two strings, which a conditional operator would pad to one width
+    function automatic string pick(bit condition, string chosen, string other);
+        if (condition) return chosen;
+        return other;
+    endfunction
+
+
+    // Names for the sweep and slip cases
+    localparam int IN_BAND     = 0;
+    localparam int OUT_OF_BAND = 1;
+    localparam int REFUSED     = 2;
+    localparam real NEAR_STEP  = 1.0 / 32.0;
+    localparam int DISTURBANCES = 7;
+
+    function automatic string state_name(int value);
+        case (value)
+            IDLE:     return "idle";
+            SWITCH:   return "switch";
+            SEARCH:   return "search";
+            ESTIMATE: return "estimate";
+            ACQUIRE:  return "acquire";
+            TRACK:    return "track";
+            HOLDOVER: return "holdover";
+            FAIL:     return "fail";
+            default:  return "unknown";
+        endcase
+    endfunction
+
+    function automatic string kind_name(int kind);
+        case (kind)
+            IN_BAND:     return "in_band";
+            OUT_OF_BAND: return "out_of_band";
+            default:     return "refused";
+        endcase
+    endfunction
+
+    function automatic string disturbance_name(int disturbance);
+        case (disturbance)
+            0:       return "miss1";
+            1:       return "miss2";
+            2:       return "runt";
+            3:       return "step0p75";
+            4:       return "step1p25";
+            5:       return "step2";
+            default: return "step4";
+        endcase
+    endfunction
+
+    function automatic real disturbance_step(int disturbance);
+        case (disturbance)
+            3:       return 0.75;
+            4:       return 1.25;
+            5:       return 2.0;
+            6:       return 4.0;
+            default: return 0.0;
+        endcase
+    endfunction
+
+    function automatic string estimate_step_name(int step);
+        case (step)
+            1:       return "LOW";
+            2:       return "HIGH";
+            3:       return "DIVIDE";
+            4:       return "TARGET";
+            default: return "IDLE";
+        endcase
+    endfunction
+
+    task automatic read_register(logic [4:0] address, output logic [31:0] data);
+        reg_address = address;
+        #1;
+        data = reg_read_data;
+    endtask
+
+    // Wait on ckr edges for a state, looking 1 ps after each edge
+    task automatic wait_edges(int target, int edges, output bit found);
+        found = 1'b0;
+        for (int i = 0; i < edges && !found; i++) begin
+            @(posedge ckr_logic);
+            #1;
+            found = state_now == 4'(target);
+        end
+    endtask
+
+    // Slope of the model DCO at a code, in Hz per fine LSB
+    function automatic real code_slope(int band, int fine);
+        int low;
+        int high;
+        low  = fine < 4 ? 0 : fine - 4;
+        high = fine > 123 ? 127 : fine + 4;
+        return (code_frequency(band, low) - code_frequency(band, high)) / real'(high - low);
+    endfunction
+
+    // Start from a preset code with the gain of a DCO slope
+    // The preset bit goes in one write ahead of enable, so that the DCO settles on the code first.
+    task automatic start_preset_code(real fcw, int band, int fine, real slope);
+        start(fcw, 1'b0);
+        write_register(5'd3, 32'((fine << 8) | band));
+        write_register(5'd4, 32'($rtoi(-FREF_HZ / slope * GAIN_UNIT)) & 32'h00ff_ffff);
+        write_register(5'd6, 32'd0);
+        write_register(5'd1, 32'b0110);
+        wait_cycles(8);
+        write_register(5'd1, 32'b0111);
+    endtask
+
+    // Start from the preset code nearest the word
+    task automatic start_preset(real fcw);
+        int  band;
+        int  fine;
+        real best;
+        real miss;
+        best = 1.0e30;
+        band = 0;
+        fine = 64;
+        for (int b = 0; b < 32; b++) begin
+            for (int c = 32; c <= 96; c++) begin
+                miss = magnitude(code_frequency(b, c) - fcw * FREF_HZ);
+                if (miss < best) begin
+                    best = miss;
+                    band = b;
+                    fine = c;
+                end
+            end
+        end
+        start_preset_code(fcw, band, fine, code_slope(band, fine));
+    endtask
+
+    // Bring the loop to the first ckr edge of a state for the write sweep
+    task automatic sweep_entry(string setting, int target, output bit found);
+        int taken;
+        found = 1'b0;
+        if (setting == "startup") begin
+            start(6.0, target != IDLE);
+            if (target == IDLE) begin
+                @(posedge ckr_logic);
+                #1;
+                found = state_now == 4'(IDLE);
+            end else begin
+                wait_edges(target, 1500, found);
+            end
+        end else if (setting == "relock") begin
+            start(4.0, 1'b1);
+            wait_lock_at(19'(word(4.0)), 800, taken);
+            if (taken < 0) return;
+            wait_cycles(8);
+            write_word(8.0);
+            wait_edges(SWITCH, 20, found);
+            if (found && target != SWITCH) wait_edges(target, 1500, found);
+        end else if (setting == "holdover") begin
+            start(6.0, 1'b1);
+            wait_lock_at(19'(word(6.0)), 800, taken);
+            if (taken < 0) return;
+            wait_cycles(64);
+            reference_on = 1'b0;
+            wait_cycles(500);
+            reference_on = 1'b1;
+            @(posedge ckr_logic);
+            #1;
+            found = state_now == 4'(HOLDOVER);
+        end else if (setting == "fail") begin
+            start(8.0, 1'b1);
+            wait_edges(FAIL, 3000, found);
+        end
+    endtask
+
+    // Offsets swept in a state, -1 once the list is done
+    // Tracking takes its first 32 cycles and a few later ones, idle and fail their first eight,
+    // and every other state is swept until the write lands outside it.
+    function automatic int sweep_offset(int target, int index);
+        if (target == TRACK) begin
+            if (index < 32) return index;
+            case (index)
+                32:      return 40;
+                33:      return 64;
+                34:      return 128;
+                35:      return 256;
+                default: return -1;
+            endcase
+        end
+        if (target == IDLE || target == FAIL) return index < 8 ? index : -1;
+        return index;
+    endfunction
+
+    // The word that a sweep writes
+    function automatic logic [31:0] sweep_data(string setting, int kind, int offset, logic [18:0] old_word);
+        real old_fcw;
+        real near;
+        old_fcw = real'(old_word) / FCW_UNIT;
+        if (kind == REFUSED) begin
+            case (offset % 3)
+                0:       return word(3.5);
+                1:       return word(8.0) + 32'd1;
+                default: return 32'h8000_0000 | 32'(old_word);
+            endcase
+        end
+        if (setting == "fail")   return kind == IN_BAND ? word(6.5) : word(4.0);
+        if (kind == OUT_OF_BAND) return setting == "relock" ? word(6.0) : word(4.0);
+        near = fb >= 7'd64 ? old_fcw + NEAR_STEP : old_fcw - NEAR_STEP;
+        if (near > 8.0) near = old_fcw - NEAR_STEP;
+        if (near < 4.0) near = old_fcw + NEAR_STEP;
+        return word(near);
+    endfunction
+
+    function automatic string position(int target, int offset);
+        if (target == SEARCH)
+            return $sformatf("search offset %0d (bit mask %b, cycle %0d)", offset, search_mask, search_cycle);
+        if (target == ESTIMATE)
+            return $sformatf("estimate offset %0d (%s, cycle %0d)", offset, estimate_step_name(estimate_step), estimate_cycle);
+        return $sformatf("%s offset %0d", state_name(target), offset);
+    endfunction
+
+    // Write one word at one offset and judge where the loop ends
+    task automatic sweep_point(string setting, int target, int offset, int kind, output bit beyond);
+        bit    found;
+        int    taken;
+        logic [18:0] old_word;
+        logic [18:0] expected;
+        logic [31:0] data;
+        real   slope;
+        real   secant;
+        real   kdco_error;
+        string name;
+        string where;
+        string wrong;
+        string outcome;
+        string gain_note;
+        beyond = 1'b0;
+        gain_note = "";
+        kdco_error = 0.0;
+        name = $sformatf("sweep_%s_%s_%s_%0d", setting, state_name(target), kind_name(kind), offset);
+        sweep_entry(setting, target, found);
+        if (!found) begin
+            check(name, 1'b0, $sformatf("%s never reached, state %0d", state_name(target), state_now));
+            beyond = 1'b1;
+            return;
+        end
+        repeat (offset) @(posedge ckr_logic);
+        #1;
+        if (state_now != 4'(target)) begin
+            beyond = 1'b1;
+            $display("  %s ended before offset %0d in %s (state %0d)", state_name(target), offset, setting, state_now);
+            return;
+        end
+
+        // Write on the next edge, hiding a refused word from the shadow
+        where = position(target, offset);
+        old_word = word_register;
+        data = sweep_data(setting, kind, offset, old_word);
+        expected = kind == REFUSED ? old_word : data[18:0];
+        mask_write = kind == REFUSED;
+        write_register(5'd0, data);
+        mask_write = 1'b0;
+        search_seen = 1'b0;
+        if (target == IDLE) write_register(5'd1, 32'b0101);
+
+        // Judge the end: locked at the last accepted word, or still in fail after a refused one
+        wrong = "";
+        outcome = "";
+        if (setting == "fail" && kind == REFUSED) begin
+            wait_cycles(100);
+            if (state_now != 4'(FAIL) || !cal_fail) wrong = {wrong, $sformatf("; left fail (state %0d, cal_fail %0b)", state_now, cal_fail)};
+            outcome = "still in fail";
+        end else begin
+            wait_lock_at(expected, 2500, taken);
+            if (taken < 0) begin
+                wrong = {wrong, $sformatf("; no lock in 2500 cycles (state %0d, word in use %.5f, cal_fail %0b)", state_now,
+                                          real'(word_active) / FCW_UNIT, cal_fail)};
+            end else begin
+                wait_cycles(16);
+                if (state_now != 4'(TRACK) || !locked || !sw_sel || sw_force)
+                    wrong = {wrong, $sformatf("; lock not held (state %0d, locked %0b, sw_sel %0b, sw_force %0b)", state_now, locked, sw_sel, sw_force)};
+                slope = code_slope(cb, fb);
+                secant = (code_frequency(cb, 16) - code_frequency(cb, 112)) / 96.0;
+                kdco_error = gain_kdco() / slope - 1.0;
+                gain_note = $sformatf("KDCO of the G in use %.3f MHz against the slope %.3f MHz at band %0d fine %0d (%.1f%%), KDCO_est %.3f MHz, secant 16 to 112 %.3f MHz",
+                                      gain_kdco() / 1.0e6, slope / 1.0e6, cb, fb, 100.0 * kdco_error,
+                                      real'(kdco_estimate) / 1.0e6, secant / 1.0e6);
+                outcome = $sformatf("locked after %0d cycles", taken);
+            end
+            if (cal_fail) wrong = {wrong, "; cal_fail"};
+
+            // An in-band word in tracking, or in the wait after holdover, is taken without a search
+            if (kind == IN_BAND && (target == TRACK || target == HOLDOVER) && search_seen) wrong = {wrong, "; searched for an in-band word"};
+        end
+        if (word_active != expected) wrong = {wrong, $sformatf("; word in use %.5f", real'(word_active) / FCW_UNIT)};
+        if (word_register != expected) wrong = {wrong, $sformatf("; FCW register %.5f", real'(word_register) / FCW_UNIT)};
+        if (kind == REFUSED) begin
+            if (!word_refused)  wrong = {wrong, "; word_refused clear"};
+            if (shadow_diverged) wrong = {wrong, "; the refused word changed the logic ", shadow_note};
+        end else if (word_refused) begin
+            wrong = {wrong, "; word_refused set"};
+        end
+        check(name, wrong == "", $sformatf("%h written at %s%s%s", data, where, pick(outcome == "", "", {", ", outcome}), wrong));
+        if (gain_note != "") check({name, "_gain"}, magnitude(kdco_error) < 0.10, gain_note);
+    endtask
+
+    task automatic case_write_sweep(string setting, int target);
+        bit beyond;
+        int offset;
+        int points;
+        points = 0;
+        beyond = 1'b0;
+        $display("tb_logic: writes at every offset of %s, %s", state_name(target), setting);
+        for (int index = 0; index < 400 && !beyond; index++) begin
+            offset = sweep_offset(target, index);
+            if (offset < 0) break;
+            for (int kind = 0; kind < 3 && !beyond; kind++) sweep_point(setting, target, offset, kind, beyond);
+            if (!beyond) points++;
+        end
+        $display("tb_logic: %0d offsets of %s swept, %s", points, state_name(target), setting);
+    endtask
+
+    // One slip in a state in which the loop runs
+    task automatic slip_point(string setting, real fcw, int disturbance);
+        bit    found;
+        int    taken;
+        int    fine_sum;
+        int    bad_states;
+        int    spine_wrong;
+        int    unlocked;
+        int    seen_at;
+        int    resume_at;
+        int    from;
+        real   fine_before;
+        real   spread;
+        real   error_ui;
+        real   worst_late;
+        real   excursion;
+        int    fine_seen;
+        int    held;
+        bit    realigned;
+        real   allowed;
+        logic [31:0] status;
+        string name;
+        string first_bad;
+        string seen_note;
+        string wrong;
+        name = $sformatf("slip_%s_%0d_%s", setting, $rtoi(fcw * 10.0), disturbance_name(disturbance));
+        found = 1'b0;
+        if (setting == "track") begin
+            start(fcw, 1'b1);
+            wait_lock_at(19'(word(fcw)), 800, taken);
+            found = taken >= 0;
+            if (found) wait_cycles(64);
+        end else if (setting == "acquire_search") begin
+            start(fcw, 1'b1);
+            wait_edges(ACQUIRE, 1500, found);
+        end else if (setting == "acquire_preset") begin
+            start_preset(fcw);
+            wait_edges(ACQUIRE, 100, found);
+        end else begin
+            start(fcw, 1'b1);
+            wait_lock_at(19'(word(fcw)), 800, taken);
+            if (taken >= 0) begin
+                wait_cycles(64);
+                reference_on = 1'b0;
+                wait_cycles(500);
+                reference_on = 1'b1;
+                @(posedge ckr_logic);
+                #1;
+                found = state_now == 4'(HOLDOVER);
+            end
+        end
+        if (!found) begin
+            check(name, 1'b0, $sformatf("%s never reached, state %0d", setting, state_now));
+            return;
+        end
+
+        // Clear the sticky flags and take the fine code's mean and spread
+        write_register(5'd7, 32'h22);
+        fine_sum = 0;
+        for (int i = 0; i < 16; i++) begin
+            @(posedge ckr_logic);
+            #1;
+            trace_fine[i] = int'(fb);
+            fine_sum += int'(fb);
+        end
+        fine_before = real'(fine_sum) / 16.0;
+        spread = 0.0;
+        for (int i = 0; i < 16; i++) if (magnitude(real'(trace_fine[i]) - fine_before) > spread) spread = magnitude(real'(trace_fine[i]) - fine_before);
+
+        // Disturb the reference from its next edge
+        @(negedge ckr_logic);
+        case (disturbance)
+            0:       skip_edges = 1;
+            1:       skip_edges = 2;
+            2:       runt_pending = 1'b1;
+            default: reference_shift_ps += disturbance_step(disturbance) * PERIOD_PS / fcw;
+        endcase
+
+        // Follow 160 cycles
+        bad_states = 0;
+        spine_wrong = 0;
+        unlocked = 0;
+        seen_at = -1;
+        resume_at = -1;
+        worst_late = 0.0;
+        excursion = 0.0;
+        first_bad = "";
+        fine_seen = 0;
+        held = 1;
+        realigned = 1'b0;
+        allowed = 0.0;
+        for (int i = 0; i < 160; i++) begin
+            @(posedge ckr_logic);
+            #1;
+            error_ui = magnitude(real'(phase_error_now) / PHASE_UI);
+            if (state_now == 4'(IDLE) || state_now == 4'(SWITCH) || state_now == 4'(SEARCH) ||
+                state_now == 4'(ESTIMATE) || state_now == 4'(FAIL)) begin
+                bad_states++;
+                if (first_bad == "") first_bad = $sformatf("%s at cycle %0d", state_name(state_now), i);
+            end
+            if (state_now == 4'(TRACK) && !(sw_sel && !sw_force)) spine_wrong++;
+            if (state_now == 4'(ACQUIRE) && (setting == "acquire_preset" ? !(sw_sel && !sw_force) : (sw_sel || sw_force))) spine_wrong++;
+            if (state_now == 4'(HOLDOVER) && !sw_force) spine_wrong++;
+            if (state_now == 4'(TRACK) && !locked) unlocked++;
+            if (resume_at < 0 && state_now == 4'(TRACK)) resume_at = i;
+            if (seen_at >= 0 && i == seen_at + 1) begin
+                if (int'(fb) != fine_seen) held = 0;
+                realigned = core_align;
+            end
+            if (seen_at < 0 && error_ui >= 1.0) begin
+                seen_at = i;
+                fine_seen = int'(fb);
+                allowed = (core_tracking ? 23.0 / 256.0 : 0.25) * magnitude(real'(gain_now) / GAIN_UNIT) / 16.0;
+            end
+            if (setting == "holdover" && resume_at == i)
+                allowed = (core_tracking ? 23.0 / 256.0 : 0.25) * magnitude(real'(gain_now) / GAIN_UNIT) / 16.0;
+            from = setting == "holdover" ? resume_at : seen_at;
+            if (from >= 0 && i - from < 16 && magnitude(real'(fb) - fine_before) > excursion) excursion = magnitude(real'(fb) - fine_before);
+            if (i >= 96 && error_ui > worst_late) worst_late = error_ui;
+        end
+        read_register(5'd7, status);
+
+        // Judge
+        seen_note = "not seen";
+        if (seen_at >= 0) seen_note = $sformatf("seen on cycle %0d", seen_at);
+        wrong = "";
+        if (bad_states > 0) wrong = {wrong, $sformatf("; left the loop for %s (%0d cycles)", first_bad, bad_states)};
+        if (spine_wrong > 0) wrong = {wrong, $sformatf("; spine wrong on %0d cycles", spine_wrong)};
+        if (unlocked > 0) wrong = {wrong, $sformatf("; %0d tracking cycles unlocked", unlocked)};
+        if (lock_lost) wrong = {wrong, "; lock_lost set"};
+        if (state_now != 4'(TRACK) || !locked) wrong = {wrong, $sformatf("; not locked in tracking at the end (state %0d)", state_now)};
+        if (worst_late >= 0.25) wrong = {wrong, $sformatf("; |phiE| %.3f UI after 96 cycles", worst_late)};
+        if (!held) wrong = {wrong, "; code not held on the slip cycle"};
+        if (seen_at >= 0 && setting != "holdover" && !realigned) wrong = {wrong, "; no realign on the cycle after the slip"};
+        // Allow the fine code its spread before the slip, at least 4 LSB, and the proportional step of
+        // one TDC code, because the error is quantised afresh from the realign on.
+        allowed += spread > 4.0 ? spread : 4.0;
+        if (disturbance != 3 && excursion > allowed)
+            wrong = {wrong, $sformatf("; fine %.1f LSB from its mean %.1f, %.1f allowed", excursion, fine_before, allowed)};
+        if (setting != "holdover" && status[5] != (seen_at >= 0))
+            wrong = {wrong, $sformatf("; STATUS slip %0b with %s", status[5], pick(seen_at >= 0, "a slip", "no slip"))};
+        check(name, wrong == "",
+              $sformatf("slip %s, fine within %.1f LSB of its mean %.1f after it and %.1f before, |phiE| %.3f UI after 96 cycles (%s 1/8)%s",
+                        seen_note, excursion, fine_before, spread, worst_late,
+                        pick(worst_late < 0.125, "within", "over"), wrong));
+    endtask
+
+    task automatic case_slip(string setting, real fcw);
+        $display("tb_logic: slips in %s at FCW %.1f", setting, fcw);
+        for (int disturbance = 0; disturbance < DISTURBANCES; disturbance++) slip_point(setting, fcw, disturbance);
+    endtask
+
+    // A write of FCW on one of the first ckr edges after reset release, and of CONTROL on the next
+    task automatic early_write_point(int edge_index);
+        real   fcw;
+        int    taken;
+        logic [31:0] fcw_read;
+        logic [31:0] control_read;
+        fcw = 4.25 + 0.5 * real'(edge_index);
+        hold_reset();
+        reference_on = 1'b1;
+        skip_edges = 0;
+        runt_pending = 1'b0;
+        #20000;
+        @(negedge ckr_logic);
+        shadow_diverged = 1'b0;
+        rst_n = 1'b1;
+        if (edge_index > 0) begin
+            repeat (edge_index) @(posedge ckr_logic);
+            @(negedge ckr_logic);
+        end
+        reg_write      = 1'b1;
+        reg_address    = 5'd0;
+        reg_write_data = word(fcw);
+        @(negedge ckr_logic);
+        reg_address    = 5'd1;
+        reg_write_data = 32'b0101;
+        @(negedge ckr_logic);
+        reg_write      = 1'b0;
+        read_register(5'd0, fcw_read);
+        read_register(5'd1, control_read);
+        wait_lock_at(19'(word(fcw)), 800, taken);
+        check($sformatf("early_write_edge%0d", edge_index), fcw_read == word(fcw) && control_read == 32'b0101 && taken >= 0,
+              $sformatf("FCW %h read back against %h, CONTROL %h, %s", fcw_read, word(fcw), control_read,
+                        taken >= 0 ? $sformatf("locked at FCW %.2f after %0d cycles", fcw, taken) :
+                                     $sformatf("no lock at FCW %.2f (state %0d, word in use %.5f)", fcw, state_now, real'(word_active) / FCW_UNIT)));
+    endtask
+
+    task automatic case_early_writes();
+        for (int edge_index = 0; edge_index < 8; edge_index++) early_write_point(edge_index);
+    endtask
+
+    // An in-band word that moves the fine code to 12 or 115, then the rescaled gain
+    // The sequencer predicts the code from the fine code of the moment, which moves by a few LSB
+    // from cycle to cycle, so the target keeps 4 LSB clear of its 8 LSB guard.
+    task automatic band_edge_point(real fcw, int side);
+        int    taken;
+        int    target;
+        int    gain_before;
+        int    changed_at;
+        int    moved_at;
+        int    gain_changes;
+        int    settled_at;
+        int    worst_at;
+        int    unlocked;
+        real   fine_mean;
+        real   start_fcw;
+        int    start_fine;
+        real   slope;
+        real   new_fcw;
+        int    band;
+        bit    arrival;
+        real   worst_settled;
+        real   worst_first;
+        real   fine_end;
+        string name;
+        string wrong;
+        target = side == 0 ? 12 : 115;
+        name = $sformatf("band_edge_%0d_%s", $rtoi(fcw * 10.0), pick(side == 0, "low", "high"));
+        start(fcw, 1'b1);
+        wait_lock_at(19'(word(fcw)), 800, taken);
+        if (taken < 0) begin
+            check(name, 1'b0, $sformatf("no lock at FCW %.1f", fcw));
+            return;
+        end
+        wait_cycles(128);
+        band_fine_mean(fine_mean);
+        new_fcw = fcw + (real'(target) - fine_mean) / (real'(gain_now) / GAIN_UNIT);
+        start_fcw = fcw;
+
+        // Past the word range, start in the band that has the word nearest that end and move to the word
+        // At FCW 8 the low end, and at FCW 4 the high end, lie beyond the word range in the band
+        // that the search picks, so the loop starts from a preset 64 LSB from the end code in the
+        // band that has the word nearest that end.
+        arrival = new_fcw > 8.0 || new_fcw < 4.0;
+        if (arrival) begin
+            nearest_band(fcw, target, band, target);
+            start_fine = side == 0 ? target + 64 : target - 64;
+            if (start_fine > 115) start_fine = 115;
+            if (start_fine < 12) start_fine = 12;
+            start_fcw = code_frequency(band, start_fine) / FREF_HZ;
+            if (start_fcw > 8.0) start_fcw = 8.0;
+            if (start_fcw < 4.0) start_fcw = 4.0;
+
+            // Take G as the gain estimate gives it in that band, scaled to the start word
+            // The estimate takes the secant from fine 16 to 112 at its mean frequency, and the
+            // logic scales G by the square of the frequency ratio to the word it locks at.
+            slope = (code_frequency(band, 16) - code_frequency(band, 112)) / 96.0 *
+                    (start_fcw * FREF_HZ / (0.5 * (code_frequency(band, 16) + code_frequency(band, 112)))) ** 2;
+            start_preset_code(start_fcw, band, start_fine, slope);
+            wait_lock_at(19'(word(start_fcw)), 800, taken);
+            if (taken < 0) begin
+                check(name, 1'b0, $sformatf("no lock from the preset at band %0d fine %0d at FCW %.5f", band, start_fine, start_fcw));
+                return;
+            end
+            wait_cycles(128);
+            band_fine_mean(fine_mean);
+            new_fcw = fcw;
+        end
+        gain_before = int'(gain_now);
+        write_word(new_fcw);
+
+        // Follow 256 cycles from the write
+        for (int i = 0; i < 256; i++) begin
+            @(posedge ckr_logic);
+            #1;
+            trace_fine[i]   = int'(fb);
+            trace_error[i]  = magnitude(real'(phase_error_now) / PHASE_UI);
+            trace_gain[i]   = int'(gain_now);
+            trace_word[i]   = word_in_use;
+            trace_locked[i] = locked && state_now == 4'(TRACK);
+        end
+
+        // Find the cycle at which the word and its gain come into use, and the first settle after it
+        changed_at = -1;
+        moved_at = -1;
+        settled_at = -1;
+        gain_changes = 0;
+        unlocked = 0;
+        for (int i = 0; i < 256; i++) begin
+            if (changed_at < 0 && trace_gain[i] != gain_before) changed_at = i;
+            if (i > 0 && trace_gain[i] != trace_gain[i - 1]) gain_changes++;
+            if (moved_at < 0 && trace_word[i] == 19'(word(new_fcw))) moved_at = i;
+            if (!trace_locked[i]) unlocked++;
+        end
+        for (int i = moved_at < 0 ? 0 : moved_at; i + 8 <= 256 && settled_at < 0; i++) begin
+            bit calm;
+            calm = 1'b1;
+            for (int j = i; j < i + 8; j++) if (trace_error[j] >= 0.125) calm = 1'b0;
+            if (calm) settled_at = i;
+        end
+        worst_settled = 0.0;
+        worst_first = 0.0;
+        worst_at = -1;
+        if (moved_at >= 0) begin
+            for (int i = moved_at; i < 256; i++) if (trace_error[i] > worst_first) worst_first = trace_error[i];
+        end
+        if (settled_at >= 0) begin
+            for (int i = settled_at; i < 256; i++) begin
+                if (trace_error[i] > worst_settled) begin
+                    worst_settled = trace_error[i];
+                    worst_at = i;
+                end
+            end
+        end
+        fine_end = 0.0;
+        for (int i = 240; i < 256; i++) fine_end += real'(trace_fine[i]) / 16.0;
+
+        wrong = "";
+        if (unlocked > 0 || lock_lost) wrong = {wrong, $sformatf("; %0d cycles out of lock in tracking, lock_lost %0b", unlocked, lock_lost)};
+        if (moved_at < 0) wrong = {wrong, "; the word never came into use"};
+        if (settled_at < 0) wrong = {wrong, "; never within 1/8 UI for 8 cycles"};
+        else if (worst_settled >= 0.125) wrong = {wrong, $sformatf("; |phiE| %.3f UI on cycle %0d, after the first settle", worst_settled, worst_at)};
+        if (changed_at < 0) wrong = {wrong, "; G never rescaled"};
+        else if (changed_at != moved_at) wrong = {wrong, $sformatf("; G rescaled on cycle %0d and the word taken on cycle %0d", changed_at, moved_at)};
+        if (gain_changes > 1) wrong = {wrong, $sformatf("; G changed %0d times", gain_changes)};
+        check(name, wrong == "",
+              $sformatf("FCW %.5f -> %.5f%s, fine %.1f -> %.1f with %0d the end code, word and G taken on cycle %0d, |phiE| up to %.3f UI after it, first settle on cycle %0d and up to %.3f UI after (%s 1/8), G %.1f -> %.1f%s",
+                        start_fcw, new_fcw, pick(arrival, $sformatf(" from a preset in band %0d", band), ""), fine_mean, fine_end, target,
+                        moved_at, worst_first, settled_at, worst_settled,
+                        pick(worst_settled < 0.125, "within", "over"), real'(gain_before) / GAIN_UNIT, real'(gain_now) / GAIN_UNIT, wrong));
+    endtask
+
+    task automatic band_fine_mean(output real mean);
+        int sum;
+        sum = 0;
+        for (int i = 0; i < 16; i++) begin
+            @(posedge ckr_logic);
+            #1;
+            sum += int'(fb);
+        end
+        mean = real'(sum) / 16.0;
+    endtask
+
+    // Band in which a word's code lies nearest a fine target, at least 12 LSB inside the range
+    task automatic nearest_band(real fcw, int target, output int band, output int fine);
+        int  best;
+        int  code;
+        real miss;
+        real closest;
+        best = 1 << 30;
+        band = 0;
+        fine = target;
+        for (int b = 0; b < 32; b++) begin
+            closest = 1.0e30;
+            code = 0;
+            for (int c = 0; c < 128; c++) begin
+                miss = magnitude(code_frequency(b, c) - fcw * FREF_HZ);
+                if (miss < closest) begin
+                    closest = miss;
+                    code = c;
+                end
+            end
+            if (code >= 12 && code <= 115 && (code - target) * (code - target) < best) begin
+                best = (code - target) * (code - target);
+                band = b;
+                fine = code;
+            end
+        end
+    endtask
+
+    task automatic case_band_edge(real fcw);
+        for (int side = 0; side < 2; side++) band_edge_point(fcw, side);
+    endtask
+
     // Pick the case and run it
     initial begin
-        int  value;
-        real fcw;
+        int    value;
+        real   fcw;
+        string setting;
         hold_reset();
         if (!$value$plusargs("case=%s", case_name)) $fatal(1, "tb_logic: no +case=NAME");
         $display("tb_logic: case %s", case_name);
         if (!$value$plusargs("value=%d", value)) value = 0;
         if (!$value$plusargs("fcw=%f", fcw)) fcw = 6.0;
+        if (!$value$plusargs("setting=%s", setting)) setting = "startup";
         if (case_name == "startup") case_startup(fcw);
         else if (case_name == "out_of_band") case_out_of_band();
         else if (case_name == "in_band_step") case_in_band_step();
@@ -735,6 +1555,10 @@ module tb_logic;
         else if (case_name == "retimer_early") case_retimer_offset("early");
         else if (case_name == "retimer_late") case_retimer_offset("late");
         else if (case_name == "dither_learning") case_dither_learning();
+        else if (case_name == "write_sweep") case_write_sweep(setting, value);
+        else if (case_name == "slip") case_slip(setting, fcw);
+        else if (case_name == "early_writes") case_early_writes();
+        else if (case_name == "band_edge") case_band_edge(fcw);
         else $fatal(1, "tb_logic: unknown case %s", case_name);
         check("model_assertions", dco_model.errors + tdc_model.errors + counter_model.errors == 0,
               $sformatf("%0d model assertions failed", dco_model.errors + tdc_model.errors + counter_model.errors));

@@ -74,3 +74,57 @@ def test_figures_refuse_results_without_a_reset_run():
         figures([run("stop", ["holdover_flagged"], [], None, "loop")])
     with pytest.raises(RunError):
         figures([run("reset", ["reset_in_state0"], [], None, "reset")])
+
+
+def test_tally_counts_sweeps_by_state_and_kind_apart_from_gain_checks():
+    from benches.logic import tally
+    passed = ["sweep_relock_search_in_band_3", "sweep_relock_search_in_band_3_gain", "slip_track_60_miss1"]
+    failed = ["sweep_relock_search_in_band_4", "sweep_relock_search_in_band_4_gain", "slip_track_80_miss1",
+              "sweep_fail_fail_refused_0"]
+    sweeps, slips = tally([run("tt: writes", passed, failed, None, "loop"), run("tt: crashed", None, None, None, "loop")])
+    assert sweeps[("tt", "relock", "search", "in_band")] == [1, 1, 2]
+    assert sweeps[("tt", "fail", "fail", "refused")] == [1, 0, 1]
+    assert slips[("tt", "track", "miss1")] == [1, 2]
+
+
+def test_split_missing_fails_a_run_whose_set_is_missing(tmp_path):
+    from benches.logic import split_missing
+    present = tmp_path / "present.txt"
+    present.write_text("dco_k 1e12\n")
+    ready, missing = split_missing([
+        ("tt: startup", present, ["sim"], "loop"),
+        ("ss: startup", tmp_path / "absent.txt", ["sim"], "loop"),
+    ])
+    assert ready == [("tt: startup", ["sim"], "loop")]
+    assert missing == [("ss: startup", None, None, None, "loop")]
+    reset = run("reset", ["reset_in_state0"], [], 0, "reset")
+    assert figures(missing + [reset])["failures"] == 1
+
+
+def test_read_set_refuses_a_garbled_value(tmp_path):
+    from benches.logic import read_set
+    path = tmp_path / "set.txt"
+    path.write_text("# comment\ndco_k 1e12\ndco_c0 ten\n")
+    with pytest.raises(RunError):
+        read_set(path)
+
+
+def test_cosim_preset_lands_near_3_ghz_on_the_typed_set():
+    from benches.logic import CASES, cosim_preset
+    preset = cosim_preset(CASES / "model_params_tt.txt")
+    assert preset == {"PRESET_BAND": 7, "PRESET_FINE": 49, "PRESET_GAIN": -943631}
+
+
+def test_runs_put_every_case_on_every_corner_and_fail_cases_on_the_narrow_set():
+    from benches.logic import CORNER_SETS, NARROW, runs
+    binaries = {"verilator": "tb_logic", "icarus": "tb_logic.vvp"}
+    planned = runs(binaries)
+    for corner, params in CORNER_SETS.items():
+        mine = [(label, command) for label, used, command, _ in planned if used == params]
+        cases = {argument for _, command in mine for argument in command if argument.startswith("+case=")}
+        assert {"+case=write_sweep", "+case=slip", "+case=early_writes", "+case=band_edge", "+case=return_phase",
+                "+case=gain_estimate", "+case=reset_in_state"} <= cases
+        assert not any("+setting=fail" in command for _, command in mine)
+    narrow = [command for _, used, command, _ in planned if used == NARROW]
+    assert any("+setting=fail" in command for command in narrow)
+    assert any("+case=cal_fail" in command for command in narrow)

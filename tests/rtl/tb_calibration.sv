@@ -24,6 +24,7 @@ module tb_calibration;
     logic        estimate_fail;
     logic signed [23:0] gain;
     logic [6:0]  fine_target;
+    logic [18:0] fcw_centre;
     logic [31:0] kdco_hz;
     int          failures = 0;
     real         phase = 0.0;
@@ -40,7 +41,7 @@ module tb_calibration;
     gain_estimate estimate (
         .clk (clk), .rst_n (rst_n), .start (estimate_start), .abort (estimate_abort), .valid (valid), .theta (theta), .fcw (fcw),
         .fine (fine), .busy (estimate_busy), .done (estimate_done), .fail (estimate_fail), .gain (gain),
-        .fine_target (fine_target), .kdco_hz (kdco_hz)
+        .fine_target (fine_target), .fcw_centre (fcw_centre), .kdco_hz (kdco_hz)
     );
 
     task automatic check(string name, bit condition, string detail);
@@ -50,6 +51,10 @@ module tb_calibration;
             failures++;
         end
     endtask
+
+    function automatic real magnitude(real value);
+        return value < 0.0 ? -value : value;
+    endfunction
 
     // Stand-in DCO: bands slow by 8% each, fine codes by kdco each
     function automatic real band_hz(int code);
@@ -116,6 +121,9 @@ module tb_calibration;
         check("estimate_gain", real'(gain) / 4096.0 < -0.995 * FREF / kdco && real'(gain) / 4096.0 > -1.005 * FREF / kdco,
               $sformatf("G %.2f against %.2f", real'(gain) / 4096.0, -FREF / kdco));
         expected = $rtoi((3.0e9 - real'(fcw) / 32768.0 * FREF) / kdco + 0.5);
+        // The stand-in runs 3.0 GHz less kdco per code, so codes 16 and 112 average to code 64
+        check("estimate_centre_word", magnitude(real'(fcw_centre) / 32768.0 - (3.0e9 - 64.0 * kdco) / FREF) < 0.001,
+              $sformatf("FCW %.5f against %.5f", real'(fcw_centre) / 32768.0, (3.0e9 - 64.0 * kdco) / FREF));
         check("estimate_fine_target", int'(fine_target) >= expected - 1 && int'(fine_target) <= expected + 1,
               $sformatf("fine %0d against %0d", fine_target, expected));
 

@@ -26,6 +26,8 @@ module tb_closed_loop;
     logic [4:0]         preset_band = 5'd12;
     logic [6:0]         preset_fine = 7'(CENTER_FINE);
     logic signed [23:0] preset_gain = 24'(-500.0e6 / KDCO * GAIN_UNIT);
+    logic [18:0]        preset_fcw;
+    assign preset_fcw = fcw;
     logic [17:0]        preset_dither_gain = 18'(0.015 * PHASE_UI);
     logic signed [23:0] preset_phase = 24'(0.5 * PHASE_UI);
     logic [7:0]         acq_cycles = 8'd20;
@@ -138,6 +140,19 @@ module tb_closed_loop;
         return slip_before_edge && int'(fb) != fine_then;
     endfunction
 
+    // Run until the word step reaches the filter, and through that cycle
+    task automatic step_word(output int fine_before, output int latency);
+        latency = 0;
+        fine_before = fb;
+        for (int k = 0; k < 64; k++) begin
+            #1;
+            fine_before = fb;
+            reference_cycle();
+            latency++;
+            if (dut.fcw_previous == fcw) break;
+        end
+    endtask
+
     // Largest |phiE| over a number of cycles
     task automatic worst_error(int cycles, output real worst);
         worst = 0.0;
@@ -162,6 +177,7 @@ module tb_closed_loop;
     initial begin
         real worst;
         int  fine_before;
+        int  latency;
         int  move;
         int  up_cycles;
         int  down_cycles;
@@ -177,22 +193,22 @@ module tb_closed_loop;
 
         // Step FCW up by 0.2 in band
         $display("closed_loop: in-band step +0.2");
-        fine_before = fb;
         fcw = 19'(6.2 * FCW_UNIT);
-        reference_cycle();
+        step_word(fine_before, latency);
         move = int'(fb) - fine_before;
-        check("D3_step_up_fine_move", move inside {[-65:-53]}, $sformatf("fine %0d -> %0d", fine_before, fb));
+        check("D3_step_up_fine_move", move inside {[-65:-53]} && latency <= 32,
+              $sformatf("fine %0d -> %0d, %0d cycles after the word", fine_before, fb, latency));
         worst_error(300, worst);
         check("D3_step_up_lock_held", worst < 0.25, $sformatf("max |phiE| %.4f UI", worst));
         $display("  gain after step %.2f LSB per FCW", real'(gain) / GAIN_UNIT);
 
         // Step back down by 0.2
         $display("closed_loop: in-band step -0.2");
-        fine_before = fb;
         fcw = 19'(6.0 * FCW_UNIT);
-        reference_cycle();
+        step_word(fine_before, latency);
         move = int'(fb) - fine_before;
-        check("D3_step_down_fine_move", move inside {[53:65]}, $sformatf("fine %0d -> %0d", fine_before, fb));
+        check("D3_step_down_fine_move", move inside {[53:65]} && latency <= 32,
+              $sformatf("fine %0d -> %0d, %0d cycles after the word", fine_before, fb, latency));
         worst_error(300, worst);
         check("D3_step_down_lock_held", worst < 0.25, $sformatf("max |phiE| %.4f UI", worst));
 

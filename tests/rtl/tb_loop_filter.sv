@@ -14,6 +14,8 @@ module tb_loop_filter;
     logic signed [23:0] phase_error = 0;
     logic signed [19:0] fcw_step = 0;
     logic signed [23:0] gain = -24'sd1204706;
+    logic signed [23:0] step_gain;
+    assign step_gain = gain;
     logic [6:0]         fine_center = 7'd64;
     logic signed [43:0] control;
     logic [6:0]         fine_code;
@@ -121,6 +123,19 @@ module tb_loop_filter;
         fcw_step = -20'sd131072;
         tick();
         check("saturate_high", fine_code == 7'd127);
+
+        // Hold the integral on the rail while the error pushes into it, and let it leave
+        $display("loop_filter: no wind-up at a rail");
+        fcw_step = 0;
+        phase_error = -24'sd524288;
+        tick();
+        #1 earlier = dut.integral;
+        repeat (4) tick();
+        check("rail_holds_integral", dut.integral == earlier && fine_code == 7'd127);
+        phase_error = 24'sd524288;
+        tick();
+        check("rail_released", dut.integral < earlier);
+        phase_error = 0;
 
         // Average the phase error into the drive flags
         // A steady -1/16 UI crosses the 1/32 UI threshold on the sixth update, because
