@@ -366,6 +366,132 @@ Review of the changed plan
      - ``benches/sweep.py --decisive`` in ``make check``. The model bench's fit checks its
        thresholds against a walk at 2, 3 and 4 GHz (24 of 24 codes at every corner).
 
+Review of the logic, model and corners landing
+----------------------------------------------
+
+The landing with the whole logic, the real-number models and the loop at every corner was run
+again from a clean clone, read across its parts, and driven through about 1,400 cases of its
+own at the top level of the logic (``heist_top`` in Verilator and Icarus around the project's
+models). The logic bench now covers each class of case that it found, on the fitted parameter
+sets of all three corners (``tests/cases/logic_params_*.txt``, made by ``make logic-params``):
+3,763 writes (an in-band, an out-of-band and a refused word at every ckr offset of every
+sequencer state, from reset and during a relock), 252 slips, 24 early writes and 18 band-end
+moves, besides the earlier cases. Figures in this table come from the logic bench (model) run
+at commit 324ac3c.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A word captured on the last edge of a band search restarted the search, but the sequencer
+       took the old search's done on the next cycle and entered the gain estimate while the band
+       still moved. The estimate failed and the loop stayed in the fail state (44 of 44 words).
+     - high
+     - A search or estimate that the sequencer leaves is aborted, and the done of the cycle that
+       issues a restart is never taken. A failed calibration searches once more before the fail
+       state, and any accepted word leaves the fail state.
+     - Logic bench write sweeps: 0 failures in 3,763 sub-cases on the tt, ss and ff sets, every
+       one ending locked at the last accepted word with G within 10% of the DCO's slope. Run
+       before this landing on the RTL of commit 101b276, the same write cases failed 90 times,
+       17 by ending in the fail state.
+       ``tb_calibration`` checks that an aborted run never reports done.
+   * - T2
+     - A word captured 7 edges into a gain estimate left the abandoned estimate running, and its
+       done was taken when the sequencer came back to the estimate (9 of 44 words in the fail
+       state, two more locked with KDCO 9% high and 95% low).
+     - high
+     - As T1.
+     - As T1, with the gain in use checked against the model DCO's slope at the locked code after
+       every relock.
+   * - T3
+     - One missing reference edge in tracking gave phiE of about -FCW UI, which the sequencer took
+       as an out-of-band word: the fine code hit a rail for a cycle and the spine ran on the
+       reference for 300 ns of search. Phase steps of 1.25, 2 and 4 UI did the same.
+     - high
+     - In acquisition and tracking a phase error of 1 UI or more holds the code on that cycle and
+       sets RR to thetaV on the next, in the same state with the integrator kept, and sets the
+       sticky STATUS.slip. Only a fine code held on a rail that the loop keeps driving into
+       starts a search.
+     - Logic bench slips: one and two missing edges, a runt, and steps of 0.75, 1.25, 2 and
+       4 UI at FCW 4, 6 and 8 in tracking, acquisition after a search or a preset, and the
+       holdover wait, on each set: 0 of 252 fail. ``tb_closed_loop`` checks the held code and
+       the realignment.
+   * - T4
+     - A write on the first or second ckr edge after reset release was dropped without a flag.
+     - medium
+     - The register block takes ``rst_n`` itself, so writes are taken from the first ckr edge
+       after release. The register map says so.
+     - Logic bench writes on each of the first eight edges after release (24 of 24 met),
+       ``tb_lock_detect`` at the register block.
+   * - T5
+     - The rescaled G arrived about 35 cycles after an in-band word and multiplied the whole
+       control word, so the code stepped again (117 to 124) and phiE climbed to 0.24 UI.
+     - medium
+     - The integral is kept in fine LSB, which is the FCW-unit integral rescaled by
+       G_old/G_new on every change of G. An in-band word waits about 30 cycles for its gains
+       and then moves the code through the secant gain G_est r_old r_new, with the new G on the
+       same cycle.
+     - Logic bench band-end moves at FCW 4, 6 and 8 on each set: G changes once, on the cycle
+       that the word is taken, and \|phiE\| after the first settle stays within 0.120 UI
+       against 1/8 UI (18 of 18). ``tb_loop_filter`` checks that a change of G leaves the code.
+   * - T6
+     - ``model_agreement`` compares the digital phiE, in which both sides share the PRBS and the
+       dither, so it moves in steps of 8.33% and passes gain errors of 50% and a cycle of
+       latency.
+     - high
+     - None yet: the comparison in the DCO's own phase from the ckv edges, with each side's
+       fitted loop gain, is the next piece of work.
+     - Pending ``t6_model_agreement``.
+   * - T7
+     - The logic bench ran its mode-change cases on typed parameters, which at tt and ff moved
+       the fine code 3 LSB after a return from holdover against a bound of 2, and the activity
+       comment in ``heist_top`` was wrong at ss and 125 C.
+     - medium
+     - Every case runs on each corner's fitted set. The return after holdover is judged in the
+       loop's terms (no loss of lock, \|phiE\| within 1/4 UI). The reference activity is a
+       2-bit Gray count, which a div16 period of up to 28 ns can never alias to a still count.
+     - Logic bench on the tt, ss and ff sets (0 failures), D5 returns at 16 phases at FCW 4 and
+       8 on each.
+   * - T8
+     - ``step_settle_ns`` is timed on the DCO while the spine carries the reference.
+     - medium
+     - None yet, the next piece of work.
+     - Pending ``t8_settle_on_spine``.
+   * - T9
+     - The noise budget's named sources add to 1.84 ps against its 2.82 ps total at tt, and it
+       runs without the fitted thresholds, dither steps and fine weights.
+     - medium
+     - None yet, the next piece of work.
+     - Pending ``t9_noise_budget``.
+   * - T10
+     - At ss, 125 C and 4 GHz the parity sample read at c = 15 is still moving (W2 below).
+     - high
+     - As W2, not fixed yet.
+     - Pending ``d1_every_corner``.
+   * - T11
+     - CI takes 85 minutes on a clean clone before the switch, spine and flow benches.
+     - high
+     - None yet, the next piece of work.
+     - Pending ``t11_ci_time``. The wall time of each clean-clone run is in the README.
+   * - T12
+     - With wire loads doubled the DCO gives fmax 3.79 GHz at ss and 125 C and overlaps of 5 to
+       8%.
+     - high
+     - None yet. Unit-cell coarse bits are planned with the doubled-wire study.
+     - Pending ``dco_wire_scale_2``.
+   * - T13
+     - A ckr cycle during a band search can be just over 1 ns, shorter than the 1.1 ns that the
+       logic was to be timed at.
+     - medium
+     - The flow times the logic at 1.0 ns.
+     - Pending ``d7_ckr_period`` until the flow is built.
+
 Found while building the tile
 -----------------------------
 
@@ -402,3 +528,25 @@ Found while building the tile
        timing against the ring, or a split that follows the corner, must change.
      - ``make sweep`` at ss (``benches/sweep.py --corner ss_0p665_125c``): 15 of 16 cases
        passed, 4 GHz thetaV steps failed (``doc/sweep.rst``). Pending ``d1_every_corner``.
+   * - W3
+     - The gain estimate measures the secant from fine 16 to 112 at its mean frequency, while the
+       loop locks where the word lies in the band. At tt and FCW 8 the loop locked at band 3,
+       fine 101, where the DCO's slope is 12.5% below the estimate (logic bench, fitted tt set).
+     - medium
+     - The estimate also gives its mean word, and G is scaled from it to the word by the square
+       of the ratio, as for an in-band move.
+     - Logic bench write sweeps and D11: the gain in use within 10% of the slope at the locked
+       code after every lock, on each set.
+   * - W4
+     - The band search's register reset to band 0, so the first search cycle after reset ran the
+       DCO at its fastest code (9.77 GHz at ff).
+     - low
+     - The band resets to the first trial band (16).
+     - ``tb_calibration`` and the logic bench start-ups on each set.
+   * - W5
+     - After a 0.75 UI step in acquisition at ff and FCW 6 (fine 105), the proportional path
+       held the code on the top rail, the integral wound up and phiE stood near 0.4 UI for over
+       96 cycles.
+     - medium
+     - The integral does not grow into a rail that the code sat on at the last update.
+     - Logic bench slips in acquisition on each set, ``tb_loop_filter`` (no wind-up at a rail).

@@ -7,9 +7,13 @@ clock. You write a register by holding ``reg_write`` high for one ckr cycle with
 ``reg_address`` selects, so a read takes no cycle of its own. Because ckr stops with the
 reference, the port can neither be written nor read while the reference is missing.
 
-Reset (``rst_n`` low) is asynchronous and is released in step with ckr. It loads the reset
-values below and puts the sequencer in its idle state with the spine on the reference and the
-DCO on its reset code (band 24, fine 64), which stays below 4 GHz at the fast corner.
+Reset (``rst_n`` low) is asynchronous. It loads the reset values below and puts the sequencer
+in its idle state with the spine on the reference and the DCO on its reset code (band 24, fine
+64), which stays below 4 GHz at the fast corner. The register block is reset by ``rst_n``
+itself, so you can write on the first ckr edge after ``rst_n`` rises. The sequencer and the loop
+are released in step with ckr two edges later, and act on what was written by then. A write on
+the very ckr edge at which ``rst_n`` rises is not defined, as for any flop with an asynchronous
+reset.
 
 Registers
 ---------
@@ -54,18 +58,19 @@ PRESET_PHASE       23:0 phase        0       Offset of the first alignment, RR =
 STATUS             0    locked       0       Locked and not in holdover
 STATUS             1    lock_lost    0       Sticky loss of lock. Write 1 to clear
 STATUS             2    holdover     0       The reference has stopped, or the loop is waiting for it to settle
-STATUS             3    cal_fail     0       No band reaches the word. Cleared by a new word or by disabling
+STATUS             3    cal_fail     0       Calibration failed twice for the word. Cleared by any FCW write or by disabling
 STATUS             4    word_refused 0       Sticky flag for a refused word. Write 1 to clear
+STATUS             5    slip         0       Sticky flag for a slip mended by a realignment. Write 1 to clear
 STATUS             11:8 state        0       Sequencer state, see below
-KDCO_EST           31:0 kdco         0       Hz per fine LSB from the last gain estimate
-GAIN               23:0 gain         0       G after the estimate and every in-band rescaling
+KDCO_EST           31:0 kdco         0       Hz per fine LSB from the last gain estimate, at the mean frequency of its two codes
+GAIN               23:0 gain         0       G in use, scaled from the estimate to the word in use
 DITHER_GAIN        17:0 dither_gain  0       Dither gain as learned
 CODE               14:0 code         0x4018  Band and fine code on the DCO bank controls
-WORD               18:0 fcw          0       Word latched by the sequencer
+WORD               18:0 fcw          0       Word latched by the sequencer (an in-band word reaches the loop about 30 cycles later)
 ================== ==== ============ ======= ==================================================================
 
 The read-only registers show live values, so their reset values are those of the logic that
-drives them. STATUS bits 1 and 4 are the only writable status bits, and writing 0 to them has
+drives them. STATUS bits 1, 4 and 5 are the only writable status bits, and writing 0 to them has
 no effect.
 
 Starting the loop
@@ -74,8 +79,9 @@ Starting the loop
 To start from reset, write FCW, then write CONTROL with enable and dither set (0x5). The
 sequencer moves the spine to the reference, latches the word and searches the coarse band,
 estimates the DCO gain, acquires and, once locked, moves the spine back to the DCO. With the
-typical model parameters the loop is locked about 150 reference cycles (300 ns) after the
-enable.
+parameters fitted at tt and ff the loop is locked 151 reference cycles (302 ns) after the enable
+at FCW 4, 6 and 8, and at ss 156 cycles at FCW 4 and 6 and 184 at FCW 8 (logic bench start-ups,
+model, commit 324ac3c).
 
 To start from a preset, write PRESET_CODE, PRESET_GAIN, PRESET_DITHER_GAIN, PRESET_PHASE,
 ACQUIRE and FCW, then write CONTROL with enable, preset and dither set (0x7). The loop starts
@@ -88,14 +94,56 @@ Changing the word
 -----------------
 
 You can write FCW at any time. The logic predicts the fine code for the new word from the
-present gain. If that code stays at least 8 LSB inside the fine range, the word is taken at once
-and the loop stays locked: the word step goes into the integrator and G is scaled by
-(FCW_est/FCW)^2. Otherwise the sequencer moves the spine to the reference, searches, estimates,
+present gain. If that code stays at least 8 LSB inside the fine range, the loop stays locked and
+takes the word in band. The word first waits about 30 cycles while its gains are computed. It
+then moves the fine code in one cycle through the secant gain between the two words, and G,
+scaled by (FCW_est/FCW)^2, changes on that same cycle, so the loop sees a single step. A word
+written while another one waits is taken after it. Otherwise the sequencer moves the spine to the reference, searches, estimates,
 acquires and moves the spine back. A word written before the spine has moved back restarts the
-search with that word.
+search with that word. The search or estimate that was running is stopped, and its result is
+never used.
 
 A word outside 4.0 to 8.0 (0x20000 to 0x40000), or one with any of bits 31:19 set, is refused.
 The old word is kept, word_refused is set and the loop carries on.
+
+Slips and loss of lock
+----------------------
+
+A missing or extra reference edge, or a step of the reference phase, shows as a phase error of
+1 UI or more. In acquisition and tracking the loop then holds the DCO code on that cycle, sets RR
+to thetaV on the next, as on a return from holdover, and carries on in the same state with the
+integrator kept. The spine stays on the DCO, ``locked`` stays set and STATUS.slip is set. Note
+that two missing edges at FCW 8.0 leave the phase exactly as it was modulo 16 UI, so nothing is
+seen and nothing is needed. A phase step below 1 UI (0.75 UI, for example) is an ordinary phase
+error, and the loop pulls it in with lock held.
+
+A phase error that jumps by 1 UI or more between two cycles while staying below 1 UI is a loss
+of lock. ``locked`` clears and ``lock_lost`` is set, the loop goes on tracking on the DCO, and
+``locked`` returns after 32 cycles within 1/4 UI. The sequencer leaves the band only when the
+fine code stays on a rail that the loop keeps driving into for 64 cycles, which is a frequency
+that the band can't reach. It then relocks as for a word outside the band, with the spine on the
+reference.
+
+======================================= ======================= ================ =====================
+Event                                   Spine                   DCO code         Flags
+======================================= ======================= ================ =====================
+Slip in acquisition or tracking         Unchanged (DCO when     Held one cycle,  slip
+                                        tracking)               then tracks
+Phase jump of 1 UI or more below 1 UI   DCO                     Tracks           lock_lost, locked
+                                                                                 clears for 32 cycles
+Fine code held on a rail for 64 cycles  Reference while the     Search, estimate None
+                                        loop relocks            and acquisition
+Reference missing for 8 div16 cycles    DCO, forced             Last locked code holdover
+======================================= ======================= ================ =====================
+
+Calibration failure
+-------------------
+
+If the search finds no band, the gain estimate fails, or acquisition does not lock within 255
+cycles, the sequencer searches once more with the same word. A second failure leaves the spine
+on the reference with ``cal_fail`` set (state fail). Any accepted FCW write, even of the same
+word, leaves the fail state with a new search and clears ``cal_fail``. Clearing CONTROL.enable
+returns the sequencer to idle, and reset does as well.
 
 Loss of reference
 -----------------
@@ -105,8 +153,8 @@ it restores the last locked code (the mean of the last 16 locked cycles, or the 
 the first lock), sets holdover and, two div16 cycles later, forces the spine to the DCO. The
 filter is frozen from the first ckr edge after the reference returns. The loop leaves holdover
 16 reference cycles after the watchdog has seen the reference again. It then resumes tracking
-with the integrator kept if the band was locked for the present word, and otherwise searches
-again.
+with the integrator kept if the band was locked, and otherwise searches again. A word written
+during those 16 cycles is taken by tracking once it resumes, as in lock.
 
 Sequencer states
 ----------------
