@@ -32,6 +32,7 @@ SWEEP_STATES = {
     "startup": ["idle", "switch", "search", "estimate", "acquire", "track"],
     "relock": ["switch", "search", "estimate", "acquire", "track"],
     "holdover": ["holdover"],
+    "move": ["track"],
 }
 SLIP_SETTINGS = ["track", "acquire_search", "acquire_preset", "holdover"]
 WORDS = ("4.0", "6.0", "8.0")
@@ -160,6 +161,7 @@ def corner_cases():
     cases.append(("writes on the first eight ckr edges after reset", ["+case=early_writes"]))
     for fcw in WORDS:
         cases.append((f"in-band words to both band ends at FCW {fcw}", ["+case=band_edge", f"+fcw={fcw}"]))
+    cases.append(("disturbances while an in-band move waits for its gains", ["+case=move_disturbance"]))
     return cases
 
 

@@ -45,6 +45,7 @@ module heist_logic #(
     output logic                               drive_up,
     output logic                               drive_down,
     output logic                               slip,
+    output logic [18:0]                        word_in_use,
     output logic                               valid
 );
 
@@ -112,7 +113,9 @@ module heist_logic #(
     assign align    = sample_valid && !aligned;
     assign update   = sample_valid && !freeze && !restart && !slip;
     assign valid    = sample_valid;
-    assign fcw_step = $signed({1'b0, fcw_now}) - $signed({1'b0, fcw_previous});
+    assign fcw_step    = $signed({1'b0, fcw_now}) - $signed({1'b0, fcw_previous});
+    // Report a word as in use from the cycle after its step, when the fine code shows it
+    assign word_in_use = fcw_previous;
 
     // Catch a slip before it reaches the code
     // A phase error of a whole UI or more is a missing, extra or moved reference edge, not a

@@ -80,6 +80,7 @@ module heist_top #(
     logic        slip;
     logic        slip_late;
     logic        slip_enable;
+    logic [18:0] word_in_use;
     logic        spine_dco;
     logic        force_hold;
     logic [4:0]  restore_band;
@@ -218,6 +219,7 @@ module heist_top #(
         .slip           (slip),
         .error_small    (error_small),
         .loop_fine      (loop_fine),
+        .word_in_use    (word_in_use),
         .drive_up       (drive_up),
         .drive_down     (drive_down),
         .loop_band      (loop_band),
@@ -324,6 +326,7 @@ module heist_top #(
         .drive_up           (drive_up),
         .drive_down         (drive_down),
         .slip               (slip),
+        .word_in_use        (word_in_use),
         .valid              (theta_valid)
     );
 

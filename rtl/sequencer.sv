@@ -28,6 +28,7 @@ module sequencer #(
     input  logic                         slip,
     input  logic                         error_small,
     input  logic [6:0]                   loop_fine,
+    input  logic [18:0]                  word_in_use,
     input  logic                         drive_up,
     input  logic                         drive_down,
     input  logic [4:0]                   loop_band,
@@ -266,12 +267,14 @@ module sequencer #(
                     // Follow in-band words, and leave the band on a far word or saturation
                     // A slip is mended in place by the realign and a loss of lock by the loop,
                     // because the band still reaches the word. Only a rail that the loop keeps
-                    // driving into shows a frequency that the band cannot reach.
+                    // driving into shows a frequency that the band cannot reach. A new word is
+                    // judged only once the last one is in use, because the code that predicts it
+                    // moves only then.
                     TRACK: begin
                         if (saturated) begin
                             state      <= SWITCH;
                             wait_count <= '0;
-                        end else if (fcw_register != fcw_active) begin
+                        end else if (fcw_register != fcw_active && word_in_use == fcw_active) begin
                             if (word_in_band) begin
                                 fcw_active  <= fcw_register;
                                 pause_count <= 7'(LEARN_PAUSE);

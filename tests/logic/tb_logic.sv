@@ -863,6 +863,10 @@ module tb_logic;
     localparam int OUT_OF_BAND = 1;
     localparam int REFUSED     = 2;
     localparam real NEAR_STEP  = 1.0 / 32.0;
+    // An in-band move of about 20 to 40 fine LSB, and the cycles swept while it waits for its gains
+    localparam real MOVE_STEP    = 0.15;
+    localparam int  MOVE_OFFSETS = 36;
+    string sweep_setting = "";
     localparam int DISTURBANCES = 7;
 
     function automatic string state_name(int value);
@@ -1013,6 +1017,13 @@ module tb_logic;
         end else if (setting == "fail") begin
             start(8.0, 1'b1);
             wait_edges(FAIL, 3000, found);
+        end else if (setting == "move") begin
+            start(6.0, 1'b1);
+            wait_lock_at(19'(word(6.0)), 800, taken);
+            if (taken < 0) return;
+            wait_cycles(64);
+            write_word(fb >= 7'd64 ? 6.0 + MOVE_STEP : 6.0 - MOVE_STEP);
+            found = state_now == 4'(TRACK);
         end
     endtask
 
@@ -1020,6 +1031,7 @@ module tb_logic;
     // Tracking takes its first 32 cycles and a few later ones, idle and fail their first eight,
     // and every other state is swept until the write lands outside it.
     function automatic int sweep_offset(int target, int index);
+        if (target == TRACK && sweep_setting == "move") return index < MOVE_OFFSETS ? index : -1;
         if (target == TRACK) begin
             if (index < 32) return index;
             case (index)
@@ -1154,6 +1166,7 @@ module tb_logic;
         points = 0;
         beyond = 1'b0;
         $display("tb_logic: writes at every offset of %s, %s", state_name(target), setting);
+        sweep_setting = setting;
         for (int index = 0; index < 400 && !beyond; index++) begin
             offset = sweep_offset(target, index);
             if (offset < 0) break;
@@ -1308,6 +1321,116 @@ module tb_logic;
               $sformatf("slip %s, fine within %.1f LSB of its mean %.1f after it and %.1f before, |phiE| %.3f UI after 96 cycles (%s 1/8)%s",
                         seen_note, excursion, fine_before, spread, worst_late,
                         pick(worst_late < 0.125, "within", "over"), wrong));
+    endtask
+
+    // A disturbance while an in-band move waits for its gains
+    // The move must still come into use once, and the loop must end locked at the new word in
+    // tracking without a search, whatever cycle of the wait the disturbance lands on.
+    task automatic move_disturbance_point(int disturbance, int offset);
+        int    taken;
+        int    bad_states;
+        int    gain_changes;
+        int    gain_before;
+        real   new_fcw;
+        real   slope;
+        string name;
+        string wrong;
+        name = $sformatf("move_%s_%0d", pick(disturbance == DISTURBANCES, "stop", disturbance_name(disturbance)), offset);
+        start(6.0, 1'b1);
+        wait_lock_at(19'(word(6.0)), 800, taken);
+        if (taken < 0) begin
+            check(name, 1'b0, "no lock at FCW 6.0");
+            return;
+        end
+        wait_cycles(64);
+        new_fcw = fb >= 7'd64 ? 6.0 + MOVE_STEP : 6.0 - MOVE_STEP;
+        gain_before = int'(gain_now);
+        write_word(new_fcw);
+        repeat (offset) @(posedge ckr_logic);
+        @(negedge ckr_logic);
+        case (disturbance)
+            0:            skip_edges = 1;
+            1:            skip_edges = 2;
+            2:            runt_pending = 1'b1;
+            DISTURBANCES: reference_on = 1'b0;
+            default:      reference_shift_ps += disturbance_step(disturbance) * PERIOD_PS / 6.0;
+        endcase
+        if (disturbance == DISTURBANCES) begin
+            wait_cycles(500);
+            reference_on = 1'b1;
+        end
+
+        // Follow until lock at the new word, counting searches and changes of G
+        bad_states = 0;
+        gain_changes = 0;
+        taken = -1;
+        for (int i = 0; i < 600 && taken < 0; i++) begin
+            @(posedge ckr_logic);
+            #1;
+            if (state_now == 4'(SWITCH) || state_now == 4'(SEARCH) || state_now == 4'(ESTIMATE) || state_now == 4'(FAIL))
+                bad_states++;
+            if (int'(gain_now) != gain_before) begin
+                gain_changes++;
+                gain_before = int'(gain_now);
+            end
+            if (state_now == 4'(TRACK) && locked && word_in_use == 19'(word(new_fcw)) && i > 64) taken = i;
+        end
+        slope = code_slope(cb, fb);
+        wrong = "";
+        if (taken < 0) wrong = {wrong, $sformatf("; no lock at FCW %.5f in 600 cycles (state %0d, word in use %.5f)", new_fcw,
+                                                 state_now, real'(word_in_use) / FCW_UNIT)};
+        if (bad_states > 0) wrong = {wrong, $sformatf("; %0d cycles in a search state", bad_states)};
+        if (gain_changes != 1) wrong = {wrong, $sformatf("; G changed %0d times", gain_changes)};
+        if (cal_fail || lock_lost) wrong = {wrong, $sformatf("; cal_fail %0b, lock_lost %0b", cal_fail, lock_lost)};
+        if (magnitude(gain_kdco() / slope - 1.0) >= 0.10)
+            wrong = {wrong, $sformatf("; KDCO of the G in use %.1f%% off the slope", 100.0 * (gain_kdco() / slope - 1.0))};
+        check(name, wrong == "", $sformatf("%s on cycle %0d of the wait for FCW %.5f%s", pick(disturbance == DISTURBANCES,
+                                           "reference stopped for 1 us", disturbance_name(disturbance)), offset, new_fcw, wrong));
+    endtask
+
+    // A word beyond the band while an in-band move to near the band's end waits for its gains
+    // The new word must be judged from the code that the pending move gives, so it starts a
+    // search and the spine never carries the DCO on a rail.
+    task automatic move_beyond_point(int offset);
+        int    taken;
+        int    railed;
+        real   fine_mean;
+        real   near_fcw;
+        real   far_fcw;
+        string name;
+        name = $sformatf("move_beyond_%0d", offset);
+        start(6.0, 1'b1);
+        wait_lock_at(19'(word(6.0)), 800, taken);
+        if (taken < 0) begin
+            check(name, 1'b0, "no lock at FCW 6.0");
+            return;
+        end
+        wait_cycles(64);
+        band_fine_mean(fine_mean);
+        near_fcw = 6.0 + (20.0 - fine_mean) / (real'(gain_now) / GAIN_UNIT);
+        far_fcw = 6.0 + (-20.0 - fine_mean) / (real'(gain_now) / GAIN_UNIT);
+        write_word(near_fcw);
+        repeat (offset) @(posedge ckr_logic);
+        write_word(far_fcw);
+        railed = 0;
+        taken = -1;
+        for (int i = 0; i < 1500 && taken < 0; i++) begin
+            @(posedge ckr_logic);
+            #1;
+            if (sw_sel && !sw_force && (fb == 7'd0 || fb == 7'd127)) railed++;
+            if (state_now == 4'(TRACK) && locked && sw_sel && word_in_use == 19'(word(far_fcw)) && i > 64) taken = i;
+        end
+        check(name, taken >= 0 && railed == 0 && !cal_fail,
+              $sformatf("FCW 6.0 -> %.5f (fine 20), then %.5f on cycle %0d of the wait: %0d cycles on a rail with the spine on the DCO, %s",
+                        near_fcw, far_fcw, offset, railed, pick(taken >= 0, $sformatf("locked after %0d cycles", taken), "no lock")));
+    endtask
+
+    task automatic case_move_disturbance();
+        for (int offset = 0; offset < MOVE_OFFSETS; offset++) move_beyond_point(offset);
+        $display("tb_logic: disturbances while an in-band move waits for its gains");
+        for (int disturbance = 0; disturbance <= DISTURBANCES; disturbance++)
+            for (int offset = 0; offset < MOVE_OFFSETS; offset += (disturbance == DISTURBANCES ? 5 : 1))
+                move_disturbance_point(disturbance, offset);
     endtask
 
     task automatic case_slip(string setting, real fcw);
@@ -1559,6 +1682,7 @@ module tb_logic;
         else if (case_name == "slip") case_slip(setting, fcw);
         else if (case_name == "early_writes") case_early_writes();
         else if (case_name == "band_edge") case_band_edge(fcw);
+        else if (case_name == "move_disturbance") case_move_disturbance();
         else $fatal(1, "tb_logic: unknown case %s", case_name);
         check("model_assertions", dco_model.errors + tdc_model.errors + counter_model.errors == 0,
               $sformatf("%0d model assertions failed", dco_model.errors + tdc_model.errors + counter_model.errors));

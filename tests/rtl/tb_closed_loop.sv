@@ -38,6 +38,7 @@ module tb_closed_loop;
     logic               learn_enable = 1;
     logic               slip_enable = 1;
     logic               slip;
+    logic [18:0]        word_in_use;
     logic               valid;
     logic [4:0]         cb;
     logic [6:0]         fb;
