@@ -57,7 +57,7 @@ block models in Verilator), as each row says. Random jitter is an estimate.
 | peaking | at most 1.5 dB | met: 0.83 (tt), 0.83 (ss), 0.82 dB (ff) | model, the same runs |
 | fcw_step | at most 1000 ns (500 ns stretch) | met, stretch met: 336.1 (tt), 307.7 (ss), 268.3 ns (ff), the slower direction | model, the same runs |
 | jitter | at most 5.0 ps (4.0 ps stretch) | met: 2.81 (tt), 4.15 (ss), 1.90 ps (ff); the stretch is missed at ss | estimate, `model/noise_budget.py` in the same runs |
-| logic_bench | 0 failures | met: 0 | model, `benches/logic.py` in the same run |
+| logic_bench | 0 failures | met: 0 failed of 10,341 checks in 341 runs on the tt, ss and ff fitted sets and the narrowed set | model, `benches/logic.py` at commit b807e6a |
 | logic_cal_fail, logic_holdover, logic_reset | 1, 1, 0 | met: 1, 1, 0 | model (Verilator) and Icarus, `benches/logic.py` |
 | switch_pulse, spine_duty | at least 45%, at most 3% | pending: the switch and spine benches are not built yet | |
 | flow rows | see the limits | pending: the flow is not built yet | |
@@ -141,11 +141,25 @@ the plots) with pip where they are missing.
 | `make check` | builds the logic from source, runs the measurement tests and the logic's known-answer tests, then `signoff run signoff/heist_tile.toml` whole with the decisive fref_d sweep beside it, and prints `signoff/pending` |
 | `make sweep` | sweeps fref_d over two ckv periods at 2, 3 and 4 GHz at every corner (several CPU-hours) |
 | `make cputime` | times a 20 ns slice of the lock run at each corner |
+| `make logic-params` | fits the block models at each corner and writes the logic bench's parameter sets `tests/cases/logic_params_CORNER.txt` (about 5 minutes) |
 | `make plots` | redraws the PNG plots in `doc/plots/` |
 
 `.ci/run` installs what the project uses and calls `make check`.
 
-The register map is in `doc/registers.rst`.
+The register map is in `doc/registers.rst`. It says when software may write, what the tile sees
+on a slip, a loss of lock or a stopped reference, and how the fail state is left.
+
+### Logic bench
+
+`benches/logic.py` runs the logic (`heist_top`) in Verilator around the real-number models on the
+parameters fitted at each corner (`make logic-params`), and on a narrowed set for the band search
+that cannot succeed. Besides start-up, holdover, refused words and the known-answer cases, it
+writes an in-band, an out-of-band and a refused word at every ckr offset of every sequencer state,
+from reset, during a relock and while an in-band move waits for its gains. It slips the reference
+(one and two missing edges, a runt, steps of 0.75 to 4 UI) in every state in which the loop runs,
+writes on each of the first eight edges after reset, and moves the word to both ends of a band.
+It prints the failures by state and word kind, and finishes in about a minute on 8 cores. The
+Icarus reset test and the cosim wrapper run beside it.
 
 ### Planted faults
 
