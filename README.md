@@ -47,18 +47,18 @@ block models in Verilator), as each row says. Random jitter is an estimate.
 |---|---|---|---|
 | dco_fmin, dco_fmax | at most 2.0 GHz, at least 4.0 GHz | met: worst 1.836 GHz (ff, -40 C) and 4.499 GHz (ss, 125 C); every point in the table below | schematic, `signoff sim ... dco` at each corner and temperature |
 | dco_overlap | at least 20% | met: worst 25.0% (ff, -40 C) | schematic, the same runs |
-| lock_typical | at most 300 ns | met: 71.61 ns | schematic, whole transistor loop with the logic by d_cosim, `benches/loop.py` in a clean-clone run of `.ci/run` at commit 940c748 |
-| lock | at most 300 ns, every corner | met: tt 71.61 ns (whole transistor loop), ss 109.82 ns and ff 31.73 ns (settling run on the models fitted at that corner, with the real logic, counted as the transistor decks count) | schematic at tt, model at ss and ff, the same run |
+| lock_typical | at most 300 ns | met: 71.61 ns | schematic, whole transistor loop with the logic by d_cosim, `benches/loop.py` in a clean-clone run of `.ci/run` at commit 60693c9 |
+| lock | at most 300 ns, every corner | met: tt 71.61 ns (whole transistor loop), ss 109.82 ns and ff 31.75 ns (settling run on the models fitted at that corner, with the real logic, counted as the transistor decks count) | schematic at tt, model at ss and ff, the same run |
 | lock_cycles | 0 | met: 0 at every corner | schematic, the ten cycles after the in-lock run's step, the same run |
 | ref_spur | at most -35 dBc | met: -71.87 (tt), -68.47 (ss), -70.57 dBc (ff), the worst of both edges of the 16 leaves | schematic, in-lock run, the same run |
-| loop_power | at most 30 mW at tt | met: 0.630 mW (DCO 0.551, TDC 0.034, switch 0.025, counter 0.015, retimer 0.004) | schematic, in-lock run, the same run |
+| loop_power | at most 30 mW at tt | met: 0.630 mW (DCO 0.551, TDC 0.034, switch 0.025, counter 0.015, retimer 0.004, in the run at commit 940c748) | schematic, in-lock run, the same run |
 | model_agreement | at most 20% | met: 8.33% at tt, ss and ff | model against schematic, 40 cycles after a 0.75 UI step, the same run |
-| bandwidth | 8 to 12 MHz | met: 8.50 (tt), 8.52 (ss), 8.61 MHz (ff), the case nearest a limit | model, `benches/model.py` at each corner in the same run |
-| peaking | at most 1.5 dB | met: 0.83 (tt), 0.83 (ss), 0.82 dB (ff) | model, the same runs |
-| fcw_step | at most 1000 ns (500 ns stretch) | met, stretch met: 336.1 (tt), 307.7 (ss), 268.3 ns (ff), the slower direction | model, the same runs |
+| bandwidth | 8 to 12 MHz | met: 8.51 (tt), 8.50 (ss), 8.60 MHz (ff), the case nearest a limit (an in-band move with a 10% estimate error) | model, `benches/model.py` at each corner in the same run |
+| peaking | at most 1.5 dB | met: 0.83 (tt), 0.84 (ss), 0.82 dB (ff) | model, the same runs |
+| fcw_step | at most 1000 ns (500 ns stretch) | met, stretch met: 265.4 (tt), 311.7 (ss), 266.2 ns (ff), the slower direction | model, the same runs |
 | jitter | at most 5.0 ps (4.0 ps stretch) | met: 2.81 (tt), 4.15 (ss), 1.90 ps (ff); the stretch is missed at ss | estimate, `model/noise_budget.py` in the same runs |
-| logic_bench | 0 failures | met: 0 failed of 10,341 checks in 341 runs on the tt, ss and ff fitted sets and the narrowed set | model, `benches/logic.py` at commit b807e6a |
-| logic_cal_fail, logic_holdover, logic_reset | 1, 1, 0 | met: 1, 1, 0 | model (Verilator) and Icarus, `benches/logic.py` |
+| logic_bench | 0 failures | met: 0 failed of 10,341 checks in 341 runs on the tt, ss and ff fitted sets and the narrowed set | model, `benches/logic.py` in the same run |
+| logic_cal_fail, logic_holdover, logic_reset | 1, 1, 0 | met: 1, 1, 0 | model (Verilator) and Icarus, `benches/logic.py`, the same run |
 | switch_pulse, spine_duty | at least 45%, at most 3% | pending: the switch and spine benches are not built yet | |
 | flow rows | see the limits | pending: the flow is not built yet | |
 
@@ -77,7 +77,7 @@ every corner and temperature, and its duty distortion at 4 GHz is -0.17 to +0.24
 
 The fref_d sweep (schematic) walks fref_d over two ckv periods through the transistor TDC,
 counter and retimer with the real logic decoding. Its decisive samples at 2, 3 and 4 GHz at tt
-pass in CI (22 of 22 in the clean-clone run at commit 940c748). The whole sweep at ss passes at
+pass in CI (22 of 22 in the clean-clone run at commit 60693c9). The whole sweep at ss passes at
 2 and 3 GHz and fails at 4 GHz: 16 bad steps of 1 UI at c = 15, where the parity sample that the
 phase detector reads is still moving (`doc/sweep.rst`, design review W2, open). The whole sweep at
 ff passes every case at 2, 3 and 4 GHz.
@@ -115,17 +115,19 @@ its first loop cycle, plus the time that the in-lock run on transistors takes to
 loop cycle, because the model writes its presets through the register port. The fit runs beside
 the transistor runs.
 
-| corner | recorded lock run | present runs (clean-clone run of `.ci/run` at commit 940c748) |
+| corner | recorded lock run | present runs (clean-clone run of `.ci/run` at commit 60693c9) |
 |---|---|---|
-| tt_0p70_25c | 39.7 min of CPU (3 ps steps, stopped once settled, clean-clone run of `.ci/run` at commit 608afa0) | lock run 41.2 min, in-lock run 30.1 min, both on transistors |
-| ss_0p665_125c | 45.7 min (the same run) | settling run on the model, in-lock run 26.5 min |
-| ff_0p735_m40c | 42.0 min (200 ns with 5 ps steps, extrapolated from a 20 ns slice, because trap stopped the run) | settling run on the model, in-lock run 35.5 min |
+| tt_0p70_25c | 39.7 min of CPU (3 ps steps, stopped once settled, clean-clone run of `.ci/run` at commit 608afa0) | lock run 23.0 min, in-lock run 16.4 min, both on transistors |
+| ss_0p665_125c | 45.7 min (the same run) | settling run on the model, in-lock run 15.2 min |
+| ff_0p735_m40c | 42.0 min (200 ns with 5 ps steps, extrapolated from a 20 ns slice, because trap stopped the run) | settling run on the model, in-lock run 18.2 min |
 
-A clean-clone run of `.ci/run` at commit 940c748 took 84 minutes 32 seconds of wall time on an
-8-core machine, with the whole fref_d sweeps at ss and ff running beside it at the lowest
-priority; the run at commit 74798b6, with one sweep beside it, took 66 minutes 34 seconds. The
-tt lock run is the longest run. CPU times grow with the machine's load: the same tt lock run took
-36.1 minutes in `signoff sim ... loop --corner tt_0p70_25c` on the same sources beside fewer runs.
+A clean-clone run of `.ci/run` at commit 60693c9 took 51 minutes 8 seconds of wall time on an
+8-core machine (the spec rows 2471 s, both faults 380 s), with one ff loop bench of
+`signoff sim` running beside it for its first 30 minutes. The run at commit 940c748, with the
+whole fref_d sweeps at ss and ff beside it at the lowest priority, took 84 minutes 32 seconds,
+and the one at commit 74798b6, with one sweep beside it, 66 minutes 34 seconds. The tt lock run
+is the longest run. CPU times grow with the machine's load: the same tt lock run took 41.2
+minutes of CPU in the run at commit 940c748.
 
 ## Using it
 
