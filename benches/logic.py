@@ -47,7 +47,7 @@ FREF_HZ = 500.0e6
 
 SUMMARY = re.compile(r"^(tb_logic|tb_cosim): .*\b(\d+) failed$")
 UNKNOWN = re.compile(r"^unknown_outputs = (\d+)$")
-SWEEP_NAME = re.compile(r"^sweep_(startup|relock|holdover|fail)_([a-z]+)_(in_band|out_of_band|refused)_(\d+)(_gain)?$")
+SWEEP_NAME = re.compile(r"^sweep_(startup|relock|holdover|fail|move)_([a-z]+)_(in_band|out_of_band|refused)_(\d+)(_gain)?$")
 SLIP_NAME = re.compile(r"^slip_([a-z_]+)_(\d+)_([a-z0-9]+)$")
 FAIL_LINES_SHOWN = 6
 

@@ -80,10 +80,11 @@ def test_tally_counts_sweeps_by_state_and_kind_apart_from_gain_checks():
     from benches.logic import tally
     passed = ["sweep_relock_search_in_band_3", "sweep_relock_search_in_band_3_gain", "slip_track_60_miss1"]
     failed = ["sweep_relock_search_in_band_4", "sweep_relock_search_in_band_4_gain", "slip_track_80_miss1",
-              "sweep_fail_fail_refused_0"]
+              "sweep_fail_fail_refused_0", "sweep_move_track_out_of_band_7"]
     sweeps, slips = tally([run("tt: writes", passed, failed, None, "loop"), run("tt: crashed", None, None, None, "loop")])
     assert sweeps[("tt", "relock", "search", "in_band")] == [1, 1, 2]
     assert sweeps[("tt", "fail", "fail", "refused")] == [1, 0, 1]
+    assert sweeps[("tt", "move", "track", "out_of_band")] == [1, 0, 1]
     assert slips[("tt", "track", "miss1")] == [1, 2]
 
 
