@@ -121,9 +121,10 @@ the transistor runs.
 | ss_0p665_125c | 45.7 min (the same run) | settling run on the model, in-lock run 15.2 min |
 | ff_0p735_m40c | 42.0 min (200 ns with 5 ps steps, extrapolated from a 20 ns slice, because trap stopped the run) | settling run on the model, in-lock run 18.2 min |
 
-A clean-clone run of `.ci/run` at commit 60693c9 took 51 minutes 8 seconds of wall time on an
-8-core machine (the spec rows 2471 s, both faults 380 s), with one ff loop bench of
-`signoff sim` running beside it for its first 30 minutes. The run at commit 940c748, with the
+A clean-clone run of `.ci/run` at commit 62b8d14, with nothing beside it, took 49 minutes 50
+seconds of wall time on an 8-core machine (the spec rows 2397 s, both faults 400 s) and gave the
+figures above again. The run at commit 60693c9 took 51 minutes 8 seconds, with one ff loop bench
+of `signoff sim` running beside it for its first 30 minutes. The run at commit 940c748, with the
 whole fref_d sweeps at ss and ff beside it at the lowest priority, took 84 minutes 32 seconds,
 and the one at commit 74798b6, with one sweep beside it, 66 minutes 34 seconds. The tt lock run
 is the longest run. CPU times grow with the machine's load: the same tt lock run took 41.2
