@@ -81,7 +81,7 @@ module loop_filter #(
     // Scaling each increment by the gain in use keeps the integral in fine LSB, which is the
     // integrator in FCW units rescaled by G_old/G_new on every change of G. A new gain then
     // moves the code only through the errors that follow, so it takes effect without a bump.
-    // The FCW step, in FCW units, passes through the gain once.
+    // The FCW step, in FCW units, passes once through the secant gain between the two words.
     assign integral_input   = increment + gear_bridge;
     assign integral_product = PRODUCT_WIDTH'(gain) * PRODUCT_WIDTH'(integral_input);
     assign step_product     = INTEGRATOR_WIDTH'(step_gain) * INTEGRATOR_WIDTH'(fcw_step);
