@@ -6,7 +6,7 @@ PYTHON ?= python3
 TYPICAL := tt_0p70_25c
 CORNERS := tt_0p70_25c ss_0p665_125c ff_0p735_m40c
 
-.PHONY: all deps loop check test test-measure rtl sweep signoff pending cputime logic-params plots clean
+.PHONY: all deps loop check test test-measure rtl sweep signoff pending cputime logic-params agreement-doc plots clean
 
 all: loop
 
@@ -29,7 +29,8 @@ check: test
 	@echo "== fref_d sweep at $(TYPICAL), decisive samples at 2, 3 and 4 GHz, beside the sign-off (build/sweep.log)"
 	@( $(PYTHON) benches/sweep.py --corner $(TYPICAL) --decisive --jobs 3 > build/sweep.log 2>&1; echo $$? > build/sweep.status ) &
 	@echo "== signoff run, whole"
-	@$(SIGNOFF) run $(CONFIG); echo $$? > build/signoff.status
+	@started=$$(date +%s); $(SIGNOFF) run $(CONFIG); echo $$? > build/signoff.status; \
+	  echo "== signoff run: $$(( $$(date +%s) - started )) s of wall time; CPU of this shell and of its children (user, system):"; times
 	@while [ ! -f build/sweep.status ]; do sleep 20; done
 	@echo "== fref_d sweep"
 	@cat build/sweep.log
@@ -74,11 +75,15 @@ cputime:
 logic-params: deps
 	$(PYTHON) model/logic_params.py $(CORNERS)
 
+# Write the z-domain record of what the model-agreement row can see
+agreement-doc: deps
+	$(PYTHON) model/agreement_doc.py doc/model_agreement.rst
+
 plots: deps
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) doc/plots/dco_tuning.py
 	$(PYTHON) doc/plots/lock_transient.py
-	$(PYTHON) doc/plots/phase_noise.py
+	$(PYTHON) doc/plots/phase_noise.py --params tests/cases/logic_params_$(TYPICAL).txt
 
 clean:
 	rm -rf build

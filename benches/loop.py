@@ -60,6 +60,10 @@ STEP_CYCLE = 20
 IN_LOCK_CYCLES = 8
 AGREEMENT_CYCLES = 40
 AGREEMENT_SLACK = 4
+# The DCO phase and the logic's phiE differ by the TDC's quantisation and the dither, under 0.1 UI
+# at every corner, so a gap of a third of the step means that a cycle got the wrong reference edge
+PHASE_GAP_UI = STEP_UI / 3
+MODEL_GAIN_TOLERANCE = 0.10
 COUNTED_CYCLES = 10
 SPUR_AFTER_STEP_CYCLES = 20
 STEP_RUN_S = 128e-9
@@ -503,17 +507,64 @@ def power_figure(data):
     print(f"power_mw = {total:.3f}")
 
 
-def agreement_figure(model, folder, params, preset, trace, step):
-    """Print the largest model-to-transistor phiE difference over the 40 cycles after the step."""
+def phase_step_response(label, cycles, references, phases, phase_errors):
+    """Return the DCO phase response of one side from its stepped cycle on, after checking the step.
+
+    The stepped reference edge, the jump of phiE and the DCO phase against phiE must all agree."""
+    step = agreement.stepped_edge(references, 1 / F_REF, STEP_UI / TARGET_HZ)
+    shown = agreement.step_index(phase_errors, STEP_UI, max(0, step - AGREEMENT_SLACK))
+    if shown != step:
+        raise RuntimeError(f"{label}: phiE jumps on cycle {cycles[shown]}, but the first stepped reference edge "
+                           f"is that of cycle {cycles[step]}")
+    response = agreement.phase_response(phases, cycles, FCW, step, STEP_UI, IN_LOCK_CYCLES)
+    digital = agreement.digital_response(phase_errors, step, STEP_UI, IN_LOCK_CYCLES)
+    gap = float(max(abs(response - digital)))
+    if gap > PHASE_GAP_UI:
+        raise RuntimeError(f"{label}: the DCO phase and phiE differ by {gap:.3f} UI after the step, "
+                           f"more than {PHASE_GAP_UI:.2f} UI")
+    progress(f"{label}: the step lands on cycle {cycles[step]}, the DCO phase and phiE differ by up to {gap:.3f} UI")
+    return step, response
+
+
+def agreement_figure(model, folder, params, preset, trace, step, data, references, vdd):
+    """Print the largest model-to-transistor DCO phase difference over the 40 cycles after the step."""
     first = trace[step]["cycle"]
-    # The model's list holds cycle k at index k - 1, and each response is taken from its own step
-    predicted = model.step_response(folder, params, preset, STEP_UI, first, first + AGREEMENT_CYCLES + AGREEMENT_SLACK)
-    start = agreement.step_index(predicted, STEP_UI, max(0, first - 1 - AGREEMENT_SLACK))
-    if start != first - 1:
-        progress(f"the model shows the step on its cycle {start + 1}, the transistors on cycle {first}")
-    worst = agreement.agreement_pct(predicted[start:], [row["phie"] for row in trace[step:]], STEP_UI, AGREEMENT_CYCLES)
+
+    # DCO phase of the transistors at the fref_d edges that the logic sampled
+    ckv = crossings(data["time"], data["v(xtile.ckv)"], vdd / 2, "rise")
+    found, measured = phase_step_response("transistors", [row["cycle"] for row in trace], references,
+                                          agreement.dco_phase(ckv, references), [row["phie"] for row in trace])
+    if found != step:
+        raise RuntimeError(f"the first stepped fref_d edge belongs to traced cycle {trace[found]['cycle']}, "
+                           f"the step time to cycle {first}")
+
+    # DCO phase of the model, each response taken from its own step
+    rows = model.step_response(folder, params, preset, STEP_UI, first, first + AGREEMENT_CYCLES + AGREEMENT_SLACK,
+                               dco_phase=True)
+    _, predicted = phase_step_response("model", [row["cycle"] for row in rows], [row["reference"] for row in rows],
+                                       [row["phase"] for row in rows], [row["phie"] for row in rows])
+
+    # Fit the loop gain and latency on each side
+    # A later reference edge is a phase lag, so the DCO phase settles at -STEP_UI.
+    fits = {}
+    for label, response in (("transistors", measured), ("model", predicted)):
+        ratio, delay, residual = model.zdomain.fit_loop(response[:AGREEMENT_CYCLES], -STEP_UI)
+        fits[label] = ratio
+        progress(f"{label}: the DCO phase response fits a gain ratio of {ratio:.3f} and a delay of {delay:.2f} cycles "
+                 f"({residual:.3f} UI rms over {AGREEMENT_CYCLES} cycles)")
+    mismatch = fits["model"] / fits["transistors"] - 1.0
+    progress(f"the model's fitted gain lies {mismatch * 100:+.1f}% from the transistors'")
+
+    # Withhold the figure when the gains disagree, so that the row fails as not measured
+    # The figure alone passes a gain error of 25% either way (doc/model_agreement.rst).
+    if abs(mismatch) > MODEL_GAIN_TOLERANCE:
+        progress(f"the fitted gains differ by more than {MODEL_GAIN_TOLERANCE:.0%}, so the bench prints no "
+                 "model_error_pct: the model must be mended")
+        return
+
+    worst = agreement.agreement_pct(predicted, measured, STEP_UI, AGREEMENT_CYCLES)
     progress(f"model_error_pct from the in-lock run (transistors) against the model's step response (model), "
-             f"{AGREEMENT_CYCLES} cycles from cycle {first}")
+             f"DCO phase at the fref_d edges, {AGREEMENT_CYCLES} cycles from cycle {first}")
     print(f"model_error_pct = {worst:.2f}")
 
 
@@ -631,7 +682,7 @@ def main():
 
     # Compare the step response with the model
     if model is not None:
-        agreement_figure(model, folder / "agreement", params, preset, step_trace, step)
+        agreement_figure(model, folder / "agreement", params, preset, step_trace, step, data, references, vdd)
 
 
 if __name__ == "__main__":

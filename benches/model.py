@@ -60,6 +60,8 @@ SETTLE_TOLERANCE = 1e-3
 SETTLE_WINDOW = 16
 SETTLE_FIRST_CYCLE = 600
 SETTLE_RECORD_CYCLES = 1000
+# The switch bench allows each move two reference periods and the reference phase
+SWITCH_HANDOVER_CYCLES = 3
 
 # Lock run from preset, as the transistor lock run
 FINE_OFFSET = 16
@@ -121,20 +123,22 @@ def binary_for(folder):
     return build(Path(folder) / "build")
 
 
-def read_model_trace(path, minimum=1):
+def read_model_trace(path, minimum=1, header=MODEL_TRACE_HEADER):
+    """Read a trace of model_loop, by default the main one, whose header gives each row's keys."""
     lines = Path(path).read_text().splitlines()
-    if not lines or lines[0].split() != MODEL_TRACE_HEADER:
-        raise RuntimeError(f"{path} does not start with the model trace header")
+    if not lines or lines[0].split() != header:
+        raise RuntimeError(f"{path} does not start with the header {' '.join(header)!r}")
     rows = []
     for line in lines[1:]:
         fields = line.split()
-        if len(fields) != len(MODEL_TRACE_HEADER):
+        if len(fields) != len(header):
             raise RuntimeError(f"{path}: a trace line has {len(fields)} fields: {line!r}")
         try:
-            row = dict(zip(MODEL_TRACE_HEADER, (float(field) for field in fields)))
+            row = dict(zip(header, (float(field) for field in fields)))
         except ValueError:
             raise RuntimeError(f"{path}: unreadable trace line {line!r}") from None
-        row["time"] = row["time_ps"] * 1e-12
+        if "time_ps" in row:
+            row["time"] = row["time_ps"] * 1e-12
         rows.append(row)
     if len(rows) < minimum:
         raise RuntimeError(f"{path}: only {len(rows)} cycles traced, {minimum} expected")
@@ -333,32 +337,58 @@ def worst_bandwidth(cases):
 
 # Word step
 
+def spine_settling(rows, params, end_fcw):
+    """Return (time on the spine, time on the DCO) in s from the word change in a trace, or None.
+
+    The spine carries the reference while the switch selects it and for its handover after, and
+    the DCO otherwise. Either time is None when its frequency never settles."""
+    changed = [index for index, row in enumerate(rows) if abs(row["fcw"] - end_fcw) < 2**-16]
+    if not changed:
+        raise LoopMiss(f"the word never changed to {end_fcw:g}")
+    change_index = changed[0]
+    if change_index == 0:
+        raise LoopMiss("the trace begins on the new word")
+    times = [row["time"] for row in rows]
+    dco = [row["freq_hz"] for row in rows]
+    spine = settle.spine_frequency([row["sw_sel"] for row in rows], dco, params["fref_hz"], SWITCH_HANDOVER_CYCLES)
+    target = end_fcw * params["fref_hz"]
+
+    # The write reaches the register on the ckr falling edge before the first traced cycle
+    change_time = times[change_index - 1]
+    return tuple(settle.settle_time(times, frequency, change_time, target, SETTLE_TOLERANCE, SETTLE_WINDOW,
+                                    SETTLE_WINDOW) for frequency in (spine, dco))
+
+
 def word_step(binary, folder, params_path, params, start_fcw, end_fcw):
-    """Return the settling time in s of one word change from a locked loop."""
+    """Return the settling time in s of one word change from a locked loop, on the spine's clock."""
     name = f"step_{start_fcw:g}_to_{end_fcw:g}"
     cycles = SETTLE_FIRST_CYCLE + SETTLE_RECORD_CYCLES
     rows = run_model(binary, folder, params_path, name, cycles, fcw=f"{start_fcw:.6f}", start="reset",
                      fcw_change_cycle=SETTLE_FIRST_CYCLE, fcw_new=f"{end_fcw:.6f}")
     if locked_cycle(rows[:SETTLE_FIRST_CYCLE], 0) is None:
         raise LoopMiss(f"{name}: the loop did not lock at FCW {start_fcw:g} before the change")
-    changed = [index for index, row in enumerate(rows) if abs(row["fcw"] - end_fcw) < 2**-16]
-    if not changed:
-        raise LoopMiss(f"{name}: the word never changed")
-    change_index = changed[0]
-    times = [row["time"] for row in rows]
-    frequency = [row["freq_hz"] for row in rows]
-    # The write reaches the register on the ckr falling edge before the first traced cycle
-    change_time = times[change_index - 1]
-    found = settle.settle_time(times, frequency, change_time, end_fcw * params["fref_hz"], SETTLE_TOLERANCE,
-                               SETTLE_WINDOW, SETTLE_WINDOW)
-    states = sorted({int(row["state"]) for row in rows[change_index:]})
-    fref_cycles = sum(1 for row in rows[change_index:] if not row["sw_sel"])
+    found, on_dco = spine_settling(rows, params, end_fcw)
+    after = [row for row in rows if abs(row["fcw"] - end_fcw) < 2**-16]
+    states = sorted({int(row["state"]) for row in after})
+    fref_cycles = sum(1 for row in after if not row["sw_sel"])
     if found is None:
-        raise LoopMiss(f"{name}: never settled within {SETTLE_TOLERANCE * 100:g}% over {SETTLE_RECORD_CYCLES} "
-                       f"cycles, sequencer states {states}")
-    progress(f"{name}: settled within {SETTLE_TOLERANCE * 100:g}% (16-cycle average) after {found * 1e9:.1f} ns, "
-             f"sequencer states {states}, spine on fref for {fref_cycles} cycles")
+        raise LoopMiss(f"{name}: the spine never settled within {SETTLE_TOLERANCE * 100:g}% over "
+                       f"{SETTLE_RECORD_CYCLES} cycles, sequencer states {states}")
+    dco_note = "never" if on_dco is None else f"after {on_dco * 1e9:.1f} ns"
+    progress(f"{name}: spine settled within {SETTLE_TOLERANCE * 100:g}% (16-cycle average) after "
+             f"{found * 1e9:.1f} ns, the DCO alone {dco_note}; sequencer states {states}, spine on fref for "
+             f"{fref_cycles} cycles and {SWITCH_HANDOVER_CYCLES} more for the handover")
     return found
+
+
+# Jitter
+
+def fitted_noise_inputs(params, band):
+    """Return the fitted TDC thresholds, dither delays (s) and fine-bank frequencies of a band."""
+    thresholds = [params[f"tdc_threshold{index}"] for index in range(16)]
+    dither_steps = [0.0] + [params[f"tdc_dither{code}_s"] for code in (1, 2, 3)]
+    fine_hz = [block_fit.dco_hz(params, band, code) for code in range(block_fit.FINE_TOP + 1)]
+    return thresholds, dither_steps, fine_hz
 
 
 # Entry points for the loop bench
@@ -412,22 +442,35 @@ def settle_run(folder, params, preset):
     return found - rows[0]["time"]
 
 
-def step_response(folder, params, preset, step_ui, step_cycle, cycles):
+def step_response(folder, params, preset, step_ui, step_cycle, cycles, dco_phase=False):
     """Return the model's phiE in UI for each cycle of a locked run with a reference step.
 
     Element k belongs to the loop's cycle k + 1, and the step first shows in cycle step_cycle.
     The run starts as the transistor in-lock run does: the preset code and gain, the tracking
-    gear at once, the same dither preset and the PRBS from its seed on the first cycle."""
-    folder = Path(folder)
+    gear at once, the same dither preset and the PRBS from its seed on the first cycle.
+    With dco_phase, each element is a dict of the cycle, phiE ("phie"), the fref_d edge that the
+    cycle sampled ("reference", s) and the DCO phase at that edge ("phase", UI)."""
+    folder = Path(folder).resolve()
     path, _ = model_params_for_preset(folder, params, preset)
     binary = binary_for(folder)
     gain = -F_REF / preset["kdco"]
+    phases = folder / "step_response_phase.txt"
+    phases.unlink(missing_ok=True)
+    extra = {"phase_trace": str(phases)} if dco_phase else {}
     # Step the edge before, because cycle k's line shows the sample of the reference edge before it
     rows = run_model(binary, folder, path, "step_response", cycles, fcw="6.0", start="preset",
                      preset_band=preset["band"], preset_fine=preset["fine"], preset_gain=f"{gain:.4f}",
                      preset_dither_ui=f"{TILE_DITHER_UI:.6f}", phase_offset_ui="0.0", acq_cycles=0,
-                     step_cycle=step_cycle - 1, step_ui=f"{step_ui}")
-    return [row["phie_ui"] for row in rows]
+                     step_cycle=step_cycle - 1, step_ui=f"{step_ui}", **extra)
+    if not dco_phase:
+        return [row["phie_ui"] for row in rows]
+
+    # Pair each traced cycle with its line of the phase trace
+    sampled = read_model_trace(phases, len(rows), header=["cycle", "fref_d_ps", "phase_ui"])
+    if [row["cycle"] for row in sampled] != [row["cycle"] for row in rows]:
+        raise RuntimeError(f"{phases} does not hold the cycles of the model trace")
+    return [{"cycle": int(row["cycle"]), "phie": row["phie_ui"], "reference": line["fref_d_ps"] * 1e-12,
+             "phase": line["phase_ui"]} for row, line in zip(rows, sampled)]
 
 
 # Bench
@@ -502,7 +545,11 @@ def main():
         return 1
     band = band_for(params, 3e9)
     kdco = block_fit.kdco_hz(params, band, 64)
-    result = noise_budget.estimate(folder / "noise", header, netlist, cells, kdco, 3e9)
+    thresholds, dither_steps, fine_hz = fitted_noise_inputs(params, band)
+    result = noise_budget.estimate(folder / "noise", header, netlist, cells, kdco, 3e9, tdc_thresholds=thresholds,
+                                   dither_steps_s=dither_steps, fine_hz=fine_hz)
+    for line in noise_budget.budget_lines(result):
+        progress(line)
     progress(f"jitter estimate {result['jitter_ps']:.3f} ps, without dither {result['jitter_no_dither_ps']:.3f} ps "
              f"(model with the noise budget, an estimate)")
     print(f"jitter_ps = {result['jitter_ps']:.3f}")

@@ -11,6 +11,34 @@ def averaged(frequency, window):
     return (sums[window:] - sums[:-window]) / window
 
 
+def spine_frequency(on_dco, dco_hz, fref_hz, handover=0):
+    """Return the frequency that the spine carries in each reference cycle.
+
+    on_dco holds the switch select of each cycle (1 passes the DCO, 0 the reference) and dco_hz
+    the DCO's frequency in the same cycle. The first handover cycles after each move to the DCO
+    are counted at the reference's rate, because the switch passes no DCO edge before its
+    reference side has let go.
+    """
+    on_dco = as_series(on_dco, "on_dco")
+    dco_hz = as_series(dco_hz, "dco_hz")
+    if dco_hz.size != on_dco.size:
+        raise ValueError(f"dco_hz has {dco_hz.size} samples but on_dco has {on_dco.size}")
+    if np.any((on_dco != 0) & (on_dco != 1)):
+        raise ValueError("on_dco must hold only 0 and 1")
+    if np.any(dco_hz <= 0):
+        raise ValueError("dco_hz must be positive")
+    fref_hz = as_number(fref_hz, "fref_hz")
+    if fref_hz <= 0:
+        raise ValueError(f"fref_hz must be positive, got {fref_hz}")
+    handover = as_count(handover, "handover")
+
+    # Hold the reference through each handover
+    passed = on_dco.astype(bool)
+    for move in np.flatnonzero(passed[1:] & ~passed[:-1]) + 1:
+        passed[move:move + handover] = False
+    return np.where(passed, dco_hz, fref_hz)
+
+
 def settle_time(times, frequency, change_time, target_hz, tolerance=1e-3, window=16, min_after=16):
     """Return the time from change_time until the averaged frequency stays near target_hz.
 

@@ -21,6 +21,11 @@ module dco (
     logic [11:0] applied = '0;
     int errors = 0;
 
+    // Phase of the ring, read by the loop at the reference edges
+    longint  half_cycles = 0;
+    realtime toggle_ps = 0.0;
+    real     half_ps = 1.0;
+
     // Read one key of the parameter file
     function automatic real parameter_value(string key);
         string file_name;
@@ -84,6 +89,7 @@ module dco (
     initial begin
         ckv = 1'b0;
         #1;
+        toggle_ps = $realtime;
         forever begin
             code_hz = code_frequency(applied);
             if (code_hz < fmin_hz * (1.0 - 1.0e-6) || code_hz > fmax_hz * (1.0 + 1.0e-6)) begin
@@ -92,8 +98,17 @@ module dco (
                        code_hz, applied[11:7], applied[6:0], fmin_hz, fmax_hz);
             end
             frequency = code_hz * (1.0 + drift);
-            #(0.5e12 / frequency) ckv = !ckv;
+            half_ps = 0.5e12 / frequency;
+            #(half_ps);
+            half_cycles++;
+            toggle_ps = $realtime;
+            ckv = !ckv;
         end
     end
+
+    // Return the phase in UI since the ring started, ckv rising at 0.5, 1.5 and so on
+    function automatic real phase_ui(realtime now);
+        return 0.5 * (real'(half_cycles) + (now - toggle_ps) / half_ps);
+    endfunction
 
 endmodule

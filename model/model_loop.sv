@@ -20,6 +20,7 @@ module model_loop;
     real   drift_ppm_per_us;
     string start_mode;
     string trace_name;
+    string phase_name;
     int    preset_band;
     int    preset_fine;
     int    step_cycle;
@@ -60,11 +61,19 @@ module model_loop;
     real         frequency;
 
     int      trace;
+    int      phase_trace = 0;
     int      cycle = 0;
     int      reference_cycle = 0;
     int      cycle_offset = 1 << 30;
     bit      tracing = 1'b0;
     bit      word_changed = 1'b0;
+
+    // DCO phase at the last fref_d edge, and at the one before the last ckr edge, which the
+    // logic's next traced cycle sampled
+    realtime fref_d_ps = 0.0;
+    real     fref_d_phase = 0.0;
+    realtime sampled_ps = 0.0;
+    real     sampled_phase = 0.0;
 
     // Read one key of the parameter file
     function automatic real parameter_value(string key);
@@ -191,7 +200,18 @@ module model_loop;
         trace = $fopen(trace_name, "w");
         if (trace == 0) $fatal(1, "model_loop: cannot write %s", trace_name);
         $fdisplay(trace, "cycle time_ps fcw phie_ui fine band freq_hz locked lock_lost holdover cal_fail state kdco_est_hz sw_sel");
+        if ($value$plusargs("phase_trace=%s", phase_name)) begin
+            phase_trace = $fopen(phase_name, "w");
+            if (phase_trace == 0) $fatal(1, "model_loop: cannot write %s", phase_name);
+            $fdisplay(phase_trace, "cycle fref_d_ps phase_ui");
+        end
         $display("model_loop: start %s, fcw %.6f, %0d cycles, seed %0d", start_mode, fcw, cycles, seed);
+    end
+
+    // Read the DCO phase at each fref_d edge
+    always @(posedge fref_d) begin
+        fref_d_ps    = $realtime;
+        fref_d_phase = dco_model.phase_ui($realtime);
     end
 
     // Make the reference, with its stop and phase step
@@ -276,8 +296,10 @@ module model_loop;
                       cycle, longint'($realtime), real'(logic_top.registers.fcw) / FCW_UNIT,
                       real'(logic_top.core.error_now) / PHASE_UI, fb, cb, frequency,
                       locked, lock_lost, holdover, cal_fail, logic_top.state, logic_top.kdco_hz, sw_sel);
+            if (phase_trace != 0) $fdisplay(phase_trace, "%0d %.3f %.6f", cycle, sampled_ps, sampled_phase);
             if (cycle >= cycles) begin
                 $fclose(trace);
+                if (phase_trace != 0) $fclose(phase_trace);
                 if (dco_model.errors + tdc_model.errors + counter_model.errors != 0) begin
                     $fatal(1, "model_loop: %0d model assertions failed", dco_model.errors + tdc_model.errors + counter_model.errors);
                 end
@@ -285,6 +307,8 @@ module model_loop;
                 $finish;
             end
         end
+        sampled_ps    = fref_d_ps;
+        sampled_phase = fref_d_phase;
     end
 
 endmodule

@@ -67,6 +67,26 @@ BAND_HZ = (1e4, 1e8)
 FINE_FRACTION = 0.5
 SEED = 20261220
 
+# Budget
+# The two quantisers together give far more than each alone. The fine code's residue walks the
+# phase inside one TDC step, which the loop sees only once the phase crosses a threshold, so a
+# slow wander of up to a TDC step is left in band.
+SOURCES = ("dco", "tdc", "fine")
+LABELS = {
+    "dco": "DCO noise in the loop",
+    "tdc": "TDC quantisation, dithered",
+    "fine": "fine-code quantisation",
+    "dco+tdc": "cross term, DCO and TDC",
+    "dco+fine": "cross term, DCO and fine code",
+    "tdc+fine": "cross term, TDC and fine code",
+    "dco+tdc+fine": "cross term, all three",
+    "mismatch": "TDC and retimer mismatch",
+}
+# Threshold mismatch of one FinFET, as the switch and spine benches take it
+SIGMA_VT = 0.015
+MISMATCH_SEEDS = tuple(range(1, 17))
+FINE_FRACTIONS = (0.125, 0.25, 0.375, 0.5, 0.625, 0.75, 0.875)
+
 
 def log(message):
     print(f"noise_budget: {message}", file=sys.stderr, flush=True)
@@ -253,6 +273,11 @@ def band_power(f, density, low, high):
     return float(np.sum(density * share) * step)
 
 
+def jitter_ps_of_density(f, density, f_out, band=BAND_HZ):
+    """Return the rms jitter in ps of a one-sided phase PSD in UI^2/Hz, integrated over band."""
+    return math.sqrt(band_power(f, density, *band)) / f_out * 1e12
+
+
 def jitter_ps(phase_ui, rate, f_out, band=BAND_HZ):
     """Return the rms jitter in ps of a phase sequence in UI, integrated over band."""
     f, density = phase_psd(phase_ui, rate)
@@ -272,17 +297,44 @@ def prbs_sequence(count, seed=PRBS_SEED):
     return codes
 
 
+def dither_delays(steps_s):
+    """Return the four fref_d delays of the dither codes in s, checked, from 0 for code 0."""
+    steps = [float(value) for value in steps_s]
+    if len(steps) != 4 or steps[0] != 0.0 or not all(math.isfinite(value) for value in steps) or \
+            any(b <= a for a, b in zip(steps, steps[1:])):
+        raise ValueError(f"dither delays must be four increasing values from 0, got {steps_s!r}")
+    return steps
+
+
+def lock_code(fine_hz, f_out):
+    """Return the fine code at or above f_out whose next code lies below it."""
+    table = np.asarray(fine_hz, float)
+    if table.shape != (FINE_TOP + 1,) or not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise ValueError(f"the fine bank needs {FINE_TOP + 1} positive frequencies")
+    if np.any(np.diff(table) >= 0):
+        raise ValueError("the fine bank's frequencies must fall with the code")
+    below = np.flatnonzero(table < f_out)
+    if below.size == 0 or below[0] == 0:
+        raise ValueError(f"{f_out / 1e9:.4f} GHz lies outside the fine bank's range")
+    return int(below[0]) - 1
+
+
 def run_loop(cycles, kdco_hz, dco_noise_ui, f_out=F_OUT, fcw=None, tdc=True, fine=True,
-             dither=True, gain_error=0.0, fine_fraction=FINE_FRACTION, dither_step_s=DITHER_STEP_S,
-             thresholds=None, learn=True, report=None):
+             dither=True, gain_error=0.0, fine_fraction=FINE_FRACTION, dither_steps_s=None,
+             thresholds=None, fine_hz=None, code_delay_s=None, learn=True, report=None):
     """Return the DCO excess phase in UI at each reference edge of the quantised loop.
 
     dco_noise_ui holds the free-running DCO's phase increment over each reference cycle (UI).
     tdc and fine select the T/16 quantiser and the integer fine code, dither the 2-bit
-    subtractive dither, whose gain is learned as the logic does unless learn is false.
-    thresholds, when given, are the sixteen shares of a period at which the TDC codes begin
-    (the first is 0), in place of even steps. The DCO runs at f_out + kdco_hz * (centre +
-    fine_fraction - code), so the loop must hold the code between two integers.
+    subtractive dither, whose gain starts at the code 1 delay and is learned as the logic does
+    unless learn is false. dither_steps_s gives the fref_d delay of each dither code (even 5 ps
+    steps when None). thresholds, when given, are the sixteen shares of a period at which the
+    TDC codes begin (the first is 0), in place of even steps.
+
+    The loop's gain is set for kdco_hz per fine LSB. When fine_hz gives the DCO's frequency at
+    every fine code, the loop runs on that bank from the code at f_out, and without the fine
+    quantiser on a straight line between codes. Otherwise the DCO runs at f_out + kdco_hz *
+    (64 + fine_fraction - code), so the loop must hold the code between two integers.
     """
     if kdco_hz <= 0:
         raise ValueError("kdco_hz must be positive (Hz per fine LSB)")
@@ -291,20 +343,40 @@ def run_loop(cycles, kdco_hz, dco_noise_ui, f_out=F_OUT, fcw=None, tdc=True, fin
         if len(thresholds) != TDC_STEPS or thresholds[0] != 0.0 or \
                 any(b <= a for a, b in zip(thresholds, thresholds[1:])) or thresholds[-1] >= 1.0:
             raise ValueError("thresholds must be sixteen increasing shares of a period from 0")
+    steps = dither_delays([k * DITHER_STEP_S for k in range(4)] if dither_steps_s is None else dither_steps_s)
     noise = np.asarray(dco_noise_ui, float)
     if noise.size < cycles:
         raise ValueError(f"{noise.size} noise samples for {cycles} cycles")
     fcw = f_out / F_REF if fcw is None else fcw
     fcw_units = round(fcw * 2**15)
     period = 1.0 / F_REF
-    delay = CODE_DELAY_CKV / f_out
+    delay = CODE_DELAY_CKV / f_out if code_delay_s is None else float(code_delay_s)
+    if not 0 <= delay < period:
+        raise ValueError(f"the code delay must lie within a reference period, got {delay!r}")
     gain = -F_REF / (kdco_hz * (1.0 + gain_error))
     gain = round(gain * 2**GAIN_FRACTION) / 2**GAIN_FRACTION
     phase_unit = 2.0**-PHASE_FRACTION
-    centre = 64
     dither_codes = prbs_sequence(cycles) if dither else np.zeros(cycles, dtype=np.int64)
-    learned = round(dither_step_s * f_out / phase_unit) if dither else 0
-    dither_ui = dither_step_s * f_out
+    dither_ui = [value * f_out for value in steps]
+    learned = round(dither_ui[1] / phase_unit) if dither else 0
+
+    # DCO offset from f_out at a code, on the fitted bank or on a straight line
+    if fine_hz is None:
+        centre = 64
+
+        def offset(code):
+            return kdco_hz * (centre + fine_fraction - code)
+    else:
+        # Place f_out at fine_fraction of the lock code's step, because the fit sets the band's
+        # frequency only to within its residual, far coarser than one step
+        centre = lock_code(fine_hz, f_out)
+        shift = f_out - (fine_hz[centre] - fine_fraction * (fine_hz[centre] - fine_hz[centre + 1]))
+        table = [float(value) + shift - f_out for value in fine_hz]
+
+        def offset(code):
+            code = min(max(code, 0.0), float(FINE_TOP))
+            low = min(int(code), FINE_TOP - 1)
+            return table[low] + (code - low) * (table[low + 1] - table[low])
 
     excess = 0.0
     integral = 0.0
@@ -314,7 +386,7 @@ def run_loop(cycles, kdco_hz, dco_noise_ui, f_out=F_OUT, fcw=None, tdc=True, fin
         out[n] = excess
         d = int(dither_codes[n])
         ideal = ((n * fcw_units) % 2**15) / 2**15
-        sampled = ideal + excess + d * dither_ui
+        sampled = ideal + excess + dither_ui[d]
         if not tdc:
             measured = sampled
         elif thresholds is None:
@@ -341,9 +413,7 @@ def run_loop(cycles, kdco_hz, dco_noise_ui, f_out=F_OUT, fcw=None, tdc=True, fin
 
         # Advance the DCO on the two codes that share this cycle
         early, late = codes[-3], codes[-2]
-        offset_early = kdco_hz * (centre + fine_fraction - early)
-        offset_late = kdco_hz * (centre + fine_fraction - late)
-        excess += offset_early * delay + offset_late * (period - delay) + noise[n]
+        excess += offset(early) * delay + offset(late) * (period - delay) + noise[n]
         if abs(excess) > TDC_STEPS / 2:
             raise RuntimeError(f"the loop lost lock after {n} cycles")
     if report is not None:
@@ -364,33 +434,138 @@ def dco_increments(c_thermal, c_flicker, count, rng, f_out=F_OUT):
     return synthesise(psd, count, F_REF, rng)
 
 
+def source_set(mask):
+    """Return the tuple of SOURCES whose bits are set in mask."""
+    return tuple(source for k, source in enumerate(SOURCES) if mask >> k & 1)
+
+
+def cross_terms(powers):
+    """Split the power of all sources together into each source alone and each cross term.
+
+    powers maps every non-empty tuple of SOURCES (in that order) to the in-band phase power of
+    the loop with those sources on. The term of a set is its power less the terms of all its
+    smaller sets, so the terms add to the power of all sources exactly."""
+    names = [source_set(mask) for mask in range(1, 2**len(SOURCES))]
+    missing = [name for name in names if name not in powers]
+    if missing:
+        raise ValueError(f"no power for {missing[0]}")
+    terms = {}
+    for name in sorted(names, key=len):
+        value = float(powers[name])
+        if not math.isfinite(value) or value < 0:
+            raise ValueError(f"the power of {name} must be finite and not negative, got {value!r}")
+        terms[name] = value - sum(term for other, term in terms.items() if set(other) < set(name))
+    return {"+".join(name): value for name, value in terms.items()}
+
+
+def worst_fraction(scan):
+    """Return the share of the fine step whose jitter in scan is the largest."""
+    if not scan:
+        raise ValueError("no share of the fine step was run")
+    if not all(math.isfinite(value) for value in scan.values()):
+        raise ValueError(f"a share of the fine step gave no jitter: {scan}")
+    return max(scan, key=scan.get)
+
+
+def mismatch_thresholds(thresholds, sigma_share, rng):
+    """Return the thresholds, each moved by a seeded offset of sigma_share, with code 0 kept at 0."""
+    base = np.array([j / TDC_STEPS for j in range(TDC_STEPS)] if thresholds is None else thresholds, float)
+    moved = base + rng.normal(0.0, sigma_share, base.size)
+    moved = moved - moved[0]
+    if np.any(np.diff(moved) <= 0) or moved[-1] >= 1.0:
+        raise ValueError("the mismatch reorders the TDC thresholds")
+    return moved.tolist()
+
+
 def loop_budget(c_thermal, c_flicker, kdco_hz, f_out=F_OUT, cycles=LOOP_CYCLES, seed=SEED,
-                thresholds=None):
-    """Run the loop with each source alone and all together, and return jitter and spectra."""
+                thresholds=None, dither_steps_s=None, fine_hz=None, mismatch_s=0.0,
+                fractions=(FINE_FRACTION,)):
+    """Run the loop with each set of sources, with mismatch and without dither, and return the
+    jitter, the budget's terms in ps^2 and the spectra.
+
+    The budget is taken where f_out lies at the share of the fine step, of those in fractions,
+    at which all sources together give the most jitter. mismatch_s is the sigma of each TDC
+    threshold and of the retimer's edge in s. The mismatch term is the mean rise of the power
+    over the seeds of MISMATCH_SEEDS, and the total is the power of all sources together plus
+    that term."""
     rng = np.random.default_rng(seed)
     noise = dco_increments(c_thermal, c_flicker, cycles, rng, f_out)
     silent = np.zeros(cycles)
-    cases = {
-        "total": dict(dco_noise_ui=noise),
-        "no_dither": dict(dco_noise_ui=noise, dither=False),
-        "dco": dict(dco_noise_ui=noise, tdc=False, fine=False, dither=False),
-        "tdc": dict(dco_noise_ui=silent, fine=False),
-        "tdc_no_dither": dict(dco_noise_ui=silent, fine=False, dither=False),
-        "fine": dict(dco_noise_ui=silent, tdc=False, dither=False),
-    }
-    result = {"jitter": {}, "spectra": {}, "report": {}}
-    for name, options in cases.items():
+    common = dict(f_out=f_out, thresholds=thresholds, dither_steps_s=dither_steps_s, fine_hz=fine_hz)
+    result = {"jitter": {}, "spectra": {}, "report": {}, "powers": {}}
+
+    # Find the worst place of f_out within the fine step
+    if not fractions or any(not 0.0 <= value < 1.0 for value in fractions):
+        raise ValueError(f"fine fractions must lie in [0, 1), got {fractions!r}")
+    scan = {}
+    for value in fractions:
+        phase = run_loop(cycles, kdco_hz, noise, fine_fraction=value, **common)[WARMUP_CYCLES:]
+        scan[value] = jitter_ps(phase, F_REF, f_out)
+    fraction = worst_fraction(scan)
+    if len(scan) > 1:
+        log("all sources with f_out at a share of the fine step: "
+            + ", ".join(f"{value:g}: {found:.3f} ps" for value, found in scan.items()))
+    common["fine_fraction"] = fraction
+    result["fine_fraction"] = fraction
+    result["lock_code"] = 64 if fine_hz is None else lock_code(fine_hz, f_out)
+
+    def run(name, report=None, **options):
         started = time.process_time()
-        report = result["report"] if name == "total" else None
-        phase = run_loop(cycles, kdco_hz, f_out=f_out, thresholds=thresholds, report=report,
-                         **options)[WARMUP_CYCLES:]
+        phase = run_loop(cycles, kdco_hz, report=report, **dict(common, **options))[WARMUP_CYCLES:]
         f, density = phase_psd(phase, F_REF)
-        value = math.sqrt(band_power(f, density, *BAND_HZ)) / f_out * 1e12
-        result["jitter"][name] = value
+        power = band_power(f, density, *BAND_HZ) / f_out**2 * 1e24
+        result["jitter"][name] = math.sqrt(power)
         result["spectra"][name] = density
-        log(f"loop with {name.replace('_', ' ')}: {value:.3f} ps ({time.process_time() - started:.1f} s)")
-    result["frequency"] = f
+        result["frequency"] = f
+        log(f"loop with {name.replace('+', ', ').replace('_', ' ')}: {math.sqrt(power):.3f} ps "
+            f"({time.process_time() - started:.1f} s)")
+        return power, density
+
+    # Each set of sources
+    powers = {}
+    for mask in range(1, 2**len(SOURCES)):
+        on = source_set(mask)
+        report = result["report"] if len(on) == len(SOURCES) else None
+        powers[on], _ = run("+".join(on), report, dco_noise_ui=noise if "dco" in on else silent,
+                            tdc="tdc" in on, dither="tdc" in on, fine="fine" in on)
+    terms = cross_terms(powers)
+    run("no_dither", dco_noise_ui=noise, dither=False)
+
+    # Mismatch over fixed seeds
+    rises, spectra = [], []
+    for draw in MISMATCH_SEEDS:
+        generator = np.random.default_rng(seed + draw)
+        moved = mismatch_thresholds(thresholds, mismatch_s * f_out, generator)
+        delay = CODE_DELAY_CKV / f_out + generator.normal(0.0, mismatch_s)
+        power, density = run(f"mismatch_{draw}", dco_noise_ui=noise, thresholds=moved, code_delay_s=delay)
+        rises.append(power - powers[SOURCES])
+        spectra.append(density)
+        del result["spectra"][f"mismatch_{draw}"]
+    terms["mismatch"] = float(np.mean(rises))
+    result["mismatch_spread_ps2"] = (float(np.min(rises)), float(np.max(rises)))
+    result["spectra"]["total"] = np.mean(spectra, axis=0)
+    result["terms"] = terms
+    result["powers"] = {"+".join(name): value for name, value in powers.items()}
+    total = sum(terms.values())
+    if total <= 0:
+        raise RuntimeError(f"the budget's terms add to {total:.4g} ps^2")
+    result["jitter"]["total"] = math.sqrt(total)
     return result
+
+
+def crossing_slope(time_s, value, level):
+    """Return the mean |dV/dt| of a waveform where it crosses level, in V/s."""
+    time_s = np.asarray(time_s, float)
+    value = np.asarray(value, float)
+    if time_s.size != value.size or time_s.size < 4 or not np.all(np.isfinite(value)):
+        raise ValueError("time and value need at least four finite samples of equal count")
+    if np.any(np.diff(time_s) <= 0):
+        raise ValueError("time must increase")
+    above = value >= level
+    index = np.flatnonzero(above[1:] != above[:-1])
+    if index.size == 0:
+        raise ValueError(f"the waveform never crosses {level:g}")
+    return float(np.mean(np.abs(value[index + 1] - value[index]) / (time_s[index + 1] - time_s[index])))
 
 
 # Ring decks
@@ -707,11 +882,14 @@ def find_code(folder, header, netlist, vdd, f_out):
 
 # Budget
 
-def estimate(folder, header, netlist, cells, kdco_hz_per_lsb, f_out_hz=F_OUT, tdc_thresholds=None):
+def estimate(folder, header, netlist, cells, kdco_hz_per_lsb, f_out_hz=F_OUT, tdc_thresholds=None,
+             dither_steps_s=None, fine_hz=None):
     """Estimate random jitter at f_out_hz from ring noise, the ISF and the quantised loop.
 
     kdco_hz_per_lsb is the fine-code gain in the loop (None takes the DCO's own). The TDC steps
-    are even unless tdc_thresholds gives the sixteen fitted code thresholds.
+    are even unless tdc_thresholds gives the sixteen fitted code thresholds, the dither steps are
+    5 ps unless dither_steps_s gives the fitted delay of each code, and the fine bank is even
+    unless fine_hz gives the fitted frequency of each fine code in the band that holds f_out_hz.
     """
     started = time.process_time()
     folder = Path(folder).resolve()
@@ -759,23 +937,43 @@ def estimate(folder, header, netlist, cells, kdco_hz_per_lsb, f_out_hz=F_OUT, td
     at_1mhz = float(ssb_dbc(1e6, c_thermal, c_flicker))
     log(f"free-running DCO: L(1 MHz) = {at_1mhz:.1f} dBc/Hz, flicker corner {corner_hz / 1e3:.0f} kHz")
 
+    # Refer the mismatch of the TDC's and retimer's devices to time by the phases' slope
+    # A flop's input pair (sqrt 2 sigma over the slope of two opposite phases) and its path
+    # inverter (half the sigma of each of its two devices over one slope) give about one sigma
+    # over one slope together. The retimer's first flop moves ckr, and so the code's arrival at
+    # the bank, by about the same.
+    settled = data["time"] > SETTLE_S
+    edge_slope = float(np.mean([crossing_slope(data["time"][settled], data[f"v(p{k})"][settled], vdd / 2)
+                                for k in range(PHASES)]))
+    mismatch_s = SIGMA_VT / edge_slope
+    log(f"ring phases cross mid-supply at {edge_slope * 1e-9:.1f} mV/ps, so {SIGMA_VT * 1e3:.0f} mV of "
+        f"mismatch moves a threshold by {mismatch_s * 1e12:.2f} ps (one sigma)")
+
     # Run the quantised loop with noise of that size
-    if tdc_thresholds is None:
-        log("the TDC steps are taken as even, so TDC nonlinearity is not in these figures")
-    loop = loop_budget(c_thermal, c_flicker, kdco, f_out_hz, thresholds=tdc_thresholds)
+    for name, value in (("the TDC steps are even", tdc_thresholds), ("the dither steps are 5 ps", dither_steps_s),
+                        ("the fine bank is even", fine_hz)):
+        if value is None:
+            log(f"{name}, not fitted")
+    loop = loop_budget(c_thermal, c_flicker, kdco, f_out_hz, thresholds=tdc_thresholds,
+                       dither_steps_s=dither_steps_s, fine_hz=fine_hz, mismatch_s=mismatch_s,
+                       fractions=FINE_FRACTIONS if fine_hz is not None else (FINE_FRACTION,))
     jitter = loop["jitter"]
-    shares = {name: jitter[name] ** 2 for name in ("dco", "tdc", "fine")}
-    whole = sum(shares.values())
+    terms = loop["terms"]
+    whole = sum(terms.values())
+    steps = [k * DITHER_STEP_S for k in range(4)] if dither_steps_s is None else dither_delays(dither_steps_s)
     result = {
         "jitter_ps": jitter["total"],
         "jitter_no_dither_ps": jitter["no_dither"],
         "dco_ps": jitter["dco"],
         "tdc_ps": jitter["tdc"],
-        "tdc_no_dither_ps": jitter["tdc_no_dither"],
         "fine_ps": jitter["fine"],
-        "dco_share_pct": 100 * shares["dco"] / whole,
-        "tdc_share_pct": 100 * shares["tdc"] / whole,
-        "fine_share_pct": 100 * shares["fine"] / whole,
+        "terms_ps2": terms,
+        "shares_pct": {name: 100 * value / whole for name, value in terms.items()},
+        "mismatch_spread_ps2": loop["mismatch_spread_ps2"],
+        "mismatch_sigma_ps": mismatch_s * 1e12,
+        "edge_slope_v_per_s": edge_slope,
+        "fine_fraction": loop["fine_fraction"],
+        "lock_code": loop["lock_code"],
         "l_1mhz_dbc": at_1mhz,
         "flicker_corner_hz": corner_hz,
         "c_thermal": c_thermal,
@@ -787,8 +985,10 @@ def estimate(folder, header, netlist, cells, kdco_hz_per_lsb, f_out_hz=F_OUT, td
         "isf_rms_rad_per_fc": float(np.sqrt(np.mean(isf_samples**2))) * 1e-15,
         "phase_spacing_error_ps": spread * period * 1e12,
         "tdc_thresholds_fitted": tdc_thresholds is not None,
+        "dither_steps_fitted": dither_steps_s is not None,
+        "fine_bank_fitted": fine_hz is not None,
         "learned_dither_gain_ui": loop["report"]["dither_gain_ui"],
-        "true_dither_gain_ui": DITHER_STEP_S * f_out_hz,
+        "true_dither_gain_ui": steps[1] * f_out_hz,
         "cpu_s": time.process_time() - started,
     }
     record = dict(result)
@@ -799,6 +999,30 @@ def estimate(folder, header, netlist, cells, kdco_hz_per_lsb, f_out_hz=F_OUT, td
     record["loop_psd_ui2_per_hz"] = {name: values.tolist() for name, values in loop["spectra"].items()}
     (folder / "noise_budget.json").write_text(json.dumps(record))
     return result
+
+
+def budget_lines(result):
+    """Return the budget as lines of text, one a term, in the order of LABELS, then the total."""
+    terms = result["terms_ps2"]
+    if set(terms) != set(LABELS):
+        raise ValueError(f"the budget holds {sorted(terms)}, not every term of {sorted(LABELS)}")
+    whole = sum(terms.values())
+    if not whole > 0 or not math.isclose(whole, result["jitter_ps"] ** 2, rel_tol=1e-9):
+        raise ValueError(f"the terms add to {whole:.6g} ps^2 against a total of {result['jitter_ps']:.6g} ps")
+    lines = ["budget (estimate), added in power, cross terms on their own lines:"]
+    for name, label in LABELS.items():
+        value = terms[name]
+        lines.append(f"  {label:32s} {value:+8.3f} ps^2 {100 * value / whole:+7.1f}%  "
+                     f"({math.copysign(math.sqrt(abs(value)), value):+.3f} ps)")
+    low, high = result["mismatch_spread_ps2"]
+    lines.append(f"  {'total':32s} {whole:8.3f} ps^2  100.0%  ({result['jitter_ps']:.3f} ps)")
+    lines.append(f"mismatch of {result['mismatch_sigma_ps']:.2f} ps per threshold and on the retimer's edge moves "
+                 f"the power by {low:+.3f} to {high:+.3f} ps^2 over {len(MISMATCH_SEEDS)} seeds, the term is "
+                 f"their mean")
+    lines.append(f"fine code {result['lock_code']} with 3 GHz at {result['fine_fraction']:.3f} of its step, "
+                 f"dither gain learned {result['learned_dither_gain_ui']:.4f} UI against "
+                 f"{result['true_dither_gain_ui']:.4f} UI")
+    return lines
 
 
 # Check against a known noise current
@@ -893,8 +1117,9 @@ def main():
     result = estimate(folder, header, netlist, None, arguments.kdco, arguments.f_out)
     log("every figure below is an estimate from simulated sensitivities and device noise, "
         "not from a noisy simulation")
-    for key in ("jitter_no_dither_ps", "dco_ps", "tdc_ps", "tdc_no_dither_ps", "fine_ps",
-                "dco_share_pct", "tdc_share_pct", "fine_share_pct", "l_1mhz_dbc"):
+    for line in budget_lines(result):
+        log(line)
+    for key in ("jitter_no_dither_ps", "l_1mhz_dbc"):
         log(f"{key} = {result[key]:.3f}")
     log(f"CPU {result['cpu_s']:.0f} s in this process")
     print(f"jitter_ps = {result['jitter_ps']:.3f}")

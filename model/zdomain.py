@@ -170,6 +170,56 @@ def fit_gain_ratio(error, step_cycle, step_ui, alpha=TRACK_ALPHA, rho=TRACK_RHO,
     return ratio, residual(ratio)
 
 
+def phase_response(cycles, step_cycle, step_ui, alpha=TRACK_ALPHA, rho=TRACK_RHO, gain_ratio=1.0,
+                   delay=LATENCY_CYCLES):
+    """Return the DCO phase in UI for each cycle after a reference phase step, as step_response."""
+    error = step_response(cycles, step_cycle, step_ui, alpha, rho, gain_ratio, delay)
+    return np.where(np.arange(cycles) >= step_cycle, step_ui, 0.0) - error
+
+
+# Latencies that fit_loop tries, in cycles
+FIT_DELAYS = np.round(np.arange(0.0, 3.0 + 1e-9, 0.05), 2)
+
+
+def fit_loop(response, step_ui, alpha=TRACK_ALPHA, rho=TRACK_RHO, delays=FIT_DELAYS):
+    """Return (gain_ratio, delay, rms residual in UI) of the loop whose DCO phase best follows response.
+
+    response holds the DCO phase from the first cycle that samples the stepped reference on,
+    relative to its level before the step."""
+    response = np.asarray(response, dtype=float)
+    if response.ndim != 1 or response.size < 8 or not np.all(np.isfinite(response)):
+        raise ValueError("the phase response needs at least 8 finite cycles")
+    if step_ui == 0:
+        raise ValueError("step_ui must not be zero")
+    if len(delays) == 0:
+        raise ValueError("no delay to try")
+
+    # Fit the gain at each latency on phiE, which is the step less the DCO phase
+    error = np.concatenate(([0.0], step_ui - response))
+    best = None
+    for delay in delays:
+        ratio, residual = fit_gain_ratio(error, 1, step_ui, alpha, rho, float(delay))
+        if best is None or residual < best[2]:
+            best = (ratio, float(delay), residual)
+    return best
+
+
+def agreement_shifts(step_ui=0.75, cycles=40, delay=1.3, alpha=TRACK_ALPHA, rho=TRACK_RHO):
+    """Return [(label, gain_ratio, delay, figure in percent)] of loops off from the true one.
+
+    The figure is the model_agreement figure that each loop would give against the true loop
+    (gain ratio 1 at delay): the largest phase difference over cycles after the step, as a share
+    of the step."""
+    true = phase_response(cycles + 1, 1, step_ui, alpha, rho, 1.0, delay)[1:]
+    cases = [(f"gain {ratio - 1:+.0%}", ratio, delay) for ratio in (0.5, 0.75, 0.9, 1.1, 1.25, 1.5)]
+    cases += [("one cycle less latency", 1.0, delay - 1.0), ("one cycle more latency", 1.0, delay + 1.0)]
+    shifts = []
+    for label, ratio, latency in cases:
+        shifted = phase_response(cycles + 1, 1, step_ui, alpha, rho, ratio, latency)[1:]
+        shifts.append((label, ratio, latency, float(100.0 * np.max(np.abs(shifted - true)) / abs(step_ui))))
+    return shifts
+
+
 def main():
     for ratio in (0.85, 1.0, 1.15):
         for delay in (0.0, 1.0, 1.35):

@@ -1,9 +1,11 @@
 """Loop bench corners, early stop and step"""
 
+import importlib.util
 import re
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
@@ -194,3 +196,215 @@ def test_preset_codes_stay_in_range(monkeypatch, tmp_path):
     top = 127 - loop.FINE_OFFSET
     loop.refine_preset(tmp_path, "h", "n", "c", {"band": 0, "fine": top, "kdco": 1e6})
     assert sorted(asked) == [top - 1, top]
+
+
+# Agreement in the DCO's own phase
+
+STEPPED = 16
+ROWS = 60
+
+
+def zdomain_module():
+    spec = importlib.util.spec_from_file_location("zdomain_for_loop_bench", loop.ROOT / "model" / "zdomain.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+zdomain = zdomain_module()
+
+
+def side(gain_ratio=1.0, delay=1.3, bump=None):
+    """Return (cycles, fref_d edges, DCO phase at them, phiE) of a locked loop stepped on row STEPPED.
+
+    The DCO runs at exactly 3 GHz, and each fref_d edge lies where the DCO reaches the phase that
+    the loop gives it, so that the ckv edges place it exactly."""
+    index = np.arange(ROWS)
+    late = index >= STEPPED
+    lag = np.zeros(ROWS)
+    lag[STEPPED:] = zdomain.phase_response(ROWS - STEPPED + 1, 1, -loop.STEP_UI, gain_ratio=gain_ratio,
+                                           delay=delay)[1:]
+    if bump is not None:
+        lag[STEPPED + bump[0]] += bump[1]
+    wobble = 0.01 * np.array([1, -1, 0, 2, -2])[index % 5]
+    phases = 300.25 + loop.FCW * index + np.where(late, loop.STEP_UI, 0.0) + lag + wobble
+    references = 20e-9 + (phases - 300) / loop.TARGET_HZ
+    # The logic's phiE rounds to sixteenths of a UI
+    error = np.round(-(lag + np.where(late, loop.STEP_UI, 0.0)) * 16) / 16
+    return list(index + 1), references, phases, error
+
+
+def ckv_waves(vdd, count=400):
+    """Return a 3 GHz ckv waveform whose rising edge k lies at phase 300 + k, 20 ns into the run."""
+    rises = 20e-9 + (np.arange(count) - 5) / loop.TARGET_HZ
+    falls = rises + 0.5 / loop.TARGET_HZ
+    ramp = 2e-12
+    points = sorted([(t - ramp, 0.0) for t in rises] + [(t + ramp, vdd) for t in rises]
+                    + [(t - ramp, vdd) for t in falls] + [(t + ramp, 0.0) for t in falls])
+    return {"time": np.array([t for t, _ in points]), "v(xtile.ckv)": np.array([v for _, v in points])}
+
+
+class FakeModel:
+    """Stands in for benches/model.py, giving a model loop's rows from side()."""
+
+    def __init__(self, **loop_settings):
+        self.zdomain = zdomain
+        self.settings = loop_settings
+        self.asked = None
+
+    def step_response(self, folder, params, preset, step_ui, step_cycle, cycles, dco_phase=False):
+        self.asked = (step_ui, step_cycle, cycles, dco_phase)
+        numbers, references, phases, error = side(**self.settings)
+        return [{"cycle": number, "phie": value, "reference": edge, "phase": phase}
+                for number, edge, phase, value in zip(numbers, references, phases, error)]
+
+
+def transistor_run(vdd=0.7, **settings):
+    numbers, references, phases, error = side(**settings)
+    trace = [{"cycle": number, "phie": value} for number, value in zip(numbers, error)]
+    return trace, ckv_waves(vdd), references
+
+
+def figure_of(capsys, model, vdd=0.7, **settings):
+    trace, data, references = transistor_run(vdd, **settings)
+    loop.agreement_figure(model, "agreement", {}, {}, trace, STEPPED, data, references, vdd)
+    captured = capsys.readouterr()
+    lines = [line for line in captured.out.splitlines() if line.startswith("model_error_pct = ")]
+    assert len(lines) == 1
+    return float(lines[0].split("=")[1]), captured.err
+
+
+def test_same_loop_agrees(capsys):
+    model = FakeModel()
+    figure, log = figure_of(capsys, model)
+    assert figure == pytest.approx(0.0, abs=0.05)
+    assert model.asked == (loop.STEP_UI, STEPPED + 1, STEPPED + 1 + loop.AGREEMENT_CYCLES + loop.AGREEMENT_SLACK, True)
+    assert re.search(r"transistors: the DCO phase response fits a gain ratio of 1\.00\d and a delay of 1\.30", log)
+    assert re.search(r"model: the DCO phase response fits a gain ratio of 1\.00\d and a delay of 1\.30", log)
+
+
+@pytest.mark.parametrize("bump, expected", [((7, 0.15), 20.0), ((30, -0.09), 12.0)])
+def test_known_difference_in_either_side(capsys, bump, expected):
+    # The bump moves the DCO phase of one side only, so either order gives the same figure
+    figure, _ = figure_of(capsys, FakeModel(bump=bump))
+    assert figure == pytest.approx(expected, abs=0.05)
+    figure, _ = figure_of(capsys, FakeModel(), bump=bump)
+    assert figure == pytest.approx(expected, abs=0.05)
+
+
+def test_half_gain_withholds_the_figure(capsys):
+    # A gain error beyond 10% on either side leaves the row unmeasured
+    for model, settings in ((FakeModel(gain_ratio=0.5), {}), (FakeModel(), {"gain_ratio": 2.0})):
+        trace, data, references = transistor_run(**settings)
+        loop.agreement_figure(model, "agreement", {}, {}, trace, STEPPED, data, references, 0.7)
+        captured = capsys.readouterr()
+        assert "model_error_pct" not in captured.out
+        assert "the model must be mended" in captured.err
+    assert re.search(r"model: the DCO phase response fits a gain ratio of 1\.00\d", captured.err)
+    assert re.search(r"transistors: the DCO phase response fits a gain ratio of 2\.00\d", captured.err)
+
+
+def test_gain_error_inside_the_tolerance_is_printed(capsys):
+    # The DCO phase sees what the digital phiE rounds away
+    figure, log = figure_of(capsys, FakeModel(gain_ratio=0.92))
+    expected = 100 * np.max(np.abs(zdomain.phase_response(41, 1, 0.75, gain_ratio=0.92, delay=1.3)
+                                   - zdomain.phase_response(41, 1, 0.75, delay=1.3))) / 0.75
+    assert figure == pytest.approx(expected, abs=0.1)
+    assert figure > 2
+    assert re.search(r"the model's fitted gain lies -8\.\d% from the transistors'", log)
+
+
+def test_one_cycle_of_latency_is_seen(capsys):
+    figure, log = figure_of(capsys, FakeModel(delay=2.3))
+    assert 8 < figure < 10
+    # The dither-like wobble moves the fitted delay by a grid step or so
+    assert re.search(r"model: the DCO phase response fits a gain ratio of 1\.00\d and a delay of 2\.(2[5-9]|3[0-5])", log)
+
+
+def test_swapped_edge_fails(capsys):
+    trace, data, references = transistor_run()
+    # Pair each traced cycle with the next fref_d edge
+    shifted = np.append(references[1:], references[-1] + 1 / loop.F_REF)
+    with pytest.raises(RuntimeError, match="phiE"):
+        loop.agreement_figure(FakeModel(), "agreement", {}, {}, trace, STEPPED, data, shifted, 0.7)
+    # A step found at another cycle than the step time says
+    with pytest.raises(RuntimeError, match="step time"):
+        loop.agreement_figure(FakeModel(), "agreement", {}, {}, trace, STEPPED + 1, data, references, 0.7)
+
+
+def test_phase_of_the_wrong_sign_fails():
+    numbers, references, phases, error = side()
+    with pytest.raises(RuntimeError, match="differ by"):
+        loop.phase_step_response("test", numbers, references, phases, -error - 1.5 * (np.arange(ROWS) >= STEPPED))
+
+
+def test_short_or_garbled_run_fails(capsys):
+    trace, data, references = transistor_run()
+    with pytest.raises(ValueError):
+        loop.agreement_figure(FakeModel(), "agreement", {}, {}, trace[:STEPPED + 30], STEPPED, data,
+                              references[:STEPPED + 30], 0.7)
+    broken = dict(data, **{"v(xtile.ckv)": np.where(data["time"] > references[30], 0.0, data["v(xtile.ckv)"])})
+    with pytest.raises(ValueError):
+        loop.agreement_figure(FakeModel(), "agreement", {}, {}, trace, STEPPED, broken, references, 0.7)
+    with pytest.raises(ValueError):
+        loop.phase_step_response("test", *side()[:2], np.full(ROWS, np.nan), side()[3])
+
+
+def model_bench():
+    saved = list(sys.path)
+    spec = importlib.util.spec_from_file_location("model_bench_for_loop_bench", loop.ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    sys.modules[spec.name] = module
+    spec.loader.exec_module(module)
+    sys.path[:] = saved
+    return module
+
+
+PHASE_HEADER = ["cycle", "fref_d_ps", "phase_ui"]
+
+
+def test_model_phase_trace_is_read_with_its_own_header(tmp_path):
+    bench = model_bench()
+    path = tmp_path / "phase.txt"
+    path.write_text("cycle fref_d_ps phase_ui\n1 108059.724 119.640445\n2 110086.969 125.722313\n")
+    rows = bench.read_model_trace(path, 2, header=PHASE_HEADER)
+    assert [row["phase_ui"] for row in rows] == pytest.approx([119.640445, 125.722313])
+    assert "time" not in rows[0]
+    for text in ("cycle time_ps phase_ui\n1 2 3\n", "cycle fref_d_ps phase_ui\n1 2\n",
+                 "cycle fref_d_ps phase_ui\n1 2 x\n", ""):
+        path.write_text(text)
+        with pytest.raises(RuntimeError):
+            bench.read_model_trace(path, 1, header=PHASE_HEADER)
+    path.write_text("cycle fref_d_ps phase_ui\n1 2 3\n")
+    with pytest.raises(RuntimeError, match="only 1"):
+        bench.read_model_trace(path, 2, header=PHASE_HEADER)
+
+
+def test_model_dco_phase_follows_its_own_step(tmp_path, monkeypatch):
+    bench = model_bench()
+    params = bench.block_fit.read_params(loop.ROOT / "tests" / "cases" / "model_params_tt.txt")
+    band = bench.band_for(params, 3e9)
+    fine = min(range(128), key=lambda code: abs(bench.block_fit.dco_hz(params, band, code) - 3e9))
+    preset = {"band": band, "fine": fine, "kdco": bench.block_fit.kdco_hz(params, band, fine),
+              "f32": bench.block_fit.dco_hz(params, band, 32), "f96": bench.block_fit.dco_hz(params, band, 96)}
+    monkeypatch.setenv("MODEL_LOOP", str(bench.build(tmp_path / "build")))
+    cycles = loop.STEP_CYCLE + loop.AGREEMENT_CYCLES + loop.AGREEMENT_SLACK
+    rows = bench.step_response(tmp_path / "phase", params, preset, loop.STEP_UI, loop.STEP_CYCLE, cycles,
+                               dco_phase=True)
+    plain = bench.step_response(tmp_path / "plain", params, preset, loop.STEP_UI, loop.STEP_CYCLE, cycles)
+    assert not (tmp_path / "plain" / "step_response_phase.txt").exists()
+
+    # The phase trace leaves the run as it was, one line for each traced cycle
+    assert [row["cycle"] for row in rows] == list(range(1, cycles + 1))
+    assert [row["phie"] for row in rows] == plain
+    phases = np.array([row["phase"] for row in rows])
+    assert np.diff(phases[:loop.STEP_CYCLE - 1]) == pytest.approx(np.full(loop.STEP_CYCLE - 2, loop.FCW), abs=0.1)
+
+    step, response = loop.phase_step_response("model", [row["cycle"] for row in rows], [row["reference"] for row in rows],
+                                              phases, [row["phie"] for row in rows])
+    assert step == loop.STEP_CYCLE - 1
+    assert abs(response[0]) < 0.1
+    assert np.mean(response[loop.AGREEMENT_CYCLES - 10:loop.AGREEMENT_CYCLES]) == pytest.approx(-loop.STEP_UI, abs=0.2)
+    ratio, delay, _ = bench.zdomain.fit_loop(response[:loop.AGREEMENT_CYCLES], -loop.STEP_UI)
+    assert 0.8 < ratio < 1.25
+    assert 0.5 < delay < 2.5

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from measure.settle import averaged, settle_time
+from measure.settle import averaged, settle_time, spine_frequency
 
 PERIOD = 2e-9
 TARGET = 4e9
@@ -102,3 +102,67 @@ def test_bad_settings_fail():
             settle_time(times, frequency, times[20], TARGET, **keywords)
     with pytest.raises(ValueError):
         settle_time(times, frequency, times[20], -TARGET)
+
+
+FREF = 500e6
+
+
+def relock_signal(cycles=400, change=20, back=170, dco_settled=60):
+    """Return a word step whose DCO settles at dco_settled and whose spine is on fref from change to back."""
+    times = np.arange(cycles) * PERIOD
+    dco = np.where(np.arange(cycles) < dco_settled, 0.5 * TARGET, TARGET)
+    on_dco = np.ones(cycles)
+    on_dco[change:back] = 0
+    return times, dco, on_dco
+
+
+def test_spine_follows_the_select():
+    on_dco = [1, 1, 0, 0, 1, 1, 1, 1]
+    dco = [2e9, 2e9, 3e9, 3e9, 4e9, 4e9, 4e9, 4e9]
+    assert spine_frequency(on_dco, dco, FREF) == pytest.approx([2e9, 2e9, FREF, FREF, 4e9, 4e9, 4e9, 4e9])
+    assert spine_frequency(on_dco, dco, FREF, 3) == pytest.approx([2e9, 2e9, FREF, FREF, FREF, FREF, FREF, 4e9])
+
+
+def test_handover_counts_after_every_move_to_the_dco():
+    on_dco = [0, 1, 1, 0, 1, 1, 1]
+    assert spine_frequency(on_dco, np.full(7, 4e9), FREF, 1) == pytest.approx(
+        [FREF, FREF, 4e9, FREF, FREF, 4e9, 4e9])
+    # A run that starts on the DCO has made no move
+    assert spine_frequency([1, 1, 1], np.full(3, 4e9), FREF, 2) == pytest.approx([4e9] * 3)
+
+
+def test_spine_settles_after_the_switch_returns():
+    # The DCO is within the band from cycle 60, the spine from cycle 170 plus a 3-cycle handover,
+    # so the first window wholly on the DCO ends at cycle 188, 168 periods after the change at 20
+    times, dco, on_dco = relock_signal()
+    assert settle_time(times, dco, times[20], TARGET) == pytest.approx(times[75] - times[20])
+    spine = spine_frequency(on_dco, dco, FREF, 3)
+    assert settle_time(times, spine, times[20], TARGET) == pytest.approx(times[188] - times[20])
+    assert settle_time(times, spine, times[20], TARGET) == pytest.approx(168 * PERIOD)
+
+
+def test_swapped_spine_inputs_give_another_answer():
+    times, dco, on_dco = relock_signal()
+    swapped = spine_frequency(1 - on_dco, dco, FREF, 3)
+    assert settle_time(times, swapped, times[20], TARGET) is None
+    with pytest.raises(ValueError):
+        spine_frequency(dco, on_dco, FREF)
+
+
+@pytest.mark.parametrize("on_dco, dco, fref, handover", [
+    (None, np.ones(4), FREF, 0),
+    (np.ones(4), None, FREF, 0),
+    (np.ones(4), np.ones(3), FREF, 0),
+    ([1, 0, 2, 1], np.ones(4), FREF, 0),
+    ([1, 0, 0.5, 1], np.ones(4), FREF, 0),
+    ([1, 0, float("nan"), 1], np.ones(4), FREF, 0),
+    (np.ones(4), [1.0, -1.0, 1.0, 1.0], FREF, 0),
+    (np.ones(4), ["a"] * 4, FREF, 0),
+    (np.ones(4), np.ones(4), None, 0),
+    (np.ones(4), np.ones(4), 0.0, 0),
+    (np.ones(4), np.ones(4), FREF, -1),
+    (np.ones(4), np.ones(4), FREF, 1.5),
+])
+def test_garbled_spine_input_fails(on_dco, dco, fref, handover):
+    with pytest.raises(ValueError):
+        spine_frequency(on_dco, dco, fref, handover)

@@ -92,6 +92,41 @@ def test_loop_delay_follows_the_ckv_period():
     assert at_two > at_four > 1.0
 
 
+
+def relock_rows(start_fcw, end_fcw, back=161, dco_settled=50):
+    """Return trace rows of a word change at row 10 with the spine on fref from row 11 to back."""
+    rows = []
+    for k in range(400):
+        rows.append({"time": 2e-9 * (k + 1), "fcw": start_fcw if k < 10 else end_fcw,
+                     "sw_sel": 0.0 if 11 <= k < back else 1.0,
+                     "freq_hz": (start_fcw if k < dco_settled else end_fcw) * 500e6})
+    return rows
+
+
+@pytest.mark.parametrize("start_fcw, end_fcw", [(4.0, 8.0), (8.0, 4.0)])
+def test_word_step_is_timed_on_the_spine(start_fcw, end_fcw):
+    # Timing starts at row 9, the cycle before the new word shows. The spine returns to the DCO
+    # at row 161 and hands over until 164, so the first full window on the DCO ends at row 179.
+    # The DCO alone settles at row 50 and its window ends at row 65.
+    params = {"fref_hz": 500e6}
+    spine, dco = bench.spine_settling(relock_rows(start_fcw, end_fcw), params, end_fcw)
+    assert spine == pytest.approx(170 * 2e-9)
+    assert dco == pytest.approx(56 * 2e-9)
+    later, _ = bench.spine_settling(relock_rows(start_fcw, end_fcw, back=200), params, end_fcw)
+    assert later == pytest.approx(209 * 2e-9)
+
+
+def test_word_step_without_a_change_fails():
+    rows = relock_rows(4.0, 8.0)
+    with pytest.raises(bench.LoopMiss):
+        bench.spine_settling(rows, {"fref_hz": 500e6}, 6.0)
+    with pytest.raises(bench.LoopMiss):
+        bench.spine_settling(rows[10:], {"fref_hz": 500e6}, 8.0)
+    for row in rows:
+        del row["sw_sel"]
+    with pytest.raises(KeyError):
+        bench.spine_settling(rows, {"fref_hz": 500e6}, 8.0)
+
 @pytest.fixture(scope="module")
 def typical(tmp_path_factory):
     """Return a built model loop, the typical parameters and a preset at 3 GHz."""
@@ -244,3 +279,18 @@ def test_preset_start_dithers_from_the_seed(typical, tmp_path):
     assert best == 0
     assert scores[0] > 0.8
     assert max(value for shift, value in scores.items() if shift != 0) < 0.7
+
+
+def test_noise_inputs_come_from_the_fit():
+    params = bench.block_fit.read_params(ROOT / "tests" / "cases" / "model_params_tt.txt")
+    band = bench.band_for(params, 3e9)
+    thresholds, dither_steps, fine_hz = bench.fitted_noise_inputs(params, band)
+    assert thresholds == [params[f"tdc_threshold{index}"] for index in range(16)]
+    assert dither_steps == [0.0, params["tdc_dither1_s"], params["tdc_dither2_s"], params["tdc_dither3_s"]]
+    assert len(fine_hz) == 128
+    assert fine_hz[44] == bench.block_fit.dco_hz(params, band, 44)
+    assert all(later < earlier for earlier, later in zip(fine_hz, fine_hz[1:]))
+    missing = dict(params)
+    del missing["tdc_dither2_s"]
+    with pytest.raises(KeyError):
+        bench.fitted_noise_inputs(missing, band)

@@ -328,3 +328,173 @@ def test_each_kick_carries_its_charge():
     times, current = np.array(values[0::2]), np.array(values[1::2])
     charge = np.sum(np.diff(times) * (current[1:] + current[:-1]) / 2)
     assert charge == pytest.approx(2 * nb.KICK_CHARGE, rel=1e-6)
+
+
+def even_bank(kdco=2.5e6, f_out=3e9, fraction=0.5):
+    """Return the fine bank that the plain loop model takes, as a table of 128 codes."""
+    return [f_out + kdco * (64 + fraction - code) for code in range(128)]
+
+
+def test_even_bank_matches_the_plain_loop():
+    count = 2**14
+    noise = white_dco(count)
+    plain = nb.run_loop(count, 2.5e6, noise)
+    tabled = nb.run_loop(count, 2.5e6, noise, fine_hz=even_bank())
+    assert tabled == pytest.approx(plain, abs=1e-12)
+    # A bank half an LSB lower is shifted back to the same place within the lock code's step
+    shifted = nb.run_loop(count, 2.5e6, noise, fine_hz=even_bank(fraction=0.0))
+    assert shifted == pytest.approx(plain, abs=1e-12)
+
+
+def test_lock_code_of_a_bank():
+    assert nb.lock_code(even_bank(fraction=0.5), 3e9) == 64
+    assert nb.lock_code(even_bank(fraction=0.0), 3e9) == 64
+    assert nb.lock_code(even_bank(fraction=-0.25), 3e9) == 63
+    assert nb.lock_code(even_bank(fraction=1.5), 3e9) == 65
+    with pytest.raises(ValueError):
+        nb.lock_code(even_bank(fraction=80.0), 3e9)
+    with pytest.raises(ValueError):
+        nb.lock_code(even_bank(fraction=-70.0), 3e9)
+    with pytest.raises(ValueError):
+        nb.lock_code(even_bank()[:127], 3e9)
+    with pytest.raises(ValueError):
+        nb.lock_code(even_bank()[::-1], 3e9)
+    broken = even_bank()
+    broken[10] = float("nan")
+    with pytest.raises(ValueError):
+        nb.lock_code(broken, 3e9)
+
+
+def test_uneven_bank_changes_the_fine_quantiser():
+    count = 2**17
+    silent = np.zeros(count)
+    bank = even_bank()
+    # A wide step from 64 to 65, as across the fine MSB
+    bank = [value - (1.5e6 if code >= 65 else 0.0) for code, value in enumerate(bank)]
+    plain = nb.run_loop(count, 2.5e6, silent, tdc=False, dither=False)[nb.WARMUP_CYCLES:]
+    wide = nb.run_loop(count, 2.5e6, silent, tdc=False, dither=False, fine_hz=bank)[nb.WARMUP_CYCLES:]
+    assert nb.jitter_ps(wide, nb.F_REF, 3e9) > 1.2 * nb.jitter_ps(plain, nb.F_REF, 3e9)
+
+
+def test_dither_delays_set_the_preset_gain():
+    report = {}
+    nb.run_loop(4096, 2.5e6, white_dco(4096), learn=False, report=report,
+                dither_steps_s=[0.0, 5.8e-12, 10.9e-12, 16.7e-12])
+    assert report["dither_gain_ui"] == pytest.approx(5.8e-12 * 3e9, abs=2**-20)
+    even = nb.run_loop(4096, 2.5e6, white_dco(4096), dither_steps_s=[0.0, 5e-12, 10e-12, 15e-12])
+    assert np.array_equal(even, nb.run_loop(4096, 2.5e6, white_dco(4096)))
+
+
+@pytest.mark.parametrize("steps", [
+    None, [0.0, 5e-12, 10e-12], [1e-12, 5e-12, 10e-12, 15e-12], [0.0, 10e-12, 5e-12, 15e-12],
+    [0.0, 5e-12, float("nan"), 15e-12], [0.0, "a", 10e-12, 15e-12],
+])
+def test_garbled_dither_delays_fail(steps):
+    with pytest.raises((ValueError, TypeError)):
+        nb.dither_delays(steps)
+
+
+def test_cross_terms_add_up():
+    powers = {("dco",): 1.0, ("tdc",): 2.0, ("fine",): 3.0, ("dco", "tdc"): 4.0, ("dco", "fine"): 5.0,
+              ("tdc", "fine"): 10.0, ("dco", "tdc", "fine"): 20.0}
+    terms = nb.cross_terms(powers)
+    assert terms == pytest.approx({"dco": 1.0, "tdc": 2.0, "fine": 3.0, "dco+tdc": 1.0, "dco+fine": 1.0,
+                                   "tdc+fine": 5.0, "dco+tdc+fine": 7.0})
+    assert sum(terms.values()) == pytest.approx(20.0)
+    # The order in which the powers are given does not matter
+    assert nb.cross_terms(dict(reversed(list(powers.items())))) == pytest.approx(terms)
+    # Sources that add in power leave no cross term
+    alone = {("dco",): 1.0, ("tdc",): 2.0, ("fine",): 4.0}
+    added = {name: sum(alone[(source,)] for source in name) for name in powers}
+    assert nb.cross_terms(added) == pytest.approx({"dco": 1.0, "tdc": 2.0, "fine": 4.0, "dco+tdc": 0.0,
+                                                   "dco+fine": 0.0, "tdc+fine": 0.0, "dco+tdc+fine": 0.0})
+
+
+def test_garbled_powers_fail():
+    powers = {("dco",): 1.0, ("tdc",): 2.0, ("fine",): 3.0, ("dco", "tdc"): 4.0, ("dco", "fine"): 5.0,
+              ("tdc", "fine"): 10.0, ("dco", "tdc", "fine"): 20.0}
+    for name in powers:
+        with pytest.raises(ValueError):
+            nb.cross_terms({key: value for key, value in powers.items() if key != name})
+    for bad in (float("nan"), -1.0, float("inf")):
+        with pytest.raises(ValueError):
+            nb.cross_terms({**powers, ("tdc", "fine"): bad})
+
+
+def test_worst_fraction_in_both_orders():
+    assert nb.worst_fraction({0.25: 4.08, 0.5: 3.97, 0.875: 3.41}) == 0.25
+    assert nb.worst_fraction({0.875: 3.41, 0.5: 3.97, 0.25: 4.08}) == 0.25
+    assert nb.worst_fraction({0.5: 2.0}) == 0.5
+    with pytest.raises(ValueError):
+        nb.worst_fraction({})
+    with pytest.raises(ValueError):
+        nb.worst_fraction({0.5: float("nan"), 0.25: 1.0})
+
+
+def test_mismatch_keeps_code_zero_and_the_order():
+    rng = np.random.default_rng(1)
+    even = [j / 16 for j in range(16)]
+    assert nb.mismatch_thresholds(even, 0.0, rng) == pytest.approx(even)
+    moved = nb.mismatch_thresholds(even, 1e-3, np.random.default_rng(1))
+    offsets = np.random.default_rng(1).normal(0.0, 1e-3, 16)
+    assert moved == pytest.approx(list(np.array(even) + offsets - offsets[0]))
+    with pytest.raises(ValueError):
+        nb.mismatch_thresholds(even, 0.2, np.random.default_rng(1))
+
+
+def test_slope_of_a_sine_at_mid_supply():
+    period = 333e-12
+    time_s = np.linspace(0.0, 10 * period, 20001)
+    value = 0.35 + 0.35 * np.sin(2 * np.pi * time_s / period)
+    assert nb.crossing_slope(time_s, value, 0.35) == pytest.approx(0.35 * 2 * np.pi / period, rel=1e-4)
+    assert nb.crossing_slope(time_s, 2 * value, 0.7) == pytest.approx(0.7 * 2 * np.pi / period, rel=1e-4)
+    with pytest.raises(ValueError):
+        nb.crossing_slope(time_s, value, 1.0)
+    with pytest.raises(ValueError):
+        nb.crossing_slope(time_s[::-1], value, 0.35)
+    with pytest.raises(ValueError):
+        nb.crossing_slope(time_s, value[:-1], 0.35)
+
+
+def budget_result(**changes):
+    terms = {"dco": 1.0, "tdc": 2.0, "fine": 3.0, "dco+tdc": 1.0, "dco+fine": -1.0, "tdc+fine": 5.0,
+             "dco+tdc+fine": 0.5, "mismatch": 0.5}
+    result = {"jitter_ps": 12.0 ** 0.5, "terms_ps2": terms, "mismatch_spread_ps2": (-0.1, 0.9),
+              "mismatch_sigma_ps": 1.0, "lock_code": 61, "fine_fraction": 0.25,
+              "learned_dither_gain_ui": 0.023, "true_dither_gain_ui": 0.028}
+    result.update(changes)
+    return result
+
+
+def test_budget_lines_list_every_term():
+    lines = nb.budget_lines(budget_result())
+    text = "\n".join(lines)
+    for label in nb.LABELS.values():
+        assert label in text
+    assert "+5.000 ps^2   +41.7%" in text
+    assert "-1.000 ps^2    -8.3%" in text
+    assert "12.000 ps^2  100.0%  (3.464 ps)" in text
+
+
+def test_budget_that_does_not_add_up_fails():
+    with pytest.raises(ValueError):
+        nb.budget_lines(budget_result(jitter_ps=3.0))
+    terms = dict(budget_result()["terms_ps2"])
+    del terms["mismatch"]
+    with pytest.raises(ValueError):
+        nb.budget_lines(budget_result(terms_ps2=terms, jitter_ps=11.5 ** 0.5))
+
+
+def test_loop_budget_adds_up():
+    count = nb.WARMUP_CYCLES + nb.SEGMENT
+    c_thermal = 2 * (2 * math.pi * 1e6) ** 2 * 10 ** (-90.0 / 10)
+    loop = nb.loop_budget(c_thermal, 0.0, 2.5e6, cycles=count, fine_hz=even_bank(), mismatch_s=1e-12,
+                          fractions=(0.25, 0.5))
+    assert loop["fine_fraction"] in (0.25, 0.5)
+    assert set(loop["terms"]) == set(nb.LABELS)
+    assert sum(loop["terms"].values()) == pytest.approx(loop["jitter"]["total"] ** 2, rel=1e-12)
+    everything = loop["powers"]["dco+tdc+fine"]
+    assert loop["terms"]["mismatch"] == pytest.approx(loop["jitter"]["total"] ** 2 - everything, rel=1e-9)
+    for name in ("dco", "tdc", "fine"):
+        assert loop["terms"][name] == pytest.approx(loop["jitter"][name] ** 2, rel=1e-12)
+    assert not any(name.startswith("mismatch_") for name in loop["spectra"])
