@@ -445,9 +445,14 @@ at commit 324ac3c.
        dither, so it moves in steps of 8.33% and passes gain errors of 50% and a cycle of
        latency.
      - high
-     - None yet: the comparison in the DCO's own phase from the ckv edges, with each side's
-       fitted loop gain, is the next piece of work.
-     - Pending ``t6_model_agreement``.
+     - Both sides are compared in the DCO's own phase at the sampled fref_d edges (ckv edges of
+       the in-lock run, the ring phase of ``model/dco.sv``). Each side's 40-cycle response is
+       fitted with the z-domain loop, and the bench prints no figure when the fitted gains
+       differ by more than 10%. ``doc/model_agreement.rst`` records what the figure and the
+       gain check can see.
+     - ``model_agreement`` at every corner, with both fitted gains and delays in the loop
+       bench's log. ``tests/test_loop_bench.py`` (half and double gain withhold the figure, a
+       cycle of latency moves it by 8 to 10%), ``make agreement-doc``.
    * - T7
      - The logic bench ran its mode-change cases on typed parameters, which at tt and ff moved
        the fine code 3 LSB after a return from holdover against a bound of 2, and the activity
@@ -461,14 +466,20 @@ at commit 324ac3c.
    * - T8
      - ``step_settle_ns`` is timed on the DCO while the spine carries the reference.
      - medium
-     - None yet, the next piece of work.
-     - Pending ``t8_settle_on_spine``.
+     - Settling is timed on the clock that the spine carries: the reference while the switch
+       selects it and for three reference cycles of handover after it, the DCO otherwise.
+     - ``fcw_step`` at every corner (``measure.settle.spine_frequency`` and its tests).
    * - T9
      - The noise budget's named sources add to 1.84 ps against its 2.82 ps total at tt, and it
        runs without the fitted thresholds, dither steps and fine weights.
      - medium
-     - None yet, the next piece of work.
-     - Pending ``t9_noise_budget``.
+     - The budget takes each corner's fitted TDC thresholds, dither delays and fine bank at the
+       code the model loop locks at, and a seeded TDC and retimer mismatch term. Each set of
+       sources runs on its own, so every term and cross term is listed and the lines add in
+       power to the total. The missing share was the cross term of the TDC and fine-code
+       quantisers (66% of the power at tt).
+     - ``jitter`` at every corner with the budget in the model bench's log, the phase-noise
+       plot by source, ``tests/test_noise_budget.py``.
    * - T10
      - At ss, 125 C and 4 GHz the parity sample read at c = 15 is still moving (W2 below).
      - high

@@ -435,3 +435,24 @@ Noise operating point failed on the fault
 Ring drift read as sensitivity
    The switched banks let the ring's period drift slowly, which gave an impulse sensitivity of one
    sign and -73.6 dBc/Hz. The kicked run is now compared with the same run without kicks.
+
+Named sources left a third of the jitter unexplained
+   At tt the DCO, TDC and fine-code terms added to 1.84 ps against a total of 2.82 ps (model,
+   estimate). The two quantisers do not add in power: the fine code's leftover frequency error
+   walks the phase inside one TDC step, and the loop sees it only when the phase crosses a
+   threshold, so a wander of up to a step stays in band. Each set of sources now runs on its own
+   and the cross terms are listed, which at tt gives 1.21 and 1.00 ps for the quantisers alone
+   and 2.97 ps together (model bench at tt, ``signoff sim ... model``).
+
+Settling timed on the DCO
+   The word step was timed on the DCO's frequency, while the spine stays on the reference for
+   about 150 cycles of a relock in another band. On the spine's clock the 4.0 to 8.0 step takes
+   342.5 ns at tt against 265.4 ns on the DCO (model).
+
+Model comparison rounded to TDC codes
+   The model comparison read the logic's phiE on both sides, which share the PRBS and the
+   dither, so it could only take the values 0, 8.33, 16.7 and 25% and read 8.33% at every
+   corner. It now compares the DCO's own phase and fits each side's loop gain (tt 2.94%, ss
+   4.99%, ff 6.58%, with the model's gain 3.7 to 8.1% below the transistors', model against
+   schematic on the in-lock runs of the clean-clone run at commit 853ced1 and a loop bench run
+   at ss).
