@@ -307,16 +307,17 @@ def dither_delays(steps_s):
 
 
 def lock_code(fine_hz, f_out):
-    """Return the fine code at or above f_out whose next code lies below it."""
+    """Return the first fine code at or above f_out whose next code lies below it.
+
+    A bank whose frequency steps back up at a bit's carry can hold f_out at more than one code,
+    and the loop, started from the low codes as the gain estimate leaves it, meets the first."""
     table = np.asarray(fine_hz, float)
     if table.shape != (FINE_TOP + 1,) or not np.all(np.isfinite(table)) or np.any(table <= 0):
         raise ValueError(f"the fine bank needs {FINE_TOP + 1} positive frequencies")
-    if np.any(np.diff(table) >= 0):
-        raise ValueError("the fine bank's frequencies must fall with the code")
-    below = np.flatnonzero(table < f_out)
-    if below.size == 0 or below[0] == 0:
-        raise ValueError(f"{f_out / 1e9:.4f} GHz lies outside the fine bank's range")
-    return int(below[0]) - 1
+    crossings = np.flatnonzero((table[:-1] >= f_out) & (table[1:] < f_out))
+    if crossings.size == 0:
+        raise ValueError(f"no fine code steps down across {f_out / 1e9:.4f} GHz")
+    return int(crossings[0])
 
 
 def run_loop(cycles, kdco_hz, dco_noise_ui, f_out=F_OUT, fcw=None, tdc=True, fine=True,

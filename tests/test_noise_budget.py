@@ -365,6 +365,16 @@ def test_lock_code_of_a_bank():
         nb.lock_code(broken, 3e9)
 
 
+def test_lock_code_of_a_bank_that_steps_back():
+    # Bit 6 at 7/8 of its weight raises codes 64 and up by 8 LSB, so 3 GHz is crossed twice
+    light = [value + (8 * 2.5e6 if code >= 64 else 0.0) for code, value in enumerate(even_bank(fraction=-4.5))]
+    assert nb.lock_code(light, 3e9) == 59
+    # The same bank read from the top meets the step back itself
+    assert nb.lock_code(light[::-1], 3e9) == 63
+    heavy = [value - (8 * 2.5e6 if code >= 64 else 0.0) for code, value in enumerate(even_bank(fraction=4.5))]
+    assert nb.lock_code(heavy, 3e9) == 63
+
+
 def test_uneven_bank_changes_the_fine_quantiser():
     count = 2**17
     silent = np.zeros(count)
