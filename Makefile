@@ -4,6 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/heist_tile.toml
 PYTHON ?= python3
 TYPICAL := tt_0p70_25c
+SLOW := ss_0p665_125c
 CORNERS := tt_0p70_25c ss_0p665_125c ff_0p735_m40c
 
 .PHONY: all deps loop check test test-measure rtl sweep signoff pending cputime logic-params agreement-doc plots clean
@@ -22,12 +23,15 @@ loop: deps
 include rtl/rtl.mk
 
 # Build from source and run every test, then the whole sign-off
-# The fref_d sweep runs beside the sign-off on the samples that decide it, and its verdict is
-# read at the end. The whole sweeps at every corner run in make sweep.
+# The fref_d sweep runs beside the sign-off on the samples that decide it, at tt and at the slow
+# corner's 4 GHz, where the parity split is tightest, and its verdict is read at the end. The
+# whole sweeps at every corner run in make sweep.
 check: test
 	@mkdir -p build && rm -f build/sweep.status build/signoff.status
-	@echo "== fref_d sweep at $(TYPICAL), decisive samples at 2, 3 and 4 GHz, beside the sign-off (build/sweep.log)"
-	@( $(PYTHON) benches/sweep.py --corner $(TYPICAL) --decisive --jobs 3 > build/sweep.log 2>&1; echo $$? > build/sweep.status ) &
+	@echo "== fref_d sweep beside the sign-off, decisive samples at $(TYPICAL) at 2, 3 and 4 GHz and at $(SLOW) at 4 GHz (build/sweep.log)"
+	@( $(PYTHON) benches/sweep.py --corner $(TYPICAL) --decisive --jobs 3 > build/sweep.log 2>&1; typical=$$?; \
+	   $(PYTHON) benches/sweep.py --corner $(SLOW) --decisive --targets 4 --jobs 3 >> build/sweep.log 2>&1; slow=$$?; \
+	   test $$typical = 0 && test $$slow = 0; echo $$? > build/sweep.status ) &
 	@echo "== signoff run, whole"
 	@started=$$(date +%s); $(SIGNOFF) run $(CONFIG); echo $$? > build/signoff.status; \
 	  echo "== signoff run: $$(( $$(date +%s) - started )) s of wall time; CPU of this shell and of its children (user, system):"; times

@@ -226,10 +226,10 @@ def bank_nodes(netlist_text):
     return found
 
 
-def start_ic(nodes, band, fine):
+def start_ic(nodes, band, fine, instance="xtile.xdco"):
     """Return the .ic line that starts every off switch node of code (band, fine) at its phase."""
     codes = {"coarse": band, "fine": fine}
-    parts = [f"v(xtile.xdco.{node})={{vdd}}" if phase in RING_START_HIGH else f"v(xtile.xdco.{node})=0"
+    parts = [f"v({instance}.{node})={{vdd}}" if phase in RING_START_HIGH else f"v({instance}.{node})=0"
              for bank, bit, phase, node in nodes if not codes[bank] >> bit & 1]
     return ".ic " + " ".join(parts) if parts else "* every bank bit is on"
 

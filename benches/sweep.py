@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import dcochar  # noqa: E402
 import kitcells  # noqa: E402
+from loop import bank_nodes, start_ic  # noqa: E402
 
 CORNERS = {
     "tt_0p70_25c": ("TT", 0.70, 25, 1.0),
@@ -206,6 +207,7 @@ def write_deck(folder, run, first_s, period_s, cycles, stop_s, measure_from_s, p
     bits_in = " ".join(f"d_{name}" for name in LOGIC_IN)
     bits_out = " ".join(f"d_{name}" for name in LOGIC_OUT)
     start = " ".join(f"v(p{k})={vdd if k < 4 else 0.0}" for k in range(8))
+    banks = start_ic(bank_nodes((ROOT / "spice" / "dco.sp").read_text()), *run["code"], instance="xdco")
     lines = [f"* fref_d sweep run in {folder.name}",
              f".include {header}",
              f".include {cells}"]
@@ -231,6 +233,9 @@ def write_deck(folder, run, first_s, period_s, cycles, stop_s, measure_from_s, p
               "* The run starts from these values with every other node at 0 V, because the",
               "* operating point of the latches and the ring does not converge.",
               f".ic {start}",
+              "",
+              "* off bank switch nodes at their phase's start level, as in a DCO that has run",
+              banks,
               "",
               ".option method=trap klu",
               ".control",
@@ -691,7 +696,7 @@ def write_samples(path, segments):
 def prepare_frequency(label, folder, run, band, fine, hertz):
     """Build the logic for one code and return its run settings with T and N from a pre-run."""
     folder.mkdir(parents=True, exist_ok=True)
-    run = dict(run, vvp=build_logic(folder, band, fine))
+    run = dict(run, vvp=build_logic(folder, band, fine), code=(band, fine))
     periods_per_cycle = PERIODS_PER_CYCLE
     period, seconds = prerun(folder / "prerun", run, 1 / hertz, periods_per_cycle)
     progress(f"{label}: pre-run gives T = {period * 1e12:.3f} ps ({1 / period / 1e9:.4f} GHz), "

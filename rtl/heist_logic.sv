@@ -169,6 +169,7 @@ module heist_logic #(
         .sample_valid       (sample_valid),
         .align              (align),
         .learn              (tracking && dither_enable && !freeze && learn_enable && !restart),
+        .band               (preset_band),
         .code               (code),
         .q_lsb              (lsb_sample),
         .q_lsb_fall         (lsb_fall_sample),

@@ -5,6 +5,8 @@ module phase_detector #(
     parameter int DITHER_GAIN_WIDTH  = 18,
     parameter int LSB_LOW            = 7,
     parameter int LSB_HIGH           = 14,
+    parameter int LSB_LATE_BANDS     = 6,
+    parameter int LSB_LATEST_BANDS   = 1,
     parameter int EARLY_RETIME_CODES = 8,
     parameter int LEARN_SHIFT        = 8,
     localparam int PHASE_WIDTH       = FRACTION + 4
@@ -15,6 +17,7 @@ module phase_detector #(
     input  logic                          sample_valid,
     input  logic                          align,
     input  logic                          learn,
+    input  logic [4:0]                    band,
     input  logic [3:0]                    code,
     input  logic                          q_lsb,
     input  logic                          q_lsb_fall,
@@ -37,6 +40,8 @@ module phase_detector #(
     logic [PHASE_WIDTH-1:0] reference;
     logic [PHASE_WIDTH-1:0] reference_next;
     logic [PHASE_WIDTH-1:0] dither_phase;
+    logic [4:0]             lsb_last;
+    logic                   next_period;
     logic [3:0]             count_early;
     logic                   early_parity;
     logic signed [3:0]      dither_weight;
@@ -44,11 +49,18 @@ module phase_detector #(
     logic signed [CORRECTION_WIDTH-1:0] gain_next;
 
     // Choose the parity sample far from its own transition
+    // Both copies lag the ring by more codes in the low bands, so q_lsb is read up to code 15
+    // below LSB_LATE_BANDS and on into code 0 below LSB_LATEST_BANDS. LSB_LOW stays the same in
+    // every band, because the block models toggle lsb_fall at exactly mid-period.
     always_comb begin
-        if (code >= 4'(LSB_LOW) && code <= 4'(LSB_HIGH)) parity = q_lsb;
-        else if (code > 4'(LSB_HIGH))                     parity = q_lsb_fall;
-        else                                              parity = !q_lsb_fall;
+        if (band < 5'(LSB_LATEST_BANDS))    lsb_last = 5'(LSB_HIGH + 2);
+        else if (band < 5'(LSB_LATE_BANDS)) lsb_last = 5'(LSB_HIGH + 1);
+        else                                lsb_last = 5'(LSB_HIGH);
     end
+
+    // Invert below LSB_LOW, where the copies have not toggled yet for the count being recovered
+    assign next_period = code < 4'(LSB_LOW);
+    assign parity = ({next_period, code} <= lsb_last ? q_lsb : q_lsb_fall) ^ next_period;
 
     // Recover the count at the edge that starts the fraction
     // An early retimer gives rv = count near code 0 and a late one rv = count + 2 near code 15,

@@ -4,7 +4,8 @@ module tb_phase_detector;
 
     localparam int FRACTION = 20;
     localparam real UI = 2.0 ** FRACTION;
-    real clock_to_lsb = 0.1;
+    real lsb_lag = 0.1;
+    real fall_lag = 0.6;
 
     logic               clk = 0;
     logic               rst_n = 0;
@@ -12,6 +13,7 @@ module tb_phase_detector;
     logic               sample_valid = 0;
     logic               align = 0;
     logic               learn = 0;
+    logic [4:0]         band = 5'd10;
     logic [3:0]         code = 0;
     logic               q_lsb = 0;
     logic               q_lsb_fall = 0;
@@ -43,20 +45,41 @@ module tb_phase_detector;
     endtask
 
     // Drive the TDC and counter for a fref_d edge at count + (code + 1/2)/16
+    // Each copy of the LSB toggles lsb_lag or fall_lag UI after the ring edge that starts code 0.
     task automatic present(int count_at_edge, int c, int rv_offset, int d);
         real position;
         position = count_at_edge + (c + 0.5) / 16.0;
         code = 4'(c);
-        q_lsb = 1'($rtoi($floor(position - clock_to_lsb)) & 1);
-        q_lsb_fall = 1'($rtoi($floor(position - 0.5 - clock_to_lsb)) & 1);
+        q_lsb = 1'($rtoi($floor(position - lsb_lag)) & 1);
+        q_lsb_fall = 1'($rtoi($floor(position - fall_lag)) & 1);
         rv = 4'(count_at_edge + rv_offset);
         dither_code = 2'(d);
         #1;
     endtask
 
+    // Band classes and the transition codes of lsb and lsb_fall in each
+    // Band 0 is ss at 4 GHz, bands 1 to 5 are tt at 4 GHz and ss at 3 GHz, and the others run
+    // from tt at 2 GHz to ff at 4 GHz. The models put lsb 0.6 to 3.4 codes late and lsb_fall at 8.
+    localparam string classes [3] = '{"band_0", "bands_1_to_5", "bands_6_to_31"};
+    localparam string window_names [4] = '{"q_lsb", "inverted_q_lsb", "q_lsb_fall", "inverted_q_lsb_fall"};
+    real edges [3][6][2] = '{
+        '{'{5.83, 13.5}, '{5.83, 15.64}, '{6.83, 13.5}, '{6.83, 15.64}, '{1.0, 8.0}, '{3.4, 8.0}},
+        '{'{4.0, 12.0}, '{4.0, 14.1}, '{5.5, 12.0}, '{5.5, 14.1}, '{0.8, 8.0}, '{3.4, 8.0}},
+        '{'{1.3, 9.3}, '{1.3, 12.1}, '{3.9, 9.3}, '{3.9, 12.1}, '{0.6, 8.0}, '{2.9, 8.0}}
+    };
+
+    // Window of each code: q_lsb, inverted q_lsb, q_lsb_fall or inverted q_lsb_fall
+    function automatic int window_of(int band_class, int c);
+        int last;
+        last = band_class == 0 ? 16 : band_class == 1 ? 15 : 14;
+        if (c >= 7) return (c <= last) ? 0 : 2;
+        return (c + 16 <= last) ? 1 : 3;
+    endfunction
+
     initial begin
-        bit window_ok [3];
-        static real lag [3] = '{0.05, 0.15, 0.3};
+        bit window_ok [3][4];
+        bit window_seen [3][4];
+        bit table_ok;
         int expected;
 
         // Reset and preload
@@ -71,7 +94,6 @@ module tb_phase_detector;
         $display("phase_detector: alignment known answer");
         sample_valid = 1;
         align = 1;
-        foreach (window_ok[i]) window_ok[i] = 1;
         for (int rv_offset = 1; rv_offset <= 2; rv_offset++) begin
             present(3, 12, rv_offset, 0);
             check($sformatf("D10_count_rv_plus_%0d", rv_offset), count == 4'd3);
@@ -88,30 +110,74 @@ module tb_phase_detector;
         tick();
 
         // Sweep codes, counts and retimer outcomes over the parity windows
+        // Each band class is driven with the copies' transitions measured in the fref_d sweep
+        // decks, widened by half a code either way, and with those of the block models, whose
+        // lsb_fall toggles at mid-period. Every band, code, count and retimer outcome is run.
         $display("phase_detector: parity windows");
-        // The counter's LSB and its falling copy lag the ring by 0.05 to 0.3 UI over corners and rates
-        foreach (lag[j]) begin
-          clock_to_lsb = lag[j];
-          for (int c = 0; c < 16; c++) begin
-            for (int n = 0; n < 16; n += 3) begin
-                for (int k = 0; k < 2; k++) begin
-                    int rv_offset;
+        foreach (classes[k]) begin
+            window_ok[k] = '{1, 1, 1, 1};
+            window_seen[k] = '{0, 0, 0, 0};
+        end
+        for (int b = 0; b < 32; b++) begin
+            int k;
+            band = 5'(b);
+            k = b < 1 ? 0 : b < 6 ? 1 : 2;
+            for (int e = 0; e < 6; e++) begin
+                lsb_lag = edges[k][e][0] / 16.0;
+                fall_lag = edges[k][e][1] / 16.0;
+                for (int c = 0; c < 16; c++) begin
                     int window;
-                    rv_offset = (c < 8) ? k : k + 1;
-                    present(n, c, rv_offset, 0);
-                    window = (c >= 7 && c <= 14) ? 0 : (c > 14) ? 1 : 2;
-                    if (count != 4'(n) || theta != 24'((n * 16 + c) << 16)) begin
-                        $display("  code %0d count %0d rv %0d gave count %0d", c, n, rv, count);
-                        window_ok[window] = 0;
+                    window = window_of(k, c);
+                    window_seen[k][window] = 1;
+                    for (int n = 0; n < 16; n += 3) begin
+                        for (int outcome = 0; outcome < 2; outcome++) begin
+                            present(n, c, (c < 8) ? outcome : outcome + 1, 0);
+                            if (count != 4'(n) || theta != 24'((n * 16 + c) << 16)) begin
+                                if (window_ok[k][window])
+                                    $display("  band %0d code %0d count %0d rv %0d edges %.2f %.2f gave count %0d",
+                                             b, c, n, rv, edges[k][e][0], edges[k][e][1], count);
+                                window_ok[k][window] = 0;
+                            end
+                        end
                     end
                 end
             end
-          end
         end
-        clock_to_lsb = 0.1;
-        check("window_lsb_codes_7_to_14", window_ok[0]);
-        check("window_lsb_fall_code_15", window_ok[1]);
-        check("window_inverted_lsb_fall_codes_0_to_6", window_ok[2]);
+        band = 5'd10;
+        lsb_lag = 0.1;
+        fall_lag = 0.6;
+        foreach (classes[k])
+            foreach (window_names[w])
+                if (window_seen[k][w])
+                    check($sformatf("window_%s_%s", classes[k], window_names[w]), window_ok[k][w]);
+
+        // Compare every input against the split table
+        $display("phase_detector: split table");
+        table_ok = 1;
+        for (int b = 0; b < 32; b++) begin
+            for (int c = 0; c < 16; c++) begin
+                for (int inputs = 0; inputs < 4; inputs++) begin
+                    band = 5'(b);
+                    q_lsb = inputs[0];
+                    q_lsb_fall = inputs[1];
+                    code = 4'(c);
+                    #1;
+                    case (window_of(b < 1 ? 0 : b < 6 ? 1 : 2, c))
+                        0: expected = q_lsb;
+                        1: expected = !q_lsb;
+                        2: expected = q_lsb_fall;
+                        default: expected = !q_lsb_fall;
+                    endcase
+                    if (parity != 1'(expected)) begin
+                        if (table_ok) $display("  band %0d code %0d q_lsb %0d q_lsb_fall %0d gave parity %0d",
+                                               b, c, q_lsb, q_lsb_fall, parity);
+                        table_ok = 0;
+                    end
+                end
+            end
+        end
+        band = 5'd10;
+        check("split_table_every_band_code_and_sample", table_ok);
 
         // Subtract the dither
         $display("phase_detector: dither subtraction");
