@@ -28,10 +28,10 @@ First review of the plan
        thetaV = RVn + c/16.
      - ``make sweep`` (``benches/sweep.py``): fref_d walks two ckv periods in 1 ps steps at 2, 3
        and 4 GHz through the transistor counter, retimer and TDC, and any step of thetaV other
-       than one LSB fails. CI runs the samples that decide it at 2, 3 and 4 GHz at tt
-       (``--decisive``). The whole sweeps at ss and ff are ``make sweep``: ss fails at 4 GHz
-       with 16 bad steps at c = 15 (W2, pending ``d1_every_corner``), and ff passes every
-       case.
+       than one LSB fails. CI runs the samples that decide it at 2, 3 and 4 GHz at tt and at
+       4 GHz at ss (``--decisive``). The whole sweeps at ss and ff are ``make sweep``: with the
+       split that follows the band (W2) ss passes every case at 4 GHz, and ff passes every
+       case (``doc/sweep.rst``).
    * - D2
      - At FCW 6.0 the T/16 quantiser is not white and the loop limit-cycles (about 22 ps peak to
        peak without noise, 5 to 6.5 ps rms against the 5 ps row).
@@ -483,8 +483,8 @@ at commit 324ac3c.
    * - T10
      - At ss, 125 C and 4 GHz the parity sample read at c = 15 is still moving (W2 below).
      - high
-     - As W2, not fixed yet.
-     - Pending ``d1_every_corner``.
+     - As W2: the split of the codes between the two LSB copies follows the coarse band.
+     - As W2.
    * - T11
      - CI takes 85 minutes on a clean clone before the switch, spine and flow benches.
      - high
@@ -524,21 +524,29 @@ Found while building the tile
      - None in the circuit yet: the loop tracks a drift of this size (about one fine LSB at ss),
        and a DC path (a bias resistor or device on each node) costs range through the added
        load. The loop bench starts every off node at its phase, as in a DCO that has run, and
-       picks the preset from the tile's own runs at three codes.
-     - ``model_agreement`` (8.33% at tt, ss and ff, was 25.00% at ss) and ``lock_cycles`` (0 at
-       every corner) in the loop bench, clean-clone run of ``.ci/run`` at commit 940c748. The
-       frequency's history after a band change is not a row of the model.
+       picks the preset from the tile's own runs at three codes, and the sweep decks start
+       them the same way.
+     - ``model_agreement`` and ``lock_cycles`` (0 at every corner) in the loop bench. The fref_d
+       sweep decks start the nodes the same way: started cold, the first judged samples of two
+       segments at ss and 4 GHz read one code late. The frequency's history after a band
+       change is not a row of the model.
    * - W2
      - At ss and 125 C and 4 GHz the parity sample that the phase detector reads at c = 15
        (``q_lsb_fall``) is still moving when it is sampled, over about 7 ps of fref_d, so thetaV
        steps by -1 and +1 UI in turn there (16 bad steps in the whole ss sweep, schematic). A
        locked loop at ss and 4 GHz would see a false 1 UI in phiE at each pass.
      - high
-     - None yet. The split of the codes between ``q_lsb`` and ``q_lsb_fall`` (7..14) was set at
-       tt and has about three codes of room at 4 GHz, less than the shift to ss; the LSB copies'
-       timing against the ring, or a split that follows the corner, must change.
-     - ``make sweep`` at ss (``benches/sweep.py --corner ss_0p665_125c``): 15 of 16 cases
-       passed, 4 GHz thetaV steps failed (``doc/sweep.rst``). Pending ``d1_every_corner``.
+     - Each copy lags the ring by a delay that scales with the ring's stage delay, so its lag in
+       codes follows the coarse band (measured at nine corner and frequency points,
+       ``doc/sweep.rst``). The phase detector reads ``q_lsb`` up to c = 15 below band 6 and
+       into c = 0 at band 0. At ss and 4 GHz the sample read at c = 15 is now 35 ps from its
+       edge. Code 7 still reads ``q_lsb`` 7.8 ps after its edge there, because the block models
+       place ``lsb_fall`` at exactly mid-period; modelling the lag of the copies would let
+       code 7 move too.
+     - ``tb_phase_detector`` (every band, code, count and retimer outcome), the whole ss sweep
+       at 4 GHz (608 samples, no bad step) and the decisive ss samples at 4 GHz in CI, which
+       fail with 34 bad steps on the old split. The sweep decks now start the bank nodes warm,
+       as W1 below.
    * - W3
      - The gain estimate measures the secant from fine 16 to 112 at its mean frequency, while the
        loop locks where the word lies in the band. At tt and FCW 8 the loop locked at band 3,

@@ -337,10 +337,17 @@ Parity sample in its own transition at ss and 4 GHz
    ``q_lsb_fall``, chosen at tt to lie far from its own transition (the windows moved from 4..11
    to 7..14 after a failure at c = 12 there). At ss and 125 C the counter's LSB copies move
    later against the ring, and at 4 GHz a period is short enough that the falling copy is still
-   moving at c = 15. Not mended yet: a fixed split of the codes between the two copies has about
-   three codes of room at 4 GHz, less than the shift between tt and ss (design review, W2). In a
-   locked loop at ss and 4 GHz each pass of fref_d through that window would put a false 1 UI
-   into phiE.
+   moving at c = 15. A fixed split of the codes between the two copies has about three codes of
+   room at 4 GHz, less than the shift between tt and ss (design review, W2). In a locked loop at
+   ss and 4 GHz each pass of fref_d through that window would put a false 1 UI into phiE. The
+   copies' lag in codes follows the coarse band, so the split now follows it: below band 6
+   ``q_lsb`` is read at c = 15, and at band 0 also at c = 0 (``doc/sweep.rst``).
+
+Cold bank nodes in the sweep decks
+   With the new split the whole ss sweep at 4 GHz still failed 2 steps of -1/16 UI, each at the
+   first judged sample of a segment, which read one code late. The sweep decks started the off
+   bank switch nodes at 0 V, so the ring's period drifted over the warm-up. They now start warm
+   as the loop decks do, and the same sweep passes every case.
 
 Preset search bounced between two bands at ff
    With the new DCO, 3.0 GHz falls at fine 110 of band 16 and fine 17 of band 17, so the preset
@@ -456,3 +463,10 @@ Model comparison rounded to TDC codes
    4.99%, ff 6.58%, with the model's gain 3.7 to 8.1% below the transistors', model against
    schematic on the in-lock runs of the clean-clone run at commit 853ced1 and a loop bench run
    at ss).
+
+Budget refused a fine bank that steps back
+   The fault that makes the fine bank's bit 6 light (``tests/faults/dco_fine_msb_light.patch``)
+   stopped the model bench in the noise budget, which required the fitted fine bank to fall at
+   every code, so the fault gave no bandwidth figure and was counted as not caught. The budget
+   now locks at the first code that steps down across 3.0 GHz, as the loop does coming from the
+   low codes.
