@@ -358,7 +358,9 @@ def run_segment(folder, run, period_s, periods_per_cycle, offset_s, samples, wal
     cycles = WARMUP_CYCLES + samples + 2
     stop_s = first_s + (cycles - 1) * cycle_s + PERIODS_PER_CYCLE * period_s
     measure_from = first_s + WARMUP_CYCLES * cycle_s
-    periods = int((stop_s - measure_from) / period_s) - 2
+    # Count edges for a ring up to 1% slower than period_s, because a warm-started ring can
+    # still drift by some 0.1% over a long run
+    periods = int(0.99 * (stop_s - measure_from) / period_s) - 2
     deck = write_deck(folder, run, first_s, cycle_s, cycles, stop_s, measure_from, periods)
     measured, seconds = run_deck(folder, deck)
 

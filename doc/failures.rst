@@ -347,7 +347,10 @@ Cold bank nodes in the sweep decks
    With the new split the whole ss sweep at 4 GHz still failed 2 steps of -1/16 UI, each at the
    first judged sample of a segment, which read one code late. The sweep decks started the off
    bank switch nodes at 0 V, so the ring's period drifted over the warm-up. They now start warm
-   as the loop decks do, and the same sweep passes every case.
+   as the loop decks do, and the same sweep passes every case. Warm, the ring at ss and 3 GHz
+   drifted the other way, by about 0.07% over the 390 ns long pre-run, and the pre-run's count
+   of ckv edges, planned from the short pre-run's period, ran past the end of the run. Each run
+   now counts edges for a ring up to 1% slower.
 
 Preset search bounced between two bands at ff
    With the new DCO, 3.0 GHz falls at fine 110 of band 16 and fine 17 of band 17, so the preset

@@ -52,11 +52,11 @@ block models in Verilator), as each row says. Random jitter is an estimate.
 | lock_cycles | 0 | met: 0 at every corner | schematic, the ten cycles after the in-lock run's step, the same run |
 | ref_spur | at most -35 dBc | met: -71.87 (tt), -68.47 (ss), -70.57 dBc (ff), the worst of both edges of the 16 leaves | schematic, in-lock run, the same run |
 | loop_power | at most 30 mW at tt | met: 0.630 mW (DCO 0.551, TDC 0.034, switch 0.025, counter 0.015, retimer 0.004, in the run at commit 940c748) | schematic, in-lock run, the same run |
-| model_agreement | at most 20% | met: 8.33% at tt, ss and ff | model against schematic, 40 cycles after a 0.75 UI step, the same run |
+| model_agreement | at most 20% | met: 2.94 (tt), 4.99 (ss), 6.58% (ff) in the DCO's own phase; the fitted loop gains of model and transistors agree within 3.7, 7.5 and 8.1% (the bench prints no figure beyond 10%) | model against schematic, 40 cycles after a 0.75 UI step, the same run |
 | bandwidth | 8 to 12 MHz | met: 8.51 (tt), 8.50 (ss), 8.60 MHz (ff), the case nearest a limit (an in-band move with a 10% estimate error) | model, `benches/model.py` at each corner in the same run |
 | peaking | at most 1.5 dB | met: 0.83 (tt), 0.84 (ss), 0.82 dB (ff) | model, the same runs |
-| fcw_step | at most 1000 ns (500 ns stretch) | met, stretch met: 265.4 (tt), 311.7 (ss), 266.2 ns (ff), the slower direction | model, the same runs |
-| jitter | at most 5.0 ps (4.0 ps stretch) | met: 2.81 (tt), 4.15 (ss), 1.90 ps (ff); the stretch is missed at ss | estimate, `model/noise_budget.py` in the same runs |
+| fcw_step | at most 1000 ns (500 ns stretch) | met, stretch met: 342.5 (tt), 394.0 (ss), 342.3 ns (ff), the slower direction, timed on the clock that the spine carries (the reference while the switch selects it) | model, the same runs |
+| jitter | at most 5.0 ps (4.0 ps stretch) | met: 3.10 (tt), 4.08 (ss), 1.40 ps (ff), on each corner's fitted TDC thresholds, dither delays and fine bank, with TDC and retimer mismatch; the stretch is missed at ss | estimate, `model/noise_budget.py` in the same runs |
 | logic_bench | 0 failures | met: 0 failed of 10,341 checks in 341 runs on the tt, ss and ff fitted sets and the narrowed set | model, `benches/logic.py` in the same run |
 | logic_cal_fail, logic_holdover, logic_reset | 1, 1, 0 | met: 1, 1, 0 | model (Verilator) and Icarus, `benches/logic.py`, the same run |
 | switch_pulse, spine_duty | at least 45%, at most 3% | pending: the switch and spine benches are not built yet | |
@@ -76,15 +76,39 @@ DCO-selected leaves: the leaf0 edges move by less than 0.001 ps between the refe
 every corner and temperature, and its duty distortion at 4 GHz is -0.17 to +0.24%.
 
 The fref_d sweep (schematic) walks fref_d over two ckv periods through the transistor TDC,
-counter and retimer with the real logic decoding. Its decisive samples at 2, 3 and 4 GHz at tt
-pass in CI (22 of 22 in the clean-clone run at commit 60693c9). The whole sweep at ss passes at
-2 and 3 GHz and fails at 4 GHz: 16 bad steps of 1 UI at c = 15, where the parity sample that the
-phase detector reads is still moving (`doc/sweep.rst`, design review W2, open). The whole sweep at
-ff passes every case at 2, 3 and 4 GHz.
+counter and retimer with the real logic decoding. The phase detector reads the counter's LSB from
+whichever of its two copies is farther from its own transition, and that split follows the coarse
+band, because the copies' lag in codes grows as the ring is loaded less for its frequency. The
+decisive samples at 2, 3 and 4 GHz at tt and at 4 GHz at ss run in CI. The whole sweep at ss passes
+every case at 4 GHz (608 samples, no bad step, `benches/sweep.py --corner ss_0p665_125c
+--targets 4`), where the old split made 16 bad steps of 1 UI, and the whole sweep at ff passes
+every case at 2, 3 and 4 GHz (`doc/sweep.rst`).
 
 With the tracking alpha at 25/256 the model bench gave 12.23 MHz at tt and 12.12 MHz at ff,
-because the code reaches the DCO 1.2 to 1.45 cycles after its sample. Alpha is now 23/256. Without the
-dither the noise budget gives 6.56 (tt), 8.02 (ss) and 5.95 ps (ff) in the same runs (estimate).
+because the code reaches the DCO 1.2 to 1.45 cycles after its sample. Alpha is now 23/256.
+
+The noise budget (estimate, model) runs the quantised loop on each corner's fitted TDC thresholds,
+dither delays and fine bank around the code at which the loop locks, with the DCO's noise from
+its impulse sensitivity and device noise on transistors. Each set of sources runs on its own, so
+the terms below add in power to the total, and a cross term stands on its own line. The largest
+share is the cross term of the TDC and the fine code: the fine code's leftover frequency error
+walks the phase inside one TDC step, and the loop sees it only when the phase crosses a
+threshold. The mismatch term is the mean over 16 seeded draws of the TDC thresholds and the
+retimer's edge (about 1 ps each, from 15 mV over the ring phase's slope); the worst draw adds
+0.66 ps² at ss, which would give 4.16 ps. Without the dither the budget gives 5.45 (tt), 6.84
+(ss) and 4.41 ps (ff).
+
+| term (ps², share) | tt | ss | ff |
+|---|---|---|---|
+| DCO noise in the loop | 1.291 (13.4%) | 3.203 (19.2%) | 0.888 (45.2%) |
+| TDC quantisation, dithered | 1.474 (15.3%) | 1.130 (6.8%) | 0.814 (41.5%) |
+| fine-code quantisation | 1.008 (10.5%) | 3.185 (19.1%) | 0.149 (7.6%) |
+| cross term, DCO and TDC | 0.420 (4.4%) | 2.525 (15.1%) | -0.342 (-17.4%) |
+| cross term, DCO and fine code | -0.796 (-8.3%) | -3.000 (-18.0%) | 0.457 (23.3%) |
+| cross term, TDC and fine code | 6.347 (66.1%) | 10.270 (61.6%) | 0.678 (34.5%) |
+| cross term, all three | -0.021 (-0.2%) | -0.704 (-4.2%) | -0.681 (-34.7%) |
+| TDC and retimer mismatch (mean of 16 seeds) | -0.114 (-1.2%) | 0.059 (0.4%) | 0.001 (0.0%) |
+| total | 9.610 = (3.100 ps)² | 16.669 = (4.083 ps)² | 1.964 = (1.401 ps)² |
 
 ![Lock from preset at tt](doc/plots/lock_transient.png)
 
@@ -95,6 +119,10 @@ the clean-clone run gave the same 71.61 ns.
 ![DCO tuning at tt](doc/plots/dco_tuning.png)
 
 ![Phase noise by source at tt](doc/plots/phase_noise.png)
+
+The phase-noise plot (estimate, model) draws each source of the tt budget above from the model
+bench's record, `python3 doc/plots/phase_noise.py --from .../noise/noise_budget.json`; `make
+plots` runs the same budget on the committed tt fit.
 
 ### Simulation time of the transistor loop
 
@@ -141,11 +169,12 @@ the plots) with pip where they are missing.
 | command | what it does |
 |---|---|
 | `make` | runs the loop bench at the typical corner: DCO runs for the preset, the lock run, the in-lock run and the model comparison |
-| `make check` | builds the logic from source, runs the measurement tests and the logic's known-answer tests, then `signoff run signoff/heist_tile.toml` whole with the decisive fref_d sweep beside it, and prints `signoff/pending` |
+| `make check` | builds the logic from source, runs the measurement tests and the logic's known-answer tests, then `signoff run signoff/heist_tile.toml` whole with the decisive fref_d samples beside it (tt at 2, 3 and 4 GHz, ss at 4 GHz), and prints the sign-off's wall time and CPU and `signoff/pending` |
 | `make sweep` | sweeps fref_d over two ckv periods at 2, 3 and 4 GHz at every corner (several CPU-hours) |
 | `make cputime` | times a 20 ns slice of the lock run at each corner |
 | `make logic-params` | fits the block models at each corner and writes the logic bench's parameter sets `tests/cases/logic_params_CORNER.txt` (about 5 minutes) |
 | `make plots` | redraws the PNG plots in `doc/plots/` |
+| `make agreement-doc` | writes `doc/model_agreement.rst`, the z-domain record of what the model-agreement row can see |
 
 `.ci/run` installs what the project uses and calls `make check`.
 
