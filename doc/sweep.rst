@@ -332,6 +332,14 @@ Runs with the split that follows the band and the warm start of the bank nodes:
      - 6 passed, 0 failed. 4 GHz (band 0, fine 58, T = 248.710 ps): 608 samples, walk 0.913 to
        0.931 ps, no bad step, all 16 codes, rv = RVn or RVn + 1 near the wrap, worst settling
        280 ps, smallest margin to ckr 158.5 ps. 587 s of wall time, 1666 s of CPU.
+   * - ``benches/sweep.py --corner ss_0p665_125c --decisive --targets 4 --jobs 3``
+     - 8 passed, 0 failed. 4 GHz (T = 248.685 ps): 184 samples, no bad step, all 16 codes, 2
+       wraps 248.5 ps apart, 4 windows, rv = RVn or RVn + 1 near the wrap, worst settling 190 ps,
+       smallest margin to ckr 168.4 ps. 260 s of wall time, 486 s of CPU.
+   * - ``benches/sweep.py --corner tt_0p70_25c --decisive --jobs 4``
+     - 22 passed, 0 failed. T = 499.777, 333.089 and 249.460 ps; 220, 196 and 184 samples, no bad
+       step, all 16 codes, one wrap a period, worst settling 130, 250 and 140 ps, smallest margin
+       to ckr 499.9, 214.8 and 159.9 ps. 590 s of wall time, 2072 s of CPU.
 
 The CI run of ``make check`` prints its own summary in ``build/sweep.log`` and fails on any
 failed step.
