@@ -332,6 +332,13 @@ Runs with the split that follows the band and the warm start of the bank nodes:
      - 6 passed, 0 failed. 4 GHz (band 0, fine 58, T = 248.710 ps): 608 samples, walk 0.913 to
        0.931 ps, no bad step, all 16 codes, rv = RVn or RVn + 1 near the wrap, worst settling
        280 ps, smallest margin to ckr 158.5 ps. 587 s of wall time, 1666 s of CPU.
+   * - ``benches/sweep.py --corner ss_0p665_125c --targets 2 3 --jobs 4``
+     - 11 passed, 0 failed. 2 GHz (band 6, fine 36, T = 499.800 ps): 1170 samples, walk 0.867 to
+       0.880 ps, no bad step, all 16 codes, rv = RVn or RVn + 1 near the wrap, worst settling
+       430 ps, smallest margin to ckr 330.0 ps. 3 GHz (band 2, fine 63, T = 332.682 ps): 772
+       samples, walk 0.885 to 0.887 ps, no bad step, all 16 codes, worst settling 305 ps,
+       smallest margin 235.0 ps. 2531 s of wall time, 7333 s of CPU. With the 4 GHz run above,
+       the whole sweep at ss passes every case.
    * - ``benches/sweep.py --corner ss_0p665_125c --decisive --targets 4 --jobs 3``
      - 8 passed, 0 failed. 4 GHz (T = 248.685 ps): 184 samples, no bad step, all 16 codes, 2
        wraps 248.5 ps apart, 4 windows, rv = RVn or RVn + 1 near the wrap, worst settling 190 ps,
