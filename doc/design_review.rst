@@ -488,8 +488,13 @@ at commit 324ac3c.
    * - T11
      - CI takes 85 minutes on a clean clone before the switch, spine and flow benches.
      - high
-     - None yet, the next piece of work.
-     - Pending ``t11_ci_time``. The wall time of each clean-clone run is in the README.
+     - The fit runs beside the transistor runs, ss and ff take the two-run form, the model and
+       noise decks run side by side, and the lock run stops once settled. The preset search
+       keeps its three tile runs (6 minutes of the longest chain), because the DCO alone and
+       the tile differ by about one fine LSB.
+     - The clean-clone run of ``.ci/run`` at commit 0a2ff48: 38 minutes 30 seconds of wall
+       time, 165.9 CPU-minutes in the sign-off, longest chain the tt loop bench (28.4 minutes),
+       all in the README.
    * - T12
      - With wire loads doubled the DCO gives fmax 3.79 GHz at ss and 125 C and overlaps of 5 to
        8%.

@@ -47,7 +47,7 @@ block models in Verilator), as each row says. Random jitter is an estimate.
 |---|---|---|---|
 | dco_fmin, dco_fmax | at most 2.0 GHz, at least 4.0 GHz | met: worst 1.836 GHz (ff, -40 C) and 4.499 GHz (ss, 125 C); every point in the table below | schematic, `signoff sim ... dco` at each corner and temperature |
 | dco_overlap | at least 20% | met: worst 25.0% (ff, -40 C) | schematic, the same runs |
-| lock_typical | at most 300 ns | met: 71.61 ns | schematic, whole transistor loop with the logic by d_cosim, `benches/loop.py` in a clean-clone run of `.ci/run` at commit 60693c9 |
+| lock_typical | at most 300 ns | met: 71.61 ns | schematic, whole transistor loop with the logic by d_cosim, `benches/loop.py` in a clean-clone run of `.ci/run` at commit 0a2ff48 |
 | lock | at most 300 ns, every corner | met: tt 71.61 ns (whole transistor loop), ss 109.82 ns and ff 31.75 ns (settling run on the models fitted at that corner, with the real logic, counted as the transistor decks count) | schematic at tt, model at ss and ff, the same run |
 | lock_cycles | 0 | met: 0 at every corner | schematic, the ten cycles after the in-lock run's step, the same run |
 | ref_spur | at most -35 dBc | met: -71.87 (tt), -68.47 (ss), -70.57 dBc (ff), the worst of both edges of the 16 leaves | schematic, in-lock run, the same run |
@@ -143,20 +143,28 @@ its first loop cycle, plus the time that the in-lock run on transistors takes to
 loop cycle, because the model writes its presets through the register port. The fit runs beside
 the transistor runs.
 
-| corner | recorded lock run | present runs (clean-clone run of `.ci/run` at commit 60693c9) |
+| corner | recorded lock run | present runs (clean-clone run of `.ci/run` at commit 0a2ff48) |
 |---|---|---|
-| tt_0p70_25c | 39.7 min of CPU (3 ps steps, stopped once settled, clean-clone run of `.ci/run` at commit 608afa0) | lock run 23.0 min, in-lock run 16.4 min, both on transistors |
-| ss_0p665_125c | 45.7 min (the same run) | settling run on the model, in-lock run 15.2 min |
-| ff_0p735_m40c | 42.0 min (200 ns with 5 ps steps, extrapolated from a 20 ns slice, because trap stopped the run) | settling run on the model, in-lock run 18.2 min |
+| tt_0p70_25c | 39.7 min of CPU (3 ps steps, stopped once settled, clean-clone run of `.ci/run` at commit 608afa0) | lock run 18.2 min, in-lock run 12.6 min, both on transistors |
+| ss_0p665_125c | 45.7 min (the same run) | settling run on the model, in-lock run 11.0 min |
+| ff_0p735_m40c | 42.0 min (200 ns with 5 ps steps, extrapolated from a 20 ns slice, because trap stopped the run) | settling run on the model, in-lock run 14.3 min |
 
-A clean-clone run of `.ci/run` at commit 62b8d14, with nothing beside it, took 49 minutes 50
-seconds of wall time on an 8-core machine (the spec rows 2397 s, both faults 400 s) and gave the
-figures above again. The run at commit 60693c9 took 51 minutes 8 seconds, with one ff loop bench
-of `signoff sim` running beside it for its first 30 minutes. The run at commit 940c748, with the
-whole fref_d sweeps at ss and ff beside it at the lowest priority, took 84 minutes 32 seconds,
-and the one at commit 74798b6, with one sweep beside it, 66 minutes 34 seconds. The tt lock run
-is the longest run. CPU times grow with the machine's load: the same tt lock run took 41.2
-minutes of CPU in the run at commit 940c748.
+### Time of a CI run
+
+A clean-clone run of `.ci/run` at commit 0a2ff48, with nothing beside it on an 8-core machine,
+took 38 minutes 30 seconds of wall time. The sign-off (`signoff run`) took 2086 s of wall time
+(the spec rows 1704 s, then both faults 382 s) and 165.9 minutes of CPU (164.6 user and 1.3
+system, as the shell's `times` prints them after it). The fref_d samples beside it took 1231 s
+and 2326 s of CPU at tt, then 326 s and 635 s of CPU at ss and 4 GHz. The longest chain is the
+loop bench at tt, 28.4 minutes of wall time: 6.0 minutes to find the preset (DCO runs alone, then
+three tile runs at the chosen band), then the whole-transistor lock run (18.2 minutes of CPU,
+stopped at 171.6 ns once settled) beside the in-lock run and the fit, then the model comparison.
+The faults follow the spec rows. The tile runs of the preset search stay, because the DCO alone
+and the tile differ by about 0.1% (3 MHz at 3 GHz, more than one fine LSB at tt), and an in-lock
+run whose preset is 1.5 LSB off loses its cycles in lock before the step (`doc/failures.rst`,
+Loop). Earlier clean-clone runs took 48 minutes 55 seconds (commit 853ced1) to 85 minutes
+(commit 101b276, before the fit ran beside the transistor runs). CPU times grow with the
+machine's load: the same tt lock run took 41.2 minutes of CPU in the run at commit 940c748.
 
 ## Using it
 
