@@ -396,7 +396,7 @@ def fitted_noise_inputs(params, band):
 def model_params_for_preset(folder, params, preset):
     """Write a parameter file whose DCO matches the transistor tile at the preset.
 
-    The tile's TDC, counter and switch load the ring more than the DCO bench's stand-ins, so
+    The fit places a band only to within its residual (up to 4%), far more than one fine LSB, so
     dco_k is scaled to the tile's frequency at fine code 32 of the preset band."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
