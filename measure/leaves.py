@@ -4,7 +4,7 @@ import numpy as np
 
 from .frequency import crossings, cycle_duties
 from .spur import reference_spur_dbc
-from .waveform import as_trace
+from .waveform import as_number, as_series, as_trace
 
 EDGES = ("rise", "fall")
 
@@ -50,3 +50,24 @@ def worst_duty_error(errors):
     leaf, values = worst(errors, key=lambda values: float(np.max(np.abs(values))))
     cycle = int(np.argmax(np.abs(values)))
     return leaf, cycle, float(values[cycle])
+
+
+def leaf_skew(edge_lists, period):
+    """Return the largest spread of matching edges over the leaves.
+
+    Each edge of the first leaf is matched with the nearest edge of every other leaf, which must lie
+    within a quarter of the period. An edge with no match raises ValueError."""
+    if len(edge_lists) < 2:
+        raise ValueError("skew needs at least two leaves")
+    period = as_number(period, "period")
+    lists = [as_series(edges, f"edges of leaf {number}") for number, edges in enumerate(edge_lists)]
+    spread = 0.0
+    for edge in lists[0]:
+        matched = [edge]
+        for number, edges in enumerate(lists[1:], start=1):
+            nearest = edges[np.argmin(np.abs(edges - edge))]
+            if abs(nearest - edge) > period / 4:
+                raise ValueError(f"leaf {number} has no edge within a quarter period of {edge:.6g} s")
+            matched.append(nearest)
+        spread = max(spread, max(matched) - min(matched))
+    return spread
