@@ -7,7 +7,7 @@ TYPICAL := tt_0p70_25c
 SLOW := ss_0p665_125c
 CORNERS := tt_0p70_25c ss_0p665_125c ff_0p735_m40c
 
-.PHONY: all deps loop check test test-measure rtl sweep signoff pending cputime logic-params agreement-doc plots clean
+.PHONY: all deps loop check test test-measure rtl sweep signoff pending cputime wires crossings logic-params agreement-doc plots clean
 
 all: loop
 
@@ -66,6 +66,25 @@ signoff:
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# Run every transistor bench at every corner with all wire loads doubled, and write the table of
+# how each row's margin moves against a sign-off run's figures (BASE) to doc/wires.rst
+# A bench that fails at wire_scale = 2 leaves its rows without a figure, and the table says so.
+BASE ?= build/signoff/heist_tile/spec/values.csv
+wires: deps
+	@mkdir -p build
+	-$(SIGNOFF) sim $(CONFIG) dco switch spine model loop --at wire_scale=2 --out build/wires
+	$(PYTHON) doc/wires_table.py --base $(BASE) --doubled build/wires/spec/values.csv > doc/wires.rst
+
+# Run each block's shortest bench at the crossings of the specification's ranges, into build/crossings
+crossings:
+	@run() { echo "== $$2 at crossing $$1: $$3"; $(SIGNOFF) sim $(CONFIG) $$2 $$3 --out build/crossings/$$1_$$2; }; \
+	for bench in dco model switch spine; do \
+	  run slow_cold $$bench "--corner $(SLOW) --at temp=-40"; \
+	  run fast_hot_low_supply $$bench "--corner ff_0p735_m40c --at temp=125 --at vdd=0.665"; \
+	  run fast_with_slow_passives $$bench "--corner ff_0p735_m40c --at cap_scale=1.2 --at res_scale=1.2"; \
+	  run slow_with_fast_passives $$bench "--corner $(SLOW) --at cap_scale=0.8 --at res_scale=0.8"; \
+	done
 
 # Time a 20 ns slice of the lock run at each corner
 cputime:

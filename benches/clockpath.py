@@ -262,6 +262,21 @@ def deck(name, setting, netlist, code, stop, sel=(), force=(), fref_delay=1e-9, 
     return path
 
 
+def drop_repeated_times(data):
+    """Drop the samples that wrdata prints at the time of the sample before.
+
+    At some breakpoints ngspice steps by far less than a femtosecond, which wrdata's nine digits
+    print as the same time."""
+    lines, last = [], None
+    for line in Path(data).read_text().splitlines():
+        first = line.split(maxsplit=1)[0] if line.strip() else None
+        if first is not None and first == last:
+            continue
+        lines.append(line)
+        last = first
+    Path(data).write_text("\n".join(lines) + "\n")
+
+
 def run(path, saves, stop):
     """Run one deck and return its traces and CPU seconds."""
     folder, name = path.parent, path.stem
@@ -275,6 +290,7 @@ def run(path, saves, stop):
         raise RuntimeError(f"ngspice did not finish {path}, see {folder / name}.log")
     if "Timestep too small" in text or "simulation(s) aborted" in text:
         raise RuntimeError(f"ngspice stopped {path}, see {folder / name}.log")
+    drop_repeated_times(data)
     traces = read_wrdata(data, list(saves))
     if traces["time"][-1] < stop * (1 - 1e-6):
         raise RuntimeError(f"{path} ends at {traces['time'][-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")

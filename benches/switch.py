@@ -229,7 +229,7 @@ def main():
 
     # Split the moves over decks, each deck starting like the probe
     shares = [schedule(range(deck, MOVES, DECKS), ckv_start, ckv_period) for deck in range(DECKS)]
-    with ThreadPoolExecutor(max_workers=DECKS + 2) as pool:
+    with ThreadPoolExecutor(max_workers=DECKS) as pool:
         jobs = [pool.submit(move_deck, setting, code, number, share) for number, share in enumerate(shares)]
         jobs += [pool.submit(force_deck, setting, code, high) for high in (False, True)]
         results = [job.result() for job in jobs]
