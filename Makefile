@@ -68,13 +68,13 @@ pending:
 	@cat signoff/pending
 
 # Run every transistor bench at every corner with all wire loads doubled, and write the table of
-# how each row's margin moves against a sign-off run's figures (BASE) to doc/wires.rst
+# how each row's margin moves against a sign-off run's figures (BASE, its spec folder) to doc/wires.rst
 # A bench that fails at wire_scale = 2 leaves its rows without a figure, and the table says so.
-BASE ?= build/signoff/heist_tile/spec/values.csv
+BASE ?= build/signoff/heist_tile/spec
 wires: deps
 	@mkdir -p build
 	-$(SIGNOFF) sim $(CONFIG) dco switch spine model loop --at wire_scale=2 --out build/wires
-	$(PYTHON) doc/wires_table.py --base $(BASE) --doubled build/wires/spec/values.csv > doc/wires.rst
+	$(PYTHON) doc/wires_table.py --base $(BASE) --doubled build/wires/spec > doc/wires.rst
 
 # Run each block's shortest bench at the crossings of the specification's ranges, into build/crossings
 crossings:
