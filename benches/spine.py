@@ -1,5 +1,6 @@
 """Spine duty and skew bench at 4.0 GHz"""
 
+import argparse
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -70,17 +71,26 @@ def one_seed(setting, code, seed, stop):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--seeds", default=None,
+                        help="first and last seed, as 17:80, in place of the sign-off's 1 to 16")
+    parser.add_argument("--workers", type=int, default=WORKERS)
+    options = parser.parse_args()
+    seeds = SEEDS
+    if options.seeds:
+        first, last = (int(part) for part in options.seeds.split(":"))
+        seeds = tuple(range(first, last + 1))
     setting = clockpath.Setting("spine")
     log(f"corner {setting.corner}, temperature {setting.temp} C, {setting.vdd} V")
     code, hertz = clockpath.code_for(setting)
     log(f"4.0 GHz code cb={code[0]} fb={code[1]}, {hertz / 1e9:.4f} GHz on the characteriser")
-    _, count = clockpath.with_mismatch(setting.netlist.read_text(), SEEDS[0])
+    _, count = clockpath.with_mismatch(setting.netlist.read_text(), seeds[0])
     log(f"mismatch on {count} clock path devices (ckv buffer, switch, spine), "
-        f"delvtrand sigma {clockpath.SIGMA_VT * 1e3:.0f} mV, seeds {', '.join(map(str, SEEDS))}")
+        f"delvtrand sigma {clockpath.SIGMA_VT * 1e3:.0f} mV, seeds {', '.join(map(str, seeds))}")
 
     stop = START + (CYCLES + 1.5) / clockpath.TARGET_HZ
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = list(pool.map(lambda seed: one_seed(setting, code, seed, stop), (None,) + SEEDS))
+    with ThreadPoolExecutor(max_workers=options.workers) as pool:
+        results = list(pool.map(lambda seed: one_seed(setting, code, seed, stop), (None,) + seeds))
 
     nominal, seeded = results[0], results[1:]
     worst = max(results, key=lambda result: abs(result["error"]))

@@ -473,3 +473,16 @@ Budget refused a fine bank that steps back
    every code, so the fault gave no bandwidth figure and was counted as not caught. The budget
    now locks at the first code that steps down across 3.0 GHz, as the loop does coming from the
    low codes.
+
+Leaf duty with mismatch at ss
+   The first spine bench (the DCO at its 4.0 GHz code, the switch and the spine, 15 mV on every
+   device of the ckv buffer, the switch and the spine, seeds 1 to 16) gave a worst leaf duty
+   error of 3.74% at ss and 125 C (seed 1, leaf 6). The one-sigma shares over the seeds were
+   0.65% in the ckv buffer, 0.55% in the switch, 1.1% in the spine's common path and 0.7% in the
+   spread of the leaves. Larger devices moved little, because each slvt stage costs 0.15 to 0.3%
+   per 15 mV whatever its fins. Attempts at ss and 125 C: slvt ckv buffer 3.47%, trunk driver at
+   the trunk's midpoint 3.39%, a mesh at the leaf-wire roots 3.22%, every driver 1.5 to 2 times
+   larger 3.37%, ties between the split outputs 3.25%, and the input stage and leaf drivers
+   removed 2.85%. With the sizes settled the worst of seeds 1 to 16 is 2.45%. These seeds were
+   used while the chain was designed. Seeds 17 to 80, which were not, give 3.79% (seed 53) and
+   five of 64 above 3% at ss and 125 C.

@@ -191,11 +191,11 @@ Xmergep2 merge ref_pass_b vdd vdd pfet_slvt nfin=4  $ 4 fins: drives the output 
 Cmerge merge vss {0.15f*cap_scale*wire_scale}
 Cmerge_n merge_n vss {0.15f*cap_scale*wire_scale}
 
-* Drive the spine input
-Xpredrivern clk_out_b merge vss vss nfet_slvt nfin=5  $ 5 fins: fan-out of four into the output stage
-Xpredriverp clk_out_b merge vdd vdd pfet_slvt nfin=6  $ 6 fins: matches the n edge
+* Drive the trunk
+Xpredrivern clk_out_b merge vss vss nfet_slvt nfin=12  $ 12 fins: fan-out of four into the output stage
+Xpredriverp clk_out_b merge vdd vdd pfet_slvt nfin=15  $ 15 fins: matches the n edge
 Cclk_out_b clk_out_b vss {0.15f*cap_scale*wire_scale}
-Xoutn clk_out clk_out_b vss vss nfet_slvt nfin=18  $ 18 fins: drives the 108-fin spine input, and sets the path duty against the 20-fin p
-Xoutp clk_out clk_out_b vdd vdd pfet_slvt nfin=20  $ 20 fins: matches the n edge
+Xoutn clk_out clk_out_b vss vss nfet_slvt nfin=47  $ 47 fins: drives the first 100 um of the trunk (20 fF) and the 288-fin trunk driver, and centres the path duty at ss against the 60-fin p
+Xoutp clk_out clk_out_b vdd vdd pfet_slvt nfin=60  $ 60 fins: matches the n edge
 
 .ends clock_switch

@@ -214,26 +214,28 @@ Xfine6_7 fine6_7 fb6 vss vss nfet nfin=8  $ 8 fins: 8 unit cells in one
 * p0 and p4 drive two buffer halves with cross-coupled keepers, so the output edges
 * follow the crossings of the complementary phases and the duty stays at 50% when
 * the pull-up to pull-down ratio moves with the corner. nb drives ckv, na a dummy.
+* The stages after the first are slvt, because the duty error from threshold mismatch
+* grows with the edge time, which rvt at ss and 125 C nearly doubles.
 Xbuffer_n1a ma p0 vss vss nfet nfin=4  $ 4 fins: light load on the ring
 Xbuffer_p1a ma p0 vdd vdd pfet nfin=4  $ 4 fins: light load on the ring
 Xbuffer_n1b mb p4 vss vss nfet nfin=4  $ 4 fins: matches the p0 half
 Xbuffer_p1b mb p4 vdd vdd pfet nfin=4  $ 4 fins: matches the p0 half
-Xkeep_n1a mb ma vss vss nfet nfin=2  $ 2 fins: half a buffer stage
-Xkeep_p1a mb ma vdd vdd pfet nfin=2  $ 2 fins: half a buffer stage
-Xkeep_n1b ma mb vss vss nfet nfin=2  $ 2 fins: half a buffer stage
-Xkeep_p1b ma mb vdd vdd pfet nfin=2  $ 2 fins: half a buffer stage
-Xbuffer_n2a na ma vss vss nfet nfin=4  $ 4 fins: fan-out of three into the last stage
-Xbuffer_p2a na ma vdd vdd pfet nfin=4  $ 4 fins: fan-out of three into the last stage
-Xbuffer_n2b nb mb vss vss nfet nfin=4  $ 4 fins: matches the other half
-Xbuffer_p2b nb mb vdd vdd pfet nfin=4  $ 4 fins: matches the other half
-Xkeep_n2a nb na vss vss nfet nfin=2  $ 2 fins: half a buffer stage
-Xkeep_p2a nb na vdd vdd pfet nfin=2  $ 2 fins: half a buffer stage
-Xkeep_n2b na nb vss vss nfet nfin=2  $ 2 fins: half a buffer stage
-Xkeep_p2b na nb vdd vdd pfet nfin=2  $ 2 fins: half a buffer stage
-Xbuffer_n3 ckv nb vss vss nfet nfin=12  $ 12 fins: edges under 15 ps into 7 fF
-Xbuffer_p3 ckv nb vdd vdd pfet nfin=12  $ 12 fins: edges under 15 ps into 7 fF
-Xdummy_n3 ckv_dummy na vss vss nfet nfin=12  $ 12 fins: same load on na as on nb
-Xdummy_p3 ckv_dummy na vdd vdd pfet nfin=12  $ 12 fins: same load on na as on nb
+Xkeep_n1a mb ma vss vss nfet nfin=1  $ 1 fin: holds the crossing with little load on ma
+Xkeep_p1a mb ma vdd vdd pfet nfin=1  $ 1 fin: holds the crossing with little load on ma
+Xkeep_n1b ma mb vss vss nfet nfin=1  $ 1 fin: holds the crossing with little load on mb
+Xkeep_p1b ma mb vdd vdd pfet nfin=1  $ 1 fin: holds the crossing with little load on mb
+Xbuffer_n2a na ma vss vss nfet_slvt nfin=4  $ 4 fins: fan-out of four into the last stage
+Xbuffer_p2a na ma vdd vdd pfet_slvt nfin=4  $ 4 fins: fan-out of four into the last stage
+Xbuffer_n2b nb mb vss vss nfet_slvt nfin=4  $ 4 fins: matches the other half
+Xbuffer_p2b nb mb vdd vdd pfet_slvt nfin=4  $ 4 fins: matches the other half
+Xkeep_n2a nb na vss vss nfet_slvt nfin=2  $ 2 fins: half a buffer stage
+Xkeep_p2a nb na vdd vdd pfet_slvt nfin=2  $ 2 fins: half a buffer stage
+Xkeep_n2b na nb vss vss nfet_slvt nfin=2  $ 2 fins: half a buffer stage
+Xkeep_p2b na nb vdd vdd pfet_slvt nfin=2  $ 2 fins: half a buffer stage
+Xbuffer_n3 ckv nb vss vss nfet_slvt nfin=16  $ 16 fins: edges near 12 ps at ss into the ckv load
+Xbuffer_p3 ckv nb vdd vdd pfet_slvt nfin=16  $ 16 fins: edges near 12 ps at ss into the ckv load
+Xdummy_n3 ckv_dummy na vss vss nfet_slvt nfin=16  $ 16 fins: same load on na as on nb
+Xdummy_p3 ckv_dummy na vdd vdd pfet_slvt nfin=16  $ 16 fins: same load on na as on nb
 Cdummy ckv_dummy vss {6f*cap_scale*wire_scale}  $ 6 fF: about the load on ckv
 
 * local wiring
