@@ -45,6 +45,7 @@ TYPICAL = "tt_0p70_25c"
 # fref_d edge at ff ends in a singular matrix, and ngspice 45 cannot recover from it, because
 # the OSDI devices restart every retry from the diverged iterate. 3 ps ran the ff slice through.
 MAX_STEP = "3p"
+RETRY_STEP = "2p"
 INTEGRATION = "method=trap"
 
 # The lock run stops once |phiE| has stayed within tolerance for the lock rule's cycles and a
@@ -302,7 +303,31 @@ def run_ngspice(folder, deck, watch=None):
     """Run one deck and return (CPU seconds, True where watch() ended it early).
 
     watch is asked every WATCH_SECONDS while ngspice runs, and a true answer ends the run.
+    A run that ngspice stops with its time step too small runs once more at RETRY_STEP: after a
+    failed Newton attempt the OSDI devices restart from the diverged iterate, so every retry
+    inside ngspice fails alike, while another step sequence passes the same instant.
     """
+    seconds, stopped, aborted = run_once(folder, deck, watch)
+    if not aborted:
+        return seconds, stopped
+    failed = folder / f"ngspice_{MAX_STEP}.log"
+    (folder / "ngspice.log").replace(failed)
+    text = deck.read_text()
+    step_line = f"tran {MAX_STEP} "
+    if step_line not in text:
+        raise RuntimeError(f"{deck} has no tran line at {MAX_STEP}")
+    deck.write_text(text.replace(f"tran {MAX_STEP} ", f"tran {RETRY_STEP} ").replace(
+        f" 0 {MAX_STEP} uic", f" 0 {RETRY_STEP} uic"))
+    progress(f"ngspice stopped the run in {folder} at a {MAX_STEP} step (see {failed}), running it at {RETRY_STEP}")
+    more, stopped, aborted = run_once(folder, deck, watch)
+    if aborted:
+        raise RuntimeError(f"ngspice stopped the run in {folder} with {INTEGRATION} at a {MAX_STEP} and a "
+                           f"{RETRY_STEP} step; see {failed} and {folder / 'ngspice.log'}")
+    return seconds + more, stopped
+
+
+def run_once(folder, deck, watch=None):
+    """Run one deck and return (CPU seconds, whether watch ended it, whether ngspice aborted it)."""
     log = folder / "ngspice.log"
     stopped = False
     with open(log, "w") as out:
@@ -323,10 +348,10 @@ def run_ngspice(folder, deck, watch=None):
     seconds = usage.ru_utime + usage.ru_stime
     result = log.read_text(errors="replace")
     if "Timestep too small" in result or "simulation(s) aborted" in result:
-        raise RuntimeError(f"ngspice stopped the run in {folder} with {INTEGRATION} and a {MAX_STEP} step; see {log}")
+        return seconds, stopped, True
     if not stopped and os.waitstatus_to_exitcode(status) != 0:
         raise RuntimeError(f"ngspice failed in {folder}; see {log}")
-    return seconds, stopped
+    return seconds, stopped, False
 
 
 def read_waves(path, saves, stop_s):

@@ -54,6 +54,7 @@ COARSE_WALK_SHARE = 1 / 48
 COARSE_SEGMENT_SAMPLES = 52
 WRAP_GUARD_S = 3e-12
 WINDOW_PLAN_WALK_S = 0.6e-12
+WINDOW_WALK_S = 0.75e-12
 # ngspice 45 restarts a failed Newton step of the OSDI devices from the diverged iterate, which
 # stopped the ff sweep's long pre-run at 18.7 ns with 5 ps steps, so ff takes the loop decks' 3 ps
 MAX_STEP = {"ff_0p735_m40c": "3p"}
@@ -561,7 +562,9 @@ def decisive_runs(prepared, labels, folder, pool):
     # The ring's mean period falls with a run's length while its banks settle (500.285 ps over
     # 22 periods, 500.21 ps over 64 and 500.18 ps over 161 at 2 GHz, tt), so the pre-run's period
     # gave the windows walks of 1.12 to 1.14 ps. The coarse runs' period makes each walk shorter
-    # than aimed instead, and the windows take enough samples for a walk of WINDOW_PLAN_WALK_S.
+    # than aimed, but not always: at ss and 4 GHz window runs came out 0.04 ps a period faster than
+    # the coarse runs' mean, which turned a 0.9 ps walk into 1.04 ps. The windows therefore aim at
+    # WINDOW_WALK_S and take enough samples for a walk as short as WINDOW_PLAN_WALK_S.
     fine = []
     for number, ((frequency_run, _, n), label, walks) in enumerate(zip(prepared, labels, coarse)):
         period = sum(segment["period"] for segment in walks) / len(walks)
@@ -569,7 +572,7 @@ def decisive_runs(prepared, labels, folder, pool):
         progress(f"{label}: {len(windows)} wrap windows at T = {period * 1e12:.3f} ps, "
                  + ", ".join(f"{start * 1e12:.1f} to {stop * 1e12:.1f} ps" for start, stop in windows))
         fine.append([pool.submit(run_segment, folder / f"f{number}" / f"wrap{index}", frequency_run, period, n, start,
-                                 math.ceil((stop - start) / WINDOW_PLAN_WALK_S) + 1)
+                                 math.ceil((stop - start) / WINDOW_PLAN_WALK_S) + 1, WINDOW_WALK_S)
                      for index, (start, stop) in enumerate(windows)])
     return [{"coarse": walks, "windows": [future.result() for future in futures]}
             for walks, futures in zip(coarse, fine)]
