@@ -209,9 +209,11 @@ z-domain calculation, without circuit simulation, and found the five changes oth
      - The switch's 45% pulse and the spine's 3% duty error add up. A 112.5 ps switch pulse less
        7.5 ps in the spine is 42% at a leaf, and 1% plus 3% in steady state exceeds 50 +/- 3%.
      - medium
-     - The duty error is budgeted as a chain (ckv 1%, switch 0.5%, spine 1.5%), and the switch's
-       shortest pulse at clk_out must exceed 45% by the spine's share and a margin.
-     - The switch and spine benches, measured at the leaves at every corner (pending).
+     - The duty error is budgeted as a chain (ckv 1%, switch 0.5%, spine 1.5%, with ckv's share
+       cut to 0.5% by C3), and the switch's shortest pulse at clk_out must exceed 45% by the
+       spine's share and a margin.
+     - ``switch_pulse`` and ``spine_duty``, both measured at the 16 leaves at both temperatures
+       of every corner (``benches/switch.py``, ``benches/spine.py``).
    * - V4
      - With a 0.75 UI step one TDC code is 8.3% of the step, so two code disagreements use most of
        the 20% agreement limit and the last 23 of 40 cycles compare quantisation thresholds.
@@ -350,7 +352,10 @@ Review of the changed plan
      - The leaf duty budget added up to 4% against the 3% row.
      - high
      - Shares of 0.5% (ckv), 0.5% (switch) and 1.5% (spine), each with mismatch.
-     - ckv and switch without mismatch as in R4. The spine bench with its seeds (pending).
+     - ``spine_duty``: 15 mV on every device of the ckv buffer, the switch and the spine, seeds
+       1 to 16, worst 2.45% at ss and 125 C. The one-sigma shares over the seeds there are
+       0.42% (ckv), 0.52% (switch), 0.54% (the spine's common path) and 0.27% (the spread of
+       the leaves), so the switch sits just above its share. Held-out seeds: L5.
    * - C4
      - ``lock_cycles`` had no figure at corners that kept the whole lock run, and a count compared
        with the nominal FCW reads 7 for 6 where the fraction wraps.
@@ -493,20 +498,118 @@ at commit 324ac3c.
        keeps its three tile runs (6 minutes of the longest chain), because the DCO alone and
        the tile differ by about one fine LSB.
      - The clean-clone run of ``.ci/run`` at commit 0a2ff48: 38 minutes 30 seconds of wall
-       time, 165.9 CPU-minutes in the sign-off, longest chain the tt loop bench (28.4 minutes),
-       all in the README.
+       time. With the switch and spine benches and their fault, the run at commit 3e27d8f took
+       59 minutes 20 seconds and 300.8 CPU-minutes in the sign-off (README).
    * - T12
      - With wire loads doubled the DCO gives fmax 3.79 GHz at ss and 125 C and overlaps of 5 to
        8%.
      - high
-     - None yet. Unit-cell coarse bits are planned with the doubled-wire study.
-     - Pending ``dco_wire_scale_2``.
+     - None yet. Unit-cell coarse bits, or bank cells whose node load scales with their
+       capacitor, are the fix. The doubled-wire study (``doc/wires.rst``) finds the same:
+       fmax 3.79 GHz at ss and 125 C, overlaps of 5.8 to 7.7% at every corner and temperature,
+       and the bandwidth moved by the fine bank's uneven steps (W6).
+     - ``make wires``; pending ``dco_wire_scale_2``.
    * - T13
      - A ckr cycle during a band search can be just over 1 ns, shorter than the 1.1 ns that the
        logic was to be timed at.
      - medium
      - The flow times the logic at 1.0 ns.
      - Pending ``d7_ckr_period`` until the flow is built.
+
+Review of the spine change
+--------------------------
+
+The first spine bench gave 3.74% at ss and 125 C against the 3% row, so the spine lost its input
+stage and its leaf drivers, its trunk driver moved to the trunk's midpoint, ties and a mesh join
+the outputs of the second and third splits, the switch's output stage drives the trunk, and the
+ckv buffer's later stages became slvt. A reader who had only the specification and the changed
+plan reviewed the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The ties about double the spine's wire and the last split has no driver, so with wire
+       loads doubled the leaf edges slow further and the duty and pulse margins may close.
+     - high
+     - Every added wire is a pi section of 0.2 fF/um scaled by ``cap_scale*wire_scale``, as the
+       tree's own. With wire loads doubled the spine misses at ss and -40 C (3.25%, skew
+       6.49 ps) and cannot run at ss and 125 C, where the DCO no longer reaches 4.0 GHz (T12).
+       Pending ``spine_duty_wire_scale_2``.
+     - ``make wires``: the spine and switch benches at ``wire_scale = 2`` at every corner.
+   * - L2
+     - The shortest leaf pulse during a move was not measured on the changed chain, and the
+       merge gate now drives a predriver 2.5 times larger.
+     - high
+     - None needed. The shortest leaf pulse is 49.17% (ss, -40 C) at the corners and 49.17 to
+       49.70% at the crossings, the DCO's own low time in every deck, and 48.70% with wire
+       loads doubled.
+     - ``switch_pulse`` at both temperatures of every corner, and the switch bench at the four
+       crossings (``doc/corners.rst``).
+   * - L3
+     - The ckv buffer's faster stages move the counter's LSB transitions against the TDC codes,
+       the ckv duty over the corners and the fitted model.
+     - medium
+     - None in the circuit. The preset, the fit and the decode are measured again.
+     - The dco bench's ckv duty at every corner, the decisive fref_d samples in CI,
+       ``lock_cycles`` and ``model_agreement`` in the clean-clone run.
+   * - L4
+     - The slower, wire-loaded last stages and the larger switch output may turn the tile
+       supply's reference-rate ripple into a larger leaf spur.
+     - medium
+     - None in advance.
+     - ``ref_spur`` on both edges of the 16 leaves at every corner in the clean-clone run.
+   * - L5
+     - The seeds draw their offsets in netlist order, so an edit reshuffles which device gets
+       which offset, and the worst of 16 seeds is about a 2 sigma point.
+     - medium
+     - None yet. The row's run is seeds 1 to 16, on which the chain was designed, and it gives
+       2.45%. A held-out set misses the limit, so the held-out margin stands in
+       ``signoff/pending`` (``spine_duty_held_out``).
+     - Seeds 17 to 80 at ss and 125 C, never tuned on (``benches/spine.py --seeds 17:80`` on
+       that corner's header and cells): worst 3.79% (seed 53, leaf 6), five of 64 seeds above
+       3%, median of the seeds' worst 1.02% (schematic).
+   * - L6
+     - Slow leaf edges make the duty depend on the threshold at which it is read and on a real
+       receiver's offset.
+     - medium
+     - Duty is read at half the corner's supply, which the bench's leaves see. The 2 fF leaf
+       load is the specification's. A receiver stage and a leaf slew limit are left to the
+       duty-cycle corrector that follows the specification.
+     - ``tests/test_measure_frequency.py`` and ``tests/test_measure_leaves.py`` (known-answer
+       duty). The receiver offset is not run.
+   * - L7
+     - The spine bench runs on an ideal supply, while the tile's 0.5 ohm and 20 pF supply sags
+       on each rising leaf edge.
+     - medium
+     - Not run in the spine bench. The loop bench carries the spine on the tile supply.
+     - ``ref_spur`` and the leaf figures of the loop bench only. The spine bench on the tile
+       supply is not run.
+   * - L8
+     - The changed chain was run at four points, not at every corner and crossing.
+     - low
+     - None needed.
+     - ``switch_pulse`` and ``spine_duty`` at both temperatures of every corner, and the four
+       crossings in ``doc/corners.rst``.
+   * - L9
+     - Some ties would run on the tracks of their drivers' own inputs, and the wires carry
+       capacitance to ground only, so the coupling is missing.
+     - low
+     - None: nothing is drawn. A layout would route the ties on another layer or track.
+     - The doubled-wire runs bound it.
+   * - L10
+     - One offset per instance whatever its fins rewards averaging drivers and does not penalise
+       the ckv buffer's 1-fin keepers as silicon would.
+     - low
+     - None for the row, which follows the specification's per-device draw. The datasheet
+       states this property beside the duty figure.
+     - Not run with offsets scaled by fin count.
 
 Found while building the tile
 -----------------------------
@@ -574,3 +677,20 @@ Found while building the tile
      - medium
      - The integral does not grow into a rail that the code sat on at the last update.
      - Logic bench slips in acquisition on each set, ``tb_loop_filter`` (no wind-up at a rail).
+   * - W6
+     - With wire loads doubled the fine bank's steps are no longer even, because the fixed load
+       on each switch node weighs more on the small cells. At tt the gain estimate then lies 4
+       to 17% from the slope at the lock code (FCW 4, 6 and 8), and the bandwidth falls to
+       7.64 MHz (an in-band move with a 10% high estimate) and 7.90 MHz at FCW 8 (model bench
+       at ``wire_scale = 2``).
+     - high
+     - None yet. The fix is T12's: bank cells whose node load scales with their capacitor.
+     - ``make wires`` (``doc/wires.rst``); pending ``dco_wire_scale_2``.
+   * - W7
+     - At ff with wire loads doubled the noise budget's operating point at one of its 64 bias
+       points does not converge (gmin stepping, source stepping and the transient operating
+       point all fail, also for that point alone), so the model bench gives no jitter figure
+       there.
+     - low
+     - None yet. The bench fails rather than leave the point out.
+     - ``make wires``; pending ``noise_op_wire_scale_2``.

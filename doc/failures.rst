@@ -263,7 +263,7 @@ Timestep too small at ff
    the step collapsing to 1e-23 s ("cause unrecorded"). An earlier deck stopped at 7 ns. The stops
    repeat to the picosecond from run to run. The same deck without the logic's XSPICE outputs runs
    through, and slower edges on those outputs (20 ps instead of 10 ps) moved the stop but did not
-   remove it. Damped trap (xmu 0.45) stops the lock run at 163 ns, after |phiE| has stayed within
+   remove it. Damped trap (xmu 0.45) stops the lock run at 163 ns, after the magnitude of phiE has stayed within
    1/8 UI from 57 ns, and gear runs the in-lock run through at three times trap's CPU. Every stop
    falls 40 to 55 ps after a rising fref edge, as the TDC's sense amplifiers fire. Single-thread
    runs of the ff lock deck tried bridge delays off the logic's 1 ps grid, rshunt, KLU, a larger
@@ -486,3 +486,15 @@ Leaf duty with mismatch at ss
    removed 2.85%. With the sizes settled the worst of seeds 1 to 16 is 2.45%. These seeds were
    used while the chain was designed. Seeds 17 to 80, which were not, give 3.79% (seed 53) and
    five of 64 above 3% at ss and 125 C.
+
+Timestep too small at ss after the spine changed
+   With the new spine, switch output and ckv buffer the ss in-lock run stopped at 48.25 ns with
+   the step at 4e-24 s, at the logic supply's ammeter, in the clean-clone run at commit 4049ce5.
+   The same deck at a 2 ps maximum step runs through that instant, so a loop run that ngspice
+   stops this way now runs once more at 2 ps, and fails if that run stops too.
+
+Sweep windows walked more than 1 ps
+   In the same run the wrap windows of the ss samples at 4 GHz walked 1.03 and 1.04 ps a cycle
+   against the sweep's 1 ps, although every sample decoded (no bad step). The windows had aimed
+   at 0.9 ps on the coarse runs' period, and these window runs came out 0.04 ps a period faster.
+   They now aim at 0.75 ps.

@@ -11,12 +11,12 @@ BENCHES = ("dco", "switch", "spine", "model", "loop")
 
 
 def limits(path):
-    """Return {row: (figure, min, max, unit, stretch)} for the rows that the transistor benches judge."""
+    """Return {row: (figure, min, max, unit, stretch, corners or None)} for the transistor benches' rows."""
     rows = {}
     for spec in tomllib.loads(Path(path).read_text()).get("spec", []):
         if spec["figure"].split(".")[0] in BENCHES:
             rows[spec["name"]] = (spec["figure"], spec.get("min"), spec.get("max"), spec.get("unit", ""),
-                                  bool(spec.get("stretch")))
+                                  bool(spec.get("stretch")), spec.get("corners"))
     if not rows:
         raise ValueError(f"{path} holds no row of the transistor benches")
     return rows
@@ -51,8 +51,10 @@ def figures(run):
                 match = FIGURE.match(line.strip())
                 if match:
                     found[(f"{bench}.{match.group(1)}", corner, temp)] = float(match.group(2))
-                elif re.search(r"\bfailed: ", line):
-                    failures.setdefault((bench, corner, temp), line.split("failed: ", 1)[1].strip())
+                elif re.search(r"\bfailed: |^\w+Error: ", line):
+                    reason = line.split("failed: ", 1)[1] if "failed: " in line else line.split(": ", 1)[1]
+                    reason = re.sub(r"'?/\S*/([^/'\s]+)'?", r"\1", reason.strip())
+                    failures.setdefault((bench, corner, temp), reason)
     if not found and not failures:
         raise ValueError(f"{run} holds no bench run")
     return found, failures
@@ -62,8 +64,8 @@ def row_values(rows, found):
     """Return {(row, corner, temp): value} for the rows whose figure the run printed."""
     values = {}
     for (figure, corner, temp), value in found.items():
-        for row, (name, *_) in rows.items():
-            if name == figure:
+        for row, (name, *_, corners) in rows.items():
+            if name == figure and (corners is None or corner in corners):
                 values[(row, corner, temp)] = value
     return values
 
@@ -89,7 +91,7 @@ def table(rows, base, doubled, failed=None):
              "   * - Row", "     - Corner", "     - Limit", "     - Wires x1", "     - Wires x2",
              "     - Margin x1", "     - Margin x2"]
     for row, corner, temp in keys:
-        _, low, high, unit, stretch = rows[row]
+        _, low, high, unit, stretch, _ = rows[row]
         limit = " to ".join(f"{bound:g}" for bound in (low, high) if bound is not None)
         limit = (f"at least {low:g}" if high is None else f"at most {high:g}" if low is None else limit) + f" {unit}"
         place = corner + ("" if temp is None else f" at {temp:g} C")

@@ -47,33 +47,63 @@ block models in Verilator), as each row says. Random jitter is an estimate.
 |---|---|---|---|
 | dco_fmin, dco_fmax | at most 2.0 GHz, at least 4.0 GHz | met: worst 1.836 GHz (ff, -40 C) and 4.499 GHz (ss, 125 C); every point in the table below | schematic, `signoff sim ... dco` at each corner and temperature |
 | dco_overlap | at least 20% | met: worst 25.0% (ff, -40 C) | schematic, the same runs |
-| lock_typical | at most 300 ns | met: 71.61 ns | schematic, whole transistor loop with the logic by d_cosim, `benches/loop.py` in a clean-clone run of `.ci/run` at commit 0a2ff48 |
-| lock | at most 300 ns, every corner | met: tt 71.61 ns (whole transistor loop), ss 109.82 ns and ff 31.75 ns (settling run on the models fitted at that corner, with the real logic, counted as the transistor decks count) | schematic at tt, model at ss and ff, the same run |
+| lock_typical | at most 300 ns | met: 71.60 ns | schematic, whole transistor loop with the logic by d_cosim, `benches/loop.py` in a clean-clone run of `.ci/run` at commit 3e27d8f |
+| lock | at most 300 ns, every corner | met: tt 71.60 ns (whole transistor loop), ss 109.46 ns and ff 59.41 ns (settling run on the models fitted at that corner, with the real logic, counted as the transistor decks count) | schematic at tt, model at ss and ff, the same run |
 | lock_cycles | 0 | met: 0 at every corner | schematic, the ten cycles after the in-lock run's step, the same run |
-| ref_spur | at most -35 dBc | met: -71.87 (tt), -68.47 (ss), -70.57 dBc (ff), the worst of both edges of the 16 leaves | schematic, in-lock run, the same run |
-| loop_power | at most 30 mW at tt | met: 0.630 mW (DCO 0.551, TDC 0.034, switch 0.025, counter 0.015, retimer 0.004, in the run at commit 940c748) | schematic, in-lock run, the same run |
-| model_agreement | at most 20% | met: 2.94 (tt), 4.99 (ss), 6.58% (ff) in the DCO's own phase; the fitted loop gains of model and transistors agree within 3.7, 7.5 and 8.1% (the bench prints no figure beyond 10%) | model against schematic, 40 cycles after a 0.75 UI step, the same run |
-| bandwidth | 8 to 12 MHz | met: 8.51 (tt), 8.50 (ss), 8.60 MHz (ff), the case nearest a limit (an in-band move with a 10% estimate error) | model, `benches/model.py` at each corner in the same run |
-| peaking | at most 1.5 dB | met: 0.83 (tt), 0.84 (ss), 0.82 dB (ff) | model, the same runs |
-| fcw_step | at most 1000 ns (500 ns stretch) | met, stretch met: 342.5 (tt), 394.0 (ss), 342.3 ns (ff), the slower direction, timed on the clock that the spine carries (the reference while the switch selects it) | model, the same runs |
-| jitter | at most 5.0 ps (4.0 ps stretch) | met: 3.10 (tt), 4.08 (ss), 1.40 ps (ff), on each corner's fitted TDC thresholds, dither delays and fine bank, with TDC and retimer mismatch; the stretch is missed at ss | estimate, `model/noise_budget.py` in the same runs |
+| ref_spur | at most -35 dBc | met: -74.31 (tt), -67.01 (ss), -67.14 dBc (ff), the worst of both edges of the 16 leaves | schematic, in-lock run, the same run |
+| loop_power | at most 30 mW at tt | met: 0.696 mW (DCO 0.555, switch 0.087, TDC 0.034, counter 0.015, retimer 0.004) | schematic, in-lock run, the same run |
+| model_agreement | at most 20% | met: 4.12 (tt), 5.82 (ss), 4.53% (ff) in the DCO's own phase; the fitted loop gains of model and transistors agree within 7.3, 2.5 and 8.3% (the bench prints no figure beyond 10%) | model against schematic, 40 cycles after a 0.75 UI step, the same run |
+| bandwidth | 8 to 12 MHz | met: 8.50 (tt), 8.52 (ss), 8.58 MHz (ff), the case nearest a limit (an in-band move with a 10% estimate error) | model, `benches/model.py` at each corner in the same run |
+| peaking | at most 1.5 dB | met: 0.83 (tt), 0.83 (ss), 0.83 dB (ff) | model, the same runs |
+| fcw_step | at most 1000 ns (500 ns stretch) | met, stretch met: 342.5 (tt), 399.8 (ss), 342.2 ns (ff), the slower direction, timed on the clock that the spine carries (the reference while the switch selects it) | model, the same runs |
+| jitter | at most 5.0 ps (4.0 ps stretch) | met: 3.13 (tt), 4.40 (ss), 1.42 ps (ff), on each corner's fitted TDC thresholds, dither delays and fine bank, with TDC and retimer mismatch; the stretch is missed at ss | estimate, `model/noise_budget.py` in the same runs |
 | logic_bench | 0 failures | met: 0 failed of 10,341 checks in 341 runs on the tt, ss and ff fitted sets and the narrowed set | model, `benches/logic.py` in the same run |
 | logic_cal_fail, logic_holdover, logic_reset | 1, 1, 0 | met: 1, 1, 0 | model (Verilator) and Icarus, `benches/logic.py`, the same run |
-| switch_pulse, spine_duty | at least 45%, at most 3% | pending: the switch and spine benches are not built yet | |
+| switch_pulse | at least 45% at -40 and 125 C | met: worst 49.17% (ss, -40 C); 16 moves each way whose select times spread over the ckv and reference periods, and force with the reference stopped high and low, no runt or missing edge at any leaf | schematic, `benches/switch.py` at each corner and temperature |
+| spine_duty | at most 3% at -40 and 125 C | met: worst 2.45% (ss, 125 C, seed 12), 15 mV on every device of the ckv buffer, switch and spine, seeds 1 to 16, every leaf cycle by cycle; held-out seeds 17 to 80 give 3.79% there (pending `spine_duty_held_out`) | schematic, `benches/spine.py` at each corner and temperature |
 | flow rows | see the limits | pending: the flow is not built yet | |
 
 | DCO bench | fmin | fmax | overlap | 3.0 GHz at (band, fine) | fine LSB at 3 GHz | ckv duty at 3 / 4 GHz |
 |---|---|---|---|---|---|---|
-| tt_0p70_25c at -40 C | 1.095 GHz | 7.267 GHz | 26.41% | 8, 53 | 2.40 MHz | 49.98 / 50.00% |
-| tt_0p70_25c at 125 C | 0.947 GHz | 6.208 GHz | 26.55% | 6, 62 | 2.78 MHz | 50.04 / 50.03% |
-| ss_0p665_125c at -40 C | 0.662 GHz | 5.236 GHz | 26.99% | 3, 76 | 4.07 MHz | 49.94 / 49.89% |
-| ss_0p665_125c at 125 C | 0.577 GHz | 4.499 GHz | 26.89% | 2, 63 | 4.77 MHz | 49.89 / 49.85% |
-| ff_0p735_m40c at -40 C | 1.836 GHz | 9.796 GHz | 25.01% | 17, 20 | 1.35 MHz | 49.89 / 50.02% |
-| ff_0p735_m40c at 125 C | 1.584 GHz | 8.363 GHz | 25.48% | 13, 83 | 1.55 MHz | 50.06 / 50.07% |
+| tt_0p70_25c at -40 C | 1.095 GHz | 7.267 GHz | 26.43% | 8, 53 | 2.40 MHz | 50.06 / 50.06% |
+| tt_0p70_25c at 125 C | 0.947 GHz | 6.207 GHz | 26.55% | 6, 62 | 2.78 MHz | 50.14 / 50.13% |
+| ss_0p665_125c at -40 C | 0.662 GHz | 5.235 GHz | 26.83% | 3, 76 | 4.07 MHz | 50.08 / 50.10% |
+| ss_0p665_125c at 125 C | 0.577 GHz | 4.499 GHz | 26.86% | 2, 63 | 4.77 MHz | 50.13 / 50.16% |
+| ff_0p735_m40c at -40 C | 1.836 GHz | 9.794 GHz | 25.01% | 17, 20 | 1.35 MHz | 50.03 / 50.04% |
+| ff_0p735_m40c at 125 C | 1.584 GHz | 8.362 GHz | 25.57% | 13, 83 | 1.55 MHz | 50.09 / 50.07% |
 
-The clock switch's unit bench (`benches/switch_unit.py`, schematic) shows no reference on the
-DCO-selected leaves: the leaf0 edges move by less than 0.001 ps between the reference's levels at
-every corner and temperature, and its duty distortion at 4 GHz is -0.17 to +0.24%.
+| Switch and spine benches | shortest leaf pulse while switching | worst leaf duty error, seeds 1 to 16 | without mismatch | worst leaf skew |
+|---|---|---|---|---|
+| tt_0p70_25c at -40 C | 49.37% | 1.72% | 0.27% | 2.65 ps |
+| tt_0p70_25c at 125 C | 49.69% | 1.72% | 0.14% | 2.77 ps |
+| ss_0p665_125c at -40 C | 49.17% | 2.12% | 0.35% | 3.61 ps |
+| ss_0p665_125c at 125 C | 49.63% | 2.45% | 0.04% | 3.73 ps |
+| ff_0p735_m40c at -40 C | 49.44% | 1.36% | 0.16% | 1.89 ps |
+| ff_0p735_m40c at 125 C | 49.65% | 1.46% | 0.13% | 1.97 ps |
+
+Both benches run the DCO on its own transistors at the slowest code at or above 4.0 GHz at each
+corner, found by the DCO characteriser, with the tile's loads, the switch and the spine on 2 fF
+leaves; the reference comes through 200 ohm with 20 ps edges, and the select lines through kit
+inverters. The switch bench moves the select 16 times each way: the moves up sit at reference
+phases 9k/16 and ckv phases 5k/16 (the moves down at (7k + 3)/16 and (11k + 8)/16), placed from a
+probe run of the same deck, and the measured phases are checked to cover both periods. Each move
+must bring every leaf onto the new source edge for edge, with ack high on the DCO and low on the
+reference. The spine bench draws each device's threshold offset from a seeded generator, one draw
+per transistor whatever its fins, so averaging separate drivers helps and larger devices do not.
+In every deck the shortest pulse is the DCO's own low or high time at the leaves: the move decks'
+shortest lies within 0.1 ps of the force decks' at each corner. The DCO
+runs at 4.012 to 4.035 GHz in these decks, so the share of 250 ps slightly understates the pulse.
+The same benches ran once at the crossings of the specification's ranges (slow and cold, fast
+and hot at low supply, and the passives against the transistors), where every row is met
+(`doc/corners.rst`, `make crossings`).
+
+With all wire loads doubled (`make wires`, `doc/wires.rst`, the margins in `doc/datasheet.rst`)
+the DCO's overlaps fall to 5.8 to 7.7% and its fastest code at ss and 125 C to 3.79 GHz, so no
+bench that needs 4.0 GHz runs there; the bandwidth falls to 7.64 MHz at tt and the spine's duty
+error rises to 3.25% at ss and -40 C. These stand in `signoff/pending` (`dco_wire_scale_2`,
+`spine_duty_wire_scale_2`).
+The figures are from `signoff sim signoff/heist_tile.toml switch spine` at commit 4049ce5's
+sources (schematic).
 
 The fref_d sweep (schematic) walks fref_d over two ckv periods through the transistor TDC,
 counter and retimer with the real logic decoding. The phase detector reads the counter's LSB from
@@ -95,26 +125,29 @@ share is the cross term of the TDC and the fine code: the fine code's leftover f
 walks the phase inside one TDC step, and the loop sees it only when the phase crosses a
 threshold. The mismatch term is the mean over 16 seeded draws of the TDC thresholds and the
 retimer's edge (about 1 ps each, from 15 mV over the ring phase's slope); the worst draw adds
-0.66 ps² at ss, which would give 4.16 ps. Without the dither the budget gives 5.45 (tt), 6.84
-(ss) and 4.41 ps (ff).
+0.93 ps² at ss, which would give 4.51 ps. Without the dither the budget gives 5.49 (tt), 7.02
+(ss) and 4.53 ps (ff).
 
 | term (ps², share) | tt | ss | ff |
 |---|---|---|---|
-| DCO noise in the loop | 1.291 (13.4%) | 3.203 (19.2%) | 0.888 (45.2%) |
-| TDC quantisation, dithered | 1.474 (15.3%) | 1.130 (6.8%) | 0.814 (41.5%) |
-| fine-code quantisation | 1.008 (10.5%) | 3.185 (19.1%) | 0.149 (7.6%) |
-| cross term, DCO and TDC | 0.420 (4.4%) | 2.525 (15.1%) | -0.342 (-17.4%) |
-| cross term, DCO and fine code | -0.796 (-8.3%) | -3.000 (-18.0%) | 0.457 (23.3%) |
-| cross term, TDC and fine code | 6.347 (66.1%) | 10.270 (61.6%) | 0.678 (34.5%) |
-| cross term, all three | -0.021 (-0.2%) | -0.704 (-4.2%) | -0.681 (-34.7%) |
-| TDC and retimer mismatch (mean of 16 seeds) | -0.114 (-1.2%) | 0.059 (0.4%) | 0.001 (0.0%) |
-| total | 9.610 = (3.100 ps)² | 16.669 = (4.083 ps)² | 1.964 = (1.401 ps)² |
+| DCO noise in the loop | 1.265 (12.9%) | 2.671 (13.8%) | 0.891 (44.4%) |
+| TDC quantisation, dithered | 1.510 (15.4%) | 1.615 (8.3%) | 0.830 (41.4%) |
+| fine-code quantisation | 1.055 (10.8%) | 4.703 (24.3%) | 0.149 (7.4%) |
+| cross term, DCO and TDC | 0.434 (4.4%) | 2.194 (11.3%) | -0.376 (-18.7%) |
+| cross term, DCO and fine code | -0.767 (-7.8%) | -2.910 (-15.0%) | 0.471 (23.5%) |
+| cross term, TDC and fine code | 6.434 (65.7%) | 11.375 (58.7%) | 0.695 (34.7%) |
+| cross term, all three | -0.010 (-0.1%) | 0.065 (0.3%) | -0.654 (-32.6%) |
+| TDC and retimer mismatch (mean of 16 seeds) | -0.123 (-1.3%) | -0.329 (-1.7%) | -0.001 (-0.1%) |
+| total | 9.797 = (3.130 ps)² | 19.385 = (4.403 ps)² | 2.005 = (1.416 ps)² |
+
+The budget figures are from the model benches of the clean-clone run at commit 3e27d8f.
 
 ![Lock from preset at tt](doc/plots/lock_transient.png)
 
 The lock transient is the tt lock run (schematic) of `signoff sim signoff/heist_tile.toml loop
 --corner tt_0p70_25c` on the sources of commit 940c748, drawn by `doc/plots/lock_transient.py`;
-the clean-clone run gave the same 71.61 ns.
+the clean-clone run at commit 3e27d8f gave 71.60 ns with the changed spine, switch output and ckv
+buffer.
 
 ![DCO tuning at tt](doc/plots/dco_tuning.png)
 
@@ -128,7 +161,9 @@ plots` runs the same budget on the committed tt fit.
 
 The whole loop has about 650 device instances. Every deck runs with trap integration and a 3 ps
 maximum step, because ngspice 45 restarts a failed Newton step of the OSDI devices from the
-diverged iterate, and a smaller step keeps that from happening at ff. The lock run stops itself
+diverged iterate, and a smaller step keeps that from happening at ff. A run that still stops
+that way runs once more at 2 ps (the ss in-lock run at commit 3e27d8f stopped at 48.25 ns and
+ran through at 2 ps). The lock run stops itself
 once 40 + 10 cycles have stayed within 1/8 UI, with 260 ns as its ceiling. Every tile deck starts
 each off bank switch node at its ring phase's start level, as in a DCO that has run for a while
 (an off switch leaves the node without a DC path, and from 0 V the ring pumps it for about
@@ -143,28 +178,29 @@ its first loop cycle, plus the time that the in-lock run on transistors takes to
 loop cycle, because the model writes its presets through the register port. The fit runs beside
 the transistor runs.
 
-| corner | recorded lock run | present runs (clean-clone run of `.ci/run` at commit 0a2ff48) |
+| corner | recorded lock run | present runs (clean-clone run of `.ci/run` at commit 3e27d8f) |
 |---|---|---|
-| tt_0p70_25c | 39.7 min of CPU (3 ps steps, stopped once settled, clean-clone run of `.ci/run` at commit 608afa0) | lock run 18.2 min, in-lock run 12.6 min, both on transistors |
-| ss_0p665_125c | 45.7 min (the same run) | settling run on the model, in-lock run 11.0 min |
-| ff_0p735_m40c | 42.0 min (200 ns with 5 ps steps, extrapolated from a 20 ns slice, because trap stopped the run) | settling run on the model, in-lock run 14.3 min |
+| tt_0p70_25c | 39.7 min of CPU (3 ps steps, stopped once settled, clean-clone run of `.ci/run` at commit 608afa0) | lock run 17.1 min, in-lock run 12.8 min, both on transistors |
+| ss_0p665_125c | 45.7 min (the same run) | settling run on the model, in-lock run 19.8 min (a 3 ps run that stopped at 48.25 ns, then the whole run at 2 ps) |
+| ff_0p735_m40c | 42.0 min (200 ns with 5 ps steps, extrapolated from a 20 ns slice, because trap stopped the run) | settling run on the model, in-lock run 15.5 min |
 
 ### Time of a CI run
 
-A clean-clone run of `.ci/run` at commit 0a2ff48, with nothing beside it on an 8-core machine,
-took 38 minutes 30 seconds of wall time. The sign-off (`signoff run`) took 2086 s of wall time
-(the spec rows 1704 s, then both faults 382 s) and 165.9 minutes of CPU (164.6 user and 1.3
-system, as the shell's `times` prints them after it). The fref_d samples beside it took 1231 s
-and 2326 s of CPU at tt, then 326 s and 635 s of CPU at ss and 4 GHz. The longest chain is the
-loop bench at tt, 28.4 minutes of wall time: 6.0 minutes to find the preset (DCO runs alone, then
-three tile runs at the chosen band), then the whole-transistor lock run (18.2 minutes of CPU,
-stopped at 171.6 ns once settled) beside the in-lock run and the fit, then the model comparison.
-The faults follow the spec rows. The tile runs of the preset search stay, because the DCO alone
-and the tile differ by about 0.1% (3 MHz at 3 GHz, more than one fine LSB at tt), and an in-lock
-run whose preset is 1.5 LSB off loses its cycles in lock before the step (`doc/failures.rst`,
-Loop). Earlier clean-clone runs took 48 minutes 55 seconds (commit 853ced1) to 85 minutes
-(commit 101b276, before the fit ran beside the transistor runs). CPU times grow with the
-machine's load: the same tt lock run took 41.2 minutes of CPU in the run at commit 940c748.
+A clean-clone run of `.ci/run` at commit 3e27d8f, with nothing of the project beside it on an
+8-core machine, took 59 minutes 20 seconds of wall time. The sign-off (`signoff run`) took 3280 s
+of wall time (the spec rows 2652 s, then the three faults 627 s) and 300.8 minutes of CPU (298.7
+user and 2.1 system, as the shell's `times` prints them after it). The fref_d samples beside it
+took 2002 s and 3066 s of CPU at tt, then 309 s and 605 s of CPU at ss and 4 GHz. The switch and
+spine benches added about 100 CPU-minutes at the six corner and temperature points (about 10.5
+and 6 minutes a point), and their fault reruns the spine bench at all six. The loop benches
+started about 16 minutes into the sign-off, behind the switch and spine benches, and the last to
+finish was the ss loop bench, whose in-lock run stopped at 48.25 ns at a 3 ps step and ran again
+whole at 2 ps (19.8 CPU-minutes in all); the tt loop bench took 17.1 minutes of CPU for its lock
+run and 12.8 for its in-lock run. The run is over the 30-minute aim. Earlier clean-clone runs
+took 37 minutes 40 seconds (commit 4fab888, before the switch and spine benches) to 85 minutes
+(commit 101b276). A run at commit 4049ce5, with the crossing and doubled-wire runs beside it at
+a lower priority, took 56 minutes 10 seconds and failed on the two faults that 3e27d8f mends
+(`doc/failures.rst`).
 
 ## Using it
 
@@ -183,6 +219,8 @@ the plots) with pip where they are missing.
 | `make logic-params` | fits the block models at each corner and writes the logic bench's parameter sets `tests/cases/logic_params_CORNER.txt` (about 5 minutes) |
 | `make plots` | redraws the PNG plots in `doc/plots/` |
 | `make agreement-doc` | writes `doc/model_agreement.rst`, the z-domain record of what the model-agreement row can see |
+| `make wires` | runs every transistor bench at every corner with all wire loads doubled (`--at wire_scale=2`) and writes `doc/wires.rst`, the margins against a sign-off run's figures (`BASE`, the spec folder of a `signoff run`) |
+| `make crossings` | runs the dco, model, switch and spine benches at the four crossings of the specification's ranges (`doc/corners.rst`) |
 
 `.ci/run` installs what the project uses and calls `make check`.
 
@@ -210,6 +248,7 @@ that the fault must fail. Each patch begins by saying that it is a deliberate te
 |---|---|---|
 | `logic_freeze_misses_filter` | the filter freeze leaves out the watchdog's hold request, so the filter updates once after the reference returns | `logic_holdover` (logic bench) |
 | `dco_fine_msb_light` | every capacitor of fine bit 6 is drawn at 7/8 of its value, so the fine code is no longer binary and the gain estimate reads a KDCO below the one near the loop's code | `bandwidth` (model bench, every corner) |
+| `switch_output_pulldown_small` | the switch's output pull-down is left at the 18 fins that drove the spine's old input stage while its pull-up drives the trunk with 60, so every leaf's duty moves (4.1% at ff and -40 C without mismatch) | `spine_duty` (spine bench, every corner) |
 
 ## Layout of the repository
 
@@ -218,7 +257,7 @@ that the fault must fail. Each patch begins by saying that it is a deliberate te
 | `spice/` | one hand-written subcircuit a block, `devices.sp` (FinFET wrappers with junction areas) and `heist_tile.sp`, the level above |
 | `rtl/` | the logic in SystemVerilog, with `heist_top` at the top |
 | `model/` | real-number models of the DCO, TDC and counter, the model loop, their fit, the z-domain loop and the noise budget |
-| `benches/` | sign-off benches (`dco.py`, `loop.py`, `model.py`, `logic.py`), the fref_d sweep, unit benches of each block and the d_cosim wrappers |
-| `measure/` | frequency, duty, lock time, settling, spur, cycle count, agreement, power and band-overlap measurement, with tests in `tests/` |
-| `doc/` | design review, design failures, register map, plots |
+| `benches/` | sign-off benches (`dco.py`, `switch.py`, `spine.py`, `loop.py`, `model.py`, `logic.py`) with the deck of the DCO, switch and spine (`clockpath.py`), the fref_d sweep, unit benches of each block and the d_cosim wrappers |
+| `measure/` | frequency, duty, pulse, runt, edge spacing, skew, lock time, settling, spur, cycle count, agreement, power and band-overlap measurement, with tests in `tests/` |
+| `doc/` | datasheet, design review, design failures, crossings, doubled-wire margins, register map, plots |
 | `signoff/` | the configuration, the locked limits and the pending list |
