@@ -32,6 +32,8 @@ FINE_SPAN = 3
 # Devices on the clock path that carry mismatch in the spine bench
 BUFFER_DEVICE = re.compile(r"(?i)^x(buffer|keep|dummy)_")
 PATH_CELLS = ("clock_switch", "spine")
+# Drawn after the others, so that every earlier device keeps its offset for a given seed
+LATE_CELLS = ("clear_window",)
 RING_START_HIGH = (0, 1, 2, 3)
 BANK_NODE = re.compile(r"^C(?:coarse|fine)\d+_\d+\s+p(\d)\s+((coarse|fine)(\d+)_\d+)\s", re.IGNORECASE | re.MULTILINE)
 
@@ -112,8 +114,10 @@ def code_for(setting, target=TARGET_HZ):
 # Netlist with mismatch
 
 def path_devices(netlist_text):
-    """Return the line numbers of the FinFETs on the clock path: the ckv buffer, the switch and the spine."""
-    found, cell = [], None
+    """Return the line numbers of the FinFETs on the clock path: the ckv buffer, the switch and the spine.
+
+    The devices of LATE_CELLS come last, whatever their place in the netlist."""
+    found, late, cell = [], [], None
     for number, line in enumerate(netlist_text.splitlines()):
         head = re.match(r"(?i)^\.subckt\s+(\S+)", line)
         if head:
@@ -126,7 +130,9 @@ def path_devices(netlist_text):
             continue
         if cell in PATH_CELLS or (cell == "dco" and BUFFER_DEVICE.match(line)):
             found.append(number)
-    return found
+        elif cell in LATE_CELLS:
+            late.append(number)
+    return found + late
 
 
 def with_mismatch(netlist_text, seed, sigma=SIGMA_VT):

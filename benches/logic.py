@@ -35,6 +35,7 @@ SWEEP_STATES = {
     "move": ["track"],
 }
 SLIP_SETTINGS = ["track", "acquire_search", "acquire_preset", "holdover"]
+GAP_SETTINGS = ["track", "search"]
 WORDS = ("4.0", "6.0", "8.0")
 RUN_TIMEOUT_S = 300
 VERILATOR_FLAGS = ["--binary", "--timing", "-j", "1", "--timescale", "1ps/1fs",
@@ -49,6 +50,9 @@ SUMMARY = re.compile(r"^(tb_logic|tb_cosim): .*\b(\d+) failed$")
 UNKNOWN = re.compile(r"^unknown_outputs = (\d+)$")
 SWEEP_NAME = re.compile(r"^sweep_(startup|relock|holdover|fail|move)_([a-z]+)_(in_band|out_of_band|refused)_(\d+)(_gain)?$")
 SLIP_NAME = re.compile(r"^slip_([a-z_]+)_(\d+)_([a-z0-9]+)$")
+GAP_NAME = re.compile(r"^gap_(track|search)_(\d+)_(\d+)ns$")
+DISABLE_NAME = re.compile(r"^disable_(startup|relock|holdover|fail)_([a-z]+)_(\d+)$")
+FROZEN_PREFIX = "holdover_filter_frozen_"
 FAIL_LINES_SHOWN = 6
 
 
@@ -114,10 +118,13 @@ def figures(results):
     def all_met(names):
         return int(all(name in passed_names and name not in failed_names for name in names))
 
+    # The filter must also come out of every holdover that a reference gap causes as it went in
+    gaps_frozen = not any(name.startswith(FROZEN_PREFIX) for name in failed_names)
+
     return {
         "failures": failures,
         "cal_fail_flagged": all_met(["cal_fail_flagged"]),
-        "holdover_frozen": all_met(["holdover_flagged", "holdover_code_frozen", "holdover_filter_frozen"]),
+        "holdover_frozen": int(all_met(["holdover_flagged", "holdover_code_frozen", "holdover_filter_frozen"]) and gaps_frozen),
         "reset_unknown_outputs": unknown_total,
     }
 
@@ -162,6 +169,18 @@ def corner_cases():
     for fcw in WORDS:
         cases.append((f"in-band words to both band ends at FCW {fcw}", ["+case=band_edge", f"+fcw={fcw}"]))
     cases.append(("disturbances while an in-band move waits for its gains", ["+case=move_disturbance"]))
+
+    # Reference gaps around the watchdog's count, and enable cleared in every state
+    for setting in GAP_SETTINGS:
+        for fcw in WORDS:
+            cases.append((f"reference gaps of 8 to 40 ns in {setting} at FCW {fcw}",
+                          ["+case=gap", f"+setting={setting}", f"+fcw={fcw}"]))
+    for setting, states in SWEEP_STATES.items():
+        if setting == "move":
+            continue
+        for name in states:
+            cases.append((f"enable cleared at every offset of {name}, {setting}",
+                          ["+case=disable_sweep", f"+setting={setting}", f"+value={STATES.index(name)}"]))
     return cases
 
 
@@ -173,6 +192,7 @@ def narrow_cases():
         ("write in fail (S4)", ["+case=write_in_state", f"+value={fail}"]),
         ("reset in fail", ["+case=reset_in_state", f"+value={fail}"]),
         ("writes at every offset of fail", ["+case=write_sweep", "+setting=fail", f"+value={fail}"]),
+        ("enable cleared at every offset of fail", ["+case=disable_sweep", "+setting=fail", f"+value={fail}"]),
     ]
 
 
@@ -329,12 +349,15 @@ def run(label, command, folder, kind):
 
 
 def tally(results):
-    """Count the sweep and slip checks by group.
+    """Count the sweep, slip, gap and disable checks by group.
 
-    Sweeps give {(set, start, state, kind): [failed, failed gain checks, offsets]} and slips
-    {(set, state, disturbance): [failed, total]}."""
+    Sweeps give {(set, start, state, kind): [failed, failed gain checks, offsets]}, slips
+    {(set, state, disturbance): [failed, total]}, gaps {(set, state, word): [failed, total]} and
+    disables {(set, start, state): [failed, total]}."""
     sweeps = collections.defaultdict(lambda: [0, 0, 0])
     slips = collections.defaultdict(lambda: [0, 0])
+    gaps = collections.defaultdict(lambda: [0, 0])
+    disables = collections.defaultdict(lambda: [0, 0])
     for label, passed, failed, _, _ in results:
         if passed is None:
             continue
@@ -343,6 +366,8 @@ def tally(results):
             for name in names:
                 sweep = SWEEP_NAME.match(name)
                 slip = SLIP_NAME.match(name)
+                gap = GAP_NAME.match(name)
+                disable = DISABLE_NAME.match(name)
                 if sweep:
                     group = sweeps[(corner, sweep.group(1), sweep.group(2), sweep.group(3))]
                     if sweep.group(5):
@@ -354,11 +379,19 @@ def tally(results):
                     group = slips[(corner, slip.group(1), slip.group(3))]
                     group[0] += failing
                     group[1] += 1
-    return sweeps, slips
+                elif gap:
+                    group = gaps[(corner, gap.group(1), gap.group(2))]
+                    group[0] += failing
+                    group[1] += 1
+                elif disable:
+                    group = disables[(corner, disable.group(1), disable.group(2))]
+                    group[0] += failing
+                    group[1] += 1
+    return sweeps, slips, gaps, disables
 
 
 def print_tally(results):
-    sweeps, slips = tally(results)
+    sweeps, slips, gaps, disables = tally(results)
     print("writes at every offset: failed, failed gain checks, offsets, by set, start, state and word kind")
     for (corner, setting, state, kind), (failing, gain, total) in sorted(sweeps.items()):
         print(f"  {corner:14s} {setting:9s} {state:9s} {kind:12s} {failing:4d} {gain:4d} of {total:4d}")
@@ -368,9 +401,17 @@ def print_tally(results):
             for position in range(3):
                 groups[key[index]][position] += counts[position]
         print(f"  by {title}: " + ", ".join(f"{name} {f} and {g} gain of {t}" for name, (f, g, t) in sorted(groups.items())))
-    print("slips: failed of run, by set, state and disturbance (FCW 4, 6 and 8 together)")
+    print("slips: failed of run, by set, state and disturbance (FCW 4, 6 and 8 together); the runt rows check the "
+          "logic's function only, because their ckr cycles of 0.50 to 0.75 ns are shorter than the 1.0 ns at which "
+          "the logic is timed")
     for (corner, setting, disturbance), (failing, total) in sorted(slips.items()):
         print(f"  {corner:14s} {setting:15s} {disturbance:9s} {failing:2d} of {total:2d}")
+    print("reference gaps of 8 to 40 ns: failed of run, by set, state and word (FCW x 10)")
+    for (corner, setting, word), (failing, total) in sorted(gaps.items()):
+        print(f"  {corner:14s} {setting:9s} {word:3s} {failing:3d} of {total:3d}")
+    print("enable cleared at every offset: failed of run, by set, start and state")
+    for (corner, setting, state), (failing, total) in sorted(disables.items()):
+        print(f"  {corner:14s} {setting:9s} {state:9s} {failing:3d} of {total:3d}")
 
 
 def main():

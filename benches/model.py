@@ -160,8 +160,9 @@ def run_model(binary, folder, params_path, name, cycles, **settings):
     rows = read_model_trace(trace, 2)
     if int(rows[-1]["cycle"]) != cycles:
         raise RuntimeError(f"model_loop run {name} ends at cycle {rows[-1]['cycle']:.0f}, not {cycles}")
-    shortest = min(later["time"] - earlier["time"] for earlier, later in zip(rows, rows[1:]))
-    SHORTEST_CKR[name] = shortest
+    shortest, row = min(((later["time"] - earlier["time"], earlier) for earlier, later in zip(rows, rows[1:])),
+                        key=lambda pair: pair[0])
+    SHORTEST_CKR[name] = (shortest, row)
     progress(f"{name}: {cycles} cycles, shortest ckr cycle {shortest * 1e9:.3f} ns")
     return rows
 
@@ -533,9 +534,11 @@ def main():
     else:
         print(f"step_settle_ns = {max(times.values()) * 1e9:.1f}")
 
-    # The logic is timed for a ckr cycle of 1.1 ns
-    name = min(SHORTEST_CKR, key=SHORTEST_CKR.get)
-    progress(f"shortest ckr cycle in the model runs: {SHORTEST_CKR[name] * 1e9:.3f} ns ({name})")
+    # Report the shortest ckr cycle with its state and code, because the logic is timed at 1.0 ns
+    name = min(SHORTEST_CKR, key=lambda key: SHORTEST_CKR[key][0])
+    shortest, row = SHORTEST_CKR[name]
+    progress(f"shortest ckr cycle in the model runs: {shortest * 1e9:.3f} ns ({name}, cycle {row['cycle']:.0f}, "
+             f"state {row['state']:.0f}, band {row['band']:.0f} fine {row['fine']:.0f}, DCO {row['freq_hz'] / 1e9:.4f} GHz)")
 
     # Jitter estimate from the noise budget
     try:

@@ -38,6 +38,11 @@ FORCE_STOP = 4.2e-9
 FORCE_AFTER = 1.5e-9
 FORCE_RUN = 3e-9
 
+# Force with the reference running: the clear can wait until fref falls, and the DCO side passes
+# two ckv edges later
+FORCES = 16
+FORCE_DONE = 2e-9
+
 # Pulse widths need less accuracy than duty, and a 3 ps step saves a fifth of the time
 MAX_STEP = "3p"
 
@@ -56,14 +61,19 @@ def next_rise(t):
     return FREF_DELAY + max(cycles, 0) * REF_PERIOD
 
 
-def at_phase(earliest, ref_phase, ckv_phase, ckv_start, ckv_period):
+def at_ref_phase(earliest, ref_phase):
+    """Return the first time after earliest at ref_phase of fref."""
+    t = FREF_DELAY + (np.floor((earliest - FREF_DELAY) / REF_PERIOD) + ref_phase) * REF_PERIOD
+    return t + REF_PERIOD if t < earliest else t
+
+
+def at_phase(earliest, ref_phase, ckv_phase, ckv_start, ckv_period, within=1.0):
     """Return the first time after earliest at ref_phase of fref, moved onto ckv_phase of the DCO.
 
-    The move onto the ckv phase is less than a ckv period, a small share of the reference's."""
-    t = FREF_DELAY + (np.floor((earliest - FREF_DELAY) / REF_PERIOD) + ref_phase) * REF_PERIOD
-    if t < earliest:
-        t += REF_PERIOD
-    shift = (ckv_phase - (t - ckv_start) / ckv_period) % 1.0
+    The move onto the ckv phase is less than within ckv periods, a small share of the reference's.
+    With within=0.5 the time lands on ckv_phase or half a ckv period from it."""
+    t = at_ref_phase(earliest, ref_phase)
+    shift = (ckv_phase - (t - ckv_start) / ckv_period) % within
     return t + shift * ckv_period
 
 
@@ -87,10 +97,53 @@ def schedule(indices, ckv_start, ckv_period, first=FIRST_MOVE):
     return pairs
 
 
+def farthest_phase(start, taken, span=0.5, points=32):
+    """Return the phase in [start, start + span) farthest from every phase taken, 0 to 1."""
+    candidates = (start + span * np.arange(points) / points) % 1.0
+    if not taken:
+        return candidates[0]
+    distance = np.abs(candidates[:, None] - np.array(taken)[None, :]) % 1.0
+    nearest = np.minimum(distance, 1.0 - distance).min(axis=1)
+    return candidates[np.argmax(nearest)]
+
+
+def force_schedule(indices, ckv_start, ckv_period, first=FIRST_MOVE, taken=None):
+    """Return [(rise, dco_from, fall, ref_from)] for the force pulses with the given indices.
+
+    Force k rises in the sixteenth of the fref period from phase k/16, moved by less than half a
+    ckv period (a sixteenth of fref at 4.0 GHz) onto the reachable ckv phase farthest from those
+    taken before, a list that this call extends. Force falls at fref phase (7k + 3)/16 and ckv
+    phase (11k + 8)/16 + k/256."""
+    pulses, t = [], first
+    taken = [] if taken is None else taken
+    for k in indices:
+        nominal = at_ref_phase(t, k / FORCES)
+        ckv_phase = farthest_phase(((nominal - ckv_start) / ckv_period) % 1.0, taken)
+        taken.append(ckv_phase)
+        rise = at_phase(t, k / FORCES, ckv_phase, ckv_start, ckv_period, within=0.5)
+        dco_from = rise + FORCE_DONE
+        earliest = dco_from + DCO_CYCLES_SEEN * ckv_period
+        fall = at_phase(earliest, ((7 * k + 3) % 16) / 16, ((11 * k + 8) % 16) / 16 + k / 256,
+                        ckv_start, ckv_period)
+        ref_from = next_rise(fall + DOWN_CATCH) + DOWN_DONE
+        pulses.append((rise, dco_from, fall, ref_from))
+        t = ref_from + REF_PERIOD / 2 + REF_SEEN
+    return pulses
+
+
+def force_shares(ckv_start, ckv_period):
+    """Return the force pulses of each deck, their rises spread over ckv across the decks."""
+    taken = []
+    return [force_schedule(range(deck, FORCES, DECKS), ckv_start, ckv_period, taken=taken)
+            for deck in range(DECKS)]
+
+
 # Checks
 
-def check_moves(traces, pairs, vdd, stop):
-    """Return the failures of the moves: the source on the leaves, missing edges and ack."""
+def check_moves(traces, pairs, vdd, stop, label="move"):
+    """Return the failures of the moves: the source on the leaves, missing edges and ack.
+
+    Force pulses with the reference running are checked the same way, with label "force"."""
     time, level = traces["time"], vdd / 2
     failures = []
     ack = traces["v(ack)"]
@@ -102,35 +155,35 @@ def check_moves(traces, pairs, vdd, stop):
         # DCO between the moves: every leaf follows ckv edge for edge, ack high
         on_dco = (time >= dco_from) & (time <= down)
         if not np.all(ack[on_dco] > level):
-            failures.append(f"move {number}: ack not high on the DCO from {dco_from * 1e9:.3f} ns")
+            failures.append(f"{label} {number}: ack not high on the DCO from {dco_from * 1e9:.3f} ns")
         period = 1 / frequency(time, traces["v(ckv)"], level, dco_from, down, min_cycles=2)
         for leaf in clockpath.LEAVES:
             rises = crossings(time, traces[f"v({leaf})"], level, "rise")
             try:
                 bad = spacing_errors(rises, period, SPACING_TOLERANCE, dco_from, down, DCO_CYCLES_SEEN)
             except ValueError as error:
-                failures.append(f"move {number}: {leaf} on the DCO: {error}")
+                failures.append(f"{label} {number}: {leaf} on the DCO: {error}")
                 continue
             if bad:
-                failures.append(f"move {number}: {leaf} misses or adds a DCO edge at {bad[0] * 1e9:.3f} ns")
+                failures.append(f"{label} {number}: {leaf} misses or adds a DCO edge at {bad[0] * 1e9:.3f} ns")
             sent = np.sum((ckv_rises >= dco_from) & (ckv_rises <= down - LEAF_LAG))
             if np.sum((rises >= dco_from) & (rises <= down)) < sent:
-                failures.append(f"move {number}: {leaf} has fewer rises than ckv on the DCO")
+                failures.append(f"{label} {number}: {leaf} has fewer rises than ckv on the DCO")
 
         # Reference after the move back: every fref rise reaches every leaf, ack low
         on_ref = (time >= ref_from) & (time <= ref_until)
         if not np.all(ack[on_ref] < level):
-            failures.append(f"move {number}: ack not low on the reference from {ref_from * 1e9:.3f} ns")
+            failures.append(f"{label} {number}: ack not low on the reference from {ref_from * 1e9:.3f} ns")
         expected = fref_rises[(fref_rises > ref_from) & (fref_rises <= ref_until)]
         if expected.size < 1:
-            raise ValueError(f"move {number}: the schedule leaves no fref rise on the reference")
+            raise ValueError(f"{label} {number}: the schedule leaves no fref rise on the reference")
         end = expected[-1] + LEAF_LAG
         for leaf in clockpath.LEAVES:
             rises = crossings(time, traces[f"v({leaf})"], level, "rise")
             found = rises[(rises > ref_from) & (rises <= end)]
             followed = all(np.any((found > edge) & (found <= edge + LEAF_LAG)) for edge in expected)
             if found.size != expected.size or not followed:
-                failures.append(f"move {number}: {leaf} has {found.size} rises on the reference "
+                failures.append(f"{label} {number}: {leaf} has {found.size} rises on the reference "
                                 f"for {expected.size} of fref")
     return failures
 
@@ -148,13 +201,13 @@ def leaf_figures(traces, vdd, start, stop):
     return shortest, found
 
 
-def select_phases(traces, vdd, pairs):
-    """Return the measured fref and ckv phases of the select moves up and down."""
+def select_phases(traces, vdd, pairs, line="sel"):
+    """Return the measured fref and ckv phases of the moves of a control line up and down."""
     time, level = traces["time"], vdd / 2
-    rises = crossings(time, traces["v(sel)"], level, "rise")
-    falls = crossings(time, traces["v(sel)"], level, "fall")
+    rises = crossings(time, traces[f"v({line})"], level, "rise")
+    falls = crossings(time, traces[f"v({line})"], level, "fall")
     if rises.size != len(pairs) or falls.size != len(pairs):
-        raise ValueError(f"sel moves {rises.size} up and {falls.size} down, {len(pairs)} each expected")
+        raise ValueError(f"{line} moves {rises.size} up and {falls.size} down, {len(pairs)} each expected")
     fref = crossings(time, traces["v(fref)"], level, "rise")
     ckv = crossings(time, traces["v(ckv)"], level, "rise")
     return {"up": (phases(rises, fref), phases(rises, ckv)), "down": (phases(falls, fref), phases(falls, ckv))}
@@ -220,6 +273,20 @@ def force_deck(setting, code, stop_high):
     return {"name": name, "shortest": shortest, "runts": found, "failures": failures}
 
 
+def force_running_deck(setting, code, number, pulses):
+    name = f"force_running{number}"
+    stop = pulses[-1][3] + REF_PERIOD / 2 + REF_SEEN + LEAF_LAG
+    force = [step for rise, _, fall, _ in pulses for step in ((rise, 1), (fall, 0))]
+    path = clockpath.deck(name, setting, setting.netlist, code, stop, force=force,
+                          fref_delay=FREF_DELAY, saves=SAVES, max_step=MAX_STEP)
+    traces, cpu = clockpath.run(path, SAVES, stop)
+    log(f"{name}: {len(pulses)} force pulses with fref running to {stop * 1e9:.1f} ns, {cpu:.0f} s CPU")
+    failures = check_moves(traces, pulses, setting.vdd, stop, label="force")
+    shortest, found = leaf_figures(traces, setting.vdd, FIRST_MOVE - 0.5e-9, stop)
+    return {"name": name, "shortest": shortest, "runts": found, "failures": failures,
+            "force_phases": select_phases(traces, setting.vdd, pulses, line="force")}
+
+
 def main():
     setting = clockpath.Setting("switch")
     log(f"corner {setting.corner}, temperature {setting.temp} C, {setting.vdd} V")
@@ -232,6 +299,8 @@ def main():
     with ThreadPoolExecutor(max_workers=DECKS) as pool:
         jobs = [pool.submit(move_deck, setting, code, number, share) for number, share in enumerate(shares)]
         jobs += [pool.submit(force_deck, setting, code, high) for high in (False, True)]
+        jobs += [pool.submit(force_running_deck, setting, code, number, pulses)
+                 for number, pulses in enumerate(force_shares(ckv_start, ckv_period))]
         results = [job.result() for job in jobs]
 
     # Cover both periods with the moves of each way
@@ -243,6 +312,14 @@ def main():
             f"{largest_gap(ckv):.3f} of ckv")
         if fref.size < MOVES or max(largest_gap(fref), largest_gap(ckv)) > MAX_PHASE_GAP:
             failures.append(f"the moves {direction} do not cover the fref and ckv periods")
+
+    # Cover both periods with the force rises
+    fref = np.concatenate([r["force_phases"]["up"][0] for r in results if "force_phases" in r])
+    ckv = np.concatenate([r["force_phases"]["up"][1] for r in results if "force_phases" in r])
+    log(f"{fref.size} force rises with fref running: largest phase gap {largest_gap(fref):.3f} of fref, "
+        f"{largest_gap(ckv):.3f} of ckv")
+    if fref.size < FORCES or max(largest_gap(fref), largest_gap(ckv)) > MAX_PHASE_GAP:
+        failures.append("the force rises do not cover the fref and ckv periods")
 
     for result in results:
         width, leaf, kind, at = result["shortest"]

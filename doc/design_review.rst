@@ -74,10 +74,11 @@ First review of the plan
      - A ckr cycle is 2 ns give or take one ckv period, down to 1.46 ns during a search, while the
        flow timed 2 ns less 5%.
      - medium
-     - The logic is timed at 1.1 ns.
-     - The model bench logs the shortest ckr cycle: 1.36 ns at tt, 1.02 ns at ss and 1.51 ns at
-       ff, during the search from reset (clean-clone run of ``.ci/run``). The ss figure is below 1.1 ns, so the flow must time the
-       logic at 1.0 ns (pending ``d7_ckr_period``).
+     - The logic is timed at 1.0 ns (T13, V3).
+     - The model bench logs the shortest ckr cycle with its state and code: 1.500 ns at tt and
+       1.508 ns at ff (tracking at FCW 4), 1.371 ns at ss (the first search cycle at FCW 4 from
+       reset, the DCO leaving the reset code at 0.73 GHz), model runs at each corner on this
+       commit's logic. Pending ``d7_ckr_period`` until the flow is built.
    * - D8
      - The 0.1% settling band is finer than one TDC step through the filter, so a per-cycle
        measure never settles, and two directions need two full sequences.
@@ -694,3 +695,76 @@ Found while building the tile
      - low
      - None yet. The bench fails rather than leave the point out.
      - ``make wires``; pending ``noise_op_wire_scale_2``.
+
+Review of the switch and spine landing
+--------------------------------------
+
+A clean-clone run of ``.ci/run`` on the landing gave every README figure again. The findings below
+were worked through the logic's crossings and the CI's CPU time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The sign-off takes about 247 CPU-minutes and the fref_d samples 50 more, about 150
+       minutes on a two-core machine against CI's 120-minute limit.
+     - high
+     - None yet. At most 180 CPU-minutes for the whole of ``.ci/run`` with no check eased.
+     - CI's CPU time in the README.
+   * - U2
+     - The logic parameter sets were fitted with a model bench that was not committed, before
+       the ckv buffer change.
+     - medium
+     - None yet. Fit them again with ``make logic-params`` on committed sources.
+     - The sets' first line names the commit.
+   * - U3
+     - ``doc/wires.rst`` mixes runs on two commits.
+     - low
+     - None yet. One ``make wires`` run on one commit.
+     - ``doc/wires.rst``.
+   * - U4
+     - Jitter at ss is 4.40 ps against 5.0 ps, with the TDC and fine-code cross term at 59 to 66%
+       of the power.
+     - medium
+     - None yet. A sigma-delta modulator on the fine word.
+     - ``jitter`` at every corner.
+   * - V1
+     - A reference gap of 18 to 26 ns at FCW 8 lets the watchdog raise stopped 1.357 ns into a
+       running ckr cycle. The asynchronous hold request can then split the move from track to
+       holdover, the restore code is sampled unsynchronised, and force cuts a live reference
+       pulse.
+     - high
+     - Stopped reaches the sequencer, filter and lock detector through two ckr flops, and the
+       filter and dither gain roll back the two edges before the request. The hold code is taken
+       from two agreeing div16 samples. Holdover keeps the spine on the DCO by the select, and
+       the switch's force no longer cuts a running reference pulse.
+     - Logic bench gaps of 8 to 40 ns in 1 ns steps at FCW 4, 6 and 8, in tracking and in the
+       search, on each set: 0 of 594 fail, with the hold code checked against the restore code
+       on every div16 edge and the filter checked across every holdover. Fault
+       ``logic_rollback_left_out``. Switch bench: force raised at 16 phases of a running reference and dropped again, in ``switch_pulse`` at every corner and temperature (49.16 to 49.66%, schematic, switch bench runs on this change; before the mend a runt on every leaf at tt and 125 C).
+   * - V2
+     - Switch, search, estimate, acquire and track never read enable, and a disable in holdover
+       leaves a free-running DCO on the spine.
+     - high
+     - Every state goes to idle when enable is clear and the reference is there, and idle moves
+       the spine to the reference.
+     - Logic bench: enable cleared at every offset of every state on each set and in fail on
+       the narrow set, judged by idle within 40 cycles, the spine on the reference, the flags
+       clear and a new lock after enable: 0 of 1,263 fail.
+   * - V3
+     - The runt slip makes ckr cycles of 0.50 to 0.75 ns, shorter than the 1.0 ns at which the
+       flow times the logic, yet it counts among the slips that pass. The D7 figure of 1.02 ns
+       was not what the logs print.
+     - medium
+     - The runt case is kept as a check of the logic's function only, and the register map says
+       what a reference edge closer than 1.0 ns does. From a clean reference every ckr cycle is
+       at least 1.0 ns for any DCO code, because it is a whole number of DCO periods. D7 holds
+       the model's figures.
+     - Model bench's shortest ckr cycle at each corner (D7). Logic bench tally names the runt
+       cases as untimed.

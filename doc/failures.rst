@@ -498,3 +498,34 @@ Sweep windows walked more than 1 ps
    against the sweep's 1 ps, although every sample decoded (no bad step). The windows had aimed
    at 0.9 ps on the coarse runs' period, and these window runs came out 0.04 ps a period faster.
    They now aim at 0.75 ps.
+
+Stop request inside a running ckr cycle
+   The watchdog's stop set the ckr-domain hold request asynchronously, so that the filter froze
+   from the first ckr edge after the reference returned. A gap of 18 to 26 ns at FCW 8 returns ckr
+   before the watchdog's count ends, and the request then rose 1.357 ns into a live ckr cycle
+   (Icarus run of ``heist_top``), where it could split the sequencer's move from track to
+   holdover. The request now passes two ckr flops. Over the two edges that run before it, the
+   DCO keeps the hold code through the code mux, and the filter and the dither gain are rolled
+   back to their state before those edges. Without the rollback the filter changed across
+   holdover in the stop case at every set and in 8 to 22 of each set's gap runs at FCW 6 and 8
+   (logic bench on a copy with the rollback unconnected, which is now the logic fault).
+
+Restore code sampled once across the crossing
+   The watchdog took the restore code from the ckr domain with a single div16 sample at the stop,
+   which a change of the code from 63 to 64 could split into 0 or 127. It now follows the code
+   on div16 behind a first flop and takes it only when two successive samples agree.
+
+Disable ignored in five states
+   Switch, search, estimate, acquire and track never read CONTROL.enable, and a disable in
+   holdover resumed to idle with the spine still on the DCO. Every state now goes to idle when
+   enable is clear (once the reference is back), and idle moves the spine to the reference.
+
+Force cut a running reference pulse
+   The switch's force cleared the reference enable at once, which a stopped reference needs. When
+   the watchdog raised force just after the reference had returned, a force edge 17 ps after a
+   fref rise left a runt peaking at 23% of the supply on every leaf, and one 13 ps after a rise
+   lost that reference pulse (switch bench at tt and 125 C with force at 16 phases of a running
+   reference, before the mend). The clear now acts only while fref is low, or once fref has
+   stayed high for a delay from a chain of stacked gates (201 ps at ff and -40 C, 391 ps at ss and
+   125 C), and holds itself until force falls. The shortest cut reference pulse is then 192 ps at
+   ff and -40 C, and every shortest leaf pulse is again a DCO half-period.

@@ -133,7 +133,8 @@ Phase jump of 1 UI or more below 1 UI   DCO                     Tracks          
                                                                                  clears for 32 cycles
 Fine code held on a rail for 64 cycles  Reference while the     Search, estimate None
                                         loop relocks            and acquisition
-Reference missing for 8 div16 cycles    DCO, forced             Last locked code holdover
+Reference missing for 8 div16 cycles    DCO, forced, then by    Last locked code holdover
+                                        select once it returns
 ======================================= ======================= ================ =====================
 
 Calibration failure
@@ -145,16 +146,57 @@ on the reference with ``cal_fail`` set (state fail). Any accepted FCW write, eve
 word, leaves the fail state with a new search and clears ``cal_fail``. Clearing CONTROL.enable
 returns the sequencer to idle, and reset does as well.
 
+Disabling
+---------
+
+Clearing CONTROL.enable returns the sequencer to idle from every state on the next ckr edge. Idle
+clears ``cal_fail`` and ``locked``, puts the DCO on its reset code (or the preset code when the
+preset bit is set) and moves the spine to the
+reference by the switch's handshake. While the reference is missing, ckr has stopped and the
+sequencer cannot act, so the spine stays forced on the DCO and the disable takes effect once the
+reference has returned and the watchdog has released it. Setting enable again starts a new
+search with the word in FCW.
+
 Loss of reference
 -----------------
 
 A watchdog clocked by div16 counts its cycles since the reference was last seen. After eight,
-it restores the last locked code (the mean of the last 16 locked cycles, or the reset code before
-the first lock), sets holdover and, two div16 cycles later, forces the spine to the DCO. The
-filter is frozen from the first ckr edge after the reference returns. The loop leaves holdover
-16 reference cycles after the watchdog has seen the reference again. It then resumes tracking
-with the integrator kept if the band was locked, and otherwise searches again. A word written
-during those 16 cycles is taken by tracking once it resumes, as in lock.
+it sets holdover and switches the DCO to the hold code, which is the last locked code (the mean
+of the last 16 locked cycles, or the reset code before the first lock). Two div16 cycles later
+it forces the spine to the DCO. The hold code is taken from the ckr domain only when two
+successive div16 samples of it agree, so a sample taken while the code changes is never held.
+
+The stop reaches the sequencer, the filter and the lock detector through two ckr flops, because
+the watchdog can flag it inside a running ckr cycle when the reference returns just before its
+count ends. After a return the loop therefore runs two more ckr edges before it freezes. The DCO
+keeps the hold code over those edges, and the filter and the dither gain are rolled back to
+their state before them, so the loop leaves holdover exactly as it entered. In holdover the spine
+is held on the DCO by the switch's select, so the watchdog's force can drop as soon as it sees
+the reference again without a change of source. The loop leaves holdover 16 reference cycles
+after the watchdog has released the stop. It then resumes tracking with the integrator kept if
+the band was locked, and otherwise searches again. A word written during those 16 cycles is
+taken by tracking once it resumes, as in lock.
+
+A short gap that the watchdog does not see (below eight div16 cycles, which is 32 ns at 4 GHz
+and 64 ns at 2 GHz) is a slip for the loop. A gap that ends just as the watchdog's count ends
+can also let force rise while the reference runs again, and the switch takes that edge without
+a short pulse on the leaves.
+
+Cycle length of ckr
+-------------------
+
+The logic is timed for ckr cycles of at least 1.0 ns. Each ckr cycle is a whole number of DCO
+periods, so from a clean 500 MHz reference every cycle is at least 1.0 ns whatever the DCO code:
+below 1 GHz a cycle is at least one DCO period, and above it at least 2 ns less one period. The
+dither moves the sampling instant by a few picoseconds from cycle to cycle, which the flow's 5%
+derate covers. The shortest cycles in the model runs are 1.50 ns at tt and ff and 1.37 ns at ss,
+the latter in the first search cycle from reset while the DCO leaves its reset code.
+
+A reference glitch or an extra edge closer than 1.0 ns to the last one gives a shorter ckr cycle,
+on which the logic is not timed. The logic bench's runt case (ckr cycles of 0.50 to 0.75 ns)
+shows what the logic does when every register takes its value, which is to mend the slip in
+place. It does not show that the registers take their values in that time, so after such an
+event you should check STATUS and, if the state is not the expected one, clear and set enable.
 
 Sequencer states
 ----------------
@@ -168,6 +210,6 @@ Value State      Spine
 3     estimate   Reference
 4     acquire    Reference, or DCO after a preset start
 5     track      DCO
-6     holdover   DCO, forced
+6     holdover   DCO, by select, and forced while the reference is missing
 7     fail       Reference, with cal_fail set
 ===== ========== ===============================================================

@@ -82,7 +82,6 @@ module heist_top #(
     logic        slip_enable;
     logic [18:0] word_in_use;
     logic        spine_dco;
-    logic        force_hold;
     logic [4:0]  restore_band;
     logic [6:0]  restore_fine;
     logic        select_preset;
@@ -135,8 +134,9 @@ module heist_top #(
     logic        force_dco;
     logic [4:0]  hold_band;
     logic [6:0]  hold_fine;
-    logic [1:0]  hold_sync;
+    logic [2:0]  hold_sync;
     logic        hold_request;
+    logic        rollback;
 
     logic [4:0]  code_band;
     logic [6:0]  code_fine;
@@ -239,7 +239,6 @@ module heist_top #(
         .lock_enable    (lock_enable),
         .lock_pause     (lock_pause),
         .spine_dco      (spine_dco),
-        .force_dco      (force_hold),
         .cal_fail       (cal_fail),
         .restore_band   (restore_band),
         .restore_fine   (restore_fine)
@@ -307,6 +306,7 @@ module heist_top #(
         .freeze             (freeze),
         .restart            (restart),
         .realign            (realign),
+        .rollback           (rollback),
         .learn_enable       (learn_allow),
         .slip_enable        (slip_enable),
         .cb                 (core_cb),
@@ -385,15 +385,18 @@ module heist_top #(
         .hold_fine    (hold_fine)
     );
 
-    // Bring the stop into the ckr domain, set at once and released on ckr
-    // The filter must be frozen from the first ckr edge after the reference returns, so the
-    // request is asserted asynchronously and only its release is synchronised.
-    always_ff @(posedge clk or posedge stopped) begin
-        if (stopped) hold_sync <= 2'b11;
-        else         hold_sync <= {hold_sync[0], 1'b0};
+    // Bring the stop into the ckr domain
+    // The watchdog can raise stopped at any point of a running ckr cycle when the reference
+    // returns inside its count, so the request passes two flops. The DCO code takes the stop at
+    // once through the code mux below, and the loop core rolls back the two updates that it made
+    // on the edges before the request.
+    always_ff @(posedge clk or negedge running) begin
+        if (!running) hold_sync <= 3'b000;
+        else          hold_sync <= {hold_sync[1:0], stopped};
     end
 
-    assign hold_request = hold_sync[1] && running;
+    assign hold_request = hold_sync[1];
+    assign rollback     = hold_sync[1] && !hold_sync[2];
 
     // Pick the DCO code for the state
     always_comb begin
@@ -411,10 +414,12 @@ module heist_top #(
 
     // Drive the DCO and the switch
     // While the watchdog holds, the code comes from the div16 domain because ckr has stopped.
+    // Only the watchdog forces the switch. In holdover the reference runs again, so the select
+    // moves the spine by the switch's handshake.
     assign cb       = stopped ? hold_band : code_band;
     assign fb       = stopped ? hold_fine : code_fine;
-    assign sw_sel   = spine_dco || (state == IDLE && enable && preset_start);
-    assign sw_force = force_dco || force_hold;
+    assign sw_sel   = spine_dco || state == HOLDOVER || (state == IDLE && enable && preset_start);
+    assign sw_force = force_dco;
     assign holdover = stopped || state == HOLDOVER;
     assign locked   = lock_found && !holdover;
 

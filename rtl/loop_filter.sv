@@ -14,6 +14,7 @@ module loop_filter #(
     input  logic                               rst_n,
     input  logic                               update,
     input  logic                               clear = 1'b0,
+    input  logic                               rollback = 1'b0,
     input  logic                               tracking,
     input  logic signed [PHASE_WIDTH-1:0]      phase_error,
     input  logic signed [19:0]                 fcw_step,
@@ -36,6 +37,7 @@ module loop_filter #(
     localparam int RHO_TRACK_SHIFT   = 10;
     localparam int PHASE_TO_INTEGRATOR = INTEGRATOR_FRACTION - PHASE_FRACTION;
     localparam int PRODUCT_WIDTH = INTEGRATOR_WIDTH + GAIN_WIDTH;
+    localparam int STATE_WIDTH = INTEGRATOR_WIDTH + 10 + 7 + 1 + PHASE_WIDTH + 2;
     localparam logic signed [INTEGRATOR_WIDTH-1:0] INTEGRAL_LIMIT = INTEGRATOR_WIDTH'(1024) <<< INTEGRATOR_FRACTION;
 
     logic signed [INTEGRATOR_WIDTH-1:0] integral;
@@ -64,6 +66,10 @@ module loop_filter #(
     logic signed [PHASE_WIDTH-1:0]      drive_step;
     logic                               drive_high;
     logic                               drive_low;
+    logic [STATE_WIDTH-1:0]             state_kept;
+    logic [STATE_WIDTH-1:0]             state_cleared;
+    logic [STATE_WIDTH-1:0]             history_1;
+    logic [STATE_WIDTH-1:0]             history_2;
 
     assign error_wide = INTEGRATOR_WIDTH'(phase_error) <<< PHASE_TO_INTEGRATOR;
     assign alpha = tracking ? ALPHA_TRACK : ALPHA_ACQUIRE;
@@ -126,6 +132,13 @@ module loop_filter #(
     assign drive_up   = gain < 0 ? drive_low : drive_high;
     assign drive_down = gain < 0 ? drive_high : drive_low;
 
+    // Keep the state of the last two cycles
+    // A hold request reaches the filter two ckr edges after the reference returns, because it
+    // crosses from div16 through two flops. The updates of those two edges used a phase error
+    // taken across the gap, so the request rolls the filter back to its state before them.
+    assign state_kept    = {integral, alpha_previous, fine_code, fine_loaded, drive, railed_high, railed_low};
+    assign state_cleared = {{INTEGRATOR_WIDTH{1'b0}}, ALPHA_ACQUIRE, fine_code, 1'b0, {PHASE_WIDTH{1'b0}}, 2'b00};
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             integral       <= '0;
@@ -135,6 +148,11 @@ module loop_filter #(
             drive          <= '0;
             railed_high    <= 1'b0;
             railed_low     <= 1'b0;
+            history_1      <= {{INTEGRATOR_WIDTH{1'b0}}, ALPHA_ACQUIRE, 7'd0, 1'b0, {PHASE_WIDTH{1'b0}}, 2'b00};
+            history_2      <= {{INTEGRATOR_WIDTH{1'b0}}, ALPHA_ACQUIRE, 7'd0, 1'b0, {PHASE_WIDTH{1'b0}}, 2'b00};
+        end else if (rollback) begin
+            {integral, alpha_previous, fine_code, fine_loaded, drive, railed_high, railed_low} <= history_2;
+            history_1 <= history_2;
         end else if (clear) begin
             integral       <= '0;
             alpha_previous <= ALPHA_ACQUIRE;
@@ -142,14 +160,20 @@ module loop_filter #(
             drive          <= '0;
             railed_high    <= 1'b0;
             railed_low     <= 1'b0;
-        end else if (update) begin
-            integral       <= integral_next;
-            alpha_previous <= alpha;
-            fine_code      <= fine_next;
-            fine_loaded    <= 1'b1;
-            drive          <= drive + drive_step;
-            railed_high    <= fine_wide > INTEGRATOR_WIDTH'(127);
-            railed_low     <= fine_wide < 0;
+            history_1      <= state_cleared;
+            history_2      <= state_cleared;
+        end else begin
+            if (update) begin
+                integral       <= integral_next;
+                alpha_previous <= alpha;
+                fine_code      <= fine_next;
+                fine_loaded    <= 1'b1;
+                drive          <= drive + drive_step;
+                railed_high    <= fine_wide > INTEGRATOR_WIDTH'(127);
+                railed_low     <= fine_wide < 0;
+            end
+            history_1 <= state_kept;
+            history_2 <= history_1;
         end
     end
 

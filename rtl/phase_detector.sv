@@ -14,6 +14,7 @@ module phase_detector #(
     input  logic                          clk,
     input  logic                          rst_n,
     input  logic                          preload,
+    input  logic                          rollback = 1'b0,
     input  logic                          sample_valid,
     input  logic                          align,
     input  logic                          learn,
@@ -47,6 +48,8 @@ module phase_detector #(
     logic signed [3:0]      dither_weight;
     logic signed [CORRECTION_WIDTH-1:0] correction;
     logic signed [CORRECTION_WIDTH-1:0] gain_next;
+    logic [DITHER_GAIN_WIDTH-1:0] gain_history_1;
+    logic [DITHER_GAIN_WIDTH-1:0] gain_history_2;
 
     // Choose the parity sample far from its own transition
     // Both copies lag the ring by more codes in the low bands, so q_lsb is read up to code 15
@@ -96,15 +99,27 @@ module phase_detector #(
     assign correction = (CORRECTION_WIDTH'(phase_error) * CORRECTION_WIDTH'(dither_weight)) >>> LEARN_SHIFT;
     assign gain_next = CORRECTION_WIDTH'($signed({1'b0, dither_gain})) - correction;
 
+    // Roll the gain back over the two cycles before a hold request, as the filter does
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            dither_gain <= '0;
+            dither_gain    <= '0;
+            gain_history_1 <= '0;
+            gain_history_2 <= '0;
+        end else if (rollback) begin
+            dither_gain    <= gain_history_2;
+            gain_history_1 <= gain_history_2;
         end else if (preload) begin
-            dither_gain <= preset_dither_gain;
-        end else if (sample_valid && learn) begin
-            if (gain_next < 0)                                dither_gain <= '0;
-            else if (gain_next > GAIN_CEILING)                dither_gain <= GAIN_LIMIT;
-            else                                              dither_gain <= gain_next[DITHER_GAIN_WIDTH-1:0];
+            dither_gain    <= preset_dither_gain;
+            gain_history_1 <= preset_dither_gain;
+            gain_history_2 <= preset_dither_gain;
+        end else begin
+            if (sample_valid && learn) begin
+                if (gain_next < 0)                 dither_gain <= '0;
+                else if (gain_next > GAIN_CEILING) dither_gain <= GAIN_LIMIT;
+                else                               dither_gain <= gain_next[DITHER_GAIN_WIDTH-1:0];
+            end
+            gain_history_1 <= dither_gain;
+            gain_history_2 <= gain_history_1;
         end
     end
 

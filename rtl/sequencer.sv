@@ -48,7 +48,6 @@ module sequencer #(
     output logic                         lock_enable,
     output logic                         lock_pause,
     output logic                         spine_dco,
-    output logic                         force_dco,
     output logic                         cal_fail,
     output logic [4:0]                   restore_band,
     output logic [6:0]                   restore_fine
@@ -133,7 +132,6 @@ module sequencer #(
     assign lock_enable  = (loop_running || state == HOLDOVER) && !hold_code;
     assign lock_pause   = state == HOLDOVER || hold_request || realign;
     assign learn_allow  = state == TRACK && locked && error_small && pause_count == '0;
-    assign force_dco    = state == HOLDOVER;
 
     // Search again with the same word after a first failure, else stop on fref with cal_fail
     task automatic retry_or_fail();
@@ -195,12 +193,23 @@ module sequencer #(
             end
 
             // Enter holdover from any state while the reference is missing
+            // A disable returns every state to idle, except while the reference is still away,
+            // where the spine must stay on the DCO.
             if (hold_request && state != HOLDOVER) begin
                 state      <= HOLDOVER;
                 wait_count <= '0;
+            end else if (!enable && state != IDLE && !hold_request) begin
+                state        <= IDLE;
+                wait_count   <= '0;
+                spine_dco    <= 1'b0;
+                offset_armed <= 1'b0;
+                cal_fail     <= 1'b0;
+                retried      <= 1'b0;
             end else begin
                 case (state)
+                    // Keep the spine on the reference until a start
                     IDLE: begin
+                        spine_dco <= 1'b0;
                         if (enable && preset_start) begin
                             state       <= ACQUIRE;
                             fcw_active  <= fcw_register;
@@ -291,8 +300,7 @@ module sequencer #(
                             wait_count   <= '0;
                             offset_armed <= 1'b0;
                             pause_count  <= 7'(LEARN_PAUSE);
-                            if (!enable)                    state <= IDLE;
-                            else if (cal_fail)              state <= FAIL;
+                            if (cal_fail)                   state <= FAIL;
                             else if (!resume_track)         state <= SWITCH;
                             else if (from_preset && !word_locked) state <= ACQUIRE;
                             else                            state <= TRACK;
@@ -303,10 +311,7 @@ module sequencer #(
                     FAIL: begin
                         spine_dco <= 1'b0;
                         retried   <= 1'b0;
-                        if (!enable) begin
-                            state    <= IDLE;
-                            cal_fail <= 1'b0;
-                        end else if (fcw_written) begin
+                        if (fcw_written) begin
                             state        <= SEARCH;
                             fcw_active   <= fcw_register;
                             search_start <= 1'b1;

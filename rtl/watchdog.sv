@@ -21,6 +21,7 @@ module watchdog #(
     logic       active;
     logic [3:0] count;
     logic       armed;
+    logic [2:0][11:0] restore_sync;
 
     // Release reset in step with div16
     always_ff @(posedge div16 or negedge rst_n) begin
@@ -50,21 +51,29 @@ module watchdog #(
         end
     end
 
-    // Restore the code first, then force the spine to the DCO
-    // The restore code comes from the ckr domain without a synchroniser. It is taken only
-    // after eight div16 cycles without reference activity, so ckr has stopped and the code
-    // has been still for that long.
+    // Follow the restore code while the reference runs
+    // The code comes from the ckr domain, which can change it on any div16 edge. It is taken only
+    // when two successive samples behind a first flop agree, so a capture made during a change is
+    // never held. The restore code moves at most once in 16 ckr cycles, far slower than div16.
+    always_ff @(posedge div16 or negedge running) begin
+        if (!running) begin
+            restore_sync <= '0;
+            hold_band    <= '0;
+            hold_fine    <= '0;
+        end else begin
+            restore_sync <= {restore_sync[1:0], {restore_band, restore_fine}};
+            if (!stopped && restore_sync[1] == restore_sync[2]) {hold_band, hold_fine} <= restore_sync[2];
+        end
+    end
+
+    // Flag the stop, then force the spine to the DCO
+    // Both are judged on div16 alone. The ckr domain takes stopped through its own two flops,
+    // and the switch takes force at any time.
     always_ff @(posedge div16 or negedge running) begin
         if (!running) begin
             stopped   <= 1'b0;
             force_dco <= 1'b0;
-            hold_band <= '0;
-            hold_fine <= '0;
         end else begin
-            if (count == 4'(STOP_CYCLES - 1) && !active) begin
-                hold_band <= restore_band;
-                hold_fine <= restore_fine;
-            end
             stopped   <= count >= 4'(STOP_CYCLES - 1) && !active;
             force_dco <= count >= 4'(FORCE_CYCLES - 1) && !active;
         end

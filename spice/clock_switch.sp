@@ -22,8 +22,8 @@ Cdreqp_mid dreqp_mid vss {0.15f*cap_scale*wire_scale}
 Xckvbn ckv_b ckv vss vss nfet_lvt nfin=2  $ 2 fins: must beat the flop clock-to-q
 Xckvbp ckv_b ckv vdd vdd pfet_lvt nfin=2  $ 2 fins: must beat the flop clock-to-q
 Cckv_b ckv_b vss {0.15f*cap_scale*wire_scale}
-Xfrefbn fref_b fref vss vss nfet_lvt nfin=1  $ 1 fin: 500 MHz only
-Xfrefbp fref_b fref vdd vdd pfet_lvt nfin=1  $ 1 fin: 500 MHz only
+Xfrefbn fref_b fref vss vss nfet_lvt nfin=2  $ 2 fins: also drives the clear window and the delay chain
+Xfrefbp fref_b fref vdd vdd pfet_lvt nfin=2  $ 2 fins: also drives the clear window and the delay chain
 Cfref_b fref_b vss {0.15f*cap_scale*wire_scale}
 
 * Sample the request on rising ckv
@@ -138,13 +138,17 @@ Crefl_mid refl_mid vss {0.15f*cap_scale*wire_scale}
 Crefl_nmid refl_nmid vss {0.15f*cap_scale*wire_scale}
 
 * Clear the reference enable on force
-* The enable is static so that it holds while fref is stopped.
+* Force clears the enable only while fref is low or once fref has stayed high for a while, because
+* a clear early in a reference pulse cuts it to a runt. The enable is static so that it holds
+* while fref is stopped. The window devices are in the cell clear_window below.
 Xenrefn en_ref ref_hold vss vss nfet_lvt nfin=1  $ 1 fin: drives two gates
-Xenrefn2 en_ref force vss vss nfet_lvt nfin=1  $ 1 fin: drives two gates
+Xenrefn2 en_ref force enref_nmid vss nfet_lvt nfin=2  $ 2 fins: two in series
 Xenrefp en_ref ref_hold enref_mid vdd pfet_lvt nfin=2  $ 2 fins: two in series
 Xenrefp2 enref_mid force vdd vdd pfet_lvt nfin=2  $ 2 fins: two in series
+Xclear_window fref_b en_ref enref_mid enref_nmid vdd vss clear_window
 Cen_ref en_ref vss {0.15f*cap_scale*wire_scale}
 Cenref_mid enref_mid vss {0.15f*cap_scale*wire_scale}
+Cenref_nmid enref_nmid vss {0.15f*cap_scale*wire_scale}
 
 * Keep the latch while fref is high
 Xkeepp keep_mid en_ref vdd vdd pfet nfin=1  $ 1 fin: keeper only
@@ -199,3 +203,54 @@ Xoutn clk_out clk_out_b vss vss nfet_slvt nfin=47  $ 47 fins: drives the first 1
 Xoutp clk_out clk_out_b vdd vdd pfet_slvt nfin=60  $ 60 fins: matches the n edge
 
 .ends clock_switch
+
+
+* Clear window of the reference enable
+* The spine bench draws this cell's seeded mismatch after every other clock path device, so a
+* seed keeps the offsets that it gave the path before the cell was added.
+.subckt clear_window fref_b en_ref enref_mid enref_nmid vdd vss
+
+* Delay fref for the stopped-high clear
+* fref_late rises once fref has stayed high for about 200 ps at ff and -40 C (390 ps at ss and
+* 125 C) and falls within 110 ps of fref falling, so it is low at every fref rise. Each slow
+* device is a stack of four 20 nm gates loading a 40-fin gate capacitor.
+Xlate1p1 late1_p1 fref_b vdd vdd pfet nfin=1  $ 1 fin, four in series: sets the delay
+Xlate1p2 late1_p2 fref_b late1_p1 vdd pfet nfin=1  $ 1 fin, four in series: sets the delay
+Xlate1p3 late1_p3 fref_b late1_p2 vdd pfet nfin=1  $ 1 fin, four in series: sets the delay
+Xlate1p4 late1 fref_b late1_p3 vdd pfet nfin=1  $ 1 fin, four in series: sets the delay
+Xlate1n late1 fref_b vss vss nfet_lvt nfin=1  $ 1 fin: resets the chain while fref is low
+Xlate1cap vss late1 vss vss nfet nfin=40  $ 40 fins: gate capacitor that sets the delay
+Xlate2n1 late2 late1 late2_n1 vss nfet nfin=1  $ 1 fin, four in series: sets the delay
+Xlate2n2 late2_n1 late1 late2_n2 vss nfet nfin=1  $ 1 fin, four in series: sets the delay
+Xlate2n3 late2_n2 late1 late2_n3 vss nfet nfin=1  $ 1 fin, four in series: sets the delay
+Xlate2n4 late2_n3 late1 vss vss nfet nfin=1  $ 1 fin, four in series: sets the delay
+Xlate2p late2 late1 vdd vdd pfet_lvt nfin=1  $ 1 fin: resets the chain while fref is low
+Xlate2cap vdd late2 vdd vdd pfet nfin=40  $ 40 fins: gate capacitor that sets the delay
+Xfreflaten fref_late late2 vss vss nfet_lvt nfin=1  $ 1 fin: drives one gate pair
+Xfreflatep fref_late late2 vdd vdd pfet_lvt nfin=1  $ 1 fin: drives one gate pair
+Clate1 late1 vss {0.15f*cap_scale*wire_scale}
+Clate1_p1 late1_p1 vss {0.15f*cap_scale*wire_scale}
+Clate1_p2 late1_p2 vss {0.15f*cap_scale*wire_scale}
+Clate1_p3 late1_p3 vss {0.15f*cap_scale*wire_scale}
+Clate2 late2 vss {0.15f*cap_scale*wire_scale}
+Clate2_n1 late2_n1 vss {0.15f*cap_scale*wire_scale}
+Clate2_n2 late2_n2 vss {0.15f*cap_scale*wire_scale}
+Clate2_n3 late2_n3 vss {0.15f*cap_scale*wire_scale}
+Cfref_late fref_late vss {0.15f*cap_scale*wire_scale}
+
+* Open the clear while fref is low or late
+* Once cleared, the enable holds itself low through en_ref_b until force falls. Early in a
+* reference pulse the pull-up restores the enable instead, so it stays static there.
+Xclearlow enref_nmid fref_b vss vss nfet_lvt nfin=2  $ 2 fins: two in series
+Xclearlate enref_nmid fref_late vss vss nfet_lvt nfin=2  $ 2 fins: two in series
+Xclearhold enref_nmid en_ref_b vss vss nfet_lvt nfin=1  $ 1 fin: holds the clear only
+Xrestore1 enref_mid en_ref_b restore_1 vdd pfet_lvt nfin=2  $ 2 fins: four in series with the enable pull-up
+Xrestore2 restore_1 fref_late restore_2 vdd pfet_lvt nfin=2  $ 2 fins: four in series with the enable pull-up
+Xrestore3 restore_2 fref_b vdd vdd pfet_lvt nfin=2  $ 2 fins: four in series with the enable pull-up
+Xenrefbn en_ref_b en_ref vss vss nfet_lvt nfin=1  $ 1 fin: drives one gate pair
+Xenrefbp en_ref_b en_ref vdd vdd pfet_lvt nfin=1  $ 1 fin: drives one gate pair
+Crestore_1 restore_1 vss {0.15f*cap_scale*wire_scale}
+Crestore_2 restore_2 vss {0.15f*cap_scale*wire_scale}
+Cen_ref_b en_ref_b vss {0.15f*cap_scale*wire_scale}
+
+.ends clear_window

@@ -50,3 +50,29 @@ def test_decks_split_the_moves_without_loss():
               for deck in range(switch.DECKS)]
     assert sum(len(share) for share in shares) == switch.MOVES
     assert all(share[0][0] >= switch.FIRST_MOVE for share in shares)
+
+
+def test_force_rises_cover_the_fref_period_in_sixteenths():
+    pulses = switch.force_schedule(range(switch.FORCES), CKV_START, CKV_PERIOD)
+    assert len(pulses) == switch.FORCES == 16
+    times = [t for pulse in pulses for t in pulse]
+    assert all(np.diff(times) > 0)
+    for rise, dco_from, fall, ref_from in pulses:
+        assert dco_from - rise == pytest.approx(switch.FORCE_DONE)
+        assert fall - dco_from >= switch.DCO_CYCLES_SEEN * CKV_PERIOD
+        assert ref_from - fall >= switch.DOWN_DONE
+    rises = np.array([pulse[0] for pulse in pulses])
+    sixteenths = np.floor(((rises - switch.FREF_DELAY) / switch.REF_PERIOD) % 1 * 16).astype(int)
+    assert sixteenths.tolist() == list(range(16))
+
+
+@pytest.mark.parametrize("period", [247.5e-12, 248.6e-12, 249.4e-12, 250e-12])
+@pytest.mark.parametrize("start", [2.0e-9, 2.1e-9, 2.23e-9])
+def test_force_decks_spread_the_rises_over_both_periods(period, start):
+    shares = switch.force_shares(start, period)
+    assert all(share[0][0] >= switch.FIRST_MOVE for share in shares)
+    rises = np.array(sorted(pulse[0] for share in shares for pulse in share))
+    assert rises.size == switch.FORCES
+    ref = ((rises - switch.FREF_DELAY) / switch.REF_PERIOD) % 1
+    assert sorted(np.floor(ref * 16).astype(int).tolist()) == list(range(16))
+    assert switch.largest_gap(((rises - start) / period) % 1) < 0.2

@@ -128,6 +128,10 @@ module tb_logic;
     wire [4:0]         restore_band     = logic_top.restore_band;
     wire [6:0]         restore_fine     = logic_top.restore_fine;
     wire               hold_request     = logic_top.hold_request;
+    wire               stopped_now      = logic_top.stopped;
+    wire               stop_taken       = logic_top.hold_sync[0];
+    wire [4:0]         hold_band_now    = logic_top.hold_band;
+    wire [6:0]         hold_fine_now    = logic_top.hold_fine;
     wire               learn_allow      = logic_top.learn_allow;
     wire [4:0]         search_mask      = logic_top.search.bit_mask;
     wire [4:0]         search_cycle     = logic_top.search.cycle;
@@ -294,6 +298,32 @@ module tb_logic;
         if (state_now == SEARCH) search_seen = 1'b1;
     end
 
+    // Watch the hold code against the restore code that it was taken from
+    // The watchdog takes the code from the ckr domain only on two agreeing samples, so whenever it
+    // holds the DCO the code must be a restore code that the sequencer really kept.
+    int  hold_code_wrong = 0;
+    int  force_live = 0;
+    bit  watch_hold = 1'b0;
+    logic [11:0] restore_last = '0;
+    logic [11:0] restore_before = '0;
+
+    always @(restore_band or restore_fine) begin
+        restore_before = restore_last;
+        restore_last = {restore_band, restore_fine};
+    end
+
+    always @(posedge div16) begin
+        #1;
+        if (watch_hold && stopped_now && {cb, fb} != restore_last && {cb, fb} != restore_before) begin
+            hold_code_wrong++;
+            if (hold_code_wrong < 4) $display("  hold code %0d %0d at %0t ps, restore code %0d %0d", cb, fb, $time,
+                                              restore_band, restore_fine);
+        end
+    end
+
+    // Count force edges that meet a running reference, which the switch must take cleanly
+    always @(posedge sw_force) if (reference_on && skip_edges == 0) force_live++;
+
     // Compare the logic with its shadow on every ckr cycle, except for word_refused
     always @(posedge ckr_logic) begin
         logic [31:0] read_mask;
@@ -318,10 +348,11 @@ module tb_logic;
     initial debug = $test$plusargs("debug");
 
     always @(posedge ckr_logic) begin
-        if (debug) $display("  %0t state %0d align %0b valid %0b rv %0d c %0d rvn %0d theta %.4f phiE %.4f fine %0d band %0d locked %0b hold %0b g %.5f learn %0b d %0d",
+        if (debug) $display("  %0t state %0d align %0b valid %0b rv %0d c %0d rvn %0d theta %.4f phiE %.4f fine %0d band %0d locked %0b hold %0b g %.5f learn %0b d %0d sel %0b force %0b stopped %0b",
                             $time, state_now, core_align, core_valid, rv, core_code,
                             core_count, real'(core_theta) / PHASE_UI, real'(phase_error_now) / PHASE_UI,
-                            fb, cb, locked, hold_request, real'(dither_gain_now) / PHASE_UI, learn_allow, core_dither);
+                            fb, cb, locked, hold_request, real'(dither_gain_now) / PHASE_UI, learn_allow, core_dither,
+                            sw_sel, sw_force, stopped_now);
     end
 
     // Bench steps
@@ -1011,9 +1042,7 @@ module tb_logic;
             reference_on = 1'b0;
             wait_cycles(500);
             reference_on = 1'b1;
-            @(posedge ckr_logic);
-            #1;
-            found = state_now == 4'(HOLDOVER);
+            wait_edges(HOLDOVER, 4, found);
         end else if (setting == "fail") begin
             start(8.0, 1'b1);
             wait_edges(FAIL, 3000, found);
@@ -1074,9 +1103,27 @@ module tb_logic;
         return $sformatf("%s offset %0d", state_name(target), offset);
     endfunction
 
+    // Bring the loop to an offset of a state, or report that the state ends before it
+    // A state never reached is a failed check, and one left before the offset ends the sweep.
+    task automatic reach_offset(string setting, int target, int offset, string name, output bit beyond);
+        bit found;
+        beyond = 1'b1;
+        sweep_entry(setting, target, found);
+        if (!found) begin
+            check(name, 1'b0, $sformatf("%s never reached, state %0d", state_name(target), state_now));
+            return;
+        end
+        repeat (offset) @(posedge ckr_logic);
+        #1;
+        if (state_now != 4'(target)) begin
+            $display("  %s ended before offset %0d in %s (state %0d)", state_name(target), offset, setting, state_now);
+            return;
+        end
+        beyond = 1'b0;
+    endtask
+
     // Write one word at one offset and judge where the loop ends
     task automatic sweep_point(string setting, int target, int offset, int kind, output bit beyond);
-        bit    found;
         int    taken;
         logic [18:0] old_word;
         logic [18:0] expected;
@@ -1093,19 +1140,8 @@ module tb_logic;
         gain_note = "";
         kdco_error = 0.0;
         name = $sformatf("sweep_%s_%s_%s_%0d", setting, state_name(target), kind_name(kind), offset);
-        sweep_entry(setting, target, found);
-        if (!found) begin
-            check(name, 1'b0, $sformatf("%s never reached, state %0d", state_name(target), state_now));
-            beyond = 1'b1;
-            return;
-        end
-        repeat (offset) @(posedge ckr_logic);
-        #1;
-        if (state_now != 4'(target)) begin
-            beyond = 1'b1;
-            $display("  %s ended before offset %0d in %s (state %0d)", state_name(target), offset, setting, state_now);
-            return;
-        end
+        reach_offset(setting, target, offset, name, beyond);
+        if (beyond) return;
 
         // Write on the next edge, hiding a refused word from the shadow
         where = position(target, offset);
@@ -1222,9 +1258,7 @@ module tb_logic;
                 reference_on = 1'b0;
                 wait_cycles(500);
                 reference_on = 1'b1;
-                @(posedge ckr_logic);
-                #1;
-                found = state_now == 4'(HOLDOVER);
+                wait_edges(HOLDOVER, 4, found);
             end
         end
         if (!found) begin
@@ -1278,7 +1312,7 @@ module tb_logic;
             end
             if (state_now == 4'(TRACK) && !(sw_sel && !sw_force)) spine_wrong++;
             if (state_now == 4'(ACQUIRE) && (setting == "acquire_preset" ? !(sw_sel && !sw_force) : (sw_sel || sw_force))) spine_wrong++;
-            if (state_now == 4'(HOLDOVER) && !sw_force) spine_wrong++;
+            if (state_now == 4'(HOLDOVER) && !(sw_sel || sw_force)) spine_wrong++;
             if (state_now == 4'(TRACK) && !locked) unlocked++;
             if (resume_at < 0 && state_now == 4'(TRACK)) resume_at = i;
             if (seen_at >= 0 && i == seen_at + 1) begin
@@ -1651,6 +1685,200 @@ module tb_logic;
         for (int side = 0; side < 2; side++) band_edge_point(fcw, side);
     endtask
 
+
+    // One reference gap in tracking or in the search, judged over the 300 cycles that follow
+    // The reference stops after a falling edge and comes back gap_ns later than its next rising
+    // edge would have been, so an odd gap also moves its phase by half a period.
+    task automatic gap_point(string setting, real fcw, int gap_ns);
+        bit    found;
+        int    taken;
+        int    offset;
+        int    hold_cycles;
+        int    failed_states;
+        int    spine_wrong;
+        int    cycles;
+        bit    holdover_seen;
+        bit    resumed;
+        bit    integral_taken;
+        bit    stop_seen;
+        logic [3:0]  state_before;
+        logic signed [43:0] integral_last;
+        logic signed [43:0] integral_expected;
+        logic signed [43:0] integral_before;
+        logic signed [43:0] integral_resumed;
+        logic [7:0]  visited;
+        string name;
+        string where;
+        string wrong;
+        string path;
+        name = $sformatf("gap_%s_%0d_%0dns", setting, $rtoi(fcw * 10.0), gap_ns);
+        start(fcw, 1'b1);
+        offset = 0;
+        if (setting == "track") begin
+            wait_lock_at(19'(word(fcw)), 800, taken);
+            found = taken >= 0;
+            if (found) wait_cycles(64);
+        end else begin
+            wait_edges(SEARCH, 1500, found);
+            offset = (gap_ns * 5) % 31;
+            repeat (offset) @(posedge ckr_logic);
+        end
+        if (!found) begin
+            check(name, 1'b0, $sformatf("%s never reached, state %0d", setting, state_now));
+            return;
+        end
+        write_register(5'd7, 32'h22);
+        spine_overspeed = 0;
+        search_on_dco = 0;
+        hold_code_wrong = 0;
+        force_live = 0;
+        watch_hold = 1'b1;
+
+        // Stop the reference after its next falling edge
+        @(negedge fref);
+        #1;
+        reference_on = 1'b0;
+        reference_shift_ps += real'((gap_ns % 2) * 1000);
+        where = $sformatf("%s offset %0d", state_name(state_now), offset);
+        integral_before = integral_now;
+        #(real'(gap_ns) * 1000.0 + PERIOD_PS / 2.0 - 500.0);
+        reference_on = 1'b1;
+
+        // Follow the loop until it has tracked the word for a while
+        visited = '0;
+        failed_states = 0;
+        spine_wrong = 0;
+        holdover_seen = 1'b0;
+        resumed = 1'b0;
+        integral_taken = 1'b0;
+        integral_resumed = '0;
+        stop_seen = 1'b0;
+        integral_last = integral_before;
+        integral_expected = integral_before;
+        hold_cycles = 0;
+        cycles = 0;
+        state_before = state_now;
+        for (int i = 0; i < 2500 && !(resumed && i >= 300); i++) begin
+            @(posedge ckr_logic);
+            #1;
+            cycles++;
+            visited[state_now[2:0]] = 1'b1;
+            if (state_now == 4'(FAIL) || cal_fail) failed_states++;
+            if (state_now == 4'(HOLDOVER)) begin
+                holdover_seen = 1'b1;
+                hold_cycles++;
+                if (!(sw_sel || sw_force)) spine_wrong++;
+            end
+            // Force may stay on into tracking only while the watchdog still flags the stop
+            if (state_now == 4'(TRACK) && (!sw_sel || (sw_force && !stopped_now))) spine_wrong++;
+            // The filter must end holdover as it was before the first edge that took the stop
+            if (!stop_seen && stop_taken) begin
+                stop_seen = 1'b1;
+                integral_expected = integral_last;
+            end
+            integral_last = integral_now;
+            if (!integral_taken && state_before == 4'(HOLDOVER) && state_now == 4'(TRACK)) begin
+                integral_taken = 1'b1;
+                integral_resumed = integral_now;
+            end
+            state_before = state_now;
+            resumed = state_now == 4'(TRACK) && locked && word_active == 19'(word(fcw));
+        end
+        watch_hold = 1'b0;
+
+        // Judge
+        path = "";
+        for (int k = 0; k < 8; k++) if (visited[k]) path = {path, " ", state_name(k)};
+        wrong = "";
+        if (!resumed) wrong = {wrong, $sformatf("; not tracking at the word at the end (state %0d)", state_now)};
+        if (failed_states > 0) wrong = {wrong, "; fail state or cal_fail"};
+        if (spine_wrong > 0) wrong = {wrong, $sformatf("; spine wrong on %0d cycles", spine_wrong)};
+        if (spine_overspeed > 0) wrong = {wrong, $sformatf("; %0d over-speed div16 cycles", spine_overspeed)};
+        if (search_on_dco > 0) wrong = {wrong, $sformatf("; %0d search cycles on the DCO", search_on_dco)};
+        if (hold_code_wrong > 0) wrong = {wrong, $sformatf("; hold code off the restore code on %0d div16 cycles", hold_code_wrong)};
+        if (setting == "track" && visited[SEARCH]) wrong = {wrong, "; searched again"};
+
+        // A gap that leaves the phase just under 1 UI is a loss of lock by design, so lock_lost is shown only
+        check(name, wrong == "", $sformatf("gap of %0d ns at %s, states%s, %0d holdover cycles, %0d force edges on a running reference, lock_lost %0b, %s after %0d cycles%s",
+                                           gap_ns, where, path, hold_cycles, force_live, lock_lost, pick(resumed, "tracking", "not tracking"), cycles, wrong));
+        if (setting == "track" && holdover_seen)
+            check({"holdover_filter_frozen_", name}, integral_taken && stop_seen && integral_resumed == integral_expected,
+                  $sformatf("integral %s across holdover, %s", pick(integral_taken && stop_seen && integral_resumed == integral_expected, "kept", "changed"),
+                            pick(integral_expected == integral_before, "as before the gap", "as on the edge before the stop was taken")));
+    endtask
+
+    task automatic case_gap(string setting, real fcw);
+        $display("tb_logic: reference gaps of 8 to 40 ns in %s at FCW %.1f", setting, fcw);
+        for (int gap_ns = 8; gap_ns <= 40; gap_ns++) gap_point(setting, fcw, gap_ns);
+    endtask
+
+    // Clear enable at one offset of a state and judge the way to idle and the next start
+    task automatic disable_point(string setting, int target, int offset, output bit beyond);
+        bit    found;
+        int    taken;
+        int    reached;
+        bit    on_reference;
+        logic [18:0] expected;
+        string name;
+        string where;
+        string wrong;
+        beyond = 1'b0;
+        name = $sformatf("disable_%s_%s_%0d", setting, state_name(target), offset);
+        reach_offset(setting, target, offset, name, beyond);
+        if (beyond) return;
+        where = position(target, offset);
+        spine_overspeed = 0;
+        write_register(5'd1, 32'b0100);
+
+        // Idle within a few cycles, with the spine handed to the reference
+        reached = -1;
+        for (int i = 0; i < 40 && reached < 0; i++) begin
+            @(posedge ckr_logic);
+            #1;
+            if (state_now == 4'(IDLE)) reached = i;
+        end
+        wait_cycles(8);
+        on_reference = !sw_sel && !sw_force;
+        wrong = "";
+        if (reached < 0) wrong = {wrong, $sformatf("; not idle after 40 cycles (state %0d)", state_now)};
+        if (!on_reference) wrong = {wrong, $sformatf("; spine not on the reference (sw_sel %0b, sw_force %0b)", sw_sel, sw_force)};
+        if (locked || cal_fail || holdover) wrong = {wrong, $sformatf("; flags locked %0b cal_fail %0b holdover %0b", locked, cal_fail, holdover)};
+        if (spine_overspeed > 0) wrong = {wrong, $sformatf("; %0d over-speed div16 cycles", spine_overspeed)};
+
+        // Enable again and lock at the word in the register, or fail again on the narrow set
+        expected = word_register;
+        write_register(5'd1, 32'b0101);
+        if (setting == "fail") begin
+            wait_edges(FAIL, 3000, found);
+            taken = found ? 0 : -1;
+            if (!found || !cal_fail || sw_sel || sw_force)
+                wrong = {wrong, $sformatf("; no fail after enable (state %0d, cal_fail %0b)", state_now, cal_fail)};
+        end else begin
+            wait_lock_at(expected, 2500, taken);
+            if (taken < 0) wrong = {wrong, $sformatf("; no lock after enable (state %0d, cal_fail %0b)", state_now, cal_fail)};
+        end
+        check(name, wrong == "", $sformatf("enable cleared at %s, idle after %0d cycles, %s%s", where, reached,
+                                           pick(taken >= 0, pick(setting == "fail", "in fail again after enable",
+                                                                 $sformatf("locked %0d cycles after enable", taken)), "no lock"), wrong));
+    endtask
+
+    task automatic case_disable_sweep(string setting, int target);
+        bit beyond;
+        int offset;
+        int points;
+        points = 0;
+        beyond = 1'b0;
+        $display("tb_logic: enable cleared at every offset of %s, %s", state_name(target), setting);
+        sweep_setting = setting;
+        for (int index = 0; index < 400 && !beyond; index++) begin
+            offset = sweep_offset(target, index);
+            if (offset < 0) break;
+            disable_point(setting, target, offset, beyond);
+            if (!beyond) points++;
+        end
+        $display("tb_logic: %0d offsets of %s swept, %s", points, state_name(target), setting);
+    endtask
+
     // Pick the case and run it
     initial begin
         int    value;
@@ -1683,6 +1911,8 @@ module tb_logic;
         else if (case_name == "early_writes") case_early_writes();
         else if (case_name == "band_edge") case_band_edge(fcw);
         else if (case_name == "move_disturbance") case_move_disturbance();
+        else if (case_name == "gap") case_gap(setting, fcw);
+        else if (case_name == "disable_sweep") case_disable_sweep(setting, value);
         else $fatal(1, "tb_logic: unknown case %s", case_name);
         check("model_assertions", dco_model.errors + tdc_model.errors + counter_model.errors == 0,
               $sformatf("%0d model assertions failed", dco_model.errors + tdc_model.errors + counter_model.errors));

@@ -81,11 +81,35 @@ def test_tally_counts_sweeps_by_state_and_kind_apart_from_gain_checks():
     passed = ["sweep_relock_search_in_band_3", "sweep_relock_search_in_band_3_gain", "slip_track_60_miss1"]
     failed = ["sweep_relock_search_in_band_4", "sweep_relock_search_in_band_4_gain", "slip_track_80_miss1",
               "sweep_fail_fail_refused_0", "sweep_move_track_out_of_band_7"]
-    sweeps, slips = tally([run("tt: writes", passed, failed, None, "loop"), run("tt: crashed", None, None, None, "loop")])
+    sweeps, slips, _, _ = tally([run("tt: writes", passed, failed, None, "loop"), run("tt: crashed", None, None, None, "loop")])
     assert sweeps[("tt", "relock", "search", "in_band")] == [1, 1, 2]
     assert sweeps[("tt", "fail", "fail", "refused")] == [1, 0, 1]
     assert sweeps[("tt", "move", "track", "out_of_band")] == [1, 0, 1]
     assert slips[("tt", "track", "miss1")] == [1, 2]
+
+
+def test_tally_counts_gaps_by_state_and_word_and_disables_by_state():
+    from benches.logic import tally
+    passed = ["gap_track_80_18ns", "gap_track_80_19ns", "gap_search_40_8ns", "disable_relock_search_3",
+              "holdover_filter_frozen_gap_track_80_18ns"]
+    failed = ["gap_track_80_20ns", "disable_relock_search_4", "disable_fail_fail_0"]
+    _, _, gaps, disables = tally([run("ss: gaps", passed, failed, None, "loop")])
+    assert gaps[("ss", "track", "80")] == [1, 3]
+    assert gaps[("ss", "search", "40")] == [0, 1]
+    assert disables[("ss", "relock", "search")] == [1, 2]
+    assert disables[("ss", "fail", "fail")] == [1, 1]
+    assert sum(total for _, total in gaps.values()) == 4
+
+
+def test_figures_holdover_fails_on_any_gap_that_changed_the_filter_in_either_order():
+    frozen = ["holdover_flagged", "holdover_code_frozen", "holdover_filter_frozen"]
+    reset = run("reset", ["reset_in_state0"], [], 0, "reset")
+    whole = run("stop", frozen, [], None, "loop")
+    kept = run("gaps kept", ["holdover_filter_frozen_gap_track_80_20ns"], [], None, "loop")
+    changed = run("gaps changed", [], ["holdover_filter_frozen_gap_track_80_21ns"], None, "loop")
+    assert figures([whole, kept, reset])["holdover_frozen"] == 1
+    assert figures([whole, changed, kept, reset])["holdover_frozen"] == 0
+    assert figures([changed, whole, reset])["holdover_frozen"] == 0
 
 
 def test_split_missing_fails_a_run_whose_set_is_missing(tmp_path):
@@ -124,8 +148,12 @@ def test_runs_put_every_case_on_every_corner_and_fail_cases_on_the_narrow_set():
         mine = [(label, command) for label, used, command, _ in planned if used == params]
         cases = {argument for _, command in mine for argument in command if argument.startswith("+case=")}
         assert {"+case=write_sweep", "+case=slip", "+case=early_writes", "+case=band_edge", "+case=return_phase",
-                "+case=gain_estimate", "+case=reset_in_state"} <= cases
+                "+case=gain_estimate", "+case=reset_in_state", "+case=gap", "+case=disable_sweep"} <= cases
+        states = {argument for _, command in mine if "+case=disable_sweep" in command for argument in command
+                  if argument.startswith("+value=")}
+        assert states == {f"+value={state}" for state in range(7)}
         assert not any("+setting=fail" in command for _, command in mine)
     narrow = [command for _, used, command, _ in planned if used == NARROW]
     assert any("+setting=fail" in command for command in narrow)
     assert any("+case=cal_fail" in command for command in narrow)
+    assert any("+case=disable_sweep" in command and "+value=7" in command for command in narrow)

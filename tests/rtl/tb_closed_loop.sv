@@ -34,6 +34,7 @@ module tb_closed_loop;
     logic               dither_enable = 1;
     logic               freeze = 0;
     logic               restart = 0;
+    logic               rollback = 0;
     logic               realign = 0;
     logic               learn_enable = 1;
     logic               slip_enable = 1;

@@ -10,6 +10,7 @@ module tb_loop_filter;
     logic               rst_n = 0;
     logic               update = 0;
     logic               clear = 0;
+    logic               rollback = 0;
     logic               tracking = 0;
     logic signed [23:0] phase_error = 0;
     logic signed [19:0] fcw_step = 0;
@@ -51,6 +52,7 @@ module tb_loop_filter;
     initial begin
         logic signed [43:0] earlier;
         logic [6:0]         fine_before;
+        logic signed [23:0] drive_held;
 
         #1 rst_n = 1;
 
@@ -176,6 +178,29 @@ module tb_loop_filter;
         check("drive_quiet_after_nine_reversed", !drive_up && !drive_down);
         tick();
         check("drive_down_after_ten_reversed", drive_down && !drive_up);
+
+        // Roll back the two updates before a hold request
+        $display("loop_filter: rollback");
+        update = 0;
+        tick();
+        tick();
+        earlier = dut.integral;
+        fine_before = fine_code;
+        drive_held = dut.drive;
+        update = 1;
+        phase_error = 24'sd262144;
+        tick();
+        phase_error = -24'sd131072;
+        tick();
+        update = 0;
+        check("updates_move_the_filter", dut.integral != earlier && dut.drive != drive_held);
+        rollback = 1;
+        tick();
+        rollback = 0;
+        check("rollback_restores_the_filter", dut.integral == earlier && fine_code == fine_before && dut.drive == drive_held);
+        tick();
+        tick();
+        check("rollback_stays", dut.integral == earlier && fine_code == fine_before);
 
         // Clear with the presets
         clear = 1;

@@ -10,6 +10,7 @@ module tb_phase_detector;
     logic               clk = 0;
     logic               rst_n = 0;
     logic               preload = 0;
+    logic               rollback = 0;
     logic               sample_valid = 0;
     logic               align = 0;
     logic               learn = 0;

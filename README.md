@@ -57,9 +57,9 @@ block models in Verilator), as each row says. Random jitter is an estimate.
 | peaking | at most 1.5 dB | met: 0.83 (tt), 0.83 (ss), 0.83 dB (ff) | model, the same runs |
 | fcw_step | at most 1000 ns (500 ns stretch) | met, stretch met: 342.5 (tt), 399.8 (ss), 342.2 ns (ff), the slower direction, timed on the clock that the spine carries (the reference while the switch selects it) | model, the same runs |
 | jitter | at most 5.0 ps (4.0 ps stretch) | met: 3.13 (tt), 4.40 (ss), 1.42 ps (ff), on each corner's fitted TDC thresholds, dither delays and fine bank, with TDC and retimer mismatch; the stretch is missed at ss | estimate, `model/noise_budget.py` in the same runs |
-| logic_bench | 0 failures | met: 0 failed of 10,341 checks in 341 runs on the tt, ss and ff fitted sets and the narrowed set | model, `benches/logic.py` in the same run |
+| logic_bench | 0 failures | met: 0 failed of 12,315 checks in 396 runs on the tt, ss and ff fitted sets and the narrowed set | model, `benches/logic.py` in the same run |
 | logic_cal_fail, logic_holdover, logic_reset | 1, 1, 0 | met: 1, 1, 0 | model (Verilator) and Icarus, `benches/logic.py`, the same run |
-| switch_pulse | at least 45% at -40 and 125 C | met: worst 49.17% (ss, -40 C); 16 moves each way whose select times spread over the ckv and reference periods, and force with the reference stopped high and low, no runt or missing edge at any leaf | schematic, `benches/switch.py` at each corner and temperature |
+| switch_pulse | at least 45% at -40 and 125 C | met: worst 49.17% (ss, -40 C); 16 moves each way whose select times spread over the ckv and reference periods, force raised at 16 phases of a running reference and dropped again, and force with the reference stopped high and low, no runt or missing edge at any leaf | schematic, `benches/switch.py` at each corner and temperature |
 | spine_duty | at most 3% at -40 and 125 C | met: worst 2.45% (ss, 125 C, seed 12), 15 mV on every device of the ckv buffer, switch and spine, seeds 1 to 16, every leaf cycle by cycle; held-out seeds 17 to 80 give 3.79% there (pending `spine_duty_held_out`) | schematic, `benches/spine.py` at each corner and temperature |
 | flow rows | see the limits | pending: the flow is not built yet | |
 
@@ -236,7 +236,11 @@ writes an in-band, an out-of-band and a refused word at every ckr offset of ever
 from reset, during a relock and while an in-band move waits for its gains. It slips the reference
 (one and two missing edges, a runt, steps of 0.75 to 4 UI) in every state in which the loop runs,
 writes on each of the first eight edges after reset, and moves the word to both ends of a band.
-It prints the failures by state and word kind, and finishes in about a minute on 8 cores. The
+It stops the reference for 8 to 40 ns in 1 ns steps in tracking and in the search at FCW 4, 6
+and 8, around the watchdog's count, and clears enable at every ckr offset of every state. It
+prints the failures by state and word kind, and finishes in about a minute on 8 cores. The runt
+slip checks the logic's function only, because its ckr cycles of 0.50 to 0.75 ns are shorter
+than the 1.0 ns at which the logic is timed. The
 Icarus reset test and the cosim wrapper run beside it.
 
 ### Planted faults
@@ -246,7 +250,7 @@ that the fault must fail. Each patch begins by saying that it is a deliberate te
 
 | fault | what it breaks | row that must fail |
 |---|---|---|
-| `logic_freeze_misses_filter` | the filter freeze leaves out the watchdog's hold request, so the filter updates once after the reference returns | `logic_holdover` (logic bench) |
+| `logic_rollback_left_out` | the loop core's rollback input is left unconnected, so the filter keeps the two updates that it made after the reference returned and before the synchronised hold request | `logic_holdover` (logic bench) |
 | `dco_fine_msb_light` | every capacitor of fine bit 6 is drawn at 7/8 of its value, so the fine code is no longer binary and the gain estimate reads a KDCO below the one near the loop's code | `bandwidth` (model bench, every corner) |
 | `switch_output_pulldown_small` | the switch's output pull-down is left at the 18 fins that drove the spine's old input stage while its pull-up drives the trunk with 60, so every leaf's duty moves (4.1% at ff and -40 C without mismatch) | `spine_duty` (spine bench, every corner) |
 
