@@ -17,7 +17,7 @@ stages. The outputs of the second and third splits are tied together, and a mesh
 leaf-wire roots, so the threshold mismatch of those drivers averages instead of reaching single
 leaves.
 
-.. list-table:: Leaves at 4.0 GHz (schematic, ``signoff sim signoff/heist_tile.toml switch spine``)
+.. list-table:: Leaves at 4.0 GHz (schematic, switch and spine benches of the clean-clone run at commit 18f8af9)
    :header-rows: 1
 
    * - Corner
@@ -25,11 +25,11 @@ leaves.
      - Worst leaf duty error, seeds 1 to 16 (at most 3%)
      - Worst leaf skew
    * - tt_0p70_25c, -40 / 125 C
-     - 49.37 / 49.69%
+     - 49.37 / 49.66%
      - 1.72 / 1.72%
      - 2.65 / 2.77 ps
    * - ss_0p665_125c, -40 / 125 C
-     - 49.17 / 49.63%
+     - 49.16 / 49.62%
      - 2.12 / 2.45%
      - 3.61 / 3.73 ps
    * - ff_0p735_m40c, -40 / 125 C

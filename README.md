@@ -47,19 +47,19 @@ block models in Verilator), as each row says. Random jitter is an estimate.
 |---|---|---|---|
 | dco_fmin, dco_fmax | at most 2.0 GHz, at least 4.0 GHz | met: worst 1.836 GHz (ff, -40 C) and 4.499 GHz (ss, 125 C); every point in the table below | schematic, `signoff sim ... dco` at each corner and temperature |
 | dco_overlap | at least 20% | met: worst 25.0% (ff, -40 C) | schematic, the same runs |
-| lock_typical | at most 300 ns | met: 71.60 ns | schematic, whole transistor loop with the logic by d_cosim, `benches/loop.py` in a clean-clone run of `.ci/run` at commit 3e27d8f |
-| lock | at most 300 ns, every corner | met: tt 71.60 ns (whole transistor loop), ss 109.46 ns and ff 59.41 ns (settling run on the models fitted at that corner, with the real logic, counted as the transistor decks count) | schematic at tt, model at ss and ff, the same run |
+| lock_typical | at most 300 ns | met: 71.60 ns | schematic, whole transistor loop with the logic by d_cosim, `benches/loop.py` in a clean-clone run of `.ci/run` at commit 18f8af9 |
+| lock | at most 300 ns, every corner | met: tt 71.60 ns (whole transistor loop), ss 107.46 ns and ff 59.42 ns (settling run on the models fitted at that corner, with the real logic, counted as the transistor decks count) | schematic at tt, model at ss and ff, the same run |
 | lock_cycles | 0 | met: 0 at every corner | schematic, the ten cycles after the in-lock run's step, the same run |
-| ref_spur | at most -35 dBc | met: -74.31 (tt), -67.01 (ss), -67.14 dBc (ff), the worst of both edges of the 16 leaves | schematic, in-lock run, the same run |
-| loop_power | at most 30 mW at tt | met: 0.696 mW (DCO 0.555, switch 0.087, TDC 0.034, counter 0.015, retimer 0.004) | schematic, in-lock run, the same run |
-| model_agreement | at most 20% | met: 4.12 (tt), 5.82 (ss), 4.53% (ff) in the DCO's own phase; the fitted loop gains of model and transistors agree within 7.3, 2.5 and 8.3% (the bench prints no figure beyond 10%) | model against schematic, 40 cycles after a 0.75 UI step, the same run |
+| ref_spur | at most -35 dBc | met: -75.45 (tt), -69.53 (ss), -68.18 dBc (ff), the worst of both edges of the 16 leaves | schematic, in-lock run, the same run |
+| loop_power | at most 30 mW at tt | met: 0.697 mW (DCO 0.555, switch 0.089, TDC 0.034, counter 0.015, retimer 0.004) | schematic, in-lock run, the same run |
+| model_agreement | at most 20% | met: 4.15 (tt), 5.65 (ss), 5.72% (ff) in the DCO's own phase; the fitted loop gains of model and transistors agree within 7.0, 2.5 and 7.6% (the bench prints no figure beyond 10%) | model against schematic, 40 cycles after a 0.75 UI step, the same run |
 | bandwidth | 8 to 12 MHz | met: 8.50 (tt), 8.52 (ss), 8.58 MHz (ff), the case nearest a limit (an in-band move with a 10% estimate error) | model, `benches/model.py` at each corner in the same run |
 | peaking | at most 1.5 dB | met: 0.83 (tt), 0.83 (ss), 0.83 dB (ff) | model, the same runs |
 | fcw_step | at most 1000 ns (500 ns stretch) | met, stretch met: 342.5 (tt), 399.8 (ss), 342.2 ns (ff), the slower direction, timed on the clock that the spine carries (the reference while the switch selects it) | model, the same runs |
 | jitter | at most 5.0 ps (4.0 ps stretch) | met: 3.13 (tt), 4.40 (ss), 1.42 ps (ff), on each corner's fitted TDC thresholds, dither delays and fine bank, with TDC and retimer mismatch; the stretch is missed at ss | estimate, `model/noise_budget.py` in the same runs |
 | logic_bench | 0 failures | met: 0 failed of 12,315 checks in 396 runs on the tt, ss and ff fitted sets and the narrowed set | model, `benches/logic.py` in the same run |
 | logic_cal_fail, logic_holdover, logic_reset | 1, 1, 0 | met: 1, 1, 0 | model (Verilator) and Icarus, `benches/logic.py`, the same run |
-| switch_pulse | at least 45% at -40 and 125 C | met: worst 49.17% (ss, -40 C); 16 moves each way whose select times spread over the ckv and reference periods, force raised at 16 phases of a running reference and dropped again, and force with the reference stopped high and low, no runt or missing edge at any leaf | schematic, `benches/switch.py` at each corner and temperature |
+| switch_pulse | at least 45% at -40 and 125 C | met: worst 49.16% (ss, -40 C); 16 moves each way whose select times spread over the ckv and reference periods, force raised at 16 phases of a running reference and dropped again, and force with the reference stopped high and low, no runt or missing edge at any leaf | schematic, `benches/switch.py` at each corner and temperature |
 | spine_duty | at most 3% at -40 and 125 C | met: worst 2.45% (ss, 125 C, seed 12), 15 mV on every device of the ckv buffer, switch and spine, seeds 1 to 16, every leaf cycle by cycle; held-out seeds 17 to 80 give 3.79% there (pending `spine_duty_held_out`) | schematic, `benches/spine.py` at each corner and temperature |
 | flow rows | see the limits | pending: the flow is not built yet | |
 
@@ -75,9 +75,9 @@ block models in Verilator), as each row says. Random jitter is an estimate.
 | Switch and spine benches | shortest leaf pulse while switching | worst leaf duty error, seeds 1 to 16 | without mismatch | worst leaf skew |
 |---|---|---|---|---|
 | tt_0p70_25c at -40 C | 49.37% | 1.72% | 0.27% | 2.65 ps |
-| tt_0p70_25c at 125 C | 49.69% | 1.72% | 0.14% | 2.77 ps |
-| ss_0p665_125c at -40 C | 49.17% | 2.12% | 0.35% | 3.61 ps |
-| ss_0p665_125c at 125 C | 49.63% | 2.45% | 0.04% | 3.73 ps |
+| tt_0p70_25c at 125 C | 49.66% | 1.72% | 0.14% | 2.77 ps |
+| ss_0p665_125c at -40 C | 49.16% | 2.12% | 0.35% | 3.61 ps |
+| ss_0p665_125c at 125 C | 49.62% | 2.45% | 0.04% | 3.73 ps |
 | ff_0p735_m40c at -40 C | 49.44% | 1.36% | 0.16% | 1.89 ps |
 | ff_0p735_m40c at 125 C | 49.65% | 1.46% | 0.13% | 1.97 ps |
 
@@ -186,17 +186,15 @@ the transistor runs.
 
 ### Time of a CI run
 
-A clean-clone run of `.ci/run` at commit 3e27d8f, with nothing of the project beside it on an
-8-core machine, took 59 minutes 20 seconds of wall time. The sign-off (`signoff run`) took 3280 s
-of wall time (the spec rows 2652 s, then the three faults 627 s) and 300.8 minutes of CPU (298.7
-user and 2.1 system, as the shell's `times` prints them after it). The fref_d samples beside it
-took 2002 s and 3066 s of CPU at tt, then 309 s and 605 s of CPU at ss and 4 GHz. The switch and
-spine benches added about 100 CPU-minutes at the six corner and temperature points (about 10.5
-and 6 minutes a point), and their fault reruns the spine bench at all six. The loop benches
-started about 16 minutes into the sign-off, behind the switch and spine benches, and the last to
-finish was the ss loop bench, whose in-lock run stopped at 48.25 ns at a 3 ps step and ran again
-whole at 2 ps (19.8 CPU-minutes in all); the tt loop bench took 17.1 minutes of CPU for its lock
-run and 12.8 for its in-lock run. The run is over the 30-minute aim. Earlier clean-clone runs
+A clean-clone run of `.ci/run` at commit 18f8af9, with nothing of the project beside it on an
+8-core machine, took 47 minutes 42 seconds of wall time. The sign-off (`signoff run`) took 2672 s
+of wall time (the spec rows 2162 s, then the three faults 510 s) and 256.5 minutes of CPU (254.8
+user and 1.7 system, as the shell's `times` prints them after it). The fref_d samples ran beside
+it (tt 22 passed, ss at 4 GHz 8 passed). The switch and spine benches take about 10.5 and 6
+CPU-minutes a corner and temperature point, and the switch bench's two decks with force on a
+running reference add about 4 CPU-minutes a point. The previous clean-clone run, at commit
+3e27d8f, took 59 minutes 20 seconds, with the ss in-lock run rerun whole at 2 ps.
+The run is over the 30-minute aim. Earlier clean-clone runs
 took 37 minutes 40 seconds (commit 4fab888, before the switch and spine benches) to 85 minutes
 (commit 101b276). A run at commit 4049ce5, with the crossing and doubled-wire runs beside it at
 a lower priority, took 56 minutes 10 seconds and failed on the two faults that 3e27d8f mends
