@@ -7,7 +7,7 @@ TYPICAL := tt_0p70_25c
 SLOW := ss_0p665_125c
 CORNERS := tt_0p70_25c ss_0p665_125c ff_0p735_m40c
 
-.PHONY: all deps loop check test test-measure rtl sweep signoff pending cputime wires crossings logic-params agreement-doc plots clean
+.PHONY: all deps loop check test test-measure rtl sweep signoff pending cputime wires crossings logic-params agreement-doc plots startup-timing flow layout-plot clean
 
 all: loop
 
@@ -107,6 +107,18 @@ plots: deps
 	$(PYTHON) doc/plots/dco_tuning.py
 	$(PYTHON) doc/plots/lock_transient.py
 	$(PYTHON) doc/plots/phase_noise.py --params tests/cases/logic_params_$(TYPICAL).txt
+
+# Time the start-up from reset to lock in the model at every corner and write doc/startup_timing.rst
+startup-timing: deps
+	$(PYTHON) doc/startup_timing.py
+
+# Run the logic through the OpenROAD flow into build/flow and print its figures
+flow:
+	$(PYTHON) benches/flow.py --build build/flow
+
+# Draw the routed logic of the last make flow (the klayout module is in $PYTHON_EXE)
+layout-plot:
+	$${PYTHON_EXE:-python3} doc/plots/logic_layout.py build/flow/results/asap7/heist_top/base/6_final.gds
 
 clean:
 	rm -rf build

@@ -721,8 +721,10 @@ were worked through the logic's crossings and the CI's CPU time.
      - The logic parameter sets were fitted with a model bench that was not committed, before
        the ckv buffer change.
      - medium
-     - None yet. Fit them again with ``make logic-params`` on committed sources.
-     - The sets' first line names the commit.
+     - Fitted again with ``make logic-params`` on a clean clone of commit 2e1d942; the DCO
+       weights moved by at most 2.3% (the fine LSB weight at tt) and the logic bench gives the same tally (0 failed, cal_fail 1,
+       holdover 1, reset 0).
+     - The sets' first line names the commit. Logic bench on the refitted sets.
    * - U3
      - ``doc/wires.rst`` mixes runs on two commits.
      - low
@@ -768,3 +770,36 @@ were worked through the logic's crossings and the CI's CPU time.
        the model's figures.
      - Model bench's shortest ckr cycle at each corner (D7). Logic bench tally names the runt
        cases as untimed.
+
+Review of the flow's first runs
+-------------------------------
+
+The logic's OpenROAD flow and a start-up timing run of the model gave the findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - At ss the DCO's reset code runs at 0.73 GHz in the model, a period longer than the 1 ns
+       high time of fref_d, so the retimer's ckv flops miss reference edges and ckr skips
+       reference cycles until the band search leaves that code. The transistor retimer was not
+       run there.
+     - low
+     - None yet. The search's first trial reads a count that is low either way, and the logic
+       bench passes at ss. A retimer run at the reset code at ss is planned.
+     - Start-up timing table (model) in the datasheet.
+   * - X2
+     - The filter's path from the TDC sample to the fine code holds the decoder, the phase
+       detector, a 24 by 24 product and five wide adders in one ckr cycle, far longer than
+       1.0 ns at the slow Liberty corner.
+     - high
+     - The filter's products are shared and the decoder is a tree (exact). Pipelining the
+       filter behind the phase detector costs one cycle of loop latency, which needs ALPHA_TRACK
+       of about 21/256 to keep the bandwidth within 8 to 12 MHz (z-domain model); not landed.
+     - ``flow_setup_slack`` (pending).

@@ -529,3 +529,31 @@ Force cut a running reference pulse
    stayed high for a delay from a chain of stacked gates (201 ps at ff and -40 C, 391 ps at ss and
    125 C), and holds itself until force falls. The shortest cut reference pulse is then 192 ps at
    ff and -40 C, and every shortest leaf pulse is again a DCO half-period.
+
+Flow
+----
+
+Synthesis ran past the flow's CPU budget
+   With the platform's default operator mapping (Kogge-Stone adders, array multipliers) the logic
+   gave 51k generic cells, and ABC's mapping was still running after 15 CPU-minutes flat with the
+   speed script, and after 7 minutes with the area script or by module, when those runs were
+   stopped (flow runs on the RTL of commit 2e1d942). The filter
+   now multiplies the phase error by G once and takes both paths' products from it by constants,
+   exactly as before (11.8k generic cells instead of 17.8k), the TDC decoder picks the nearest run
+   in a tree instead of a linear scan, and synthesis maps multipliers by Booth. The restructured
+   filter was compared with the previous one over 400,000 random cycles with extreme gains and
+   phase errors (Icarus, no mismatch), the decoder over all 65,536 patterns (no mismatch), and the
+   logic bench and the logic's testbenches give the same results as before. Booth multipliers
+   with Kogge-Stone adders and ABC's 1.0 ns delay target still held ABC for over 20 minutes, so the
+   flow keeps yosys's own adder mapping and ABC's area script, and synthesis takes about 4
+   CPU-minutes.
+
+Ripple adders in the filter path
+   With that mapping every wide adder ripples through full-adder cells. The path from the TDC
+   sample through the decoder, the phase detector and the filter to the fine code takes 10.7 ns
+   at the slow corner, a setup slack of -9.53 ns against the 1.0 ns ckr after clock tree
+   synthesis (flow run with ABC's speed script) and -9.97 ns with the area script. Setup repair
+   cannot close such a gap: 610 repair iterations after the tree left the slack at -9.99 ns and
+   ran for over six minutes. The repair is now bounded at 100 iterations and hold is repaired in
+   a step of its own. The fix belongs in the logic (the filter pipelined behind the phase
+   detector, X2 in the design review), which is not done yet.

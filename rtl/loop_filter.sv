@@ -36,28 +36,33 @@ module loop_filter #(
     localparam int RHO_ACQUIRE_SHIFT = 7;
     localparam int RHO_TRACK_SHIFT   = 10;
     localparam int PHASE_TO_INTEGRATOR = INTEGRATOR_FRACTION - PHASE_FRACTION;
-    localparam int PRODUCT_WIDTH = INTEGRATOR_WIDTH + GAIN_WIDTH;
-    localparam int STATE_WIDTH = INTEGRATOR_WIDTH + 10 + 7 + 1 + PHASE_WIDTH + 2;
     localparam logic signed [INTEGRATOR_WIDTH-1:0] INTEGRAL_LIMIT = INTEGRATOR_WIDTH'(1024) <<< INTEGRATOR_FRACTION;
+    localparam int PRODUCT_WIDTH = GAIN_WIDTH + PHASE_WIDTH;
+    localparam int WEIGHTED_WIDTH = PRODUCT_WIDTH + 8;
+    localparam int STATE_WIDTH = INTEGRATOR_WIDTH + 1 + 7 + 1 + PHASE_WIDTH + 2;
+
+    // Integral weights in units of the phase error: 2^(10 - rho), and across a gear change the
+    // alpha difference, 4 * (alpha_previous - alpha), as well
+    localparam int WEIGHT_TRACK   = 1 << (PHASE_TO_INTEGRATOR - RHO_TRACK_SHIFT);
+    localparam int WEIGHT_ACQUIRE = 1 << (PHASE_TO_INTEGRATOR - RHO_ACQUIRE_SHIFT);
+    localparam int BRIDGE_SCALE   = 1 << (PHASE_TO_INTEGRATOR - 8);
+    localparam int WEIGHT_INTO_TRACK   = WEIGHT_TRACK + BRIDGE_SCALE * (int'(ALPHA_ACQUIRE) - int'(ALPHA_TRACK));
+    localparam int WEIGHT_INTO_ACQUIRE = WEIGHT_ACQUIRE + BRIDGE_SCALE * (int'(ALPHA_TRACK) - int'(ALPHA_ACQUIRE));
 
     logic signed [INTEGRATOR_WIDTH-1:0] integral;
     logic signed [INTEGRATOR_WIDTH-1:0] integral_sum;
     logic signed [INTEGRATOR_WIDTH-1:0] integral_next;
-    logic signed [INTEGRATOR_WIDTH-1:0] error_wide;
-    logic signed [INTEGRATOR_WIDTH-1:0] proportional;
-    logic signed [INTEGRATOR_WIDTH-1:0] increment;
-    logic signed [INTEGRATOR_WIDTH-1:0] gear_bridge;
     logic signed [INTEGRATOR_WIDTH-1:0] feed_forward;
-    logic signed [INTEGRATOR_WIDTH-1:0] integral_input;
     logic signed [INTEGRATOR_WIDTH-1:0] error_step;
     logic                               wound;
     logic                               railed_high;
     logic                               railed_low;
-    logic signed [9:0]                  alpha;
-    logic signed [9:0]                  alpha_previous;
-    logic signed [PRODUCT_WIDTH-1:0]    integral_product;
+    logic                               tracking_previous;
+    logic                               gear_change;
+    logic signed [PRODUCT_WIDTH-1:0]    gain_phase;
+    logic signed [WEIGHTED_WIDTH-1:0]   integral_weighted;
+    logic signed [WEIGHTED_WIDTH-1:0]   proportional_weighted;
     logic signed [INTEGRATOR_WIDTH-1:0] step_product;
-    logic signed [PRODUCT_WIDTH-1:0]    proportional_product;
     logic signed [INTEGRATOR_WIDTH-1:0] control_rounded;
     logic signed [INTEGRATOR_WIDTH-1:0] fine_wide;
     logic [6:0]                         fine_next;
@@ -71,29 +76,32 @@ module loop_filter #(
     logic [STATE_WIDTH-1:0]             history_1;
     logic [STATE_WIDTH-1:0]             history_2;
 
-    assign error_wide = INTEGRATOR_WIDTH'(phase_error) <<< PHASE_TO_INTEGRATOR;
-    assign alpha = tracking ? ALPHA_TRACK : ALPHA_ACQUIRE;
-
-    // Form the integral path's input in FCW units, with a gear change
-    // The alpha difference goes into the integral on a gear change so that the control word
-    // stays continuous.
-    assign increment = tracking ? (error_wide >>> RHO_TRACK_SHIFT) : (error_wide >>> RHO_ACQUIRE_SHIFT);
-    always_comb begin
-        gear_bridge = (error_wide * INTEGRATOR_WIDTH'(alpha_previous - alpha)) >>> 8;
-        if (!fine_loaded) gear_bridge = '0;
-    end
+    // Multiply the phase error by the gain once, for both paths
+    // The integral input (error_wide >>> rho, plus the gear bridge) and the proportional term
+    // (error_wide * alpha >>> 8) are the phase error times small constants, so each path's
+    // product with G is this product times a constant, exactly.
+    assign gain_phase = PRODUCT_WIDTH'(gain) * PRODUCT_WIDTH'(phase_error);
 
     // Integrate in fine LSB, with the word step through the secant gain
     // Scaling each increment by the gain in use keeps the integral in fine LSB, which is the
     // integrator in FCW units rescaled by G_old/G_new on every change of G. A new gain then
     // moves the code only through the errors that follow, so it takes effect without a bump.
-    // The FCW step, in FCW units, passes once through the secant gain between the two words.
-    assign integral_input   = increment + gear_bridge;
-    assign integral_product = PRODUCT_WIDTH'(gain) * PRODUCT_WIDTH'(integral_input);
-    assign step_product     = INTEGRATOR_WIDTH'(step_gain) * INTEGRATOR_WIDTH'(fcw_step);
-    assign feed_forward     = step_product <<< (INTEGRATOR_FRACTION - 15 - GAIN_FRACTION);
-    assign error_step       = INTEGRATOR_WIDTH'(integral_product >>> GAIN_FRACTION);
-    assign integral_sum     = integral + (wound ? '0 : error_step) + feed_forward;
+    // On a gear change the alpha difference goes into the integral as well, so that the control
+    // word stays continuous. The FCW step, in FCW units, passes once through the secant gain
+    // between the two words.
+    assign gear_change = fine_loaded && tracking != tracking_previous;
+    always_comb begin
+        case ({tracking, gear_change})
+            2'b10:   integral_weighted = WEIGHTED_WIDTH'(gain_phase) * WEIGHTED_WIDTH'(WEIGHT_TRACK);
+            2'b11:   integral_weighted = WEIGHTED_WIDTH'(gain_phase) * WEIGHTED_WIDTH'(WEIGHT_INTO_TRACK);
+            2'b00:   integral_weighted = WEIGHTED_WIDTH'(gain_phase) * WEIGHTED_WIDTH'(WEIGHT_ACQUIRE);
+            default: integral_weighted = WEIGHTED_WIDTH'(gain_phase) * WEIGHTED_WIDTH'(WEIGHT_INTO_ACQUIRE);
+        endcase
+    end
+    assign step_product = INTEGRATOR_WIDTH'(step_gain) * INTEGRATOR_WIDTH'(fcw_step);
+    assign feed_forward = step_product <<< (INTEGRATOR_FRACTION - 15 - GAIN_FRACTION);
+    assign error_step   = INTEGRATOR_WIDTH'(integral_weighted >>> GAIN_FRACTION);
+    assign integral_sum = integral + (wound ? '0 : error_step) + feed_forward;
 
     // Stop winding the integral into a rail that the code already sits on
     // A phase step in acquisition can put the proportional path past a rail, and the integral
@@ -107,9 +115,9 @@ module loop_filter #(
     end
 
     // Add the proportional path, in fine LSB
-    assign proportional         = (error_wide * INTEGRATOR_WIDTH'(alpha)) >>> 8;
-    assign proportional_product = PRODUCT_WIDTH'(gain) * PRODUCT_WIDTH'(proportional);
-    assign control              = INTEGRATOR_WIDTH'(proportional_product >>> GAIN_FRACTION) + integral_next;
+    assign proportional_weighted = tracking ? WEIGHTED_WIDTH'(gain_phase) * WEIGHTED_WIDTH'(ALPHA_TRACK)
+                                            : WEIGHTED_WIDTH'(gain_phase) * WEIGHTED_WIDTH'(ALPHA_ACQUIRE);
+    assign control = INTEGRATOR_WIDTH'(proportional_weighted >>> (GAIN_FRACTION + 8 - PHASE_TO_INTEGRATOR)) + integral_next;
 
     // Round and saturate to the fine code
     assign control_rounded = (control + (INTEGRATOR_WIDTH'(1) <<< (INTEGRATOR_FRACTION - 1))) >>> INTEGRATOR_FRACTION;
@@ -136,26 +144,26 @@ module loop_filter #(
     // A hold request reaches the filter two ckr edges after the reference returns, because it
     // crosses from div16 through two flops. The updates of those two edges used a phase error
     // taken across the gap, so the request rolls the filter back to its state before them.
-    assign state_kept    = {integral, alpha_previous, fine_code, fine_loaded, drive, railed_high, railed_low};
-    assign state_cleared = {{INTEGRATOR_WIDTH{1'b0}}, ALPHA_ACQUIRE, fine_code, 1'b0, {PHASE_WIDTH{1'b0}}, 2'b00};
+    assign state_kept    = {integral, tracking_previous, fine_code, fine_loaded, drive, railed_high, railed_low};
+    assign state_cleared = {{INTEGRATOR_WIDTH{1'b0}}, 1'b0, fine_code, 1'b0, {PHASE_WIDTH{1'b0}}, 2'b00};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             integral       <= '0;
-            alpha_previous <= ALPHA_ACQUIRE;
+            tracking_previous <= 1'b0;
             fine_code      <= '0;
             fine_loaded    <= 1'b0;
             drive          <= '0;
             railed_high    <= 1'b0;
             railed_low     <= 1'b0;
-            history_1      <= {{INTEGRATOR_WIDTH{1'b0}}, ALPHA_ACQUIRE, 7'd0, 1'b0, {PHASE_WIDTH{1'b0}}, 2'b00};
-            history_2      <= {{INTEGRATOR_WIDTH{1'b0}}, ALPHA_ACQUIRE, 7'd0, 1'b0, {PHASE_WIDTH{1'b0}}, 2'b00};
+            history_1      <= {{INTEGRATOR_WIDTH{1'b0}}, 1'b0, 7'd0, 1'b0, {PHASE_WIDTH{1'b0}}, 2'b00};
+            history_2      <= {{INTEGRATOR_WIDTH{1'b0}}, 1'b0, 7'd0, 1'b0, {PHASE_WIDTH{1'b0}}, 2'b00};
         end else if (rollback) begin
-            {integral, alpha_previous, fine_code, fine_loaded, drive, railed_high, railed_low} <= history_2;
+            {integral, tracking_previous, fine_code, fine_loaded, drive, railed_high, railed_low} <= history_2;
             history_1 <= history_2;
         end else if (clear) begin
             integral       <= '0;
-            alpha_previous <= ALPHA_ACQUIRE;
+            tracking_previous <= 1'b0;
             fine_loaded    <= 1'b0;
             drive          <= '0;
             railed_high    <= 1'b0;
@@ -165,7 +173,7 @@ module loop_filter #(
         end else begin
             if (update) begin
                 integral       <= integral_next;
-                alpha_previous <= alpha;
+                tracking_previous <= tracking;
                 fine_code      <= fine_next;
                 fine_loaded    <= 1'b1;
                 drive          <= drive + drive_step;

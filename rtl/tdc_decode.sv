@@ -20,20 +20,35 @@ module tdc_decode (
         return total;
     endfunction
 
-    // Pick the nearest run, lowest code on a tie
-    always_comb begin
-        logic [4:0] best_distance;
-        logic [4:0] distance;
-        best_distance = 5'd31;
-        code = '0;
-        for (int c = 0; c < 16; c++) begin
-            distance = ones(pattern ^ ideal_run(4'(c)));
-            if (distance < best_distance) begin
-                best_distance = distance;
-                code = 4'(c);
-            end
-        end
-        illegal = best_distance > 5'd1;
+    // Nearer of two candidates, the lower one on a tie
+    // The upper candidate wins only when it is strictly nearer, which keeps the order of a
+    // linear scan through the codes.
+    function automatic logic [8:0] nearer(input logic [8:0] lower, input logic [8:0] upper);
+        return upper[8:4] < lower[8:4] ? upper : lower;
+    endfunction
+
+    // Distance and code of every candidate, then a tree of picks
+    logic [15:0][8:0] level_1;
+    logic [7:0][8:0]  level_2;
+    logic [3:0][8:0]  level_4;
+    logic [1:0][8:0]  level_8;
+    logic [8:0]       best;
+
+    for (genvar c = 0; c < 16; c++) begin : candidates
+        assign level_1[c] = {ones(pattern ^ ideal_run(4'(c))), 4'(c)};
     end
+    for (genvar p = 0; p < 8; p++) begin : pairs
+        assign level_2[p] = nearer(level_1[2*p], level_1[2*p+1]);
+    end
+    for (genvar p = 0; p < 4; p++) begin : quads
+        assign level_4[p] = nearer(level_2[2*p], level_2[2*p+1]);
+    end
+    for (genvar p = 0; p < 2; p++) begin : octets
+        assign level_8[p] = nearer(level_4[2*p], level_4[2*p+1]);
+    end
+    assign best = nearer(level_8[0], level_8[1]);
+
+    assign code    = best[3:0];
+    assign illegal = best[8:4] > 5'd1;
 
 endmodule
