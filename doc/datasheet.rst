@@ -21,12 +21,6 @@ leaves.
 Nothing analog is drawn, so every analog wire load is an estimate. The logic is placed and routed
 in the flow.
 
-.. image:: plots/logic_layout.png
-   :width: 60%
-   :alt: Routed logic
-
-The routed logic (flow). Its run is given under Logic flow.
-
 Pins
 ----
 
@@ -610,7 +604,74 @@ buffer, locks in 71.60 ns.
 Logic flow
 ----------
 
-The logic's flow figures, its layout run and its share of the power are given in this section.
+The logic (``heist_top`` and everything under it in ``rtl/``, the same sources as the benches) is
+synthesised, placed and routed by ``benches/flow.py`` (``make flow``) in the asap7 platform of the
+OpenROAD flow scripts. Synthesis maps to the slow NLDM Liberty (0.63 V, 100 C) with Booth
+multipliers and Sklansky adders, and the flow repairs timing at the slow and fast corners (0.77 V,
+25 C) once the clock tree is built. The constraints are in ``flow/heist_top.sdc``, in ps and fF.
+
+.. list-table:: Clocks and crossings in the constraints
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Clock or path
+     - Constraint and reason
+   * - ckr (pin ``clk``)
+     - 1.0 ns, the shortest ckr cycle from a clean reference (register map, Cycle length of
+       ckr), with 20 ps of setup and 10 ps of hold uncertainty for the dither's edge movement
+   * - div16
+     - 1.6 ns, sixteen periods of the DCO's highest frequency (9.79 GHz at ff and -40 C) with room
+   * - Every cell and wire
+     - 5% early and late derate
+   * - TDC samples (``q``, ``q_lsb``, ``q_lsb_fall``)
+     - settled 150 ps before the ckr edge, held at least 30 ps after it
+   * - Counter bits (``rv``)
+     - sampled on ckr by the counter, 20 to 100 ps after the edge
+   * - Register port
+     - 40% of the cycle on each side
+   * - Codes, select and status outputs
+     - 30% of the cycle for the wires and bank drivers
+   * - ``rst_n``
+     - 500 ps at most, no hold check: released at any time, taken through the two-flop release
+   * - div16 to ckr (stop request, code mux)
+     - 800 ps at most, no hold check: two ckr flops (``hold_sync``), and the code mux acts while
+       ckr is stopped
+   * - ckr to div16 (activity count, restore code)
+     - 800 ps at most, no hold check: Gray count, and the restore code is taken only from two
+       agreeing samples
+
+.. list-table:: Flow results (flow run on the sources of commit e3b0c4f with Sklansky adders, read after clock tree synthesis with placement parasitics, one corner a session; the run was stopped in detailed routing)
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Limit
+     - Result
+   * - Routing violations
+     - 0
+     - not read: routing was stopped in its third pass with 850 violations left from the second (4,520 after the first)
+   * - Setup slack, slow / fast corner
+     - at least 0 ns
+     - -9.65 / -4.15 ns
+   * - Hold slack, slow / fast corner
+     - at least 0 ns
+     - -0.047 / -0.052 ns
+   * - Power at typical, ckr at 500 MHz
+     - at most 5 mW (stretch)
+     - 198.8 mW (the flow's default activity of 0.1 on every input, propagated through the arithmetic; not a simulated activity)
+   * - Cells, area after synthesis
+     -
+     - about 30,000 cells, 3,501 um2
+   * - CPU of one flow run
+     - 15 CPU-minutes in CI
+     - over 80 CPU-minutes when it was stopped in its third routing pass (29 to the end of global routing, the rest in detailed routing)
+
+The logic does not meet 1.0 ns. The path from a TDC sample through the decoder, the phase
+detector and the filter to the fine code holds about 250 cells, each 20 to 100 ps at the slow
+corner, in one ckr cycle. Because the path sets the loop's latency, the fix is a change of the
+filter's arithmetic and pipeline, not of the flow, and it is not made yet. Until then the flow
+runs outside the sign-off, and its rows stay open. The power figure uses the flow's default
+switching activity on every input.
 
 Corners and crossings
 ---------------------
@@ -701,23 +762,20 @@ Doubled wire loads
 Nothing analog is drawn, so the layout step is the study of every margin with all wire loads
 doubled: every bench runs at ``wire_scale = 2`` at every corner (``make wires``). The table
 below gives each row's figure and its margin to the limit with the wire loads as estimated (x1,
-the clean-clone run at commit 3e27d8f) and doubled (x2), all from the schematic except the model rows, which come
-from the model fitted to the schematic at that corner. The switch and spine benches ran at
-``wire_scale = 2`` on the netlists of commit 4049ce5. The dco, model and loop benches ran on
-those of commit 61b4996, before the ckv buffer, the switch's output stage and the spine
-changed; of their rows only ``ref_spur``, which is read on the leaves, and ``loop_power``, which
-counts the switch, would move with that change.
+the clean-clone run of ``.ci/run`` at commit 2e1d942) and doubled (x2, ``make wires`` on commit
+e3b0c4f, whose netlists, benches and models are those of 2e1d942), all from the schematic except
+the model rows, which come from the model fitted to the schematic at that corner.
 
 Doubled wires break the DCO first. Each bank cell's switch node carries a fixed wire load, which
 weighs more on the small cells, so the coarse and fine steps no longer keep their ratios: the
-overlaps fall from about 26% to 5.8 to 7.7% at every corner and temperature, and at ss and
+overlaps fall from about 26% to 5.4 to 7.6% at every corner and temperature, and at ss and
 125 C the fastest code gives 3.79 GHz. No bench that needs 4.0 GHz can run there (dco, model,
-loop, switch, spine). The fine bank's uneven steps also leave the gain estimate 4 to 17% away
-from the slope at the lock code at tt (FCW 4, 6 and 8), and with the 10% estimate error that
-the model bench adds, the bandwidth falls to 7.64 MHz. The spine's duty
-error grows to 3.25% at ss and -40 C, its skew to 6.49 ps. The switch keeps every leaf pulse
-above 48.7%, the loop still locks at tt and ff (71.61 and 27.42 ns), and the spur stays below
--63 dBc. Bank cells whose node load scales with their capacitor are the planned fix.
+switch, spine), and the loop bench's run at ss stopped on a repeated time point in its step
+waveform (X5 in the design review). The bandwidth at tt falls to 7.02 MHz (peaking 0.96 dB) and
+stays at 8.41 MHz at ff. The spine's duty error grows to 3.25% at ss and -40 C, its skew to
+6.49 ps. The switch keeps every leaf pulse above 48.7%, the loop still locks at tt and ff
+(71.58 and 27.75 ns), and the spur stays below -72 dBc. Bank cells whose node load scales with
+their capacitor are the planned fix.
 
 .. include:: wires.rst
 

@@ -693,8 +693,10 @@ Found while building the tile
        point all fail, also for that point alone), so the model bench gives no jitter figure
        there.
      - low
-     - None yet. The bench fails rather than leave the point out.
-     - ``make wires``; pending ``noise_op_wire_scale_2``.
+     - None needed on the present netlists: ``make wires`` on commit e3b0c4f, after the ckv
+       buffer change, gives every operating point and 3.06 ps at ff. The bench still fails
+       rather than leave a point out.
+     - ``make wires``.
 
 Review of the switch and spine landing
 --------------------------------------
@@ -728,7 +730,9 @@ were worked through the logic's crossings and the CI's CPU time.
    * - U3
      - ``doc/wires.rst`` mixes runs on two commits.
      - low
-     - None yet. One ``make wires`` run on one commit.
+     - Every doubled-wire bench ran once on commit e3b0c4f, against the clean-clone run at
+       2e1d942, whose netlists, benches and models are the same. The switch point at ff and
+       -40 C, which timed out beside three flow runs, ran again alone on the same commit.
      - ``doc/wires.rst``.
    * - U4
      - Jitter at ss is 4.40 ps against 5.0 ps, with the TDC and fine-code cross term at 59 to 66%
@@ -795,11 +799,39 @@ The logic's OpenROAD flow and a start-up timing run of the model gave the findin
        bench passes at ss. A retimer run at the reset code at ss is planned.
      - Start-up timing table (model) in the datasheet.
    * - X2
-     - The filter's path from the TDC sample to the fine code holds the decoder, the phase
-       detector, a 24 by 24 product and five wide adders in one ckr cycle, far longer than
-       1.0 ns at the slow Liberty corner.
+     - The path from the TDC sample through the decoder, the phase detector and the filter to the
+       fine code holds about 250 cells in one ckr cycle, 10.9 ns at the slow Liberty corner
+       against the 1.0 ns ckr, with every adder mapping tried (ripple, Sklansky).
      - high
-     - The filter's products are shared and the decoder is a tree (exact). Pipelining the
-       filter behind the phase detector costs one cycle of loop latency, which needs ALPHA_TRACK
-       of about 21/256 to keep the bandwidth within 8 to 12 MHz (z-domain model); not landed.
-     - ``flow_setup_slack`` (pending).
+     - The filter's products are shared and the decoder is a tree (exact), which cut the cells
+       but not the path. One pipeline stage behind the phase detector costs a cycle of loop
+       latency and needs ALPHA_TRACK of about 21/256 to keep 8 to 12 MHz (z-domain model). Its
+       flow run was stopped in synthesis, and from the path's cells the filter's part alone
+       would still take several ns. The loop's path needs narrower arithmetic for the
+       proportional term and a pipelined integral term, a change of the plan that is not made
+       yet.
+     - ``flow_setup_slack`` (pending), ``make flow``.
+   * - X3
+     - One flow run takes over 50 minutes of wall time on 2 cores and over 70 CPU-minutes, most of it in detailed routing, against the
+       15 CPU-minutes that the flow may take in CI.
+     - medium
+     - None yet. The flow runs outside the sign-off (``make flow``), and its rows and the layout
+       fault stay open until the logic meets 1.0 ns and the run fits.
+     - ``signoff/pending``.
+   * - X4
+     - Hold at the fast corner stays at -52 ps after the tree (an rv input to the band search's
+       theta register, against 142 ps of clock latency), because the hold repair adds no delay
+       on a path whose setup already fails, and rv also starts the long path. The planted fault
+       that leaves hold repair out (-130 ps) can then not be told apart from the design.
+     - high
+     - None yet. Hold repair with setup violations allowed, or the setup fix first; the layout
+       fault joins the sign-off once the design's hold is met.
+     - ``flow_hold_slack`` (pending), STA of the flow's tree stage at the fast corner.
+   * - X5
+     - With wire loads doubled, the loop bench at ss stopped on its step run's waveform, in
+       which ngspice wrote one time point twice (32 ns). The reader rightly refuses it, so the
+       corner gives no figure, but a legitimate repeated point must not stop the bench.
+     - low
+     - None yet. Merge exactly repeated time points where the deck's output is read.
+     - ``make wires`` (doubled-wire table).
+

@@ -557,3 +557,19 @@ Ripple adders in the filter path
    ran for over six minutes. The repair is now bounded at 100 iterations and hold is repaired in
    a step of its own. The fix belongs in the logic (the filter pipelined behind the phase
    detector, X2 in the design review), which is not done yet.
+
+Hold repair held back by setup
+   After the clock tree the fast corner keeps -52 ps of hold on an rv input into the band
+   search's theta register, whose clock arrives 142 ps after the port (STA of the flow's tree
+   stage with placement parasitics, Sklansky run on the sources of commit e3b0c4f and its
+   configuration change). The hold repair adds no delay where setup already fails, and the same
+   rv bit starts the 10.9 ns path. With ripple adders the same stage gave -55 ps, and -130 ps
+   with the planted fault that leaves hold repair out, so the fault is caught only once the
+   design itself meets hold.
+
+Detailed routing ran out of memory
+   Three flow runs beside the doubled-wire benches took the machine's 23 GB, and the kernel
+   stopped one detailed router (8.2 GB of its own) after 30 minutes. One flow run takes over 50
+   minutes of wall time on 2 cores and over 70 CPU-minutes, most of it in detailed routing of about 30k cells, so the flow
+   stays outside the sign-off until it fits.
+

@@ -9,10 +9,10 @@ export VERILOG_FILES = $(sort $(wildcard $(FLOW_SOURCE)/rtl/*.sv))
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_SOURCE)/flow/heist_top.sdc
 
-# Map multipliers by Booth, and map with ABC's area script
-# The platform's default Kogge-Stone adders and its speed script held ABC for over 15 minutes on
-# this logic.
-export SYNTH_OPERATIONS_ARGS = -booth
+# Map multipliers by Booth and adders as Sklansky trees, with ABC's area script
+# The platform's default Kogge-Stone adders held ABC for over 15 minutes on this logic, and
+# adders left to ripple made the filter's path 10.7 ns long.
+export SYNTH_OPERATIONS_ARGS = -booth -extra-map +/choices/sklansky.v
 export ABC_AREA = 1
 
 # Synthesise at the slow corner, repair at the slow and fast ones

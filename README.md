@@ -61,7 +61,7 @@ block models in Verilator), as each row says. Random jitter is an estimate.
 | logic_cal_fail, logic_holdover, logic_reset | 1, 1, 0 | met: 1, 1, 0 | model (Verilator) and Icarus, `benches/logic.py`, the same run |
 | switch_pulse | at least 45% at -40 and 125 C | met: worst 49.16% (ss, -40 C); 16 moves each way whose select times spread over the ckv and reference periods, force raised at 16 phases of a running reference and dropped again, and force with the reference stopped high and low, no runt or missing edge at any leaf | schematic, `benches/switch.py` at each corner and temperature |
 | spine_duty | at most 3% at -40 and 125 C | met: worst 2.45% (ss, 125 C, seed 12), 15 mV on every device of the ckv buffer, switch and spine, seeds 1 to 16, every leaf cycle by cycle; held-out seeds 17 to 80 give 3.79% there (pending `spine_duty_held_out`) | schematic, `benches/spine.py` at each corner and temperature |
-| flow rows | see the limits | pending: the flow is not built yet | |
+| flow_setup_slack, flow_hold_slack, flow_violations, logic_power | at least 0 ns, at least 0 ns, 0, at most 5 mW | pending: setup slack -9.73 ns at the slow corner and hold slack -0.052 ns at the fast corner after the clock tree; the flow runs outside the sign-off (`make flow`, over 50 minutes on 2 cores), and the datasheet's Logic flow section gives every figure with its run | flow, `benches/flow.py` on the sources of commit e3b0c4f with Sklansky adders |
 
 | DCO bench | fmin | fmax | overlap | 3.0 GHz at (band, fine) | fine LSB at 3 GHz | ckv duty at 3 / 4 GHz |
 |---|---|---|---|---|---|---|
@@ -97,13 +97,12 @@ The same benches ran once at the crossings of the specification's ranges (slow a
 and hot at low supply, and the passives against the transistors), where every row is met
 (`doc/corners.rst`, `make crossings`).
 
-With all wire loads doubled (`make wires`, `doc/wires.rst`, the margins in `doc/datasheet.rst`)
-the DCO's overlaps fall to 5.8 to 7.7% and its fastest code at ss and 125 C to 3.79 GHz, so no
-bench that needs 4.0 GHz runs there; the bandwidth falls to 7.64 MHz at tt and the spine's duty
-error rises to 3.25% at ss and -40 C. These stand in `signoff/pending` (`dco_wire_scale_2`,
-`spine_duty_wire_scale_2`).
-The figures are from `signoff sim signoff/heist_tile.toml switch spine` at commit 4049ce5's
-sources (schematic).
+With all wire loads doubled (`make wires` on commit e3b0c4f, `doc/wires.rst`, the margins in
+`doc/datasheet.rst`) the DCO's overlaps fall to 5.4 to 7.6% and its fastest code at ss and 125 C
+to 3.79 GHz, so no bench that needs 4.0 GHz runs there; the bandwidth falls to 7.02 MHz at tt and
+the spine's duty error rises to 3.25% at ss and -40 C. These stand in `signoff/pending`
+(`dco_wire_scale_2`, `spine_duty_wire_scale_2`). The figures are from the schematic, and from the
+model fitted to it for the model rows.
 
 The fref_d sweep (schematic) walks fref_d over two ckv periods through the transistor TDC,
 counter and retimer with the real logic decoding. The phase detector reads the counter's LSB from
@@ -203,7 +202,8 @@ a lower priority, took 56 minutes 10 seconds and failed on the two faults that 3
 ## Using it
 
 You need the machine's EDA set: ngspice 45 with the BSIM-CMG OSDI model, Icarus Verilog,
-Verilator, Yosys, Python 3, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the project's
+Verilator, Yosys, Python 3, the ASAP7 kit under `$PDK_ROOT`, the OpenROAD flow scripts in
+`$FLOW_HOME` (for `make flow` only), and `signoff`, the project's
 sign-off tool, which judges every figure against the locked limits in
 `signoff/heist_tile.limits.toml`. The make targets install numpy and pytest (and matplotlib for
 the plots) with pip where they are missing.
@@ -215,7 +215,10 @@ the plots) with pip where they are missing.
 | `make sweep` | sweeps fref_d over two ckv periods at 2, 3 and 4 GHz at every corner (several CPU-hours) |
 | `make cputime` | times a 20 ns slice of the lock run at each corner |
 | `make logic-params` | fits the block models at each corner and writes the logic bench's parameter sets `tests/cases/logic_params_CORNER.txt` (about 5 minutes) |
-| `make plots` | redraws the PNG plots in `doc/plots/` |
+| `make plots` | redraws the PNG plots in `doc/plots/` (the DCO panels take about 9 minutes in ngspice) |
+| `make startup-timing` | times each step from reset to lock in the model at every corner and writes `doc/startup_timing.rst` |
+| `make flow` | runs the logic through the OpenROAD flow's asap7 platform into `build/flow` and prints its slack, routing violations and power (`benches/flow.py`, over 50 minutes on 2 cores and 8 GB) |
+| `make layout-plot` | draws `doc/plots/logic_layout.png` from the last `make flow` |
 | `make agreement-doc` | writes `doc/model_agreement.rst`, the z-domain record of what the model-agreement row can see |
 | `make wires` | runs every transistor bench at every corner with all wire loads doubled (`--at wire_scale=2`) and writes `doc/wires.rst`, the margins against a sign-off run's figures (`BASE`, the spec folder of a `signoff run`) |
 | `make crossings` | runs the dco, model, switch and spine benches at the four crossings of the specification's ranges (`doc/corners.rst`) |
@@ -252,12 +255,28 @@ that the fault must fail. Each patch begins by saying that it is a deliberate te
 | `dco_fine_msb_light` | every capacitor of fine bit 6 is drawn at 7/8 of its value, so the fine code is no longer binary and the gain estimate reads a KDCO below the one near the loop's code | `bandwidth` (model bench, every corner) |
 | `switch_output_pulldown_small` | the switch's output pull-down is left at the 18 fins that drove the spine's old input stage while its pull-up drives the trunk with 60, so every leaf's duty moves (4.1% at ff and -40 C without mismatch) | `spine_duty` (spine bench, every corner) |
 
+### Logic flow
+
+`benches/flow.py` runs `heist_top` through the asap7 platform of the OpenROAD flow scripts with
+`flow/config.mk` and the constraints `flow/heist_top.sdc` (ckr at 1.0 ns, div16 at 1.6 ns, 5%
+derate, every crossing bounded with its reason), synthesising at the slow corner and repairing
+at the slow and fast ones after the clock tree (`flow/post_cts.tcl`). It then reads the routed
+layout in one OpenSTA session a corner (`flow/report.tcl`) and prints `route_violations`,
+`setup_slack_ns`, `hold_slack_ns` (the worst of the slow and fast corners) and `power_mw` at the
+typical corner with ckr at 500 MHz. A missing report section or line fails the bench. The flow
+is not yet in the sign-off: the logic misses 1.0 ns by about 9.7 ns at the slow corner, the
+hold repair then leaves -52 ps at the fast corner, and one run takes over 70 CPU-minutes (over 50 minutes
+on 2 cores) with 8 GB in detailed routing, against the 15 CPU-minutes that CI allows it. The planted fault
+`flow_hold_repair_left_off` (hold repair left out) waits in `tests/faults/` until the design's own
+hold is met. `doc/failures.rst` records each attempt.
+
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, `devices.sp` (FinFET wrappers with junction areas) and `heist_tile.sp`, the level above |
 | `rtl/` | the logic in SystemVerilog, with `heist_top` at the top |
+| `flow/` | the logic's flow set-up: configuration, constraints, the repair step after the clock tree and the report script |
 | `model/` | real-number models of the DCO, TDC and counter, the model loop, their fit, the z-domain loop and the noise budget |
 | `benches/` | sign-off benches (`dco.py`, `switch.py`, `spine.py`, `loop.py`, `model.py`, `logic.py`) with the deck of the DCO, switch and spine (`clockpath.py`), the fref_d sweep, unit benches of each block and the d_cosim wrappers |
 | `measure/` | frequency, duty, pulse, runt, edge spacing, skew, lock time, settling, spur, cycle count, agreement, power and band-overlap measurement, with tests in `tests/` |
