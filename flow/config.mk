@@ -15,6 +15,11 @@ export SDC_FILE = $(FLOW_SOURCE)/flow/heist_top.sdc
 export SYNTH_OPERATIONS_ARGS = -booth -extra-map +/choices/sklansky.v
 export ABC_AREA = 1
 
+# Map to the super-low-threshold cells
+# They are about 1.7 times faster than the regular ones on this logic, which the 1.0 ns ckr cycle
+# needs at the slow corner. Their leakage is in the typical power that the bench reports.
+export ASAP7_USE_VT = SLVT
+
 # Synthesise at the slow corner, repair at the slow and fast ones
 export CORNER = WC
 export CORNERS = slow fast

@@ -22,7 +22,8 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # Drive and load at the ports
-set_driving_cell -lib_cell BUFx2_ASAP7_75t_R [all_inputs -no_clocks]
+set port_buffer [get_name [lindex [get_lib_cells */BUFx2_ASAP7_75t_*] 0]]
+set_driving_cell -lib_cell $port_buffer [all_inputs -no_clocks]
 set_load 2 [all_outputs]
 
 # TDC and counter samples

@@ -6,49 +6,64 @@ module tdc_decode (
     output logic        illegal
 );
 
-    // Ideal pattern for code c: ones at c-7 .. c (mod 16)
-    function automatic logic [15:0] ideal_run(input logic [3:0] c);
-        logic [3:0] turn;
-        turn = c + 4'd9;
-        return (16'h00ff << turn) | (16'h00ff >> (5'd16 - {1'b0, turn}));
-    endfunction
+    // The distance from the ideal run of code c (ones at c-7 .. c) is 8 + ones - 2 * in_window(c),
+    // where in_window(c) counts the pattern's ones in that window, so the nearest run is the
+    // window with the most ones. A tie goes to the lowest code, as in a scan from code 0.
+    logic [15:0][1:0] pairs;
+    logic [15:0][2:0] quads;
+    logic [15:0][3:0] in_window;
+    logic [4:0]       ones;
 
-    function automatic logic [4:0] ones(input logic [15:0] bits);
-        logic [4:0] total;
-        total = '0;
-        for (int j = 0; j < 16; j++) total = total + {4'd0, bits[j]};
-        return total;
-    endfunction
-
-    // Nearer of two candidates, the lower one on a tie
-    // The upper candidate wins only when it is strictly nearer, which keeps the order of a
-    // linear scan through the codes.
-    function automatic logic [8:0] nearer(input logic [8:0] lower, input logic [8:0] upper);
-        return upper[8:4] < lower[8:4] ? upper : lower;
-    endfunction
-
-    // Distance and code of every candidate, then a tree of picks
-    logic [15:0][8:0] level_1;
-    logic [7:0][8:0]  level_2;
-    logic [3:0][8:0]  level_4;
-    logic [1:0][8:0]  level_8;
-    logic [8:0]       best;
-
-    for (genvar c = 0; c < 16; c++) begin : candidates
-        assign level_1[c] = {ones(pattern ^ ideal_run(4'(c))), 4'(c)};
+    // Count the ones of every window by halves
+    for (genvar c = 0; c < 16; c++) begin : windows
+        assign pairs[c]  = {1'b0, pattern[c]} + {1'b0, pattern[(c + 15) % 16]};
+        assign quads[c]  = {1'b0, pairs[c]} + {1'b0, pairs[(c + 14) % 16]};
+        assign in_window[c] = {1'b0, quads[c]} + {1'b0, quads[(c + 12) % 16]};
     end
-    for (genvar p = 0; p < 8; p++) begin : pairs
-        assign level_2[p] = nearer(level_1[2*p], level_1[2*p+1]);
-    end
-    for (genvar p = 0; p < 4; p++) begin : quads
-        assign level_4[p] = nearer(level_2[2*p], level_2[2*p+1]);
-    end
-    for (genvar p = 0; p < 2; p++) begin : octets
-        assign level_8[p] = nearer(level_4[2*p], level_4[2*p+1]);
-    end
-    assign best = nearer(level_8[0], level_8[1]);
+    assign ones = {1'b0, in_window[0]} + {1'b0, in_window[8]};
 
-    assign code    = best[3:0];
-    assign illegal = best[8:4] > 5'd1;
+    // Mark the windows at each count, and keep the highest count that any window reaches
+    logic [8:0][15:0] reaching;
+    logic [8:0]       reached;
+    logic [8:0]       highest;
+    logic [8:0][15:0] chosen;
+
+    for (genvar t = 0; t <= 8; t++) begin : counts
+        for (genvar c = 0; c < 16; c++) begin : marks
+            if (t == 0) begin : any
+                assign reaching[t][c] = 1'b1;
+            end else begin : some
+                assign reaching[t][c] = in_window[c] >= 4'(t);
+            end
+        end
+        assign reached[t] = |reaching[t];
+        if (t == 8) begin : top
+            assign highest[t] = reached[t];
+        end else begin : below
+            assign highest[t] = reached[t] && !reached[t + 1];
+        end
+        assign chosen[t] = highest[t] ? reaching[t] : 16'd0;
+    end
+
+    logic [15:0] best;
+    assign best = chosen[0] | chosen[1] | chosen[2] | chosen[3] | chosen[4] | chosen[5] | chosen[6] |
+                  chosen[7] | chosen[8];
+
+    // Take the lowest code among the best windows
+    always_comb begin
+        code = 4'd0;
+        for (int c = 15; c >= 0; c--) if (best[c]) code = 4'(c);
+    end
+
+    // Flag a pattern two or more bits from every run
+    logic [8:0] far;
+    for (genvar t = 0; t <= 8; t++) begin : distances
+        if (t <= 3) begin : always_far
+            assign far[t] = highest[t];
+        end else begin : compared
+            assign far[t] = highest[t] && 5'(2 * t) <= 5'd6 + ones;
+        end
+    end
+    assign illegal = |far;
 
 endmodule
