@@ -606,9 +606,9 @@ Logic flow
 
 The logic (``heist_top`` and everything under it in ``rtl/``, the same sources as the benches) is
 synthesised, placed and routed by ``benches/flow.py`` (``make flow``) in the asap7 platform of the
-OpenROAD flow scripts. Synthesis maps to the slow NLDM Liberty (0.63 V, 100 C) with Booth
-multipliers and Sklansky adders, and the flow repairs timing at the slow and fast corners (0.77 V,
-25 C) once the clock tree is built. The constraints are in ``flow/heist_top.sdc``, in ps and fF.
+OpenROAD flow scripts. Synthesis maps to the kit's super-low-threshold (SLVT) cells at the slow
+NLDM Liberty (0.63 V, 100 C) with Booth multipliers and Sklansky adders, and the flow repairs
+timing at the slow and fast corners (0.77 V, 25 C) once the clock tree is built. The constraints are in ``flow/heist_top.sdc``, in ps and fF.
 
 .. list-table:: Clocks and crossings in the constraints
    :header-rows: 1
@@ -640,7 +640,7 @@ multipliers and Sklansky adders, and the flow repairs timing at the slow and fas
      - 800 ps at most, no hold check: Gray count, and the restore code is taken only from two
        agreeing samples
 
-.. list-table:: Flow results (flow run on the sources of commit e3b0c4f with Sklansky adders, read after clock tree synthesis with placement parasitics, one corner a session; the run was stopped in detailed routing)
+.. list-table:: Flow results (flow run through the clock tree on the sources of commit 27c6ede, SLVT cells, read with placement parasitics, one corner a session; routing was not run)
    :header-rows: 1
    :widths: 40 20 40
 
@@ -649,29 +649,30 @@ multipliers and Sklansky adders, and the flow repairs timing at the slow and fas
      - Result
    * - Routing violations
      - 0
-     - not read: routing was stopped in its third pass with 850 violations left from the second (4,520 after the first)
+     - not read: this run stopped after the tree, and the earlier run on RVT cells was stopped in its third routing pass with 850 violations left (4,520 after the first)
    * - Setup slack, slow / fast corner
      - at least 0 ns
-     - -9.65 / -4.15 ns
+     - -4.92 / -2.43 ns (-9.65 / -4.15 ns on RVT cells, commit e3b0c4f)
    * - Hold slack, slow / fast corner
      - at least 0 ns
-     - -0.047 / -0.052 ns
+     - -0.036 / -0.042 ns
    * - Power at typical, ckr at 500 MHz
      - at most 5 mW (stretch)
-     - 198.8 mW (the flow's default activity of 0.1 on every input, propagated through the arithmetic; not a simulated activity)
-   * - Cells, area after synthesis
+     - 230.9 mW with the flow's default activity of 0.1 on every input, propagated through the arithmetic, so not a simulated activity; 0.36 mW of it is leakage
+   * - Cells, area
      -
-     - about 30,000 cells, 3,501 um2
+     - 30,320 cells after synthesis, 3,552 um2 at the floorplan
    * - CPU of one flow run
      - 15 CPU-minutes in CI
-     - over 80 CPU-minutes when it was stopped in its third routing pass (29 to the end of global routing, the rest in detailed routing)
+     - 27.5 CPU-minutes to the end of the clock tree (17.6 minutes on 2 cores); the RVT run took over 80 CPU-minutes before it was stopped in routing
 
 The logic does not meet 1.0 ns. The path from a TDC sample through the decoder, the phase
-detector and the filter to the fine code holds about 250 cells, each 20 to 100 ps at the slow
-corner, in one ckr cycle. Because the path sets the loop's latency, the fix is a change of the
-filter's arithmetic and pipeline, not of the flow, and it is not made yet. Until then the flow
-runs outside the sign-off, and its rows stay open. The power figure uses the flow's default
-switching activity on every input.
+detector and the filter to the fine code runs in one ckr cycle, and even on SLVT cells it takes
+about 5.9 ns at the slow corner. Because the path sets the loop's latency, the fix is a pipeline
+stage between the phase detector and the filter, with the filter's products rebuilt as one
+carry-save tree, and it is not made yet (design review, Y1 to Y14). Until then the flow runs
+outside the sign-off, and its rows stay open. The power figure uses the flow's default switching
+activity on every input.
 
 Corners and crossings
 ---------------------

@@ -835,3 +835,145 @@ The logic's OpenROAD flow and a start-up timing run of the model gave the findin
      - None yet. Merge exactly repeated time points where the deck's output is read.
      - ``make wires`` (doubled-wire table).
 
+
+Review of the logic timing plan
+-------------------------------
+
+The flow's runs showed that the loop's path can't fit one 1.0 ns ckr cycle at the slow corner, so
+the plan was changed before design work: the logic is mapped to SLVT cells, the loop's path is
+split into three stages (decode, phase detector, filter), the filter's proportional term becomes
+alpha*G (a register) times phiE rounded to 2^-8 UI with the integral one edge behind it, the gears
+become alpha = 21/256 and rho = 2^-11 in tracking and 32/256 and 2^-9 in acquisition, and the wide
+arithmetic behind the loop runs over several cycles. A reader who had only the specification and
+the changed plan gave the findings below. After Y1 and Y12 the pipeline adds one stage, not two:
+the decoder and the phase detector share the first cycle after the capture, and the filter takes
+the next. Two parts of the change are built: the SLVT mapping and an exact decoder that takes
+590 ps instead of 950 ps at the slow corner (module STA with no wires, an exploratory run outside
+the repository). The pipeline itself is not
+built yet, so every row is open unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - With alpha = 21/256 and rho = 2^-11 the z-domain loop stays within 12 MHz only for gain
+       errors of -18 to +1% (11.8 MHz with an exact estimate at FCW 4), so a 10% high gain gives
+       12.4 to 13.9 MHz.
+     - high
+     - The model bench's bandwidth is the z-domain loop at the ratio of true to estimated KDCO
+       that it measures: 0.94 to 1.13 after the estimate and 0.885 to 1.116 with the estimate
+       forced 10% either way, which give 8.50 to 11.14 MHz today (bench logs at tt, ss and ff
+       whose bandwidth rows equal the clean-clone run at 7def7dc). At those ratios and delays
+       one added stage with alpha = 21/256 and rho = 2^-10 gives 8.63 to 11.70 MHz and at most
+       1.02 dB, while two added stages leave at best 8.62 to 11.99 MHz (19/256, 2^-10). The
+       pipeline therefore adds one stage only.
+     - ``bandwidth`` and ``peaking`` rows (model), which already force the estimate 10% either
+       way.
+   * - Y2
+     - The latency of 3.2 to 3.45 cycles holds at 3 GHz. At FCW 4 the retimer's edge comes up to
+       1.5 ckv periods of 0.5 ns later, so the code reaches the DCO 3.3 to 3.8 cycles after its
+       sample.
+     - medium
+     - Open. The model bench's delay already follows the ckv period (``loop_delay``); the gears
+       are judged at FCW 4, 6 and 8.
+     - ``tests/test_model_bench.py`` (delay against the ckv period), ``bandwidth`` row.
+   * - Y3
+     - A filter stage that holds a 12 by 16 product, the integral's add, the saturation and the
+       rounding is about 27 cells even as a Booth tree, which is near one cycle at the slow
+       corner, and the plan does not place the rho product of the integral.
+     - high
+     - Open. The integral's rho*G and gear-bridge products are precomputed gains that multiply the
+       same rounded phiE in a carry-save tree of their own beside the control's. Exploratory
+       module runs outside the repository (SLVT, slow corner, buffered and sized, no wires) give
+       +1 ps for such a filter stage and +5 ps for the phase stage with the decoder in it, so
+       wires need more room: the fine code's carry-propagate add and saturation can move behind
+       the register into the 70% of the cycle that the bank outputs have, and the phase stage
+       can select among per-code differences instead of encoding the code first.
+     - Module STA per stage, ``flow_setup_slack``.
+   * - Y4
+     - SLVT leakage is not budgeted, and the flow's power must come from the typical corner.
+     - medium
+     - The bench reports power at the typical corner (``power_mw``). The typical SLVT library
+       gives about 5 nW for an INVx1 against 49 pW for RVT, and the 30,320 cells of the flow run
+       on commit 27c6ede leak 0.36 mW at typical (its tree stage). The switching power still
+       needs an activity from a logic run instead of the flow's default.
+     - ``flow`` bench ``power_mw`` (once the flow is in the sign-off).
+   * - Y5
+     - RR's alignment and the release of a freeze can fall on one edge, so the filter takes the
+       proportional step of a sample compared with the old RR (up to 8 UI, a saturated code for
+       a cycle).
+     - high
+     - Open. Every sample carries a valid bit from the phase detector's own update enable to the
+       filter, and the filter updates only on valid samples.
+     - Logic bench: holdover exit, reacquisition and realignment at every offset of the
+       pipeline (planned).
+   * - Y6
+     - The rollback of the last two updates on a hold request no longer fits a pipeline whose
+       bad samples reach the filter later.
+     - high
+     - Open. The rollback depth follows the stage that each state sits in, and the freeze
+       squashes the samples in flight.
+     - Logic bench gap and stop cases (``holdover_frozen``), every offset.
+   * - Y7
+     - The plan's integral is in fine LSB but it still speaks of adding dFCW in units of FCW and
+       rescaling the integral by G_old/G_new.
+     - medium
+     - The built filter keeps the integral in fine LSB with the step through the secant gain and
+       no rescale; the plan text is to say so.
+     - ``tests/rtl/tb_loop_filter.sv``, ``tests/rtl/tb_closed_loop.sv`` (word moves).
+   * - Y8
+     - RR takes a new FCW a fixed number of edges after the word, while the feed-forward goes
+       through the pipeline and the multicycle rescale; an error of one edge leaves dFCW of
+       phase error per cycle.
+     - medium
+     - Open. RR switches on the edge on which the feed-forward's code first acts in a compared
+       phase, counted through the pipeline, and the multicycle units latch their operands.
+     - ``D3_step_up_lock_held`` and ``D3_step_down_lock_held`` (0.25 UI), word writes at every
+       offset of a rescale (planned).
+   * - Y9
+     - The dither code must reach the subtraction and the LMS with its own sample, or the
+       correlation is lost and the gain wanders.
+     - medium
+     - Open. The dither code travels with the sample through every stage.
+     - ``dither_gain_learns`` (tb_closed_loop), ``jitter`` row.
+   * - Y10
+     - The decode stage's register list holds the code and the parity samples but not the
+       counter sample rv, so thetaV would pair rv of the next sample with this code.
+     - medium
+     - Open. rv is registered with the code.
+     - Decisive fref_d samples at 2, 3 and 4 GHz (CI), ``D1_retimer_offset`` cases.
+   * - Y11
+     - After a band or fine code change, a sample that spans the change reaches the band search
+       and the gain estimate later, so a counting window can take one stale cycle (a wrong band
+       near an edge, or an estimate about 6% low).
+     - high
+     - Open. Each counting window starts only after the pipeline's depth plus one sample.
+     - ``tests/rtl/tb_calibration.sv``, logic bench (``cal_fail_flagged`` and search cases).
+   * - Y12
+     - The slower acquisition gear at this latency roughly triples the lock time from preset
+       (182 to 230 ns in a linear model against 67.7 ns), and the transistor lock run's CPU time
+       grows with it.
+     - medium
+     - Open. With one added stage the acquisition gear needs only alpha = 48/256 and rho = 2^-8
+       (27 to 41 MHz, at most 1.33 dB in the z-domain at a delay of 2.2 cycles). The phase
+       stage with the decoder in it misses 1.0 ns by 17 ps in module STA with no wires, so it
+       needs work at the gate level before the pipeline is built.
+     - ``lock`` and ``lock_typical`` rows, ``fcw_step`` (model).
+   * - Y13
+     - The watchdog, disable and runt repairs were landed before the pipeline that rewrites their
+       stages, and the met rows are checked again only after the RTL is done.
+     - medium
+     - The logic bench and the model bench run after each stage of the change.
+     - Logic bench, model bench.
+   * - Y14
+     - At the added latency the acquisition gear peaks by 1.5 to 1.8 dB at FCW 4 with a 10 to 15%
+       gain error, and a gear bridge one edge after the new alpha steps the code by 2 LSB.
+     - low
+     - Open. The bridge acts on the edge on which the new alpha first acts.
+     - ``tests/rtl/tb_loop_filter.sv`` gear change cases (planned).

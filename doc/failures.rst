@@ -573,3 +573,16 @@ Detailed routing ran out of memory
    minutes of wall time on 2 cores and over 70 CPU-minutes, most of it in detailed routing of about 30k cells, so the flow
    stays outside the sign-off until it fits.
 
+
+Regular-threshold cells too slow for the phase path
+   With the Sklansky mapping on RVT cells the flow's tree stage gave -9.73 ns. The same
+   synthesised netlist with its cells renamed to SLVT gave -5.90 ns instead of -10.38 ns in an STA
+   with no wires at the slow corner, so the flow now maps to SLVT cells (``ASAP7_USE_VT``) and the
+   SDC takes the port buffer of whatever threshold is loaded. The decoder now finds the window of
+   eight phases with the most ones instead of the run nearest the pattern, which is the same
+   choice (all 65,536 patterns compared in Icarus, no mismatch) and takes 590 ps instead of 950 ps
+   in a module STA with no wires. A flow run with both, through the clock tree on the sources of
+   commit 27c6ede, gave setup slack of -4.92 ns at the slow corner and -2.43 ns at the fast one, and
+   hold of -36 and -42 ps (STA of its tree stage with placement parasitics), in 17.6 minutes of
+   wall time and 27.5 CPU-minutes on 2 cores. Its typical leakage is 0.36 mW. The loop's path
+   still has to be pipelined (Y1 to Y14 in the design review).
