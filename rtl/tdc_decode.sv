@@ -50,9 +50,21 @@ module tdc_decode (
                   chosen[7] | chosen[8];
 
     // Take the lowest code among the best windows
-    always_comb begin
-        code = 4'd0;
-        for (int c = 15; c >= 0; c--) if (best[c]) code = 4'(c);
+    logic [15:0] earlier;
+    logic [15:0] first;
+
+    assign earlier[0] = 1'b0;
+    for (genvar c = 1; c < 16; c++) begin : scan
+        assign earlier[c] = earlier[c - 1] | best[c - 1];
+    end
+    assign first = best & ~earlier;
+
+    for (genvar b = 0; b < 4; b++) begin : encode
+        logic [15:0] having;
+        for (genvar c = 0; c < 16; c++) begin : codes
+            assign having[c] = first[c] && ((c >> b) & 1) == 1;
+        end
+        assign code[b] = |having;
     end
 
     // Flag a pattern two or more bits from every run
