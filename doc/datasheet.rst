@@ -640,7 +640,7 @@ timing at the slow and fast corners (0.77 V, 25 C) once the clock tree is built.
      - 800 ps at most, no hold check: Gray count, and the restore code is taken only from two
        agreeing samples
 
-.. list-table:: Flow results (flow run through the clock tree on the sources of commit 27c6ede, SLVT cells, read with placement parasitics, one corner a session; routing was not run)
+.. list-table:: Flow results (flow run through the clock tree on the sources of commit 54b4651, SLVT cells, read with placement parasitics, one corner a session; routing was not run)
    :header-rows: 1
    :widths: 40 20 40
 
@@ -652,25 +652,25 @@ timing at the slow and fast corners (0.77 V, 25 C) once the clock tree is built.
      - not read: this run stopped after the tree, and the earlier run on RVT cells was stopped in its third routing pass with 850 violations left (4,520 after the first)
    * - Setup slack, slow / fast corner
      - at least 0 ns
-     - -4.92 / -2.43 ns (-9.65 / -4.15 ns on RVT cells, commit e3b0c4f)
+     - -4.68 / -2.29 ns (-9.65 / -4.15 ns on RVT cells, commit e3b0c4f)
    * - Hold slack, slow / fast corner
      - at least 0 ns
-     - -0.036 / -0.042 ns
+     - -0.066 / -0.060 ns, on rv into the gain estimate's and the phase detector's theta registers
    * - Power at typical, ckr at 500 MHz
      - at most 5 mW (stretch)
-     - 230.9 mW with the flow's default activity of 0.1 on every input, propagated through the arithmetic, so not a simulated activity; 0.36 mW of it is leakage
+     - 249.5 mW with the flow's default activity of 0.1 on every input, propagated through the arithmetic, so not a simulated activity; 0.28 mW of it is leakage
    * - Cells, area
      -
-     - 30,320 cells after synthesis, 3,552 um2 at the floorplan
+     - 25,895 cells after synthesis, 3,067 um2 at the floorplan
    * - CPU of one flow run
      - 15 CPU-minutes in CI
-     - 27.5 CPU-minutes to the end of the clock tree (17.6 minutes on 2 cores); the RVT run took over 80 CPU-minutes before it was stopped in routing
+     - 20.9 CPU-minutes to the end of the clock tree (11.2 minutes on 2 cores); the RVT run took over 80 CPU-minutes before it was stopped in routing
 
 The logic does not meet 1.0 ns. The path from a TDC sample through the decoder, the phase
 detector and the filter to the fine code runs in one ckr cycle, and even on SLVT cells it takes
-about 5.9 ns at the slow corner. Because the path sets the loop's latency, the fix is a pipeline
+about 5.7 ns at the slow corner. Because the path sets the loop's latency, the fix is a pipeline
 stage between the phase detector and the filter, with the filter's products rebuilt as one
-carry-save tree, and it is not made yet (design review, Y1 to Y14). Until then the flow runs
+carry-save tree, and it is not made yet (design review, Y1 to Y15). Until then the flow runs
 outside the sign-off, and its rows stay open. The power figure uses the flow's default switching
 activity on every input.
 

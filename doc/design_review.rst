@@ -847,10 +847,13 @@ become alpha = 21/256 and rho = 2^-11 in tracking and 32/256 and 2^-9 in acquisi
 arithmetic behind the loop runs over several cycles. A reader who had only the specification and
 the changed plan gave the findings below. After Y1 and Y12 the pipeline adds one stage, not two:
 the decoder and the phase detector share the first cycle after the capture, and the filter takes
-the next. Two parts of the change are built: the SLVT mapping and an exact decoder that takes
-590 ps instead of 950 ps at the slow corner (module STA with no wires, an exploratory run outside
-the repository). The pipeline itself is not
-built yet, so every row is open unless it says otherwise.
+the next. Three parts of the change are built: the SLVT mapping, the rescaling of G in carry-save
+form over several cycles (outputs equal to the previous module's on every cycle, a word move still
+30 cycles), and an exact decoder that takes
+727 ps from clock to data instead of 971 ps at the slow corner (module STA with no wires, an
+exploratory run outside the repository). A gain estimate of the same kind meets 1.0 ns in an STA with no wires but costs
+about 10,000 cells, so it is not built in. The pipeline itself is not built yet, so every row is
+open unless it says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -901,7 +904,8 @@ built yet, so every row is open unless it says otherwise.
      - medium
      - The bench reports power at the typical corner (``power_mw``). The typical SLVT library
        gives about 5 nW for an INVx1 against 49 pW for RVT, and the 30,320 cells of the flow run
-       on commit 27c6ede leak 0.36 mW at typical (its tree stage). The switching power still
+       on commit 27c6ede leak 0.36 mW at typical (its tree stage), and the 25,895 cells of commit
+       54b4651 leak 0.28 mW. The switching power still
        needs an activity from a logic run instead of the flow's default.
      - ``flow`` bench ``power_mw`` (once the flow is in the sign-off).
    * - Y5
@@ -977,3 +981,18 @@ built yet, so every row is open unless it says otherwise.
      - low
      - Open. The bridge acts on the edge on which the new alpha first acts.
      - ``tests/rtl/tb_loop_filter.sv`` gear change cases (planned).
+   * - Y15
+     - A trial of the added stage in the RTL alone (filter one edge behind the phase detector, gears
+       21/256 with 2^-10 and 48/256 with 2^-8, not built in) raised the closed-loop testbench's
+       largest phase error after a 4 UI slip from 0.096 to 0.142 UI and after a 0.75 UI move from
+       0.098 to 0.122 UI, against the 0.125 UI that the tests hold, and the drive flag rose on 20
+       of 600 cycles of a 7.5 kHz a cycle ramp where it must stay quiet. The quantised loop wanders
+       further with the extra cycle, which also reaches the jitter budget: the noise budget's loop
+       on the fitted parameters and ring noise of the model bench runs at tt and ss (whose jitter
+       rows equal the clean-clone run at 7def7dc) gives 3.47 and 4.72 ps with the stage against
+       3.13 and 4.40 ps without it (estimates), the fine bank's term growing most.
+     - high
+     - Open. The noise budget and the model bench are to be run with the stage at every corner
+       before the stage is built in, and the fine bank's sigma-delta (U4) and the drive's average
+       are the levers.
+     - ``tests/rtl/tb_closed_loop.sv`` (slip, no-slip and drive checks), ``jitter`` row.

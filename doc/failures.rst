@@ -580,9 +580,33 @@ Regular-threshold cells too slow for the phase path
    with no wires at the slow corner, so the flow now maps to SLVT cells (``ASAP7_USE_VT``) and the
    SDC takes the port buffer of whatever threshold is loaded. The decoder now finds the window of
    eight phases with the most ones instead of the run nearest the pattern, which is the same
-   choice (all 65,536 patterns compared in Icarus, no mismatch) and takes 590 ps instead of 950 ps
-   in a module STA with no wires. A flow run with both, through the clock tree on the sources of
+   choice (all 65,536 patterns compared in Icarus, no mismatch) and takes 727 ps from clock to data
+   instead of 971 ps in a module STA with no wires. A flow run with both, through the clock tree on the sources of
    commit 27c6ede, gave setup slack of -4.92 ns at the slow corner and -2.43 ns at the fast one, and
    hold of -36 and -42 ps (STA of its tree stage with placement parasitics), in 17.6 minutes of
-   wall time and 27.5 CPU-minutes on 2 cores. Its typical leakage is 0.36 mW. The loop's path
-   still has to be pipelined (Y1 to Y14 in the design review).
+   wall time and 27.5 CPU-minutes on 2 cores. Its typical leakage is 0.36 mW. With the rescaling
+   of G in carry-save form and the decoder below (commit 54b4651) the same run gave -4.68 and
+   -2.29 ns, hold of -66 and -60 ps, 25,895 cells and 20.9 CPU-minutes. The loop's path still has
+   to be pipelined (Y1 to Y15 in the design review).
+
+Generic synthesis stalled on the decoder's priority scan
+   The first window decoder took the lowest best code by a loop that overwrote the code from code
+   15 down to code 0. On its own it synthesised in a second, but inside the loop core the lint
+   step's generic synthesis (``synth -top heist_top``) spent over 24 CPU-minutes in ABC, and the
+   clean-clone run of ``.ci/run`` at commit ac47bbf was stopped there. The decoder now marks the
+   first best window with a prefix OR and encodes it by OR trees, which gives the same code for
+   all 65,536 patterns and synthesises the loop core in under 2 minutes (1 minute 14 s with the
+   previous decoder). It takes 727 ps from clock to data against 657 ps for the stalled form.
+
+Wide adders mapped as ripple chains
+   With ABC's area script the flow maps every carry-propagate add and compare to a near-ripple
+   chain of 30 to 36 ps a bit at the slow corner, even where the RTL spells out a prefix tree, so a
+   52-bit sum alone fills the 1.0 ns cycle. The rescaling of G (``rtl/gain_scale.sv``) now divides
+   by two quotient bits a cycle, builds the squared ratio and the ratio product as the digits
+   arrive and the scaled gains four bits a cycle, all in carry-save form, and resolves every sum of
+   52 bits or more over two cycles with the carry held between the halves. Its outputs equal the
+   previous module's on every cycle (338,004 cycles with 8,609 completed moves and rescales, words
+   and preloads at every offset of a running step, no mismatch), a word move still takes 30 cycles,
+   and the logic has 25,646 cells instead of 30,233 after the flow's synthesis on SLVT cells (with
+   the previous decoder). The gain estimate and the
+   loop's path still need the same treatment or ABC's speed script.

@@ -61,7 +61,7 @@ block models in Verilator), as each row says. Random jitter is an estimate.
 | logic_cal_fail, logic_holdover, logic_reset | 1, 1, 0 | met: 1, 1, 0 | model (Verilator) and Icarus, `benches/logic.py`, the same run |
 | switch_pulse | at least 45% at -40 and 125 C | met: worst 49.16% (ss, -40 C); 16 moves each way whose select times spread over the ckv and reference periods, force raised at 16 phases of a running reference and dropped again, and force with the reference stopped high and low, no runt or missing edge at any leaf | schematic, `benches/switch.py` at each corner and temperature |
 | spine_duty | at most 3% at -40 and 125 C | met: worst 2.45% (ss, 125 C, seed 12), 15 mV on every device of the ckv buffer, switch and spine, seeds 1 to 16, every leaf cycle by cycle; held-out seeds 17 to 80 give 3.79% there (pending `spine_duty_held_out`) | schematic, `benches/spine.py` at each corner and temperature |
-| flow_setup_slack, flow_hold_slack, flow_violations, logic_power | at least 0 ns, at least 0 ns, 0, at most 5 mW | pending: setup slack -4.92 ns at the slow corner and hold slack -0.042 ns at the fast corner after the clock tree, on SLVT cells; the flow runs outside the sign-off (`make flow`), and the datasheet's Logic flow section gives every figure with its run | flow, through the clock tree on the sources of commit 27c6ede |
+| flow_setup_slack, flow_hold_slack, flow_violations, logic_power | at least 0 ns, at least 0 ns, 0, at most 5 mW | pending: setup slack -4.68 ns at the slow corner and hold slack -0.060 ns at the fast corner after the clock tree, on SLVT cells; the flow runs outside the sign-off (`make flow`), and the datasheet's Logic flow section gives every figure with its run | flow, through the clock tree on the sources of commit 54b4651 |
 
 | DCO bench | fmin | fmax | overlap | 3.0 GHz at (band, fine) | fine LSB at 3 GHz | ckv duty at 3 / 4 GHz |
 |---|---|---|---|---|---|---|
@@ -264,11 +264,11 @@ at the slow and fast ones after the clock tree (`flow/post_cts.tcl`). It then re
 layout in one OpenSTA session a corner (`flow/report.tcl`) and prints `route_violations`,
 `setup_slack_ns`, `hold_slack_ns` (the worst of the slow and fast corners) and `power_mw` at the
 typical corner with ckr at 500 MHz. A missing report section or line fails the bench. The flow
-is not yet in the sign-off: on the kit's SLVT cells the logic misses 1.0 ns by about 4.9 ns at
-the slow corner, the hold repair then leaves -42 ps at the fast corner, and one run takes 27.5
-CPU-minutes to the end of the clock tree and over 80 with detailed routing (8 GB), against the 15
-CPU-minutes that CI allows it. The loop's path needs one more pipeline stage, which is planned
-(design review, Y1 to Y14). The planted fault
+is not yet in the sign-off: on the kit's SLVT cells the logic misses 1.0 ns by about 4.7 ns at
+the slow corner, the hold repair then leaves -60 ps at the fast corner, and one run takes 20.9
+CPU-minutes to the end of the clock tree and, on RVT cells, took over 80 with detailed routing
+(8 GB), against the 15 CPU-minutes that CI allows it. The loop's path needs one more pipeline stage, which is planned
+(design review, Y1 to Y15). The planted fault
 `flow_hold_repair_left_off` (hold repair left out) waits in `tests/faults/` until the design's own
 hold is met. `doc/failures.rst` records each attempt.
 
