@@ -610,3 +610,12 @@ Wide adders mapped as ripple chains
    and the logic has 25,646 cells instead of 30,233 after the flow's synthesis on SLVT cells (with
    the previous decoder). The gain estimate and the
    loop's path still need the same treatment or ABC's speed script.
+
+Verilator builds slowed by the prefix adder
+   The rescaling of G first wrote its prefix adder as a 64-bit function, called twelve times.
+   Verilator then took 47 s instead of 8 s to build a testbench with the logic, in every RTL build
+   of the benches, and the clean-clone run of ``.ci/run`` at commit e8d6c44 took 275.4
+   CPU-minutes in the sign-off against 256.9 before, with every figure the same. The adder is now
+   32 bits wide, which still holds its widest operand (28 bits), and the build takes 17 s. The
+   outputs equal the previous module's on every cycle (the same 338,004 cycles and 8,609
+   completions, no mismatch).

@@ -25,6 +25,8 @@ module gain_scale #(
     localparam int RESOLVE_SPLIT    = QUOTIENT_WIDTH;
     localparam int ROUND_SPLIT      = (SCALED_WIDTH + 1) / 2;
     localparam int ROUNDED_WIDTH    = SCALED_WIDTH - RATIO_FRACTION;
+    // The widest operand of the prefix adder is a 28-bit half of a rounded gain
+    localparam int ADD_WIDTH        = 32;
     localparam logic signed [SCALED_WIDTH-1:0] GAIN_MAX = (SCALED_WIDTH'(1) <<< (GAIN_WIDTH - 1)) - 1;
     localparam logic signed [SCALED_WIDTH-1:0] HALF = SCALED_WIDTH'(1) <<< (RATIO_FRACTION - 1);
     localparam logic [QUOTIENT_WIDTH-1:0] UNITY = QUOTIENT_WIDTH'(1) << RATIO_FRACTION;
@@ -66,32 +68,32 @@ module gain_scale #(
     // Add with a Kogge-Stone carry tree
     // Every carry-propagate sum here is built this way, because the flow maps plain adders and
     // compares to ripple chains of about 33 ps a bit at the slow corner.
-    function automatic logic [64:0] prefix_add(logic [63:0] a, logic [63:0] b, logic carry_in);
-        logic [63:0] propagate;
-        logic [63:0] group_generate;
-        logic [63:0] group_propagate;
-        logic [63:0] next_generate;
-        logic [63:0] next_propagate;
+    function automatic logic [ADD_WIDTH:0] prefix_add(logic [ADD_WIDTH-1:0] a, logic [ADD_WIDTH-1:0] b, logic carry_in);
+        logic [ADD_WIDTH-1:0] propagate;
+        logic [ADD_WIDTH-1:0] group_generate;
+        logic [ADD_WIDTH-1:0] group_propagate;
+        logic [ADD_WIDTH-1:0] next_generate;
+        logic [ADD_WIDTH-1:0] next_propagate;
         propagate       = a ^ b;
         group_generate  = a & b;
         group_generate[0] = group_generate[0] | (propagate[0] & carry_in);
         group_propagate = propagate;
-        for (int span = 1; span < 64; span = span * 2) begin
+        for (int span = 1; span < ADD_WIDTH; span = span * 2) begin
             next_generate  = group_generate;
             next_propagate = group_propagate;
-            for (int i = span; i < 64; i++) begin
+            for (int i = span; i < ADD_WIDTH; i++) begin
                 next_generate[i]  = group_generate[i] | (group_propagate[i] & group_generate[i - span]);
                 next_propagate[i] = group_propagate[i] & group_propagate[i - span];
             end
             group_generate  = next_generate;
             group_propagate = next_propagate;
         end
-        return {group_generate[63], propagate ^ {group_generate[62:0], carry_in}};
+        return {group_generate[ADD_WIDTH-1], propagate ^ {group_generate[ADD_WIDTH-2:0], carry_in}};
     endfunction
 
     // Subtract, with the top bit set when nothing is borrowed
     function automatic logic [21:0] difference(logic [20:0] a, logic [20:0] b);
-        return 22'(prefix_add(64'(a), {43'b0, ~b}, 1'b1));
+        return 22'(prefix_add(ADD_WIDTH'(a), {{(ADD_WIDTH - 21){1'b0}}, ~b}, 1'b1));
     endfunction
 
     // Divide by two quotient bits a cycle against the divisor's three multiples
@@ -104,22 +106,22 @@ module gain_scale #(
     logic [21:0]               less_one;
     logic [21:0]               less_two;
     logic [21:0]               less_three;
-    logic [64:0]               triple_sum;
-    logic [64:0]               square_low;
-    logic [64:0]               product_low;
-    logic [64:0]               square_high;
-    logic [64:0]               product_high;
-    logic [64:0]               square_round_low;
-    logic [64:0]               product_round_low;
-    logic [64:0]               square_round_high;
-    logic [64:0]               product_round_high;
+    logic [ADD_WIDTH:0]              triple_sum;
+    logic [ADD_WIDTH:0]              square_low;
+    logic [ADD_WIDTH:0]              product_low;
+    logic [ADD_WIDTH:0]              square_high;
+    logic [ADD_WIDTH:0]              product_high;
+    logic [ADD_WIDTH:0]              square_round_low;
+    logic [ADD_WIDTH:0]              product_round_low;
+    logic [ADD_WIDTH:0]              square_round_high;
+    logic [ADD_WIDTH:0]              product_round_high;
     /* verilator lint_on UNUSEDSIGNAL */
 
     assign trial      = {remainder, dividend[QUOTIENT_WIDTH-1 -: 2]};
     assign less_one   = difference(trial, {2'b0, divisor});
     assign less_two   = difference(trial, {1'b0, divisor, 1'b0});
     assign less_three = difference(trial, divisor_triple);
-    assign triple_sum = prefix_add(64'(divisor), 64'({divisor, 1'b0}), 1'b0);
+    assign triple_sum = prefix_add(ADD_WIDTH'(divisor), ADD_WIDTH'({divisor, 1'b0}), 1'b0);
 
     assign digit          = less_three[21] ? 2'd3 : less_two[21] ? 2'd2 : less_one[21] ? 2'd1 : 2'd0;
     assign remainder_next = less_three[21] ? 19'(less_three) :
@@ -195,22 +197,22 @@ module gain_scale #(
     logic [2*SCALED_WIDTH-1:0] square_rounding;
     logic [2*SCALED_WIDTH-1:0] product_rounding;
 
-    assign square_low       = prefix_add(64'(square_sum[RESOLVE_SPLIT-1:0]), 64'(square_carry[RESOLVE_SPLIT-1:0]), 1'b0);
-    assign product_low      = prefix_add(64'(product_sum[RESOLVE_SPLIT-1:0]), 64'(product_carry[RESOLVE_SPLIT-1:0]), 1'b0);
-    assign square_high      = prefix_add(64'(square_sum[2*QUOTIENT_WIDTH-1:RESOLVE_SPLIT]),
-                                         64'(square_carry[2*QUOTIENT_WIDTH-1:RESOLVE_SPLIT]), square_low_carry);
-    assign product_high     = prefix_add(64'(product_sum[2*QUOTIENT_WIDTH-1:RESOLVE_SPLIT]),
-                                         64'(product_carry[2*QUOTIENT_WIDTH-1:RESOLVE_SPLIT]), product_low_carry);
+    assign square_low       = prefix_add(ADD_WIDTH'(square_sum[RESOLVE_SPLIT-1:0]), ADD_WIDTH'(square_carry[RESOLVE_SPLIT-1:0]), 1'b0);
+    assign product_low      = prefix_add(ADD_WIDTH'(product_sum[RESOLVE_SPLIT-1:0]), ADD_WIDTH'(product_carry[RESOLVE_SPLIT-1:0]), 1'b0);
+    assign square_high      = prefix_add(ADD_WIDTH'(square_sum[2*QUOTIENT_WIDTH-1:RESOLVE_SPLIT]),
+                                         ADD_WIDTH'(square_carry[2*QUOTIENT_WIDTH-1:RESOLVE_SPLIT]), square_low_carry);
+    assign product_high     = prefix_add(ADD_WIDTH'(product_sum[2*QUOTIENT_WIDTH-1:RESOLVE_SPLIT]),
+                                         ADD_WIDTH'(product_carry[2*QUOTIENT_WIDTH-1:RESOLVE_SPLIT]), product_low_carry);
     assign square_rounding  = compress(square_sum, square_carry, HALF);
     assign product_rounding = compress(product_sum, product_carry, HALF);
-    assign square_round_low   = prefix_add(64'(square_rounding[SCALED_WIDTH +: ROUND_SPLIT]),
-                                           64'(square_rounding[ROUND_SPLIT-1:0]), 1'b0);
-    assign product_round_low  = prefix_add(64'(product_rounding[SCALED_WIDTH +: ROUND_SPLIT]),
-                                           64'(product_rounding[ROUND_SPLIT-1:0]), 1'b0);
-    assign square_round_high  = prefix_add(64'(square_rounding[2*SCALED_WIDTH-1:SCALED_WIDTH+ROUND_SPLIT]),
-                                           64'(square_rounding[SCALED_WIDTH-1:ROUND_SPLIT]), square_low_carry);
-    assign product_round_high = prefix_add(64'(product_rounding[2*SCALED_WIDTH-1:SCALED_WIDTH+ROUND_SPLIT]),
-                                           64'(product_rounding[SCALED_WIDTH-1:ROUND_SPLIT]), product_low_carry);
+    assign square_round_low   = prefix_add(ADD_WIDTH'(square_rounding[SCALED_WIDTH +: ROUND_SPLIT]),
+                                           ADD_WIDTH'(square_rounding[ROUND_SPLIT-1:0]), 1'b0);
+    assign product_round_low  = prefix_add(ADD_WIDTH'(product_rounding[SCALED_WIDTH +: ROUND_SPLIT]),
+                                           ADD_WIDTH'(product_rounding[ROUND_SPLIT-1:0]), 1'b0);
+    assign square_round_high  = prefix_add(ADD_WIDTH'(square_rounding[2*SCALED_WIDTH-1:SCALED_WIDTH+ROUND_SPLIT]),
+                                           ADD_WIDTH'(square_rounding[SCALED_WIDTH-1:ROUND_SPLIT]), square_low_carry);
+    assign product_round_high = prefix_add(ADD_WIDTH'(product_rounding[2*SCALED_WIDTH-1:SCALED_WIDTH+ROUND_SPLIT]),
+                                           ADD_WIDTH'(product_rounding[SCALED_WIDTH-1:ROUND_SPLIT]), product_low_carry);
 
     // Saturate a rounded sum to +-GAIN_MAX
     // The limits are decoded from the bits above the gain, to avoid a carry chain.

@@ -193,6 +193,9 @@ it (tt 22 passed, ss at 4 GHz 8 passed). The switch and spine benches take about
 CPU-minutes a corner and temperature point, and the switch bench's two decks with force on a
 running reference add about 4 CPU-minutes a point. The previous clean-clone run, at commit
 3e27d8f, took 59 minutes 20 seconds, with the ss in-lock run rerun whole at 2 ps.
+A run at commit e8d6c44 gave the same figures in 56 minutes 25 seconds, with 275.4 CPU-minutes
+in the sign-off (273.4 user, 1.9 system), because the rescaling of G then took 47 s instead of
+8 s to build in Verilator, in every RTL build of the benches; it now takes 17 s.
 The run is over the 30-minute aim. Earlier clean-clone runs
 took 37 minutes 40 seconds (commit 4fab888, before the switch and spine benches) to 85 minutes
 (commit 101b276). A run at commit 4049ce5, with the crossing and doubled-wire runs beside it at
