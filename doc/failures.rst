@@ -612,10 +612,11 @@ Wide adders mapped as ripple chains
    loop's path still need the same treatment or ABC's speed script.
 
 Verilator builds slowed by the prefix adder
-   The rescaling of G first wrote its prefix adder as a 64-bit function, called twelve times.
-   Verilator then took 47 s instead of 8 s to build a testbench with the logic, in every RTL build
-   of the benches, and the clean-clone run of ``.ci/run`` at commit e8d6c44 took 275.4
-   CPU-minutes in the sign-off against 256.9 before, with every figure the same. The adder is now
+   The rescaling of G first wrote its prefix adder as a 64-bit function, called twelve times, and
+   Verilator then took 47 s instead of 8 s to build a testbench with the logic. The adder is now
    32 bits wide, which still holds its widest operand (28 bits), and the build takes 17 s. The
    outputs equal the previous module's on every cycle (the same 338,004 cycles and 8,609
-   completions, no mismatch).
+   completions, no mismatch). The sign-off's CPU in a clean-clone run of ``.ci/run`` rose from
+   256.9 CPU-minutes at commit 7def7dc to 275.4 at commit e8d6c44 with every figure the same, and
+   the narrower adder brought it only to 274.1 (commit 713f0ad), so the rest of the rise, which
+   came with the new decoder and rescaling, is not traced yet.

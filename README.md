@@ -194,8 +194,11 @@ CPU-minutes a corner and temperature point, and the switch bench's two decks wit
 running reference add about 4 CPU-minutes a point. The previous clean-clone run, at commit
 3e27d8f, took 59 minutes 20 seconds, with the ss in-lock run rerun whole at 2 ps.
 A run at commit e8d6c44 gave the same figures in 56 minutes 25 seconds, with 275.4 CPU-minutes
-in the sign-off (273.4 user, 1.9 system), because the rescaling of G then took 47 s instead of
-8 s to build in Verilator, in every RTL build of the benches; it now takes 17 s.
+in the sign-off (273.4 user, 1.9 system), and one at commit 713f0ad in 51 minutes 33 seconds,
+with 274.1 CPU-minutes (272.2 user, 1.9 system), against 256.9 at commit 7def7dc. Narrowing the
+prefix adder of the rescaling of G cut its Verilator build from 47 s to 17 s between the two, but
+the rest of the rise over 7def7dc, which came with the new decoder and rescaling, is not traced
+yet.
 The run is over the 30-minute aim. Earlier clean-clone runs
 took 37 minutes 40 seconds (commit 4fab888, before the switch and spine benches) to 85 minutes
 (commit 101b276). A run at commit 4049ce5, with the crossing and doubled-wire runs beside it at
