@@ -105,6 +105,10 @@ def main():
             text = report(results, library_files(flow_home, work, variable), "slack", work / f"slack_{corner}.log")
             setup[corner], hold[corner] = flow_reports.worst_slack_ps(text)
             progress(f"{corner}: setup slack {setup[corner]:.1f} ps, hold slack {hold[corner]:.1f} ps")
+            # Show the failing endpoints by module; each endpoint's worst path is in the corner's log
+            for line in text.splitlines():
+                if line.startswith(("tns ", "failing endpoints ", "tns by module ")):
+                    progress(f"{corner}: {line.strip()}")
         power_text = report(results, library_files(flow_home, work, TYPICAL), "power", work / "power_typical.log",
                             ckr_ps=POWER_CKR_PS)
         power = flow_reports.total_power_w(power_text)
