@@ -36,7 +36,6 @@ module heist_top #(
     localparam logic [4:0] RESET_BAND  = 5'd24;
     localparam logic [6:0] RESET_FINE  = 7'd64;
     localparam logic [6:0] SEARCH_FINE = 7'd24;
-    localparam logic signed [23:0] SMALL_ERROR = 24'sd131072;
 
     localparam logic [3:0] IDLE     = 4'd0;
     localparam logic [3:0] SWITCH   = 4'd1;
@@ -197,7 +196,9 @@ module heist_top #(
     );
 
     // Sequencer
-    assign error_small = phase_error < SMALL_ERROR && phase_error > -SMALL_ERROR;
+    // The error is below 1/8 UI in size when its bits from 1/8 UI up are all clear, or all set
+    // with some lower bit set.
+    assign error_small = phase_error[23:17] == '0 || (phase_error[23:17] == '1 && phase_error[16:0] != '0);
 
     sequencer #(
         .RESET_BAND (RESET_BAND),

@@ -17,27 +17,36 @@ module lock_detect #(
     output logic                          lock_lost
 );
 
-    localparam logic signed [PHASE_WIDTH-1:0] LOCK_BOUND = PHASE_WIDTH'(1) <<< (FRACTION - 2);
-    localparam logic signed [PHASE_WIDTH-1:0] LOSS_BOUND = PHASE_WIDTH'(1) <<< FRACTION;
+    localparam int JUMP_SHIFT = FRACTION - 6;
+    localparam int JUMP_WIDTH = PHASE_WIDTH - JUMP_SHIFT;
+    localparam logic signed [JUMP_WIDTH:0] JUMP_BOUND = (JUMP_WIDTH+1)'(64);
 
-    logic signed [PHASE_WIDTH-1:0] error_previous;
-    logic signed [PHASE_WIDTH:0]   error_change;
-    logic [PHASE_WIDTH-1:0]        error_size;
-    logic [PHASE_WIDTH:0]          change_size;
+    logic [JUMP_WIDTH-1:0]         error_previous;
+    logic signed [JUMP_WIDTH:0]    error_change;
     logic [$clog2(LOCK_CYCLES+1)-1:0] window_count;
     logic [$clog2(LOSS_CYCLES+1)-1:0] beyond_count;
+    logic                          error_high_clear;
+    logic                          error_high_set;
     logic                          in_window;
     logic                          out_of_window;
     logic                          slip;
     logic                          have_previous;
 
-    assign error_size   = phase_error < 0 ? PHASE_WIDTH'(-phase_error) : PHASE_WIDTH'(phase_error);
-    assign error_change = (PHASE_WIDTH+1)'(phase_error) - (PHASE_WIDTH+1)'(error_previous);
-    assign change_size  = error_change < 0 ? (PHASE_WIDTH+1)'(-error_change) : (PHASE_WIDTH+1)'(error_change);
-    assign in_window  = error_size < PHASE_WIDTH'(LOCK_BOUND);
-    assign out_of_window = error_size > PHASE_WIDTH'(LOSS_BOUND);
-    // A jump of a whole UI from one cycle to the next is a cycle slip
-    assign slip    = have_previous && change_size >= (PHASE_WIDTH+1)'(LOSS_BOUND);
+    // Test the error against 1/4 UI and 1 UI by its top bits
+    assign error_high_clear = phase_error[PHASE_WIDTH-1:FRACTION-2] == '0;
+    assign error_high_set   = phase_error[PHASE_WIDTH-1:FRACTION-2] == '1;
+    assign in_window        = error_high_clear || (error_high_set && phase_error[FRACTION-3:0] != '0);
+    assign out_of_window    = phase_error[PHASE_WIDTH-1] ?
+                              phase_error[PHASE_WIDTH-2:FRACTION] != '1 :
+                              phase_error[PHASE_WIDTH-2:FRACTION+1] != '0 ||
+                              (phase_error[FRACTION] && phase_error[FRACTION-1:0] != '0);
+
+    // Take a jump of a whole UI from one cycle to the next as a cycle slip
+    // The jump is formed from the errors' bits down to 1/64 UI only, which keeps the subtract
+    // short. Every jump of 1 UI or more is a slip, and so can be one down to 63/64 UI.
+    assign error_change = (JUMP_WIDTH+1)'($signed(phase_error[PHASE_WIDTH-1:JUMP_SHIFT])) -
+                          (JUMP_WIDTH+1)'($signed(error_previous));
+    assign slip         = have_previous && (error_change >= JUMP_BOUND || error_change <= -JUMP_BOUND);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -60,7 +69,7 @@ module lock_detect #(
             end else if (pause) begin
                 have_previous <= 1'b0;
             end else begin
-                error_previous <= phase_error;
+                error_previous <= phase_error[PHASE_WIDTH-1:JUMP_SHIFT];
                 have_previous  <= 1'b1;
 
                 // Count in-window cycles towards lock

@@ -62,15 +62,37 @@ module sequencer #(
     localparam logic [3:0] HOLDOVER = 4'd6;
     localparam logic [3:0] FAIL     = 4'd7;
 
-    localparam int PRODUCT_WIDTH = GAIN_WIDTH + 21;
+    localparam int PRODUCT_WIDTH = GAIN_WIDTH + 2;
+    localparam int ROUND_SHIFT   = GAIN_FRACTION + 15 - 20;
+    localparam logic [3:0] LAST_STEP = 4'd10;
 
     logic [7:0]  wait_count;
     logic [6:0]  pause_count;
     logic [6:0]  drive_count;
     logic        word_locked;
-    logic signed [19:0]              word_change;
-    logic signed [PRODUCT_WIDTH-1:0] fine_change;
-    logic signed [PRODUCT_WIDTH-1:0] fine_predicted;
+    logic        word_waiting;
+    logic        word_settled;
+    logic        predicting;
+    logic [3:0]  step;
+    logic [18:0] word_next;
+    logic signed [GAIN_WIDTH-1:0]    gain_held;
+    logic [19:0] word_wide;
+    logic [19:0] active_wide;
+    logic [1:0]  word_pair;
+    logic [1:0]  active_pair;
+    logic [2:0]  change_pair;
+    logic        borrow;
+    logic        change_high;
+    logic        booth_one;
+    logic        booth_two;
+    logic        booth_negative;
+    logic signed [PRODUCT_WIDTH-1:0] multiple;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic signed [PRODUCT_WIDTH-1:0] product_sum;
+    /* verilator lint_on UNUSEDSIGNAL */
+    logic signed [GAIN_WIDTH-1:0]    product;
+    logic        fine_in_range;
+    logic signed [9:0]               fine_predicted;
     logic        word_in_band;
     logic        saturated;
     logic        loop_running;
@@ -87,13 +109,41 @@ module sequencer #(
     logic        calibration_failed;
     logic        retried;
 
-    // Predict the fine code for a new word from the present gain
-    assign word_change    = $signed({1'b0, fcw_register}) - $signed({1'b0, fcw_active});
-    assign fine_change    = (PRODUCT_WIDTH'(gain) * PRODUCT_WIDTH'(word_change) +
-                             (PRODUCT_WIDTH'(1) <<< (GAIN_FRACTION + 14))) >>> (GAIN_FRACTION + 15);
-    assign fine_predicted = fine_change + PRODUCT_WIDTH'({1'b0, loop_fine});
-    assign word_in_band   = fine_predicted >= PRODUCT_WIDTH'(FINE_GUARD) &&
-                            fine_predicted <= PRODUCT_WIDTH'(127 - FINE_GUARD);
+    // Judge a new word only once the last one is in use
+    assign word_settled = word_in_use == fcw_active;
+    assign word_waiting = fcw_register != fcw_active && word_settled;
+
+    // Form the word change two bits a step, by a serial subtract
+    // The word is latched and the active word cannot move during a prediction, so both are read
+    // a bit pair at a time. Bit 19 of both is zero, which makes the change a 20-bit signed value.
+    assign word_wide   = {1'b0, word_next};
+    assign active_wide = {1'b0, fcw_active};
+    assign word_pair   = word_wide[{step, 1'b0} +: 2];
+    assign active_pair = active_wide[{step, 1'b0} +: 2];
+    assign change_pair = {1'b0, word_pair} - {1'b0, active_pair} - 3'(borrow);
+
+    // Recode the change pair to a radix-4 Booth digit
+    assign booth_one      = change_pair[0] ^ change_high;
+    assign booth_two      = (change_pair[1] && !change_pair[0] && !change_high) ||
+                            (!change_pair[1] && change_pair[0] && change_high);
+    assign booth_negative = change_pair[1] && !(change_pair[0] && change_high);
+    assign multiple       = booth_two ? PRODUCT_WIDTH'(gain_held) <<< 1 :
+                            booth_one ? PRODUCT_WIDTH'(gain_held) : '0;
+
+    // Add the digit's multiple of G and drop two product bits a step
+    // After ten steps the product holds gain * change / 2^20 rounded down. The bits dropped only
+    // lie below the rounding point, so the rounded fine change is the product's bits 14 to 7
+    // plus its bit 6.
+    assign product_sum = PRODUCT_WIDTH'(product) + (booth_negative ? ~multiple : multiple) +
+                         PRODUCT_WIDTH'(booth_negative);
+
+    // Add the live fine code and test the guard
+    assign fine_in_range  = product[GAIN_WIDTH-1:ROUND_SHIFT+7] == '0 ||
+                            product[GAIN_WIDTH-1:ROUND_SHIFT+7] == '1;
+    assign fine_predicted = 10'(signed'(product[ROUND_SHIFT+7:ROUND_SHIFT])) +
+                            10'({1'b0, loop_fine}) + 10'(product[ROUND_SHIFT-1]);
+    assign word_in_band   = fine_in_range && fine_predicted >= $signed(10'(FINE_GUARD)) &&
+                            fine_predicted <= $signed(10'(127 - FINE_GUARD));
 
     // Take a rail as saturation only after the integral path has driven towards it for a while
     // The proportional path and the dither put single codes on a rail at a band edge, but only a
@@ -133,6 +183,32 @@ module sequencer #(
     assign lock_pause   = state == HOLDOVER || hold_request || realign;
     assign learn_allow  = state == TRACK && locked && error_small && pause_count == '0;
 
+    // Load the operands until a prediction starts, then step the product
+    // The load does not wait for the word test, which keeps that test off the wide enables. A
+    // newer write loads again in the cycle that restarts the prediction.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            step        <= '0;
+            word_next   <= '0;
+            gain_held   <= '0;
+            product     <= '0;
+            borrow      <= 1'b0;
+            change_high <= 1'b0;
+        end else if (!predicting || fcw_written) begin
+            step        <= '0;
+            word_next   <= fcw_register;
+            gain_held   <= gain;
+            product     <= '0;
+            borrow      <= 1'b0;
+            change_high <= 1'b0;
+        end else if (step != LAST_STEP) begin
+            step        <= step + 1'b1;
+            product     <= product_sum[PRODUCT_WIDTH-1:2];
+            borrow      <= change_pair[2];
+            change_high <= change_pair[1];
+        end
+    end
+
     // Search again with the same word after a first failure, else stop on fref with cal_fail
     task automatic retry_or_fail();
         if (!retried) begin
@@ -164,12 +240,16 @@ module sequencer #(
             restore_fine   <= RESET_FINE;
             fine_sum       <= '0;
             sum_count      <= '0;
+            predicting     <= 1'b0;
         end else begin
             search_start   <= 1'b0;
             estimate_start <= 1'b0;
             if (slip)                   pause_count <= 7'(LEARN_PAUSE);
             else if (pause_count != '0) pause_count <= pause_count - 1'b1;
             if (fcw_written) retried <= 1'b0;
+
+            // Drop a prediction once the state leaves tracking
+            if (state != TRACK || saturated || hold_request || !enable) predicting <= 1'b0;
 
             // Time the drive in tracking
             if (state != TRACK || (!drive_up && !drive_down)) drive_count <= '0;
@@ -283,9 +363,14 @@ module sequencer #(
                         if (saturated) begin
                             state      <= SWITCH;
                             wait_count <= '0;
-                        end else if (fcw_register != fcw_active && word_in_use == fcw_active) begin
+                        end else if (word_waiting && (!predicting || fcw_written)) begin
+                            predicting <= 1'b1;
+                        end else if (predicting && (fcw_written || !word_settled)) begin
+                            predicting <= 1'b0;
+                        end else if (predicting && step == LAST_STEP) begin
+                            predicting <= 1'b0;
                             if (word_in_band) begin
-                                fcw_active  <= fcw_register;
+                                fcw_active  <= word_next;
                                 pause_count <= 7'(LEARN_PAUSE);
                             end else begin
                                 state      <= SWITCH;
