@@ -66,7 +66,7 @@ KDCO_EST           31:0 kdco         0       Hz per fine LSB from the last gain 
 GAIN               23:0 gain         0       G in use, scaled from the estimate to the word in use
 DITHER_GAIN        17:0 dither_gain  0       Dither gain as learned
 CODE               14:0 code         0x4018  Band and fine code on the DCO bank controls
-WORD               18:0 fcw          0       Word latched by the sequencer (an in-band word reaches the loop about 30 cycles later)
+WORD               18:0 fcw          0       Word latched by the sequencer (an in-band word shows 12 cycles after the write and reaches the loop about 30 cycles later)
 ================== ==== ============ ======= ==================================================================
 
 The read-only registers show live values, so their reset values are those of the logic that
@@ -94,8 +94,10 @@ Changing the word
 -----------------
 
 You can write FCW at any time. The logic predicts the fine code for the new word from the
-present gain. If that code stays at least 8 LSB inside the fine range, the loop stays locked and
-takes the word in band. The word first waits about 30 cycles while its gains are computed. It
+present gain, over 11 cycles, and adds the fine code of the last of them. If that code stays at
+least 8 LSB inside the fine range, the loop stays locked and takes the word in band 12 cycles
+after the write. A newer write during the prediction starts it again with the newer word. The
+word then waits about 30 cycles while its gains are computed. It
 then moves the fine code in one cycle through the secant gain between the two words, and G,
 scaled by (FCW_est/FCW)^2, changes on that same cycle, so the loop sees a single step. A word
 written while another one waits is taken after it. Otherwise the sequencer moves the spine to the reference, searches, estimates,
@@ -118,7 +120,7 @@ seen and nothing is needed. A phase step below 1 UI (0.75 UI, for example) is an
 error, and the loop pulls it in with lock held.
 
 A phase error that jumps by 1 UI or more between two cycles while staying below 1 UI is a loss
-of lock. ``locked`` clears and ``lock_lost`` is set, the loop goes on tracking on the DCO, and
+of lock. The jump is resolved to 1/64 UI, so a jump down to 63/64 UI can count as well. ``locked`` clears and ``lock_lost`` is set, the loop goes on tracking on the DCO, and
 ``locked`` returns after 32 cycles within 1/4 UI. The sequencer leaves the band only when the
 fine code stays on a rail that the loop keeps driving into for 64 cycles, which is a frequency
 that the band can't reach. It then relocks as for a word outside the band, with the spine on the

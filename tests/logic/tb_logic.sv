@@ -554,18 +554,20 @@ module tb_logic;
             write_word(real'(word_active) / FCW_UNIT + step);
 
             // Take the move on the edge at which the word comes into use
-            // The word waits for its gains, so it reaches the filter some 30 cycles after the write.
+            // The sequencer takes the word 12 cycles after the write, once its code is predicted,
+            // and the word then waits for its gains, so it reaches the filter some 41 cycles after
+            // the write.
             latency = -1;
             for (int i = 0; i < 64 && latency < 0; i++) begin
                 @(negedge ckr_logic);
                 fine_before = fb;
                 @(posedge ckr_logic);
                 #1;
-                if (word_in_use == word_active) latency = i;
+                if (word_in_use == word_register) latency = i;
             end
             move = int'(fb) - fine_before;
             check({"D3_step_", direction, "_fine_move"},
-                  latency >= 0 && latency <= 32 && (move < 0) == (expected < 0) &&
+                  latency >= 0 && latency <= 43 && (move < 0) == (expected < 0) &&
                   magnitude(real'(move) - expected) <= 0.25 * magnitude(expected),
                   $sformatf("fine %0d -> %0d %0d cycles after the write, expected %.1f LSB", fine_before, fb, latency, expected));
             lost_cycles = 0;
@@ -608,8 +610,11 @@ module tb_logic;
         fine_before = fb;
         frequency_before = frequency;
         integral_before = integral_now;
+        // Wait out the watchdog before sampling the held code
+        // The force comes 10 div16 cycles after the last activity step that the watchdog saw,
+        // which can be as late as 35 ckr cycles after the stop at 3 GHz.
         reference_on = 1'b0;
-        wait_cycles(30);
+        wait_cycles(40);
         band_held = cb;
         fine_held = fb;
         frozen = 1'b1;

@@ -9,7 +9,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 TESTS = ["tb_tdc_decode", "tb_phase_detector", "tb_loop_filter", "tb_closed_loop", "tb_saturation", "tb_lock_detect",
-         "tb_calibration"]
+         "tb_calibration", "tb_sequencer"]
 
 
 def build(name, build_root):
