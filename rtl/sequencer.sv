@@ -76,6 +76,7 @@ module sequencer #(
     logic [3:0]  step;
     logic [18:0] word_next;
     logic signed [GAIN_WIDTH-1:0]    gain_held;
+    logic        operand_load;
     logic [19:0] word_wide;
     logic [19:0] active_wide;
     logic [1:0]  word_pair;
@@ -83,6 +84,10 @@ module sequencer #(
     logic [2:0]  change_pair;
     logic        borrow;
     logic        change_high;
+    logic        change_low;
+    logic        digit_one;
+    logic        digit_two;
+    logic        digit_negative;
     logic        booth_one;
     logic        booth_two;
     logic        booth_negative;
@@ -116,17 +121,20 @@ module sequencer #(
     // Form the word change two bits a step, by a serial subtract
     // The word is latched and the active word cannot move during a prediction, so both are read
     // a bit pair at a time. Bit 19 of both is zero, which makes the change a 20-bit signed value.
-    assign word_wide   = {1'b0, word_next};
-    assign active_wide = {1'b0, fcw_active};
-    assign word_pair   = word_wide[{step, 1'b0} +: 2];
-    assign active_pair = active_wide[{step, 1'b0} +: 2];
-    assign change_pair = {1'b0, word_pair} - {1'b0, active_pair} - 3'(borrow);
+    // Each step forms the next step's pair, and the load forms the first one from the register.
+    assign operand_load = !predicting || fcw_written;
+    assign word_wide    = {3'b000, word_next[18:2]};
+    assign active_wide  = {3'b000, fcw_active[18:2]};
+    assign word_pair    = operand_load ? fcw_register[1:0] : word_wide[{step, 1'b0} +: 2];
+    assign active_pair  = operand_load ? fcw_active[1:0] : active_wide[{step, 1'b0} +: 2];
+    assign change_pair  = {1'b0, word_pair} - {1'b0, active_pair} - 3'(borrow && !operand_load);
+    assign change_low   = change_high && !operand_load;
 
-    // Recode the change pair to a radix-4 Booth digit
-    assign booth_one      = change_pair[0] ^ change_high;
-    assign booth_two      = (change_pair[1] && !change_pair[0] && !change_high) ||
-                            (!change_pair[1] && change_pair[0] && change_high);
-    assign booth_negative = change_pair[1] && !(change_pair[0] && change_high);
+    // Recode the change pair to a radix-4 Booth digit for the next step
+    assign digit_one      = change_pair[0] ^ change_low;
+    assign digit_two      = (change_pair[1] && !change_pair[0] && !change_low) ||
+                            (!change_pair[1] && change_pair[0] && change_low);
+    assign digit_negative = change_pair[1] && !(change_pair[0] && change_low);
     assign multiple       = booth_two ? PRODUCT_WIDTH'(gain_held) <<< 1 :
                             booth_one ? PRODUCT_WIDTH'(gain_held) : '0;
 
@@ -188,24 +196,27 @@ module sequencer #(
     // newer write loads again in the cycle that restarts the prediction.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            step        <= '0;
-            word_next   <= '0;
-            gain_held   <= '0;
-            product     <= '0;
-            borrow      <= 1'b0;
-            change_high <= 1'b0;
-        end else if (!predicting || fcw_written) begin
-            step        <= '0;
-            word_next   <= fcw_register;
-            gain_held   <= gain;
-            product     <= '0;
-            borrow      <= 1'b0;
-            change_high <= 1'b0;
-        end else if (step != LAST_STEP) begin
-            step        <= step + 1'b1;
-            product     <= product_sum[PRODUCT_WIDTH-1:2];
-            borrow      <= change_pair[2];
-            change_high <= change_pair[1];
+            step           <= '0;
+            word_next      <= '0;
+            gain_held      <= '0;
+            product        <= '0;
+            borrow         <= 1'b0;
+            change_high    <= 1'b0;
+            booth_one      <= 1'b0;
+            booth_two      <= 1'b0;
+            booth_negative <= 1'b0;
+        end else if (operand_load || step != LAST_STEP) begin
+            step           <= operand_load ? '0 : step + 1'b1;
+            product        <= operand_load ? '0 : product_sum[PRODUCT_WIDTH-1:2];
+            borrow         <= change_pair[2];
+            change_high    <= change_pair[1];
+            booth_one      <= digit_one;
+            booth_two      <= digit_two;
+            booth_negative <= digit_negative;
+            if (operand_load) begin
+                word_next <= fcw_register;
+                gain_held <= gain;
+            end
         end
     end
 
