@@ -164,12 +164,12 @@ module tb_calibration;
             first_done = -1;
             for (int cycle = 1; cycle < 200 && first_done < 0; cycle++) begin
                 if (search_done) first_done = cycle;
-                search_start = cycle == 50;
+                search_start = cycle == 55;
                 tick();
             end
             search_start = 0;
             check("restart_gives_one_done", first_done > 100 && !search_fail,
-                  $sformatf("first done %0d cycles after the first start, restarted on cycle 50, fail %0b", first_done, search_fail));
+                  $sformatf("first done %0d cycles after the first start, restarted on cycle 55, fail %0b", first_done, search_fail));
         end
         searching = 0;
 
