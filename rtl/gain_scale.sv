@@ -8,226 +8,163 @@ module gain_scale #(
     input  logic                         rst_n,
     input  logic                         preload,
     input  logic                         enable,
+    input  logic                         rollback,
     input  logic [18:0]                  fcw,
     input  logic signed [GAIN_WIDTH-1:0] preset_gain,
     input  logic [18:0]                  preset_fcw,
     output logic [18:0]                  fcw_now,
+    output logic                         commit,
+    output logic signed [25:0]           feed_forward,
     output logic signed [GAIN_WIDTH-1:0] step_gain,
-    output logic signed [GAIN_WIDTH-1:0] gain
+    output logic signed [GAIN_WIDTH-1:0] gain,
+    output logic signed [GAIN_WIDTH-1:0] gain_upcoming
 );
 
-    localparam int QUOTIENT_WIDTH   = RATIO_FRACTION + 4;
-    localparam int QUOTIENT_DIGITS  = QUOTIENT_WIDTH / 2;
-    localparam int SQUARE_WIDTH     = 2 * QUOTIENT_WIDTH - RATIO_FRACTION;
-    localparam int SCALED_WIDTH     = GAIN_WIDTH + SQUARE_WIDTH + 1;
-    localparam int MULTIPLIER_WIDTH = 4 * ((SQUARE_WIDTH + 3) / 4);
-    localparam int SCALE_DIGITS     = MULTIPLIER_WIDTH / 4;
-    localparam int RESOLVE_SPLIT    = QUOTIENT_WIDTH;
-    localparam int ROUND_SPLIT      = (SCALED_WIDTH + 1) / 2;
-    localparam int ROUNDED_WIDTH    = SCALED_WIDTH - RATIO_FRACTION;
-    // The widest operand of the prefix adder is a 28-bit half of a rounded gain
-    localparam int ADD_WIDTH        = 32;
-    localparam logic signed [SCALED_WIDTH-1:0] GAIN_MAX = (SCALED_WIDTH'(1) <<< (GAIN_WIDTH - 1)) - 1;
-    localparam logic signed [SCALED_WIDTH-1:0] HALF = SCALED_WIDTH'(1) <<< (RATIO_FRACTION - 1);
+    localparam int QUOTIENT_WIDTH     = RATIO_FRACTION + 4;
+    localparam int MULTIPLICAND_WIDTH = QUOTIENT_WIDTH + 1;
+    localparam int SUM_WIDTH          = MULTIPLICAND_WIDTH + 2;
+    localparam int SERIAL_WIDTH       = 32;
+    localparam int RATIO_DIGITS       = QUOTIENT_WIDTH / 2 + 1;
+    localparam int SCALE_DIGITS       = SERIAL_WIDTH / 2;
+    localparam int STEP_DIGITS        = 10;
+    localparam int FEED_WIDTH         = 26;
+    localparam int FEED_SHIFT         = 11;
+    localparam int ROUNDED_WIDTH      = 33;
+    localparam int SQUARE_LOW         = 2 * RATIO_DIGITS - RATIO_FRACTION;
+    localparam int SQUARE_HIGH        = SERIAL_WIDTH - 2 - SQUARE_LOW;
+    localparam int GAIN_LOW           = SERIAL_WIDTH - RATIO_FRACTION;
+    localparam int FEED_LOW           = SERIAL_WIDTH - 2 * STEP_DIGITS + FEED_SHIFT;
+    localparam int FEED_RESULT        = 32;
     localparam logic [QUOTIENT_WIDTH-1:0] UNITY = QUOTIENT_WIDTH'(1) << RATIO_FRACTION;
+    localparam logic [SUM_WIDTH-1:0]      GAIN_HALF = SUM_WIDTH'(1) << (RATIO_FRACTION - 1);
+    localparam logic [SUM_WIDTH-1:0]      FEED_HALF = SUM_WIDTH'(1) << (FEED_SHIFT - 1);
 
     typedef enum logic [3:0] {
-        IDLE, PREPARE, DIVIDE, SQUARE, RESOLVE_LOW, RESOLVE_HIGH, SCALE, ROUND_LOW, ROUND_HIGH, LIMIT, READY
+        IDLE, DIVIDE, SQUARE, ARRANGE, SCALE, LIMIT, FEED, ROUND, READY, SETTLE, SETTLE_LAST
     } step_t;
 
-    step_t                          step;
-    logic                           moving;
-    logic [18:0]                    fcw_used;
-    logic [18:0]                    target;
-    logic [18:0]                    fcw_estimate;
-    logic signed [GAIN_WIDTH-1:0]   gain_estimate;
-    logic signed [GAIN_WIDTH-1:0]   gain_next;
-    logic [18:0]                    divisor;
-    logic [20:0]                    divisor_triple;
-    logic [QUOTIENT_WIDTH-1:0]      dividend;
-    logic [QUOTIENT_WIDTH-1:0]      ratio;
-    logic [QUOTIENT_WIDTH-1:0]      ratio_used;
-    logic [18:0]                    remainder;
-    logic [3:0]                     count;
-    logic [MULTIPLIER_WIDTH-1:0]    square;
-    logic [MULTIPLIER_WIDTH-1:0]    product;
-    logic                           square_low_carry;
-    logic                           product_low_carry;
-    logic [SCALED_WIDTH-1:0]        square_sum;
-    logic [SCALED_WIDTH-1:0]        square_carry;
-    logic [SCALED_WIDTH-1:0]        product_sum;
-    logic [SCALED_WIDTH-1:0]        product_carry;
-    logic                           commit;
+    step_t                         step;
+    logic                          moving;
+    logic [18:0]                   fcw_used;
+    logic [18:0]                   target;
+    logic [18:0]                   fcw_estimate;
+    logic signed [GAIN_WIDTH-1:0]  gain_estimate;
+    logic signed [GAIN_WIDTH-1:0]  gain_next;
+    logic [QUOTIENT_WIDTH-1:0]     ratio;
+    logic [QUOTIENT_WIDTH-1:0]     ratio_used;
+    logic [4:0]                    count;
+    logic [SUM_WIDTH-1:0]          accumulator_1;
+    logic [SUM_WIDTH-1:0]          accumulator_2;
+    logic [SERIAL_WIDTH-1:0]       serial_1;
+    logic [SERIAL_WIDTH-1:0]       serial_2;
+    logic                          previous_1;
+    logic                          previous_2;
+    logic                          start;
+    logic                          apply;
+    logic                          undo;
 
-    // Hold a move until its gains are ready, then apply the word and both gains together
-    // The word that the phase detector and the feed-forward see is the one in use, so the step
-    // and the new G reach the filter on the same cycle.
-    assign commit  = step == READY && moving && enable;
-    assign fcw_now = preload ? fcw : (commit ? target : fcw_used);
+    // Start a move, apply a result, or undo a commit that a rollback reaches
+    // A commit swaps the new gain, word and ratio with the ones in use, so the swapped-out set
+    // is what a rollback restores. The two settle steps keep a new move from overwriting it
+    // until the commit is older than the rollback depth.
+    assign start   = step == IDLE && fcw != fcw_used && fcw[18:15] != 4'd0;
+    assign commit  = step == READY && moving && enable && !rollback && !preload;
+    assign apply   = step == READY && (!moving || commit);
+    assign undo    = rollback && !preload && (step == SETTLE || step == SETTLE_LAST);
+    assign fcw_now = preload ? fcw : (commit || undo) ? target : fcw_used;
+    assign gain_upcoming = preload ? preset_gain : (apply || undo) ? gain_next : gain;
 
-    // Add with a Kogge-Stone carry tree
-    // Every carry-propagate sum here is built this way, because the flow maps plain adders and
-    // compares to ripple chains of about 33 ps a bit at the slow corner.
-    function automatic logic [ADD_WIDTH:0] prefix_add(logic [ADD_WIDTH-1:0] a, logic [ADD_WIDTH-1:0] b, logic carry_in);
-        logic [ADD_WIDTH-1:0] propagate;
-        logic [ADD_WIDTH-1:0] group_generate;
-        logic [ADD_WIDTH-1:0] group_propagate;
-        logic [ADD_WIDTH-1:0] next_generate;
-        logic [ADD_WIDTH-1:0] next_propagate;
-        propagate       = a ^ b;
-        group_generate  = a & b;
-        group_generate[0] = group_generate[0] | (propagate[0] & carry_in);
-        group_propagate = propagate;
-        for (int span = 1; span < ADD_WIDTH; span = span * 2) begin
-            next_generate  = group_generate;
-            next_propagate = group_propagate;
-            for (int i = span; i < ADD_WIDTH; i++) begin
-                next_generate[i]  = group_generate[i] | (group_propagate[i] & group_generate[i - span]);
-                next_propagate[i] = group_propagate[i] & group_propagate[i - span];
-            end
-            group_generate  = next_generate;
-            group_propagate = next_propagate;
-        end
-        return {group_generate[ADD_WIDTH-1], propagate ^ {group_generate[ADD_WIDTH-2:0], carry_in}};
+    // Decode a radix-4 Booth digit as {negative, double, nonzero}
+    function automatic logic [2:0] booth(logic [1:0] pair, logic previous);
+        case ({pair, previous})
+            3'b000, 3'b111: return 3'b000;
+            3'b001, 3'b010: return 3'b001;
+            3'b011:         return 3'b011;
+            3'b100:         return 3'b111;
+            default:        return 3'b101;
+        endcase
     endfunction
 
-    // Subtract, with the top bit set when nothing is borrowed
-    function automatic logic [21:0] difference(logic [20:0] a, logic [20:0] b);
-        return 22'(prefix_add(ADD_WIDTH'(a), {{(ADD_WIDTH - 21){1'b0}}, ~b}, 1'b1));
+    // Form the digit's multiple, inverted when negative
+    function automatic logic [SUM_WIDTH-1:0] multiple(logic signed [MULTIPLICAND_WIDTH-1:0] multiplicand,
+                                                      logic [2:0] digit);
+        logic [SUM_WIDTH-1:0] row;
+        row = digit[1] ? SUM_WIDTH'(multiplicand) << 1 : SUM_WIDTH'(multiplicand);
+        row = digit[0] ? row : '0;
+        return digit[2] ? ~row : row;
     endfunction
 
-    // Divide by two quotient bits a cycle against the divisor's three multiples
-    logic [20:0] trial;
-    logic [1:0]  digit;
-    logic [18:0] remainder_next;
-
-    // Hold whole sums, whose upper bits go unused
-    /* verilator lint_off UNUSEDSIGNAL */
-    logic [21:0]               less_one;
-    logic [21:0]               less_two;
-    logic [21:0]               less_three;
-    logic [ADD_WIDTH:0]              triple_sum;
-    logic [ADD_WIDTH:0]              square_low;
-    logic [ADD_WIDTH:0]              product_low;
-    logic [ADD_WIDTH:0]              square_high;
-    logic [ADD_WIDTH:0]              product_high;
-    logic [ADD_WIDTH:0]              square_round_low;
-    logic [ADD_WIDTH:0]              product_round_low;
-    logic [ADD_WIDTH:0]              square_round_high;
-    logic [ADD_WIDTH:0]              product_round_high;
-    /* verilator lint_on UNUSEDSIGNAL */
-
-    assign trial      = {remainder, dividend[QUOTIENT_WIDTH-1 -: 2]};
-    assign less_one   = difference(trial, {2'b0, divisor});
-    assign less_two   = difference(trial, {1'b0, divisor, 1'b0});
-    assign less_three = difference(trial, divisor_triple);
-    assign triple_sum = prefix_add(ADD_WIDTH'(divisor), ADD_WIDTH'({divisor, 1'b0}), 1'b0);
-
-    assign digit          = less_three[21] ? 2'd3 : less_two[21] ? 2'd2 : less_one[21] ? 2'd1 : 2'd0;
-    assign remainder_next = less_three[21] ? 19'(less_three) :
-                            less_two[21]   ? 19'(less_two) :
-                            less_one[21]   ? 19'(less_one) : trial[18:0];
-
-    // Add three rows into a sum and a carry row
-    function automatic logic [2*SCALED_WIDTH-1:0] compress(logic [SCALED_WIDTH-1:0] a, logic [SCALED_WIDTH-1:0] b,
-                                                           logic [SCALED_WIDTH-1:0] c);
-        logic [SCALED_WIDTH-1:0] sum;
-        logic [SCALED_WIDTH-1:0] carry;
-        sum   = a ^ b ^ c;
-        carry = ((a & b) | (a & c) | (b & c)) << 1;
-        return {sum, carry};
-    endfunction
-
-    // Square and multiply the ratio as its digits arrive, one digit behind the divider
-    // With r the ratio so far and q the newest digit, (4r + q)^2 = 16 r^2 + q (8r + q) and
-    // 8r + q is r with the digit appended after a zero. Both sums stay in carry-save form.
-    logic [1:0]                    newest;
-    logic [SCALED_WIDTH-1:0]       appended;
-    logic [SCALED_WIDTH-1:0]       square_row_one;
-    logic [SCALED_WIDTH-1:0]       square_row_two;
-    logic [SCALED_WIDTH-1:0]       product_row_one;
-    logic [SCALED_WIDTH-1:0]       product_row_two;
-    logic [2*SCALED_WIDTH-1:0]     square_partial;
-    logic [2*SCALED_WIDTH-1:0]     square_digit;
-    logic [2*SCALED_WIDTH-1:0]     product_partial;
-    logic [2*SCALED_WIDTH-1:0]     product_digit;
-
-    assign newest          = ratio[1:0];
-    assign appended        = SCALED_WIDTH'({ratio[QUOTIENT_WIDTH-1:2], 1'b0, newest});
-    assign square_row_one  = newest[0] ? appended : '0;
-    assign square_row_two  = newest[1] ? appended << 1 : '0;
-    assign product_row_one = newest[0] ? SCALED_WIDTH'(ratio_used) : '0;
-    assign product_row_two = newest[1] ? SCALED_WIDTH'(ratio_used) << 1 : '0;
-    assign square_partial  = compress(square_sum << 4, square_carry << 4, square_row_one);
-    assign square_digit    = compress(square_partial[2*SCALED_WIDTH-1 -: SCALED_WIDTH],
-                                      square_partial[SCALED_WIDTH-1:0], square_row_two);
-    assign product_partial = compress(product_sum << 2, product_carry << 2, product_row_one);
-    assign product_digit   = compress(product_partial[2*SCALED_WIDTH-1 -: SCALED_WIDTH],
-                                      product_partial[SCALED_WIDTH-1:0], product_row_two);
-
-    // Scale the estimated gain by four bits of the squared ratio and of the ratio product a cycle
-    // G goes as 1/f^2, so the secant gain from FCW_used to FCW_new is G_est * r_used * r_new with
-    // r = FCW_est/FCW, and the feed-forward then lands on the new word's code.
-    function automatic logic [2*SCALED_WIDTH-1:0] accumulate(logic [SCALED_WIDTH-1:0] sum, logic [SCALED_WIDTH-1:0] carry,
-                                                             logic [3:0] bits, logic [SCALED_WIDTH-1:0] multiplicand);
-        logic [SCALED_WIDTH-1:0]   rows [4];
-        logic [2*SCALED_WIDTH-1:0] first;
-        logic [2*SCALED_WIDTH-1:0] second;
-        logic [2*SCALED_WIDTH-1:0] third;
-        for (int j = 0; j < 4; j++) rows[j] = bits[j] ? multiplicand << j : '0;
-        first  = compress(sum << 4, carry << 4, rows[0]);
-        second = compress(rows[1], rows[2], rows[3]);
-        third  = compress(first[2*SCALED_WIDTH-1 -: SCALED_WIDTH], first[SCALED_WIDTH-1:0],
-                          second[2*SCALED_WIDTH-1 -: SCALED_WIDTH]);
-        return compress(third[2*SCALED_WIDTH-1 -: SCALED_WIDTH], third[SCALED_WIDTH-1:0], second[SCALED_WIDTH-1:0]);
-    endfunction
-
-    logic [SCALED_WIDTH-1:0]   gain_wide;
-    logic [2*SCALED_WIDTH-1:0] square_scaled;
-    logic [2*SCALED_WIDTH-1:0] product_scaled;
-
-    assign gain_wide      = SCALED_WIDTH'(gain_estimate);
-    assign square_scaled  = accumulate(square_sum, square_carry, square[MULTIPLIER_WIDTH-1 -: 4], gain_wide);
-    assign product_scaled = accumulate(product_sum, product_carry, product[MULTIPLIER_WIDTH-1 -: 4], gain_wide);
-
-    // Resolve the ratio terms by halves, and round the scaled gains to the gain's point
-    // The flow's area mapping turns a wide carry tree back into a near-ripple chain, so every
-    // sum of 52 bits or more takes two cycles, with the low half's carry and bits held between
-    // them.
-    logic [2*SCALED_WIDTH-1:0] square_rounding;
-    logic [2*SCALED_WIDTH-1:0] product_rounding;
-
-    assign square_low       = prefix_add(ADD_WIDTH'(square_sum[RESOLVE_SPLIT-1:0]), ADD_WIDTH'(square_carry[RESOLVE_SPLIT-1:0]), 1'b0);
-    assign product_low      = prefix_add(ADD_WIDTH'(product_sum[RESOLVE_SPLIT-1:0]), ADD_WIDTH'(product_carry[RESOLVE_SPLIT-1:0]), 1'b0);
-    assign square_high      = prefix_add(ADD_WIDTH'(square_sum[2*QUOTIENT_WIDTH-1:RESOLVE_SPLIT]),
-                                         ADD_WIDTH'(square_carry[2*QUOTIENT_WIDTH-1:RESOLVE_SPLIT]), square_low_carry);
-    assign product_high     = prefix_add(ADD_WIDTH'(product_sum[2*QUOTIENT_WIDTH-1:RESOLVE_SPLIT]),
-                                         ADD_WIDTH'(product_carry[2*QUOTIENT_WIDTH-1:RESOLVE_SPLIT]), product_low_carry);
-    assign square_rounding  = compress(square_sum, square_carry, HALF);
-    assign product_rounding = compress(product_sum, product_carry, HALF);
-    assign square_round_low   = prefix_add(ADD_WIDTH'(square_rounding[SCALED_WIDTH +: ROUND_SPLIT]),
-                                           ADD_WIDTH'(square_rounding[ROUND_SPLIT-1:0]), 1'b0);
-    assign product_round_low  = prefix_add(ADD_WIDTH'(product_rounding[SCALED_WIDTH +: ROUND_SPLIT]),
-                                           ADD_WIDTH'(product_rounding[ROUND_SPLIT-1:0]), 1'b0);
-    assign square_round_high  = prefix_add(ADD_WIDTH'(square_rounding[2*SCALED_WIDTH-1:SCALED_WIDTH+ROUND_SPLIT]),
-                                           ADD_WIDTH'(square_rounding[SCALED_WIDTH-1:ROUND_SPLIT]), square_low_carry);
-    assign product_round_high = prefix_add(ADD_WIDTH'(product_rounding[2*SCALED_WIDTH-1:SCALED_WIDTH+ROUND_SPLIT]),
-                                           ADD_WIDTH'(product_rounding[SCALED_WIDTH-1:ROUND_SPLIT]), product_low_carry);
-
-    // Saturate a rounded sum to +-GAIN_MAX
-    // The limits are decoded from the bits above the gain, to avoid a carry chain.
+    // Saturate a rounded gain to +-(2^23 - 1)
     function automatic logic signed [GAIN_WIDTH-1:0] saturate(logic [ROUNDED_WIDTH-1:0] rounded);
         logic                                negative;
         logic [ROUNDED_WIDTH-GAIN_WIDTH-1:0] upper;
         negative = rounded[ROUNDED_WIDTH-1];
         upper    = rounded[ROUNDED_WIDTH-2:GAIN_WIDTH-1];
         if (!negative && |upper)
-            return GAIN_WIDTH'(GAIN_MAX);
+            return {1'b0, {(GAIN_WIDTH - 1){1'b1}}};
         else if (negative && (!(&upper) || rounded[GAIN_WIDTH-2:0] == '0))
-            return GAIN_WIDTH'(-GAIN_MAX);
+            return {1'b1, {(GAIN_WIDTH - 2){1'b0}}, 1'b1};
         else
             return rounded[GAIN_WIDTH-1:0];
     endfunction
+
+    // Saturate the feed-forward to its width
+    function automatic logic signed [FEED_WIDTH-1:0] limit_feed(logic [FEED_RESULT-1:0] value);
+        logic [FEED_RESULT-FEED_WIDTH:0] upper;
+        upper = value[FEED_RESULT-1:FEED_WIDTH-1];
+        if (!value[FEED_RESULT-1] && |upper)
+            return {1'b0, {(FEED_WIDTH - 1){1'b1}}};
+        else if (value[FEED_RESULT-1] && !(&upper))
+            return {1'b1, {(FEED_WIDTH - 1){1'b0}}};
+        else
+            return value[FEED_WIDTH-1:0];
+    endfunction
+
+    // Pick each unit's operands
+    // Unit 1 divides (trial minus the word), squares the ratio, scales G by the square and forms
+    // fcw_used - target. Unit 2 multiplies the ratio by ratio_used, scales G by that product and
+    // then forms the feed-forward with negated digits, which gives step_gain * (target - fcw_used).
+    logic [3:0]                           estimate_low;
+    logic                                 dividend_bit;
+    logic [19:0]                          trial;
+    logic                                 quotient_bit;
+    logic [2:0]                           digit_1;
+    logic [2:0]                           digit_2;
+    logic [SUM_WIDTH-1:0]                 operand_1;
+    logic signed [MULTIPLICAND_WIDTH-1:0] multiplicand_1;
+    logic signed [MULTIPLICAND_WIDTH-1:0] multiplicand_2;
+    logic [SUM_WIDTH-1:0]                 sum_1;
+    logic [SUM_WIDTH-1:0]                 sum_2;
+
+    assign estimate_low = fcw_estimate[3:0];
+    assign dividend_bit = count >= 5'(QUOTIENT_WIDTH - 4) && estimate_low[2'(count - 5'(QUOTIENT_WIDTH - 4))];
+    assign trial        = {accumulator_1[18:0], dividend_bit};
+    assign quotient_bit = !sum_1[SUM_WIDTH-1];
+
+    assign digit_1 = (step == DIVIDE || step == LIMIT) ? 3'b101 : booth(serial_1[1:0], previous_1);
+    assign digit_2 = booth(serial_2[1:0], previous_2) ^ {step == FEED, 2'b00};
+
+    always_comb begin
+        case (step)
+            DIVIDE:  operand_1 = SUM_WIDTH'(trial);
+            LIMIT:   operand_1 = SUM_WIDTH'(fcw_used);
+            default: operand_1 = accumulator_1;
+        endcase
+        case (step)
+            SQUARE:  multiplicand_1 = MULTIPLICAND_WIDTH'(ratio);
+            SCALE:   multiplicand_1 = MULTIPLICAND_WIDTH'(gain_estimate);
+            default: multiplicand_1 = MULTIPLICAND_WIDTH'(target);
+        endcase
+        case (step)
+            SQUARE:  multiplicand_2 = MULTIPLICAND_WIDTH'(ratio);
+            SCALE:   multiplicand_2 = MULTIPLICAND_WIDTH'(gain_estimate);
+            default: multiplicand_2 = MULTIPLICAND_WIDTH'(step_gain);
+        endcase
+    end
+
+    // Add one row a cycle in each unit
+    assign sum_1 = operand_1 + multiple(multiplicand_1, digit_1) + SUM_WIDTH'(digit_1[2]);
+    assign sum_2 = accumulator_2 + multiple(multiplicand_2, digit_2) + SUM_WIDTH'(digit_2[2]);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -240,6 +177,8 @@ module gain_scale #(
             gain          <= '0;
             gain_next     <= '0;
             step_gain     <= '0;
+            feed_forward  <= '0;
+            ratio         <= '0;
             ratio_used    <= UNITY;
 
         // Take the preset gain with the word at which it holds, and scale it to the present word
@@ -247,7 +186,7 @@ module gain_scale #(
         // the loop locks where the word puts it in the band, up to about 8% away. A preload drops
         // any rescale or move under way.
         end else if (preload) begin
-            step          <= IDLE;
+            step          <= (preset_fcw != fcw && fcw[18:15] != 4'd0) ? DIVIDE : IDLE;
             moving        <= 1'b0;
             fcw_used      <= fcw;
             target        <= fcw;
@@ -255,44 +194,65 @@ module gain_scale #(
             gain_estimate <= preset_gain;
             gain          <= preset_gain;
             ratio_used    <= UNITY;
-            if (preset_fcw != fcw && fcw[18:15] != 4'd0) step <= PREPARE;
         end else begin
+            // Swap the results with the set in use
+            if (apply || undo) begin
+                gain       <= gain_next;
+                gain_next  <= gain;
+                fcw_used   <= target;
+                target     <= fcw_used;
+                ratio_used <= ratio;
+                ratio      <= ratio_used;
+            end
+
             case (step)
                 // Start the ratio FCW_est / FCW_new for a new word
                 // Words below 1.0 are never taken, because the quotient would overflow its width.
                 IDLE: begin
-                    if (fcw != fcw_used && fcw[18:15] != 4'd0) begin
-                        step   <= PREPARE;
+                    if (start) begin
+                        step   <= DIVIDE;
                         moving <= 1'b1;
                         target <= fcw;
                     end
                 end
-                PREPARE:      step <= DIVIDE;
-                DIVIDE:       if (count == 1) step <= SQUARE;
-                SQUARE:       step <= RESOLVE_LOW;
-                RESOLVE_LOW:  step <= RESOLVE_HIGH;
-                RESOLVE_HIGH: step <= SCALE;
-                SCALE:        if (count == 1) step <= ROUND_LOW;
-                ROUND_LOW:    step <= ROUND_HIGH;
-                ROUND_HIGH:   step <= LIMIT;
+                DIVIDE: begin
+                    ratio <= {ratio[QUOTIENT_WIDTH-2:0], quotient_bit};
+                    if (count == 5'd0) step <= SQUARE;
+                end
+                SQUARE:  if (count == 5'd0) step <= ARRANGE;
+                ARRANGE: step <= SCALE;
+                SCALE:   if (count == 5'd0) step <= LIMIT;
+
+                // Round and saturate both gains, then form the feed-forward of a move
                 LIMIT: begin
-                    gain_next <= saturate(square_sum[SCALED_WIDTH-1:RATIO_FRACTION]);
-                    step_gain <= saturate(product_sum[SCALED_WIDTH-1:RATIO_FRACTION]);
-                    step      <= READY;
+                    gain_next <= saturate({accumulator_1[ROUNDED_WIDTH-GAIN_LOW-1:0], serial_1[SERIAL_WIDTH-1:RATIO_FRACTION]});
+                    step_gain <= saturate({accumulator_2[ROUNDED_WIDTH-GAIN_LOW-1:0], serial_2[SERIAL_WIDTH-1:RATIO_FRACTION]});
+                    step      <= moving ? FEED : READY;
+                end
+                FEED: if (count == 5'd0) step <= ROUND;
+                ROUND: begin
+                    feed_forward <= limit_feed({accumulator_2[FEED_RESULT-(SERIAL_WIDTH-FEED_LOW)-1:0],
+                                                serial_2[SERIAL_WIDTH-1:FEED_LOW]});
+                    step         <= READY;
                 end
 
                 // Apply a rescale at once, and a move on the first cycle that the filter updates
                 READY: begin
                     if (!moving) begin
-                        gain       <= gain_next;
-                        ratio_used <= ratio;
-                        step       <= IDLE;
-                    end else if (enable) begin
-                        gain       <= gain_next;
-                        ratio_used <= ratio;
-                        fcw_used   <= target;
-                        moving     <= 1'b0;
-                        step       <= IDLE;
+                        step <= IDLE;
+                    end else if (commit) begin
+                        moving <= 1'b0;
+                        step   <= SETTLE;
+                    end
+                end
+
+                // Hold a commit for the rollback depth, and take it again after a rollback
+                SETTLE, SETTLE_LAST: begin
+                    if (undo) begin
+                        moving <= 1'b1;
+                        step   <= READY;
+                    end else begin
+                        step   <= step == SETTLE ? SETTLE_LAST : IDLE;
                     end
                 end
                 default: step <= IDLE;
@@ -301,84 +261,63 @@ module gain_scale #(
     end
 
     // Run the division and the products
-    // These registers have no reset, because IDLE and every preload load the operands of the next
-    // rescale or move, and each later step loads what it reads before it is used.
+    // These registers have no reset, because a preload or the start of a move loads the
+    // division, and each later step loads what the next one reads.
+    logic [SUM_WIDTH+SERIAL_WIDTH:0] next_1;
+    logic [SUM_WIDTH+SERIAL_WIDTH:0] next_2;
+
+    logic [18:0]                     estimate_source;
+
+    // Shift each sum down by a digit, its two low bits into the serial register
+    assign next_1 = {SUM_WIDTH'($signed(sum_1) >>> 2), sum_1[1:0], serial_1[SERIAL_WIDTH-1:2], serial_1[1]};
+    assign next_2 = {SUM_WIDTH'($signed(sum_2) >>> 2), sum_2[1:0], serial_2[SERIAL_WIDTH-1:2], serial_2[1]};
+    assign estimate_source = preload ? preset_fcw : fcw_estimate;
+
     always_ff @(posedge clk) begin
-        if (preload || step == IDLE) begin
-            divisor       <= fcw;
-            dividend      <= QUOTIENT_WIDTH'(preload ? preset_fcw : fcw_estimate) << RATIO_FRACTION;
-            remainder     <= 19'((preload ? preset_fcw : fcw_estimate) >> (QUOTIENT_WIDTH - RATIO_FRACTION));
-            ratio         <= '0;
-            square_sum    <= '0;
-            square_carry  <= '0;
-            product_sum   <= '0;
-            product_carry <= '0;
+        if (preload || start) begin
+            accumulator_1 <= SUM_WIDTH'(estimate_source >> (QUOTIENT_WIDTH - RATIO_FRACTION));
+            count         <= 5'(QUOTIENT_WIDTH - 1);
         end else begin
             case (step)
-                PREPARE: begin
-                    divisor_triple <= 21'(triple_sum);
-                    count          <= 4'(QUOTIENT_DIGITS);
-                end
-
-                // Take a quotient digit, and the previous one into the square and the product
-                // The ratio starts from zero, so the first cycle adds nothing.
+                // Take a quotient bit, and load both units after the last
                 DIVIDE: begin
-                    dividend      <= dividend << 2;
-                    remainder     <= remainder_next;
-                    ratio         <= {ratio[QUOTIENT_WIDTH-3:0], digit};
-                    square_sum    <= square_digit[2*SCALED_WIDTH-1 -: SCALED_WIDTH];
-                    square_carry  <= square_digit[SCALED_WIDTH-1:0];
-                    product_sum   <= product_digit[2*SCALED_WIDTH-1 -: SCALED_WIDTH];
-                    product_carry <= product_digit[SCALED_WIDTH-1:0];
+                    accumulator_1 <= quotient_bit ? sum_1 : SUM_WIDTH'(trial);
                     count         <= count - 1'b1;
+                    if (count == 5'd0) begin
+                        accumulator_1 <= '0;
+                        accumulator_2 <= '0;
+                        serial_1      <= SERIAL_WIDTH'({ratio[QUOTIENT_WIDTH-2:0], quotient_bit});
+                        serial_2      <= SERIAL_WIDTH'(ratio_used);
+                        previous_1    <= 1'b0;
+                        previous_2    <= 1'b0;
+                        count         <= 5'(RATIO_DIGITS - 1);
+                    end
                 end
-                SQUARE: begin
-                    square_sum    <= square_digit[2*SCALED_WIDTH-1 -: SCALED_WIDTH];
-                    square_carry  <= square_digit[SCALED_WIDTH-1:0];
-                    product_sum   <= product_digit[2*SCALED_WIDTH-1 -: SCALED_WIDTH];
-                    product_carry <= product_digit[SCALED_WIDTH-1:0];
+                SQUARE, SCALE: begin
+                    {accumulator_1, serial_1, previous_1} <= next_1;
+                    {accumulator_2, serial_2, previous_2} <= next_2;
+                    count <= count - 1'b1;
                 end
 
-                // Resolve both ratio terms to their fraction, and clear the sums for the gains
-                RESOLVE_LOW: begin
-                    square            <= MULTIPLIER_WIDTH'(square_low[RESOLVE_SPLIT-1:RATIO_FRACTION]);
-                    product           <= MULTIPLIER_WIDTH'(product_low[RESOLVE_SPLIT-1:RATIO_FRACTION]);
-                    square_low_carry  <= square_low[RESOLVE_SPLIT];
-                    product_low_carry <= product_low[RESOLVE_SPLIT];
+                // Put each ratio term's fraction into the serial register, with half an LSB added
+                ARRANGE: begin
+                    serial_1      <= SERIAL_WIDTH'({accumulator_1[SQUARE_HIGH-1:0], serial_1[SERIAL_WIDTH-1 -: SQUARE_LOW]});
+                    serial_2      <= SERIAL_WIDTH'({accumulator_2[SQUARE_HIGH-1:0], serial_2[SERIAL_WIDTH-1 -: SQUARE_LOW]});
+                    accumulator_1 <= GAIN_HALF;
+                    accumulator_2 <= GAIN_HALF;
+                    previous_1    <= 1'b0;
+                    previous_2    <= 1'b0;
+                    count         <= 5'(SCALE_DIGITS - 1);
                 end
-                RESOLVE_HIGH: begin
-                    square        <= MULTIPLIER_WIDTH'({square_high[2*QUOTIENT_WIDTH-RESOLVE_SPLIT-1:0],
-                                                        square[RESOLVE_SPLIT-RATIO_FRACTION-1:0]});
-                    product       <= MULTIPLIER_WIDTH'({product_high[2*QUOTIENT_WIDTH-RESOLVE_SPLIT-1:0],
-                                                        product[RESOLVE_SPLIT-RATIO_FRACTION-1:0]});
-                    square_sum    <= '0;
-                    square_carry  <= '0;
-                    product_sum   <= '0;
-                    product_carry <= '0;
-                    count         <= 4'(SCALE_DIGITS);
+                LIMIT: begin
+                    serial_2      <= SERIAL_WIDTH'($signed(sum_1));
+                    accumulator_2 <= FEED_HALF;
+                    previous_2    <= 1'b0;
+                    count         <= 5'(STEP_DIGITS - 1);
                 end
-                SCALE: begin
-                    square        <= square << 4;
-                    product       <= product << 4;
-                    square_sum    <= square_scaled[2*SCALED_WIDTH-1 -: SCALED_WIDTH];
-                    square_carry  <= square_scaled[SCALED_WIDTH-1:0];
-                    product_sum   <= product_scaled[2*SCALED_WIDTH-1 -: SCALED_WIDTH];
-                    product_carry <= product_scaled[SCALED_WIDTH-1:0];
-                    count         <= count - 1'b1;
-                end
-
-                // Round both gains, which LIMIT then saturates
-                ROUND_LOW: begin
-                    square            <= MULTIPLIER_WIDTH'(square_round_low[ROUND_SPLIT-1:RATIO_FRACTION]);
-                    product           <= MULTIPLIER_WIDTH'(product_round_low[ROUND_SPLIT-1:RATIO_FRACTION]);
-                    square_low_carry  <= square_round_low[ROUND_SPLIT];
-                    product_low_carry <= product_round_low[ROUND_SPLIT];
-                end
-                ROUND_HIGH: begin
-                    square_sum  <= {square_round_high[SCALED_WIDTH-ROUND_SPLIT-1:0],
-                                    square[ROUND_SPLIT-RATIO_FRACTION-1:0], square_sum[RATIO_FRACTION-1:0]};
-                    product_sum <= {product_round_high[SCALED_WIDTH-ROUND_SPLIT-1:0],
-                                    product[ROUND_SPLIT-RATIO_FRACTION-1:0], product_sum[RATIO_FRACTION-1:0]};
+                FEED: begin
+                    {accumulator_2, serial_2, previous_2} <= next_2;
+                    count <= count - 1'b1;
                 end
                 default: ;
             endcase

@@ -68,6 +68,12 @@ module heist_logic #(
     logic signed [19:0]           fcw_step;
     logic [18:0]                  fcw_now;
     logic signed [GAIN_WIDTH-1:0] step_gain;
+    // The loop filter of this tree forms its own feed-forward from step_gain
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic                         word_commit;
+    logic signed [25:0]           feed_forward;
+    logic signed [GAIN_WIDTH-1:0] gain_upcoming;
+    /* verilator lint_on UNUSEDSIGNAL */
     logic [7:0]                   acquire_count;
     logic [3:0]                   code;
     logic                         illegal;
@@ -86,7 +92,9 @@ module heist_logic #(
     // Capture the TDC sample and the dither that delayed it
     // The counter sample rv is launched by this same edge, so it pairs with this capture on
     // the next edge and is used directly there. The reference phase takes FCW two edges late,
-    // which is when a new fine code first shows in the phase that is being compared.
+    // which is when a new fine code first shows in the phase that is being compared. On a
+    // rollback fcw_now shows the word in use before any move that the rollback undoes, and both
+    // word registers take it.
     always_ff @(posedge clk or negedge running) begin
         if (!running) begin
             q_sample        <= '0;
@@ -102,7 +110,7 @@ module heist_logic #(
             lsb_fall_sample <= q_lsb_fall;
             dither_sample   <= dither;
             fcw_previous    <= fcw_now;
-            fcw_applied     <= (sample_valid && !restart) ? fcw_previous : fcw_now;
+            fcw_applied     <= (sample_valid && !restart && !rollback) ? fcw_previous : fcw_now;
             sample_valid    <= 1'b1;
         end
     end
@@ -191,16 +199,20 @@ module heist_logic #(
     gain_scale #(
         .GAIN_WIDTH (GAIN_WIDTH)
     ) scaler (
-        .clk         (clk),
-        .rst_n       (running),
-        .preload     (preload),
-        .enable      (update),
-        .fcw         (fcw),
-        .preset_gain (preset_gain),
-        .preset_fcw  (preset_fcw),
-        .fcw_now     (fcw_now),
-        .step_gain   (step_gain),
-        .gain        (gain)
+        .clk           (clk),
+        .rst_n         (running),
+        .preload       (preload),
+        .enable        (update),
+        .rollback      (rollback),
+        .fcw           (fcw),
+        .preset_gain   (preset_gain),
+        .preset_fcw    (preset_fcw),
+        .fcw_now       (fcw_now),
+        .commit        (word_commit),
+        .feed_forward  (feed_forward),
+        .step_gain     (step_gain),
+        .gain          (gain),
+        .gain_upcoming (gain_upcoming)
     );
 
     // Filter to the fine code
