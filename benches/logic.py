@@ -175,6 +175,11 @@ def corner_cases():
         for fcw in WORDS:
             cases.append((f"reference gaps of 8 to 40 ns in {setting} at FCW {fcw}",
                           ["+case=gap", f"+setting={setting}", f"+fcw={fcw}"]))
+    for fcw in WORDS:
+        cases.append((f"in-band words at offsets 0 to 83 before a reference stop at FCW {fcw} (Z5)",
+                      ["+case=move_stop", "+setting=stop", f"+fcw={fcw}"]))
+    cases.append(("in-band words at offsets 0 to 83 before gaps of 18 to 40 ns at FCW 8.0 (Z5)",
+                  ["+case=move_stop", "+setting=gap", "+fcw=8.0"]))
     for setting, states in SWEEP_STATES.items():
         if setting == "move":
             continue

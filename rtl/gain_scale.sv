@@ -24,6 +24,7 @@ module gain_scale #(
     localparam int MULTIPLICAND_WIDTH = QUOTIENT_WIDTH + 1;
     localparam int SUM_WIDTH          = MULTIPLICAND_WIDTH + 2;
     localparam int SERIAL_WIDTH       = 32;
+    localparam int QUOTIENT_DIGITS    = QUOTIENT_WIDTH / 2;
     localparam int RATIO_DIGITS       = QUOTIENT_WIDTH / 2 + 1;
     localparam int SCALE_DIGITS       = SERIAL_WIDTH / 2;
     localparam int STEP_DIGITS        = 10;
@@ -40,7 +41,7 @@ module gain_scale #(
     localparam logic [SUM_WIDTH-1:0]      FEED_HALF = SUM_WIDTH'(1) << (FEED_SHIFT - 1);
 
     typedef enum logic [3:0] {
-        IDLE, DIVIDE, SQUARE, ARRANGE, SCALE, LIMIT, FEED, ROUND, READY, SETTLE, SETTLE_LAST
+        IDLE, PREPARE, DIVIDE, SQUARE, ARRANGE, SCALE, LIMIT, FEED, ROUND, READY, SETTLE, SETTLE_LAST
     } step_t;
 
     step_t                         step;
@@ -121,13 +122,18 @@ module gain_scale #(
     endfunction
 
     // Pick each unit's operands
-    // Unit 1 divides (trial minus the word), squares the ratio, scales G by the square and forms
+    // The division takes two quotient bits a cycle, unit 1 forming the trial minus the word, unit 2
+    // the trial minus twice the word and a third subtractor the trial minus the triple, which
+    // unit 2 forms first. Unit 1 then squares the ratio, scales G by the square and forms
     // fcw_used - target. Unit 2 multiplies the ratio by ratio_used, scales G by that product and
     // then forms the feed-forward with negated digits, which gives step_gain * (target - fcw_used).
     logic [3:0]                           estimate_low;
-    logic                                 dividend_bit;
-    logic [19:0]                          trial;
-    logic                                 quotient_bit;
+    logic [1:0]                           dividend_bits;
+    logic [20:0]                          trial;
+    logic [21:0]                          less_three;
+    logic [1:0]                           quotient_digit;
+    logic [SUM_WIDTH-1:0]                 remainder_next;
+    logic [SUM_WIDTH-1:0]                 operand_2;
     logic [2:0]                           digit_1;
     logic [2:0]                           digit_2;
     logic [SUM_WIDTH-1:0]                 operand_1;
@@ -136,13 +142,39 @@ module gain_scale #(
     logic [SUM_WIDTH-1:0]                 sum_1;
     logic [SUM_WIDTH-1:0]                 sum_2;
 
-    assign estimate_low = fcw_estimate[3:0];
-    assign dividend_bit = count >= 5'(QUOTIENT_WIDTH - 4) && estimate_low[2'(count - 5'(QUOTIENT_WIDTH - 4))];
-    assign trial        = {accumulator_1[18:0], dividend_bit};
-    assign quotient_bit = !sum_1[SUM_WIDTH-1];
+    assign estimate_low  = fcw_estimate[3:0];
+    assign dividend_bits = count == 5'(QUOTIENT_DIGITS - 1) ? estimate_low[3:2] :
+                           count == 5'(QUOTIENT_DIGITS - 2) ? estimate_low[1:0] : 2'b00;
+    assign trial         = {accumulator_1[18:0], dividend_bits};
+    assign less_three    = {1'b0, trial} - {1'b0, serial_2[20:0]};
 
-    assign digit_1 = (step == DIVIDE || step == LIMIT) ? 3'b101 : booth(serial_1[1:0], previous_1);
-    assign digit_2 = booth(serial_2[1:0], previous_2) ^ {step == FEED, 2'b00};
+    always_comb begin
+        if (!less_three[21]) begin
+            quotient_digit = 2'd3;
+            remainder_next = SUM_WIDTH'(less_three[20:0]);
+        end else if (!sum_2[SUM_WIDTH-1]) begin
+            quotient_digit = 2'd2;
+            remainder_next = sum_2;
+        end else if (!sum_1[SUM_WIDTH-1]) begin
+            quotient_digit = 2'd1;
+            remainder_next = sum_1;
+        end else begin
+            quotient_digit = 2'd0;
+            remainder_next = SUM_WIDTH'(trial);
+        end
+    end
+
+    always_comb begin
+        case (step)
+            PREPARE: digit_2 = 3'b011;
+            DIVIDE:  digit_2 = 3'b111;
+            FEED:    digit_2 = booth(serial_2[1:0], previous_2) ^ 3'b100;
+            default: digit_2 = booth(serial_2[1:0], previous_2);
+        endcase
+    end
+
+    assign digit_1   = (step == DIVIDE || step == LIMIT) ? 3'b101 : booth(serial_1[1:0], previous_1);
+    assign operand_2 = step == DIVIDE ? SUM_WIDTH'(trial) : accumulator_2;
 
     always_comb begin
         case (step)
@@ -156,15 +188,16 @@ module gain_scale #(
             default: multiplicand_1 = MULTIPLICAND_WIDTH'(target);
         endcase
         case (step)
-            SQUARE:  multiplicand_2 = MULTIPLICAND_WIDTH'(ratio);
-            SCALE:   multiplicand_2 = MULTIPLICAND_WIDTH'(gain_estimate);
-            default: multiplicand_2 = MULTIPLICAND_WIDTH'(step_gain);
+            SQUARE:           multiplicand_2 = MULTIPLICAND_WIDTH'(ratio);
+            SCALE:            multiplicand_2 = MULTIPLICAND_WIDTH'(gain_estimate);
+            PREPARE, DIVIDE:  multiplicand_2 = MULTIPLICAND_WIDTH'(target);
+            default:          multiplicand_2 = MULTIPLICAND_WIDTH'(step_gain);
         endcase
     end
 
     // Add one row a cycle in each unit
     assign sum_1 = operand_1 + multiple(multiplicand_1, digit_1) + SUM_WIDTH'(digit_1[2]);
-    assign sum_2 = accumulator_2 + multiple(multiplicand_2, digit_2) + SUM_WIDTH'(digit_2[2]);
+    assign sum_2 = operand_2 + multiple(multiplicand_2, digit_2) + SUM_WIDTH'(digit_2[2]);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -186,7 +219,7 @@ module gain_scale #(
         // the loop locks where the word puts it in the band, up to about 8% away. A preload drops
         // any rescale or move under way.
         end else if (preload) begin
-            step          <= (preset_fcw != fcw && fcw[18:15] != 4'd0) ? DIVIDE : IDLE;
+            step          <= IDLE;
             moving        <= 1'b0;
             fcw_used      <= fcw;
             target        <= fcw;
@@ -194,6 +227,7 @@ module gain_scale #(
             gain_estimate <= preset_gain;
             gain          <= preset_gain;
             ratio_used    <= UNITY;
+            if (preset_fcw != fcw && fcw[18:15] != 4'd0) step <= PREPARE;
         end else begin
             // Swap the results with the set in use
             if (apply || undo) begin
@@ -210,13 +244,14 @@ module gain_scale #(
                 // Words below 1.0 are never taken, because the quotient would overflow its width.
                 IDLE: begin
                     if (start) begin
-                        step   <= DIVIDE;
+                        step   <= PREPARE;
                         moving <= 1'b1;
                         target <= fcw;
                     end
                 end
+                PREPARE: step <= DIVIDE;
                 DIVIDE: begin
-                    ratio <= {ratio[QUOTIENT_WIDTH-2:0], quotient_bit};
+                    ratio <= {ratio[QUOTIENT_WIDTH-3:0], quotient_digit};
                     if (count == 5'd0) step <= SQUARE;
                 end
                 SQUARE:  if (count == 5'd0) step <= ARRANGE;
@@ -227,7 +262,8 @@ module gain_scale #(
                 LIMIT: begin
                     gain_next <= saturate({accumulator_1[ROUNDED_WIDTH-GAIN_LOW-1:0], serial_1[SERIAL_WIDTH-1:RATIO_FRACTION]});
                     step_gain <= saturate({accumulator_2[ROUNDED_WIDTH-GAIN_LOW-1:0], serial_2[SERIAL_WIDTH-1:RATIO_FRACTION]});
-                    step      <= moving ? FEED : READY;
+                    if (moving) step <= FEED;
+                    else        step <= READY;
                 end
                 FEED: if (count == 5'd0) step <= ROUND;
                 ROUND: begin
@@ -251,8 +287,10 @@ module gain_scale #(
                     if (undo) begin
                         moving <= 1'b1;
                         step   <= READY;
+                    end else if (step == SETTLE) begin
+                        step   <= SETTLE_LAST;
                     end else begin
-                        step   <= step == SETTLE ? SETTLE_LAST : IDLE;
+                        step   <= IDLE;
                     end
                 end
                 default: step <= IDLE;
@@ -276,17 +314,21 @@ module gain_scale #(
     always_ff @(posedge clk) begin
         if (preload || start) begin
             accumulator_1 <= SUM_WIDTH'(estimate_source >> (QUOTIENT_WIDTH - RATIO_FRACTION));
-            count         <= 5'(QUOTIENT_WIDTH - 1);
+            accumulator_2 <= SUM_WIDTH'(fcw);
+            count         <= 5'(QUOTIENT_DIGITS - 1);
         end else begin
             case (step)
-                // Take a quotient bit, and load both units after the last
+                // Triple the word for the division
+                PREPARE: serial_2 <= SERIAL_WIDTH'(sum_2);
+
+                // Take two quotient bits, and load both units after the last
                 DIVIDE: begin
-                    accumulator_1 <= quotient_bit ? sum_1 : SUM_WIDTH'(trial);
+                    accumulator_1 <= remainder_next;
                     count         <= count - 1'b1;
                     if (count == 5'd0) begin
                         accumulator_1 <= '0;
                         accumulator_2 <= '0;
-                        serial_1      <= SERIAL_WIDTH'({ratio[QUOTIENT_WIDTH-2:0], quotient_bit});
+                        serial_1      <= SERIAL_WIDTH'({ratio[QUOTIENT_WIDTH-3:0], quotient_digit});
                         serial_2      <= SERIAL_WIDTH'(ratio_used);
                         previous_1    <= 1'b0;
                         previous_2    <= 1'b0;

@@ -554,9 +554,9 @@ module tb_logic;
             write_word(real'(word_active) / FCW_UNIT + step);
 
             // Take the move on the edge at which the word comes into use
-            // The word waits for its gains, so it reaches the filter some 30 cycles after the write.
+            // The word waits for its gains, so it reaches the filter some 75 cycles after the write.
             latency = -1;
-            for (int i = 0; i < 64 && latency < 0; i++) begin
+            for (int i = 0; i < 128 && latency < 0; i++) begin
                 @(negedge ckr_logic);
                 fine_before = fb;
                 @(posedge ckr_logic);
@@ -565,7 +565,7 @@ module tb_logic;
             end
             move = int'(fb) - fine_before;
             check({"D3_step_", direction, "_fine_move"},
-                  latency >= 0 && latency <= 32 && (move < 0) == (expected < 0) &&
+                  latency >= 0 && latency <= 80 && (move < 0) == (expected < 0) &&
                   magnitude(real'(move) - expected) <= 0.25 * magnitude(expected),
                   $sformatf("fine %0d -> %0d %0d cycles after the write, expected %.1f LSB", fine_before, fb, latency, expected));
             lost_cycles = 0;
@@ -897,6 +897,7 @@ module tb_logic;
     // An in-band move of about 20 to 40 fine LSB, and the cycles swept while it waits for its gains
     localparam real MOVE_STEP    = 0.15;
     localparam int  MOVE_OFFSETS = 36;
+    localparam int  MOVE_STOP_OFFSETS = 84;
     string sweep_setting = "";
     localparam int DISTURBANCES = 7;
 
@@ -1807,6 +1808,90 @@ module tb_logic;
                             pick(integral_expected == integral_before, "as before the gap", "as on the edge before the stop was taken")));
     endtask
 
+    // An in-band word written some cycles before the reference stops, judged as the loop comes back
+    // The move commits on one of the two edges that the rollback after the stop undoes when the
+    // offset is near the move's own wait, so the offsets run past it. An undone move must be taken
+    // again, and the loop must end locked at the new word without a search or a loss of lock.
+    task automatic move_stop_point(real fcw, int offset, int gap_ns);
+        int    taken;
+        int    bad_states;
+        int    hold_cycles;
+        int    undone;
+        int    cycles;
+        bit    resumed;
+        bit    lost;
+        real   new_fcw;
+        real   shift;
+        string name;
+        string wrong;
+        if (gap_ns > 0) name = $sformatf("move_gap_%0d_%0d_%0dns", $rtoi(fcw * 10.0), offset, gap_ns);
+        else            name = $sformatf("move_stop_%0d_%0d", $rtoi(fcw * 10.0), offset);
+        start(fcw, 1'b1);
+        wait_lock_at(19'(word(fcw)), 800, taken);
+        if (taken < 0) begin
+            check(name, 1'b0, $sformatf("no lock at FCW %.1f", fcw));
+            return;
+        end
+        wait_cycles(64);
+
+        // Move the code by 20 LSB towards the middle, or by less away from it at the ends of the range
+        shift = fb >= 7'd64 ? -20.0 : 20.0;
+        if (fcw + shift / (real'(gain_now) / GAIN_UNIT) > 8.0 || fcw + shift / (real'(gain_now) / GAIN_UNIT) < 4.0)
+            shift = fb >= 7'd64 ? real'(115 - int'(fb)) : real'(12 - int'(fb));
+        if (magnitude(shift) > 20.0) shift = shift > 0.0 ? 20.0 : -20.0;
+        new_fcw = fcw + shift / (real'(gain_now) / GAIN_UNIT);
+        write_word(new_fcw);
+        repeat (offset) @(posedge ckr_logic);
+
+        // Stop the reference after its next falling edge, for 1 us or for the gap
+        @(negedge fref);
+        #1;
+        reference_on = 1'b0;
+        if (gap_ns > 0) begin
+            reference_shift_ps += real'((gap_ns % 2) * 1000);
+            #(real'(gap_ns) * 1000.0 + PERIOD_PS / 2.0 - 500.0);
+        end else begin
+            wait_cycles(500);
+        end
+        reference_on = 1'b1;
+
+        // Follow until the loop has tracked the new word for a while
+        bad_states = 0;
+        hold_cycles = 0;
+        undone = 0;
+        cycles = 0;
+        resumed = 1'b0;
+        lost = 1'b0;
+        for (int i = 0; i < 2500 && !(resumed && i >= 300); i++) begin
+            @(posedge ckr_logic);
+            #1;
+            cycles++;
+            if (state_now == 4'(SWITCH) || state_now == 4'(SEARCH) || state_now == 4'(ESTIMATE) || state_now == 4'(FAIL))
+                bad_states++;
+            if (state_now == 4'(HOLDOVER)) hold_cycles++;
+            if (logic_top.core.scaler.undo) undone++;
+            if (lock_lost || cal_fail) lost = 1'b1;
+            resumed = state_now == 4'(TRACK) && locked && word_in_use == 19'(word(new_fcw));
+        end
+        wrong = "";
+        if (!resumed) wrong = {wrong, $sformatf("; not tracking at FCW %.5f at the end (state %0d, word in use %.5f)", new_fcw,
+                                                state_now, real'(word_in_use) / FCW_UNIT)};
+        if (gap_ns == 0 && hold_cycles == 0) wrong = {wrong, "; no holdover"};
+        if (bad_states > 0) wrong = {wrong, $sformatf("; %0d cycles in a search state", bad_states)};
+        if (lost) wrong = {wrong, $sformatf("; lock_lost %0b, cal_fail %0b", lock_lost, cal_fail)};
+        check(name, wrong == "", $sformatf("FCW %.1f -> %.5f written %0d cycles before %s, %0d holdover cycles, %s, %s after %0d cycles%s",
+                                           fcw, new_fcw, offset, pick(gap_ns > 0, $sformatf("a gap of %0d ns", gap_ns), "a 1 us stop"),
+                                           hold_cycles, pick(undone > 0, "commit undone", "no commit undone"),
+                                           pick(resumed, "tracking", "not tracking"), cycles, wrong));
+    endtask
+
+    task automatic case_move_stop(real fcw, bit gap);
+        if (gap) $display("tb_logic: in-band words before reference gaps of 18 to 40 ns at FCW %.1f", fcw);
+        else     $display("tb_logic: in-band words before a reference stop at FCW %.1f", fcw);
+        for (int offset = 0; offset < MOVE_STOP_OFFSETS; offset++)
+            move_stop_point(fcw, offset, gap ? 18 + offset % 23 : 0);
+    endtask
+
     task automatic case_gap(string setting, real fcw);
         $display("tb_logic: reference gaps of 8 to 40 ns in %s at FCW %.1f", setting, fcw);
         for (int gap_ns = 8; gap_ns <= 40; gap_ns++) gap_point(setting, fcw, gap_ns);
@@ -1912,6 +1997,7 @@ module tb_logic;
         else if (case_name == "band_edge") case_band_edge(fcw);
         else if (case_name == "move_disturbance") case_move_disturbance();
         else if (case_name == "gap") case_gap(setting, fcw);
+        else if (case_name == "move_stop") case_move_stop(fcw, setting == "gap");
         else if (case_name == "disable_sweep") case_disable_sweep(setting, value);
         else $fatal(1, "tb_logic: unknown case %s", case_name);
         check("model_assertions", dco_model.errors + tdc_model.errors + counter_model.errors == 0,

@@ -146,7 +146,7 @@ module tb_closed_loop;
     task automatic step_word(output int fine_before, output int latency);
         latency = 0;
         fine_before = fb;
-        for (int k = 0; k < 64; k++) begin
+        for (int k = 0; k < 128; k++) begin
             #1;
             fine_before = fb;
             reference_cycle();
@@ -198,7 +198,7 @@ module tb_closed_loop;
         fcw = 19'(6.2 * FCW_UNIT);
         step_word(fine_before, latency);
         move = int'(fb) - fine_before;
-        check("D3_step_up_fine_move", move inside {[-65:-53]} && latency <= 32,
+        check("D3_step_up_fine_move", move inside {[-65:-53]} && latency <= 80,
               $sformatf("fine %0d -> %0d, %0d cycles after the word", fine_before, fb, latency));
         worst_error(300, worst);
         check("D3_step_up_lock_held", worst < 0.25, $sformatf("max |phiE| %.4f UI", worst));
@@ -209,7 +209,7 @@ module tb_closed_loop;
         fcw = 19'(6.0 * FCW_UNIT);
         step_word(fine_before, latency);
         move = int'(fb) - fine_before;
-        check("D3_step_down_fine_move", move inside {[53:65]} && latency <= 32,
+        check("D3_step_down_fine_move", move inside {[53:65]} && latency <= 80,
               $sformatf("fine %0d -> %0d, %0d cycles after the word", fine_before, fb, latency));
         worst_error(300, worst);
         check("D3_step_down_lock_held", worst < 0.25, $sformatf("max |phiE| %.4f UI", worst));
