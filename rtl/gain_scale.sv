@@ -130,9 +130,12 @@ module gain_scale #(
     logic [3:0]                           estimate_low;
     logic [1:0]                           dividend_bits;
     logic [20:0]                          trial;
+    // Hold the whole difference, whose upper bits go unused
+    /* verilator lint_off UNUSEDSIGNAL */
     logic [21:0]                          less_three;
+    /* verilator lint_on UNUSEDSIGNAL */
     logic [1:0]                           quotient_digit;
-    logic [SUM_WIDTH-1:0]                 remainder_next;
+    logic [18:0]                          remainder_next;
     logic [SUM_WIDTH-1:0]                 operand_2;
     logic [2:0]                           digit_1;
     logic [2:0]                           digit_2;
@@ -146,21 +149,21 @@ module gain_scale #(
     assign dividend_bits = count == 5'(QUOTIENT_DIGITS - 1) ? estimate_low[3:2] :
                            count == 5'(QUOTIENT_DIGITS - 2) ? estimate_low[1:0] : 2'b00;
     assign trial         = {accumulator_1[18:0], dividend_bits};
-    assign less_three    = {1'b0, trial} - {1'b0, serial_2[20:0]};
+    assign less_three    = {1'b0, trial} - {1'b0, accumulator_2[18:0], serial_2[SERIAL_WIDTH-1 -: 2]};
 
     always_comb begin
         if (!less_three[21]) begin
             quotient_digit = 2'd3;
-            remainder_next = SUM_WIDTH'(less_three[20:0]);
+            remainder_next = less_three[18:0];
         end else if (!sum_2[SUM_WIDTH-1]) begin
             quotient_digit = 2'd2;
-            remainder_next = sum_2;
+            remainder_next = sum_2[18:0];
         end else if (!sum_1[SUM_WIDTH-1]) begin
             quotient_digit = 2'd1;
-            remainder_next = sum_1;
+            remainder_next = sum_1[18:0];
         end else begin
             quotient_digit = 2'd0;
-            remainder_next = SUM_WIDTH'(trial);
+            remainder_next = trial[18:0];
         end
     end
 
@@ -318,12 +321,12 @@ module gain_scale #(
             count         <= 5'(QUOTIENT_DIGITS - 1);
         end else begin
             case (step)
-                // Triple the word for the division
-                PREPARE: serial_2 <= SERIAL_WIDTH'(sum_2);
+                // Triple the word for the division, shifted into unit 2 as a product step would be
+                PREPARE: {accumulator_2, serial_2, previous_2} <= next_2;
 
                 // Take two quotient bits, and load both units after the last
                 DIVIDE: begin
-                    accumulator_1 <= remainder_next;
+                    accumulator_1 <= SUM_WIDTH'(remainder_next);
                     count         <= count - 1'b1;
                     if (count == 5'd0) begin
                         accumulator_1 <= '0;
