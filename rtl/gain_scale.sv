@@ -63,17 +63,86 @@ module gain_scale #(
     logic                          start;
     logic                          apply;
     logic                          undo;
+    step_t                         step_next;
+    logic                          idle;
+    logic                          ready;
+    logic                          settling;
+    logic                          preparing;
+    logic                          dividing;
+    logic                          multiplying;
+    logic                          squaring;
+    logic                          scaling;
+    logic                          arranging;
+    logic                          limiting;
+    logic                          feeding;
 
     // Start a move, apply a result, or undo a commit that a rollback reaches
     // A commit swaps the new gain, word and ratio with the ones in use, so the swapped-out set
     // is what a rollback restores. The two settle steps keep a new move from overwriting it
     // until the commit is older than the rollback depth.
-    assign start   = step == IDLE && fcw != fcw_used && fcw[18:15] != 4'd0;
-    assign commit  = step == READY && moving && enable && !rollback && !preload;
-    assign apply   = step == READY && (!moving || commit);
-    assign undo    = rollback && !preload && (step == SETTLE || step == SETTLE_LAST);
+    assign start   = idle && fcw != fcw_used && fcw[18:15] != 4'd0;
+    assign commit  = ready && moving && enable && !rollback && !preload;
+    assign apply   = ready && (!moving || commit);
+    assign undo    = rollback && !preload && settling;
     assign fcw_now = preload ? fcw : (commit || undo) ? target : fcw_used;
     assign gain_upcoming = preload ? preset_gain : (apply || undo) ? gain_next : gain;
+
+    // Step through the rescale or move
+    always_comb begin
+        step_next = step;
+        if (preload) begin
+            if (preset_fcw != fcw && fcw[18:15] != 4'd0) step_next = PREPARE;
+            else                                         step_next = IDLE;
+        end else begin
+            case (step)
+                IDLE:    if (start) step_next = PREPARE;
+                PREPARE: step_next = DIVIDE;
+                DIVIDE:  if (count == 5'd0) step_next = SQUARE;
+                SQUARE:  if (count == 5'd0) step_next = ARRANGE;
+                ARRANGE: step_next = SCALE;
+                SCALE:   if (count == 5'd0) step_next = LIMIT;
+                LIMIT: begin
+                    if (moving) step_next = FEED;
+                    else        step_next = READY;
+                end
+                FEED:    if (count == 5'd0) step_next = ROUND;
+                ROUND:   step_next = READY;
+                READY: begin
+                    if (!moving)     step_next = IDLE;
+                    else if (commit) step_next = SETTLE;
+                end
+
+                // Hold a commit for the rollback depth, and take it again after a rollback
+                SETTLE, SETTLE_LAST: begin
+                    if (undo)                 step_next = READY;
+                    else if (step == SETTLE)  step_next = SETTLE_LAST;
+                    else                      step_next = IDLE;
+                end
+                default: step_next = IDLE;
+            endcase
+        end
+    end
+
+    // Decode the datapath's steps a cycle early
+    // Each select then starts at a flop of its own instead of at a decode of the step.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            {preparing, dividing, multiplying, squaring, scaling, arranging, limiting, feeding} <= '0;
+            {idle, ready, settling} <= 3'b100;
+        end else begin
+            idle        <= step_next == IDLE;
+            ready       <= step_next == READY;
+            settling    <= step_next == SETTLE || step_next == SETTLE_LAST;
+            preparing   <= step_next == PREPARE;
+            dividing    <= step_next == DIVIDE;
+            multiplying <= step_next == SQUARE || step_next == SCALE;
+            squaring    <= step_next == SQUARE;
+            scaling     <= step_next == SCALE;
+            arranging   <= step_next == ARRANGE;
+            limiting    <= step_next == LIMIT;
+            feeding     <= step_next == FEED;
+        end
+    end
 
     // Decode a radix-4 Booth digit as {negative, double, nonzero}
     function automatic logic [2:0] booth(logic [1:0] pair, logic previous);
@@ -93,6 +162,31 @@ module gain_scale #(
         row = digit[1] ? SUM_WIDTH'(multiplicand) << 1 : SUM_WIDTH'(multiplicand);
         row = digit[0] ? row : '0;
         return digit[2] ? ~row : row;
+    endfunction
+
+    // Add with a Kogge-Stone carry tree
+    // The flow maps plain adders to ripple chains of about 33 ps a bit at the slow corner.
+    function automatic logic [SUM_WIDTH-1:0] prefix_sum(logic [SUM_WIDTH-1:0] a, logic [SUM_WIDTH-1:0] b, logic carry_in);
+        logic [SUM_WIDTH-1:0] propagate;
+        logic [SUM_WIDTH-1:0] group_generate;
+        logic [SUM_WIDTH-1:0] group_propagate;
+        logic [SUM_WIDTH-1:0] next_generate;
+        logic [SUM_WIDTH-1:0] next_propagate;
+        propagate         = a ^ b;
+        group_generate    = a & b;
+        group_generate[0] = group_generate[0] | (propagate[0] & carry_in);
+        group_propagate   = propagate;
+        for (int span = 1; span < SUM_WIDTH; span = span * 2) begin
+            next_generate  = group_generate;
+            next_propagate = group_propagate;
+            for (int i = span; i < SUM_WIDTH; i++) begin
+                next_generate[i]  = group_generate[i] | (group_propagate[i] & group_generate[i - span]);
+                next_propagate[i] = group_propagate[i] & group_propagate[i - span];
+            end
+            group_generate  = next_generate;
+            group_propagate = next_propagate;
+        end
+        return propagate ^ {group_generate[SUM_WIDTH-2:0], carry_in};
     endfunction
 
     // Saturate a rounded gain to +-(2^23 - 1)
@@ -149,7 +243,7 @@ module gain_scale #(
     assign dividend_bits = count == 5'(QUOTIENT_DIGITS - 1) ? estimate_low[3:2] :
                            count == 5'(QUOTIENT_DIGITS - 2) ? estimate_low[1:0] : 2'b00;
     assign trial         = {accumulator_1[18:0], dividend_bits};
-    assign less_three    = {1'b0, trial} - {1'b0, accumulator_2[18:0], serial_2[SERIAL_WIDTH-1 -: 2]};
+    assign less_three    = 22'(prefix_sum(SUM_WIDTH'(trial), ~SUM_WIDTH'({accumulator_2[18:0], serial_2[SERIAL_WIDTH-1 -: 2]}), 1'b1));
 
     always_comb begin
         if (!less_three[21]) begin
@@ -168,39 +262,28 @@ module gain_scale #(
     end
 
     always_comb begin
-        case (step)
-            PREPARE: digit_2 = 3'b011;
-            DIVIDE:  digit_2 = 3'b111;
-            FEED:    digit_2 = booth(serial_2[1:0], previous_2) ^ 3'b100;
-            default: digit_2 = booth(serial_2[1:0], previous_2);
-        endcase
+        if (preparing)     digit_2 = 3'b011;
+        else if (dividing) digit_2 = 3'b111;
+        else               digit_2 = booth(serial_2[1:0], previous_2) ^ {feeding, 2'b00};
     end
 
-    assign digit_1   = (step == DIVIDE || step == LIMIT) ? 3'b101 : booth(serial_1[1:0], previous_1);
-    assign operand_2 = step == DIVIDE ? SUM_WIDTH'(trial) : accumulator_2;
+    assign digit_1   = (dividing || limiting) ? 3'b101 : booth(serial_1[1:0], previous_1);
+    assign operand_1 = dividing ? SUM_WIDTH'(trial) : limiting ? SUM_WIDTH'(fcw_used) : accumulator_1;
+    assign operand_2 = dividing ? SUM_WIDTH'(trial) : preparing ? SUM_WIDTH'(target) : accumulator_2;
 
     always_comb begin
-        case (step)
-            DIVIDE:  operand_1 = SUM_WIDTH'(trial);
-            LIMIT:   operand_1 = SUM_WIDTH'(fcw_used);
-            default: operand_1 = accumulator_1;
-        endcase
-        case (step)
-            SQUARE:  multiplicand_1 = MULTIPLICAND_WIDTH'(ratio);
-            SCALE:   multiplicand_1 = MULTIPLICAND_WIDTH'(gain_estimate);
-            default: multiplicand_1 = MULTIPLICAND_WIDTH'(target);
-        endcase
-        case (step)
-            SQUARE:           multiplicand_2 = MULTIPLICAND_WIDTH'(ratio);
-            SCALE:            multiplicand_2 = MULTIPLICAND_WIDTH'(gain_estimate);
-            PREPARE, DIVIDE:  multiplicand_2 = MULTIPLICAND_WIDTH'(target);
-            default:          multiplicand_2 = MULTIPLICAND_WIDTH'(step_gain);
-        endcase
+        if (squaring)     multiplicand_1 = MULTIPLICAND_WIDTH'(ratio);
+        else if (scaling) multiplicand_1 = MULTIPLICAND_WIDTH'(gain_estimate);
+        else              multiplicand_1 = MULTIPLICAND_WIDTH'(target);
+        if (squaring)                   multiplicand_2 = MULTIPLICAND_WIDTH'(ratio);
+        else if (scaling)               multiplicand_2 = MULTIPLICAND_WIDTH'(gain_estimate);
+        else if (preparing || dividing) multiplicand_2 = MULTIPLICAND_WIDTH'(target);
+        else                            multiplicand_2 = MULTIPLICAND_WIDTH'(step_gain);
     end
 
     // Add one row a cycle in each unit
-    assign sum_1 = operand_1 + multiple(multiplicand_1, digit_1) + SUM_WIDTH'(digit_1[2]);
-    assign sum_2 = operand_2 + multiple(multiplicand_2, digit_2) + SUM_WIDTH'(digit_2[2]);
+    assign sum_1 = prefix_sum(operand_1, multiple(multiplicand_1, digit_1), digit_1[2]);
+    assign sum_2 = prefix_sum(operand_2, multiple(multiplicand_2, digit_2), digit_2[2]);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -222,7 +305,7 @@ module gain_scale #(
         // the loop locks where the word puts it in the band, up to about 8% away. A preload drops
         // any rescale or move under way.
         end else if (preload) begin
-            step          <= IDLE;
+            step          <= step_next;
             moving        <= 1'b0;
             fcw_used      <= fcw;
             target        <= fcw;
@@ -230,8 +313,9 @@ module gain_scale #(
             gain_estimate <= preset_gain;
             gain          <= preset_gain;
             ratio_used    <= UNITY;
-            if (preset_fcw != fcw && fcw[18:15] != 4'd0) step <= PREPARE;
         end else begin
+            step <= step_next;
+
             // Swap the results with the set in use
             if (apply || undo) begin
                 gain       <= gain_next;
@@ -247,125 +331,93 @@ module gain_scale #(
                 // Words below 1.0 are never taken, because the quotient would overflow its width.
                 IDLE: begin
                     if (start) begin
-                        step   <= PREPARE;
                         moving <= 1'b1;
                         target <= fcw;
                     end
                 end
-                PREPARE: step <= DIVIDE;
-                DIVIDE: begin
-                    ratio <= {ratio[QUOTIENT_WIDTH-3:0], quotient_digit};
-                    if (count == 5'd0) step <= SQUARE;
-                end
-                SQUARE:  if (count == 5'd0) step <= ARRANGE;
-                ARRANGE: step <= SCALE;
-                SCALE:   if (count == 5'd0) step <= LIMIT;
+                DIVIDE: ratio <= {ratio[QUOTIENT_WIDTH-3:0], quotient_digit};
 
                 // Round and saturate both gains, then form the feed-forward of a move
                 LIMIT: begin
                     gain_next <= saturate({accumulator_1[ROUNDED_WIDTH-GAIN_LOW-1:0], serial_1[SERIAL_WIDTH-1:RATIO_FRACTION]});
                     step_gain <= saturate({accumulator_2[ROUNDED_WIDTH-GAIN_LOW-1:0], serial_2[SERIAL_WIDTH-1:RATIO_FRACTION]});
-                    if (moving) step <= FEED;
-                    else        step <= READY;
                 end
-                FEED: if (count == 5'd0) step <= ROUND;
                 ROUND: begin
                     feed_forward <= limit_feed({accumulator_2[FEED_RESULT-(SERIAL_WIDTH-FEED_LOW)-1:0],
                                                 serial_2[SERIAL_WIDTH-1:FEED_LOW]});
-                    step         <= READY;
                 end
 
                 // Apply a rescale at once, and a move on the first cycle that the filter updates
-                READY: begin
-                    if (!moving) begin
-                        step <= IDLE;
-                    end else if (commit) begin
-                        moving <= 1'b0;
-                        step   <= SETTLE;
-                    end
-                end
-
-                // Hold a commit for the rollback depth, and take it again after a rollback
-                SETTLE, SETTLE_LAST: begin
-                    if (undo) begin
-                        moving <= 1'b1;
-                        step   <= READY;
-                    end else if (step == SETTLE) begin
-                        step   <= SETTLE_LAST;
-                    end else begin
-                        step   <= IDLE;
-                    end
-                end
-                default: step <= IDLE;
+                READY: if (commit) moving <= 1'b0;
+                SETTLE, SETTLE_LAST: if (undo) moving <= 1'b1;
+                default: ;
             endcase
         end
     end
 
     // Run the division and the products
-    // These registers have no reset, because a preload or the start of a move loads the
-    // division, and each later step loads what the next one reads.
+    // These registers have no reset, because the step after a preload or the start of a move
+    // loads the division, and each later step loads what the next one reads.
     logic [SUM_WIDTH+SERIAL_WIDTH:0] next_1;
     logic [SUM_WIDTH+SERIAL_WIDTH:0] next_2;
-
-    logic [18:0]                     estimate_source;
 
     // Shift each sum down by a digit, its two low bits into the serial register
     assign next_1 = {SUM_WIDTH'($signed(sum_1) >>> 2), sum_1[1:0], serial_1[SERIAL_WIDTH-1:2], serial_1[1]};
     assign next_2 = {SUM_WIDTH'($signed(sum_2) >>> 2), sum_2[1:0], serial_2[SERIAL_WIDTH-1:2], serial_2[1]};
-    assign estimate_source = preload ? preset_fcw : fcw_estimate;
 
     always_ff @(posedge clk) begin
-        if (preload || start) begin
-            accumulator_1 <= SUM_WIDTH'(estimate_source >> (QUOTIENT_WIDTH - RATIO_FRACTION));
-            accumulator_2 <= SUM_WIDTH'(fcw);
-            count         <= 5'(QUOTIENT_DIGITS - 1);
-        end else begin
-            case (step)
-                // Triple the word for the division, shifted into unit 2 as a product step would be
-                PREPARE: {accumulator_2, serial_2, previous_2} <= next_2;
+        if (!preload) begin
+            // Start the division, and triple the word in unit 2 as a product step would
+            if (preparing) begin
+                accumulator_1 <= SUM_WIDTH'(fcw_estimate >> (QUOTIENT_WIDTH - RATIO_FRACTION));
+                {accumulator_2, serial_2, previous_2} <= next_2;
+                count <= 5'(QUOTIENT_DIGITS - 1);
+            end
 
-                // Take two quotient bits, and load both units after the last
-                DIVIDE: begin
-                    accumulator_1 <= SUM_WIDTH'(remainder_next);
-                    count         <= count - 1'b1;
-                    if (count == 5'd0) begin
-                        accumulator_1 <= '0;
-                        accumulator_2 <= '0;
-                        serial_1      <= SERIAL_WIDTH'({ratio[QUOTIENT_WIDTH-3:0], quotient_digit});
-                        serial_2      <= SERIAL_WIDTH'(ratio_used);
-                        previous_1    <= 1'b0;
-                        previous_2    <= 1'b0;
-                        count         <= 5'(RATIO_DIGITS - 1);
-                    end
-                end
-                SQUARE, SCALE: begin
-                    {accumulator_1, serial_1, previous_1} <= next_1;
-                    {accumulator_2, serial_2, previous_2} <= next_2;
-                    count <= count - 1'b1;
-                end
-
-                // Put each ratio term's fraction into the serial register, with half an LSB added
-                ARRANGE: begin
-                    serial_1      <= SERIAL_WIDTH'({accumulator_1[SQUARE_HIGH-1:0], serial_1[SERIAL_WIDTH-1 -: SQUARE_LOW]});
-                    serial_2      <= SERIAL_WIDTH'({accumulator_2[SQUARE_HIGH-1:0], serial_2[SERIAL_WIDTH-1 -: SQUARE_LOW]});
-                    accumulator_1 <= GAIN_HALF;
-                    accumulator_2 <= GAIN_HALF;
+            // Take two quotient bits, and load both units after the last
+            if (dividing) begin
+                accumulator_1 <= SUM_WIDTH'(remainder_next);
+                count         <= count - 1'b1;
+                if (count == 5'd0) begin
+                    accumulator_1 <= '0;
+                    accumulator_2 <= '0;
+                    serial_1      <= SERIAL_WIDTH'({ratio[QUOTIENT_WIDTH-3:0], quotient_digit});
+                    serial_2      <= SERIAL_WIDTH'(ratio_used);
                     previous_1    <= 1'b0;
                     previous_2    <= 1'b0;
-                    count         <= 5'(SCALE_DIGITS - 1);
+                    count         <= 5'(RATIO_DIGITS - 1);
                 end
-                LIMIT: begin
-                    serial_2      <= SERIAL_WIDTH'($signed(sum_1));
-                    accumulator_2 <= FEED_HALF;
-                    previous_2    <= 1'b0;
-                    count         <= 5'(STEP_DIGITS - 1);
-                end
-                FEED: begin
-                    {accumulator_2, serial_2, previous_2} <= next_2;
-                    count <= count - 1'b1;
-                end
-                default: ;
-            endcase
+            end
+
+            // Add a digit's row in both units
+            if (multiplying) begin
+                {accumulator_1, serial_1, previous_1} <= next_1;
+                {accumulator_2, serial_2, previous_2} <= next_2;
+                count <= count - 1'b1;
+            end
+
+            // Put each ratio term's fraction into the serial register, with half an LSB added
+            if (arranging) begin
+                serial_1      <= SERIAL_WIDTH'({accumulator_1[SQUARE_HIGH-1:0], serial_1[SERIAL_WIDTH-1 -: SQUARE_LOW]});
+                serial_2      <= SERIAL_WIDTH'({accumulator_2[SQUARE_HIGH-1:0], serial_2[SERIAL_WIDTH-1 -: SQUARE_LOW]});
+                accumulator_1 <= GAIN_HALF;
+                accumulator_2 <= GAIN_HALF;
+                previous_1    <= 1'b0;
+                previous_2    <= 1'b0;
+                count         <= 5'(SCALE_DIGITS - 1);
+            end
+
+            // Load the word step into unit 2, with half an LSB of the feed-forward added
+            if (limiting) begin
+                serial_2      <= SERIAL_WIDTH'($signed(sum_1));
+                accumulator_2 <= FEED_HALF;
+                previous_2    <= 1'b0;
+                count         <= 5'(STEP_DIGITS - 1);
+            end
+            if (feeding) begin
+                {accumulator_2, serial_2, previous_2} <= next_2;
+                count <= count - 1'b1;
+            end
         end
     end
 
