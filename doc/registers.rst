@@ -66,7 +66,7 @@ KDCO_EST           31:0 kdco         0       Hz per fine LSB from the last gain 
 GAIN               23:0 gain         0       G in use, scaled from the estimate to the word in use
 DITHER_GAIN        17:0 dither_gain  0       Dither gain as learned
 CODE               14:0 code         0x4018  Band and fine code on the DCO bank controls
-WORD               18:0 fcw          0       Word latched by the sequencer (an in-band word reaches the loop about 30 cycles later)
+WORD               18:0 fcw          0       Word latched by the sequencer (an in-band word reaches the loop about 60 cycles later)
 ================== ==== ============ ======= ==================================================================
 
 The read-only registers show live values, so their reset values are those of the logic that
@@ -95,7 +95,7 @@ Changing the word
 
 You can write FCW at any time. The logic predicts the fine code for the new word from the
 present gain. If that code stays at least 8 LSB inside the fine range, the loop stays locked and
-takes the word in band. The word first waits about 30 cycles while its gains are computed. It
+takes the word in band. The word first waits about 60 cycles while its gains are computed. It
 then moves the fine code in one cycle through the secant gain between the two words, and G,
 scaled by (FCW_est/FCW)^2, changes on that same cycle, so the loop sees a single step. A word
 written while another one waits is taken after it. Otherwise the sequencer moves the spine to the reference, searches, estimates,
@@ -170,9 +170,11 @@ The stop reaches the sequencer, the filter and the lock detector through two ckr
 the watchdog can flag it inside a running ckr cycle when the reference returns just before its
 count ends. After a return the loop therefore runs two more ckr edges before it freezes. The DCO
 keeps the hold code over those edges, and the filter and the dither gain are rolled back to
-their state before them, so the loop leaves holdover exactly as it entered. In holdover the spine
-is held on the DCO by the switch's select, so the watchdog's force can drop as soon as it sees
-the reference again without a change of source. The loop leaves holdover 16 reference cycles
+their state before them, so the loop leaves holdover exactly as it entered. An in-band word that
+came into use on one of those edges is rolled back with them, together with its gain, and it is
+taken again on the next update of the loop. In holdover the spine is held on the DCO by the
+switch's select, so the watchdog's force can drop as soon as it sees the reference again without
+a change of source. The loop leaves holdover 16 reference cycles
 after the watchdog has released the stop. It then resumes tracking with the integrator kept if
 the band was locked, and otherwise searches again. A word written during those 16 cycles is
 taken by tracking once it resumes, as in lock.
