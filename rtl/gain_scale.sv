@@ -41,7 +41,7 @@ module gain_scale #(
     localparam logic [SUM_WIDTH-1:0]      FEED_HALF = SUM_WIDTH'(1) << (FEED_SHIFT - 1);
 
     typedef enum logic [3:0] {
-        IDLE, PREPARE, DIVIDE, SQUARE, ARRANGE, SCALE, LIMIT, FEED, ROUND, READY, SETTLE, SETTLE_LAST
+        IDLE, PREPARE, DIVIDE, SQUARE, SCALE, LIMIT, FEED, ROUND, READY, SETTLE, SETTLE_LAST
     } step_t;
 
     step_t                         step;
@@ -61,7 +61,9 @@ module gain_scale #(
     logic                          previous_1;
     logic                          previous_2;
     logic                          start;
-    logic                          apply;
+    logic                          rescale;
+    logic signed [GAIN_WIDTH-1:0]  gain_scaled;
+    logic signed [GAIN_WIDTH-1:0]  step_scaled;
     logic                          undo;
     step_t                         step_next;
     logic                          idle;
@@ -72,20 +74,19 @@ module gain_scale #(
     logic                          multiplying;
     logic                          squaring;
     logic                          scaling;
-    logic                          arranging;
     logic                          limiting;
     logic                          feeding;
 
-    // Start a move, apply a result, or undo a commit that a rollback reaches
+    // Start a move, apply a rescale, commit a move or undo a commit that a rollback reaches
     // A commit swaps the new gain, word and ratio with the ones in use, so the swapped-out set
     // is what a rollback restores. The two settle steps keep a new move from overwriting it
     // until the commit is older than the rollback depth.
     assign start   = idle && fcw != fcw_used && fcw[18:15] != 4'd0;
+    assign rescale = limiting && !moving;
     assign commit  = ready && moving && enable && !rollback && !preload;
-    assign apply   = ready && (!moving || commit);
     assign undo    = rollback && !preload && settling;
     assign fcw_now = preload ? fcw : (commit || undo) ? target : fcw_used;
-    assign gain_upcoming = preload ? preset_gain : (apply || undo) ? gain_next : gain;
+    assign gain_upcoming = preload ? preset_gain : rescale ? gain_scaled : (commit || undo) ? gain_next : gain;
 
     // Step through the rescale or move
     always_comb begin
@@ -98,18 +99,16 @@ module gain_scale #(
                 IDLE:    if (start) step_next = PREPARE;
                 PREPARE: step_next = DIVIDE;
                 DIVIDE:  if (count == 5'd0) step_next = SQUARE;
-                SQUARE:  if (count == 5'd0) step_next = ARRANGE;
-                ARRANGE: step_next = SCALE;
+                SQUARE:  if (count == 5'd0) step_next = SCALE;
                 SCALE:   if (count == 5'd0) step_next = LIMIT;
                 LIMIT: begin
                     if (moving) step_next = FEED;
-                    else        step_next = READY;
+                    else        step_next = IDLE;
                 end
                 FEED:    if (count == 5'd0) step_next = ROUND;
                 ROUND:   step_next = READY;
                 READY: begin
-                    if (!moving)     step_next = IDLE;
-                    else if (commit) step_next = SETTLE;
+                    if (commit) step_next = SETTLE;
                 end
 
                 // Hold a commit for the rollback depth, and take it again after a rollback
@@ -127,7 +126,7 @@ module gain_scale #(
     // Each select then starts at a flop of its own instead of at a decode of the step.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            {preparing, dividing, multiplying, squaring, scaling, arranging, limiting, feeding} <= '0;
+            {preparing, dividing, multiplying, squaring, scaling, limiting, feeding} <= '0;
             {idle, ready, settling} <= 3'b100;
         end else begin
             idle        <= step_next == IDLE;
@@ -138,7 +137,6 @@ module gain_scale #(
             multiplying <= step_next == SQUARE || step_next == SCALE;
             squaring    <= step_next == SQUARE;
             scaling     <= step_next == SCALE;
-            arranging   <= step_next == ARRANGE;
             limiting    <= step_next == LIMIT;
             feeding     <= step_next == FEED;
         end
@@ -214,6 +212,10 @@ module gain_scale #(
         else
             return value[FEED_WIDTH-1:0];
     endfunction
+
+    // Round both scaled gains to the gain's point
+    assign gain_scaled = saturate({accumulator_1[ROUNDED_WIDTH-GAIN_LOW-1:0], serial_1[SERIAL_WIDTH-1:RATIO_FRACTION]});
+    assign step_scaled = saturate({accumulator_2[ROUNDED_WIDTH-GAIN_LOW-1:0], serial_2[SERIAL_WIDTH-1:RATIO_FRACTION]});
 
     // Pick each unit's operands
     // The division takes two quotient bits a cycle, unit 1 forming the trial minus the word, unit 2
@@ -316,8 +318,14 @@ module gain_scale #(
         end else begin
             step <= step_next;
 
-            // Swap the results with the set in use
-            if (apply || undo) begin
+            // Apply a rescale as soon as it is ready
+            if (rescale) begin
+                gain       <= gain_scaled;
+                ratio_used <= ratio;
+            end
+
+            // Swap a move's results with the set in use
+            if (commit || undo) begin
                 gain       <= gain_next;
                 gain_next  <= gain;
                 fcw_used   <= target;
@@ -339,15 +347,15 @@ module gain_scale #(
 
                 // Round and saturate both gains, then form the feed-forward of a move
                 LIMIT: begin
-                    gain_next <= saturate({accumulator_1[ROUNDED_WIDTH-GAIN_LOW-1:0], serial_1[SERIAL_WIDTH-1:RATIO_FRACTION]});
-                    step_gain <= saturate({accumulator_2[ROUNDED_WIDTH-GAIN_LOW-1:0], serial_2[SERIAL_WIDTH-1:RATIO_FRACTION]});
+                    gain_next <= gain_scaled;
+                    step_gain <= step_scaled;
                 end
                 ROUND: begin
                     feed_forward <= limit_feed({accumulator_2[FEED_RESULT-(SERIAL_WIDTH-FEED_LOW)-1:0],
                                                 serial_2[SERIAL_WIDTH-1:FEED_LOW]});
                 end
 
-                // Apply a rescale at once, and a move on the first cycle that the filter updates
+                // Commit a move on the first cycle that the filter updates
                 READY: if (commit) moving <= 1'b0;
                 SETTLE, SETTLE_LAST: if (undo) moving <= 1'b1;
                 default: ;
@@ -390,21 +398,21 @@ module gain_scale #(
             end
 
             // Add a digit's row in both units
+            // After the last digit of the ratio terms, each term's fraction goes straight into the
+            // serial register, with half an LSB of the gain added in the accumulator.
             if (multiplying) begin
                 {accumulator_1, serial_1, previous_1} <= next_1;
                 {accumulator_2, serial_2, previous_2} <= next_2;
                 count <= count - 1'b1;
-            end
-
-            // Put each ratio term's fraction into the serial register, with half an LSB added
-            if (arranging) begin
-                serial_1      <= SERIAL_WIDTH'({accumulator_1[SQUARE_HIGH-1:0], serial_1[SERIAL_WIDTH-1 -: SQUARE_LOW]});
-                serial_2      <= SERIAL_WIDTH'({accumulator_2[SQUARE_HIGH-1:0], serial_2[SERIAL_WIDTH-1 -: SQUARE_LOW]});
-                accumulator_1 <= GAIN_HALF;
-                accumulator_2 <= GAIN_HALF;
-                previous_1    <= 1'b0;
-                previous_2    <= 1'b0;
-                count         <= 5'(SCALE_DIGITS - 1);
+                if (squaring && count == 5'd0) begin
+                    serial_1      <= SERIAL_WIDTH'({sum_1[SQUARE_HIGH+1:0], serial_1[SERIAL_WIDTH-1 -: SQUARE_LOW-2]});
+                    serial_2      <= SERIAL_WIDTH'({sum_2[SQUARE_HIGH+1:0], serial_2[SERIAL_WIDTH-1 -: SQUARE_LOW-2]});
+                    accumulator_1 <= GAIN_HALF;
+                    accumulator_2 <= GAIN_HALF;
+                    previous_1    <= 1'b0;
+                    previous_2    <= 1'b0;
+                    count         <= 5'(SCALE_DIGITS - 1);
+                end
             end
 
             // Load the word step into unit 2, with half an LSB of the feed-forward added
