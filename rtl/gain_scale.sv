@@ -60,6 +60,7 @@ module gain_scale #(
     logic [SERIAL_WIDTH-1:0]       serial_2;
     logic                          previous_1;
     logic                          previous_2;
+    logic                          word_whole;
     logic                          start;
     logic                          rescale;
     logic signed [GAIN_WIDTH-1:0]  gain_scaled;
@@ -81,7 +82,8 @@ module gain_scale #(
     // A commit swaps the new gain, word and ratio with the ones in use, so the swapped-out set
     // is what a rollback restores. The two settle steps keep a new move from overwriting it
     // until the commit is older than the rollback depth.
-    assign start   = idle && fcw != fcw_used && fcw[18:15] != 4'd0;
+    assign word_whole = fcw[18:15] != 4'd0;
+    assign start   = idle && fcw != fcw_used && word_whole;
     assign rescale = limiting && !moving;
     assign commit  = ready && moving && enable && !rollback && !preload;
     assign undo    = rollback && !preload && settling;
@@ -92,8 +94,8 @@ module gain_scale #(
     always_comb begin
         step_next = step;
         if (preload) begin
-            if (preset_fcw != fcw && fcw[18:15] != 4'd0) step_next = PREPARE;
-            else                                         step_next = IDLE;
+            if (preset_fcw != fcw && word_whole) step_next = PREPARE;
+            else                                 step_next = IDLE;
         end else begin
             case (step)
                 IDLE:    if (start) step_next = PREPARE;
@@ -247,27 +249,12 @@ module gain_scale #(
     assign trial         = {accumulator_1[18:0], dividend_bits};
     assign less_three    = 22'(prefix_sum(SUM_WIDTH'(trial), ~SUM_WIDTH'({accumulator_2[18:0], serial_2[SERIAL_WIDTH-1 -: 2]}), 1'b1));
 
-    always_comb begin
-        if (!less_three[21]) begin
-            quotient_digit = 2'd3;
-            remainder_next = less_three[18:0];
-        end else if (!sum_2[SUM_WIDTH-1]) begin
-            quotient_digit = 2'd2;
-            remainder_next = sum_2[18:0];
-        end else if (!sum_1[SUM_WIDTH-1]) begin
-            quotient_digit = 2'd1;
-            remainder_next = sum_1[18:0];
-        end else begin
-            quotient_digit = 2'd0;
-            remainder_next = trial[18:0];
-        end
-    end
+    assign quotient_digit = !less_three[21] ? 2'd3 : !sum_2[SUM_WIDTH-1] ? 2'd2 : !sum_1[SUM_WIDTH-1] ? 2'd1 : 2'd0;
+    assign remainder_next = !less_three[21]       ? less_three[18:0] :
+                            !sum_2[SUM_WIDTH-1]   ? sum_2[18:0] :
+                            !sum_1[SUM_WIDTH-1]   ? sum_1[18:0] : trial[18:0];
 
-    always_comb begin
-        if (preparing)     digit_2 = 3'b011;
-        else if (dividing) digit_2 = 3'b111;
-        else               digit_2 = booth(serial_2[1:0], previous_2) ^ {feeding, 2'b00};
-    end
+    assign digit_2   = preparing ? 3'b011 : dividing ? 3'b111 : booth(serial_2[1:0], previous_2) ^ {feeding, 2'b00};
 
     assign digit_1   = (dividing || limiting) ? 3'b101 : booth(serial_1[1:0], previous_1);
     assign operand_1 = dividing ? SUM_WIDTH'(trial) : limiting ? SUM_WIDTH'(fcw_used) : accumulator_1;
