@@ -896,7 +896,7 @@ module tb_logic;
     localparam real NEAR_STEP  = 1.0 / 32.0;
     // An in-band move of about 20 to 40 fine LSB, and the cycles swept while it waits for its gains
     localparam real MOVE_STEP    = 0.15;
-    localparam int  MOVE_OFFSETS = 36;
+    localparam int  MOVE_OFFSETS = 60;
     localparam int  MOVE_STOP_OFFSETS = 84;
     string sweep_setting = "";
     localparam int DISTURBANCES = 7;
