@@ -68,7 +68,7 @@ module heist_logic #(
     logic signed [19:0]           fcw_step;
     logic [18:0]                  fcw_now;
     logic signed [GAIN_WIDTH-1:0] step_gain;
-    // The loop filter of this tree forms its own feed-forward from step_gain
+    // Registered feed-forward, commit and coming gain, not yet read by the filter
     /* verilator lint_off UNUSEDSIGNAL */
     logic                         word_commit;
     logic signed [25:0]           feed_forward;
