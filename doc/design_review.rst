@@ -996,3 +996,84 @@ open unless it says otherwise.
        before the stage is built in, and the fine bank's sigma-delta (U4) and the drive's average
        are the levers.
      - ``tests/rtl/tb_closed_loop.sv`` (slip, no-slip and drive checks), ``jitter`` row.
+
+Review of the flow attempts
+---------------------------
+
+The logic's timing plan and the landed RTL were read again after the flow attempts on commit
+0461b96, by a reader with no part in the design, with a generic synthesis of the RTL and the
+model logs of the clean-clone run beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1
+     - In TRACK a write of 6.1 at FCW 6.0 formed ``word_in_band`` in one cycle (a 20-bit
+       subtract, a 24 x 20 product with G, two 45-bit adds and compares) into ``state`` and
+       ``fcw_active``. The lock detector and the band search had shorter paths of the same kind.
+       The flow printed one path a group, which hid them.
+     - high
+     - The sequencer latches the word and G and forms the product two bits a cycle as
+       registered Booth digits, adding the live fine code only in the last of 11 cycles (the
+       decision lands 12 edges after the write, 400,000 trials against the old decision with no
+       mismatch). Lock, loss, slip and ``error_small`` are bit tests of registered values (the
+       slip to 1/64 UI). The band search registers the theta advance. The flow's report lists
+       every failing setup endpoint and the total negative slack by module.
+     - ``tests/rtl/tb_sequencer.sv`` (a newer, an out-of-band and a written-back word on every
+       cycle of a prediction, holdover, disable and saturation during one), the logic bench's
+       writes at every offset, ``benches/flow.py``.
+   * - Z2
+     - The valid bit of the added stage took ``slip`` (a 24-bit negate and compare) into the
+       phase stage, with about 200 enables behind it.
+     - high
+     - Open with the stage itself (``logic_loop_stage`` in ``signoff/pending``).
+     - The logic bench's slip cases, once the stage is built.
+   * - Z3
+     - On a commit of an in-band move ``step_gain * fcw_step`` (24 x 20) entered the integral's
+       add inside the filter's one-cycle path.
+     - high
+     - ``gain_scale`` forms the feed-forward during its scaling cycles (step_gain times the word
+       step, rounded to 16 fraction bits) and holds it with ``commit`` and the coming gain. The
+       present filter still forms its own product, and the narrow filter that reads the register
+       is not in the logic yet (``logic_narrow_filter``).
+     - Equivalence run of the new ``gain_scale`` against the old one: 1,217,754 cycles, ``fcw_now``
+       and ``commit`` equal on every cycle, the feed-forward equal to the product on all 9,424
+       commits. ``D3_step_up_lock_held``, ``D3_step_down_lock_held``.
+   * - Z4
+     - A ckr cycle can be 0.75 to 0.99 ns at ss on the cycle after the code moves from a slow to a
+       fast one (an enable after a disable, a preset start from IDLE).
+     - medium
+     - Open (``z4_short_ckr_cycle``).
+     - None yet.
+   * - Z5
+     - The holdover rollback restored the filter and the dither gain but not a word move that
+       committed on a rolled-back edge.
+     - medium
+     - A commit in ``gain_scale`` keeps the old gain, word and ratio for two edges, and a
+       rollback in those edges restores them and takes the move again on the next update.
+       ``fcw_applied`` takes the restored word on a rollback.
+     - Logic bench ``move_stop``: an in-band word at every offset of the move's wait before a
+       1 us stop at FCW 4, 6 and 8, and before gaps of 18 to 40 ns at FCW 8, on each set (1,008
+       points, 24 of them undo a commit); every point relocks at the new word without a search.
+   * - Z6
+     - Generic synthesis gave 34,615 cells, with the calibration arithmetic as large as the loop.
+     - high
+     - ``gain_scale`` (6,961 to 3,123 cells) and the sequencer (4,062 to 1,178) are serial. A
+       serial gain estimate (2,279 cells, equal results over 100,000 runs) and a narrow filter
+       (5,601 cells) are built but not yet in the logic (``logic_size``).
+     - The flow's cell count, once the flow runs on the whole change.
+   * - Z7
+     - After the estimate the ratio of true to estimated KDCO reached 1.131 at ss and FCW 8.
+     - medium
+     - Open. A second pair of counts 96 codes apart, centred on the code found, brings tt and
+       ff within 3% but leaves ss at 1.10 and 1.15, because the loop locks beside the fine MSB,
+       whose single step (14.65 MHz) is far above the band's mean step (8.5 MHz). No chord 96
+       codes wide can show that slope (``z7_estimate_ratio``).
+     - The model bench's ratio at FCW 4, 6 and 8 at every corner, and the ``bandwidth`` row with
+       the estimate forced 10% either way.

@@ -530,6 +530,35 @@ Force cut a running reference pulse
    125 C), and holds itself until force falls. The shortest cut reference pulse is then 192 ps at
    ff and -40 C, and every shortest leaf pulse is again a DCO half-period.
 
+A step met a drive still set from acquisition
+   With the narrow loop filter (12-bit error, coefficient registers, 5,601 generic cells) the
+   logic bench failed ``slip_track_60_step0p75`` or ``move_step0p75_12`` and ``_16`` at ff: a
+   0.75 UI step in tracking put the fine code on 127 while the drive had been set for 64 cycles
+   since acquisition, so the sequencer took it as saturation and searched. The old filter fails
+   the same cases when the bench's start is delayed by 3 to 12 cycles, so the rule was weak
+   before. Three changes were tried on the merged logic: a rail count that rises on rail cycles
+   and falls on others (4), the code held on the rail for two cycles, and the drive count
+   restarted on a phase error beyond 1/8 UI. The first two left the drift cases
+   (``S2_saturation_leaves_band``, ``drift_*_leaves_band``) 24 to 66 cycles late against 12, the
+   third never left the band in ``pinned_*_leaves_band``. The narrow filter is therefore kept out
+   of the logic until the saturation rule tells a step from a drift (pending
+   ``logic_narrow_filter``).
+
+Second estimate pair bounded by the fine MSB
+   A gain estimate that counts a second pair of codes 96 apart, centred on the code that the
+   first pair finds, brought the ratio of true to estimated KDCO within 3% at tt and ff, but left
+   ss at 1.10 (FCW 6) and 1.15 (FCW 8), because the loop locks at fine 61 to 66 beside the fine
+   MSB, whose step is 14.65 MHz against 8.5 MHz on average in that band. It also made the word
+   step about 570 ns long and moved the dither-gain checks at ff past their bound (model cases on
+   the committed parameter sets). The serial estimate is kept out of the logic with it (pending
+   ``z7_estimate_ratio``).
+
+Dither-gain checks moved by the start-up's length
+   ``R5_phase_step_dither_gain`` and ``R5_word_step_dither_gain`` at ff read 20.6 to 22.6% when
+   only the gain estimate took longer, because the learned gain dips by about 20% during the
+   transient after each step. Restarting the learning pause when a word comes into use did not
+   change it (21.3%).
+
 Flow
 ----
 
