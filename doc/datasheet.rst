@@ -292,7 +292,7 @@ and Loss of reference) gives the behaviour cycle by cycle.
    * - In-band word move
      - Write FCW with a word whose predicted fine code stays at least 8 LSB inside the fine range.
      - WORD shows the new word 12 cycles after the write, once its fine code is predicted. The
-       loop takes it about 30 cycles later, once its gains are computed, and moves the fine code
+       loop takes it about 60 cycles later, once its gains are computed, and moves the fine code
        in one cycle. The state stays 5, locked stays set and
        the spine stays on the DCO.
      - The loop settles on the new word (row fcw_step).
