@@ -1040,11 +1040,12 @@ model logs of the clean-clone run beside it.
      - high
      - ``gain_scale`` forms the feed-forward during its scaling cycles (step_gain times the word
        step, rounded to 16 fraction bits) and holds it with ``commit`` and the coming gain. The
-       present filter still forms its own product, and the narrow filter that reads the register
-       is not in the logic yet (``logic_narrow_filter``).
+       narrow filter adds that register or zero, and forms its coefficients from the coming gain,
+       so no product with the word step is left in the filter.
      - Equivalence run of the new ``gain_scale`` against the old one: 1,217,754 cycles, ``fcw_now``
        and ``commit`` equal on every cycle, the feed-forward equal to the product on all 9,424
-       commits. ``D3_step_up_lock_held``, ``D3_step_down_lock_held``.
+       commits. ``D3_step_up_lock_held``, ``D3_step_down_lock_held``, and ``tb_loop_filter``'s
+       ``feed_forward_needs_commit`` and ``feed_forward_added``.
    * - Z4
      - A ckr cycle can be 0.75 to 0.99 ns at ss on the cycle after the code moves from a slow to a
        fast one (an enable after a disable, a preset start from IDLE).

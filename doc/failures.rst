@@ -540,9 +540,12 @@ A step met a drive still set from acquisition
    and falls on others (4), the code held on the rail for two cycles, and the drive count
    restarted on a phase error beyond 1/8 UI. The first two left the drift cases
    (``S2_saturation_leaves_band``, ``drift_*_leaves_band``) 24 to 66 cycles late against 12, the
-   third never left the band in ``pinned_*_leaves_band``. The narrow filter is therefore kept out
-   of the logic until the saturation rule tells a step from a drift (pending
-   ``logic_narrow_filter``).
+   third never left the band in ``pinned_*_leaves_band``. The rule now also asks that the
+   integral's own code lie within eight codes of the rail (the guard of the in-band prediction),
+   which a drift and a pinned code meet and a proportional kick does not. With it and the narrow
+   filter the logic bench passes every case, the three 0.75 UI step cases at ff among them, and
+   the drift, pinned and edge cases of ``tb_saturation`` still pass (logic bench and RTL tests
+   on the branch that landed the narrow filter).
 
 Second estimate pair bounded by the fine MSB
    A gain estimate that counts a second pair of codes 96 apart, centred on the code that the

@@ -4,9 +4,12 @@ module heist_logic #(
     parameter int FRACTION          = 20,
     parameter int DITHER_GAIN_WIDTH = 18,
     parameter int GAIN_WIDTH        = 24,
-    parameter int INTEGRATOR_WIDTH  = 44,
+    parameter int INTEGRATOR_WIDTH  = 26,
     parameter int LEARN_SHIFT       = 8,
-    localparam int PHASE_WIDTH      = FRACTION + 4
+    localparam int PHASE_WIDTH      = FRACTION + 4,
+    localparam int ERROR_FRACTION   = 8,
+    localparam int ERROR_WIDTH      = ERROR_FRACTION + 4,
+    localparam int CONTROL_WIDTH    = INTEGRATOR_WIDTH + 4
 ) (
     input  logic                               clk,
     input  logic                               rst_n,
@@ -42,9 +45,11 @@ module heist_logic #(
     output logic [PHASE_WIDTH-1:0]             theta,
     output logic [DITHER_GAIN_WIDTH-1:0]       dither_gain,
     output logic signed [GAIN_WIDTH-1:0]       gain,
-    output logic signed [INTEGRATOR_WIDTH-1:0] control,
+    output logic signed [CONTROL_WIDTH-1:0]    control,
     output logic                               drive_up,
     output logic                               drive_down,
+    output logic                               integral_high,
+    output logic                               integral_low,
     output logic                               slip,
     output logic [18:0]                        word_in_use,
     output logic                               valid
@@ -65,19 +70,19 @@ module heist_logic #(
     logic [1:0]                   dither_sample;
     logic [18:0]                  fcw_previous;
     logic [18:0]                  fcw_applied;
-    logic signed [19:0]           fcw_step;
     logic [18:0]                  fcw_now;
-    logic signed [GAIN_WIDTH-1:0] step_gain;
-    // Registered feed-forward, commit and coming gain, not yet read by the filter
+    // The step gain is gain_scale's own, read by its feed-forward product
     /* verilator lint_off UNUSEDSIGNAL */
-    logic                         word_commit;
-    logic signed [25:0]           feed_forward;
-    logic signed [GAIN_WIDTH-1:0] gain_upcoming;
+    logic signed [GAIN_WIDTH-1:0] step_gain;
     /* verilator lint_on UNUSEDSIGNAL */
+    logic                         word_commit;
+    logic signed [INTEGRATOR_WIDTH-1:0] feed_forward;
+    logic signed [GAIN_WIDTH-1:0] gain_upcoming;
     logic [7:0]                   acquire_count;
     logic [3:0]                   code;
     logic                         illegal;
     logic signed [PHASE_WIDTH-1:0] error_now;
+    logic signed [ERROR_WIDTH-1:0] error_rounded;
     logic [6:0]                   fine_code;
     logic                         fine_loaded;
 
@@ -122,7 +127,6 @@ module heist_logic #(
     assign align    = sample_valid && !aligned;
     assign update   = sample_valid && !freeze && !restart && !slip;
     assign valid    = sample_valid;
-    assign fcw_step    = $signed({1'b0, fcw_now}) - $signed({1'b0, fcw_previous});
     // Report a word as in use from the cycle after its step, when the fine code shows it
     assign word_in_use = fcw_previous;
 
@@ -215,9 +219,14 @@ module heist_logic #(
         .gain_upcoming (gain_upcoming)
     );
 
+    // Round the phase error to the filter's 2^-8 UI, short of the positive end
+    assign error_rounded = (error_now[PHASE_WIDTH-1 -: ERROR_WIDTH] == {1'b0, {(ERROR_WIDTH - 1){1'b1}}}) ?
+                           error_now[PHASE_WIDTH-1 -: ERROR_WIDTH] :
+                           error_now[PHASE_WIDTH-1 -: ERROR_WIDTH] + ERROR_WIDTH'(error_now[FRACTION-ERROR_FRACTION-1]);
+
     // Filter to the fine code
     loop_filter #(
-        .PHASE_FRACTION   (FRACTION),
+        .ERROR_FRACTION   (ERROR_FRACTION),
         .INTEGRATOR_WIDTH (INTEGRATOR_WIDTH),
         .GAIN_WIDTH       (GAIN_WIDTH)
     ) filter (
@@ -227,16 +236,18 @@ module heist_logic #(
         .clear       (preload),
         .rollback    (rollback),
         .tracking    (tracking),
-        .phase_error (error_now),
-        .fcw_step    (fcw_step),
-        .step_gain   (step_gain),
-        .gain        (gain),
-        .fine_center (preset_fine),
-        .control     (control),
-        .fine_code   (fine_code),
-        .fine_loaded (fine_loaded),
-        .drive_up    (drive_up),
-        .drive_down  (drive_down)
+        .phase_error   (error_rounded),
+        .commit        (word_commit),
+        .feed_forward  (feed_forward),
+        .gain_upcoming (gain_upcoming),
+        .fine_center   (preset_fine),
+        .control       (control),
+        .fine_code     (fine_code),
+        .fine_loaded   (fine_loaded),
+        .drive_up      (drive_up),
+        .drive_down    (drive_down),
+        .integral_high (integral_high),
+        .integral_low  (integral_low)
     );
 
     // Dither the reference edge

@@ -111,6 +111,8 @@ module heist_top #(
     logic        theta_valid;
     logic        drive_up;
     logic        drive_down;
+    logic        integral_high;
+    logic        integral_low;
 
     // Core outputs that heist_top does not use
     /* verilator lint_off UNUSEDSIGNAL */
@@ -121,7 +123,7 @@ module heist_top #(
     logic        core_tracking;
     logic        core_parity;
     logic [3:0]  core_count;
-    logic signed [43:0] core_control;
+    logic signed [29:0] core_control;
     logic        search_busy;
     logic        estimate_busy;
     logic        loss;
@@ -223,6 +225,8 @@ module heist_top #(
         .word_in_use    (word_in_use),
         .drive_up       (drive_up),
         .drive_down     (drive_down),
+        .integral_high  (integral_high),
+        .integral_low   (integral_low),
         .loop_band      (loop_band),
         .gain           (gain),
         .state          (state),
@@ -326,6 +330,8 @@ module heist_top #(
         .control            (core_control),
         .drive_up           (drive_up),
         .drive_down         (drive_down),
+        .integral_high      (integral_high),
+        .integral_low       (integral_low),
         .slip               (slip),
         .word_in_use        (word_in_use),
         .valid              (theta_valid)

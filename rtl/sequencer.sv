@@ -31,6 +31,8 @@ module sequencer #(
     input  logic [18:0]                  word_in_use,
     input  logic                         drive_up,
     input  logic                         drive_down,
+    input  logic                         integral_high,
+    input  logic                         integral_low,
     input  logic [4:0]                   loop_band,
     input  logic signed [GAIN_WIDTH-1:0] gain,
     output logic [3:0]                   state,
@@ -156,9 +158,12 @@ module sequencer #(
     // Take a rail as saturation only after the integral path has driven towards it for a while
     // The proportional path and the dither put single codes on a rail at a band edge, but only a
     // demand that the rail cannot meet keeps the mean phase error on one side. A 0.75 UI reference
-    // step also sets the drive, for up to about 60 cycles, so a shorter drive does not count.
+    // step also sets the drive, for up to about 60 cycles, so a shorter drive does not count. Its
+    // proportional kick can reach a rail while the drive from acquisition is still set, so the
+    // integral's own code must lie within the guard of that rail as well.
     assign saturated = drive_count == 7'(DRIVE_CYCLES) &&
-                       ((loop_fine == 7'd127 && drive_up) || (loop_fine == 7'd0 && drive_down));
+                       ((loop_fine == 7'd127 && drive_up && integral_high) ||
+                        (loop_fine == 7'd0 && drive_down && integral_low));
 
     // Take a search or estimate result only from the run that this state started
     // A run that is restarted or left is aborted, and the done of the cycle on which a restart is

@@ -54,9 +54,11 @@ module tb_closed_loop;
     logic [23:0]        theta;
     logic [17:0]        dither_gain;
     logic signed [23:0] gain;
-    logic signed [43:0] control;
+    logic signed [29:0] control;
     logic               drive_up;
     logic               drive_down;
+    logic               integral_high;
+    logic               integral_low;
 
     real phase;
     real frequency;

@@ -20,6 +20,7 @@ module tb_sequencer;
     logic        locked = 0;
     logic [6:0]  loop_fine = 7'd64;
     logic        drive_up = 0;
+    logic        integral_high = 0;
     logic signed [23:0] gain = GAIN;
     logic [3:0]  state;
     logic [18:0] fcw_active;
@@ -38,6 +39,7 @@ module tb_sequencer;
         .clk, .rst_n, .enable, .preset_start, .hold_code(1'b0), .fcw_register, .fcw_written, .hold_request,
         .search_done(1'b0), .search_fail(1'b0), .estimate_done(1'b0), .estimate_fail(1'b0), .locked,
         .slip(1'b0), .error_small(1'b1), .loop_fine, .word_in_use(fcw_active), .drive_up, .drive_down(1'b0),
+        .integral_high, .integral_low(1'b0),
         .loop_band(5'd12), .gain, .state, .fcw_active, .from_preset, .offset_armed, .search_start,
         .search_abort, .estimate_start, .estimate_abort, .restart, .realign, .freeze, .learn_allow,
         .lock_enable, .lock_pause, .spine_dco, .cal_fail, .restore_band, .restore_fine
@@ -72,6 +74,7 @@ module tb_sequencer;
         locked = 0;
         hold_request = 0;
         drive_up = 0;
+        integral_high = 0;
         loop_fine = 7'd64;
         fcw_register = START_WORD;
         @(negedge clk);
@@ -211,13 +214,28 @@ module tb_sequencer;
             to_track();
             loop_fine = 7'd127;
             drive_up = 1;
+            integral_high = 1;
             repeat (64 - cycle) @(negedge clk);
             write_word(word_after(0.1));
             while (state == 4'(TRACK) && fcw_active == START_WORD) @(negedge clk);
             check($sformatf("saturation_on_cycle_%0d", cycle), state == 4'(SWITCH) && fcw_active == START_WORD,
                   $sformatf("state %0d, word %h", state, fcw_active));
             drive_up = 0;
+            integral_high = 0;
         end
+
+        // Keep the band on a rail that only the proportional path reaches
+        // The drive lasts the sequencer's 64 cycles while the integral's own code stays clear of
+        // the rail, as after a phase step, and the rail counts once the integral reaches it too.
+        to_track();
+        loop_fine = 7'd127;
+        drive_up = 1;
+        repeat (100) @(negedge clk);
+        check("rail_kick_kept", state == 4'(TRACK), $sformatf("state %0d after 100 cycles", state));
+        integral_high = 1;
+        @(negedge clk);
+        @(negedge clk);
+        check("rail_with_integral_leaves", state == 4'(SWITCH), $sformatf("state %0d", state));
 
         $display("tb_sequencer: %0d failed", failures);
         $finish;
