@@ -547,6 +547,15 @@ A step met a drive still set from acquisition
    the drift, pinned and edge cases of ``tb_saturation`` still pass (logic bench and RTL tests
    on the branch that landed the narrow filter).
 
+A bridge rounded finer lost lock after one holdover gap
+   The filter's carry-save form first rounded the gear change's bridge coefficient K_B to the
+   integral step's finer LSB (2^-22 code). The integral then sat 0.006 codes away from the form
+   with K_B rounded to the integrator's LSB, and the logic bench failed ``move_gap_80_80_29ns`` at
+   ss (an in-band word 80 cycles before a 29 ns gap at FCW 8, lock lost after holdover). K_B is
+   now rounded to the integrator's LSB, and an equivalence run of 2,000,000 random cycles against
+   the filter's two-adder form gives equal codes, drive and rail flags on every cycle. That one
+   case turned on so small a change, so the lock detector's margin after a gap at ss is thin.
+
 Second estimate pair bounded by the fine MSB
    A gain estimate that counts a second pair of codes 96 apart, centred on the code that the
    first pair finds, brought the ratio of true to estimated KDCO within 3% at tt and ff, but left
