@@ -571,6 +571,19 @@ Dither-gain checks moved by the start-up's length
    transient after each step. Restarting the learning pause when a word comes into use did not
    change it (21.3%).
 
+The phase stage held the code a sample late
+   A first build of the loop's phase stage registers the rounded 12-bit error, decides a slip by
+   a bit test of it in the filter stage and aligns RR on that same cycle, learns the dither gain
+   from the registered error, and takes the gears 21/256 and 2^-10 in tracking, 48/256 and 2^-8
+   in acquisition. In the model cases on the committed parameter sets the bandwidth stays within
+   8.61 to 11.61 MHz and the peaking at most 1.022 dB, and the model bench gives 4.709 ps of
+   jitter at ss (4.403 ps with one stage) and 3.523 ps at tt (3.130 ps), with the word step at ss
+   541 ns (427 ns). The logic bench failed 46 checks. Most are slip cases whose check looks for
+   the held code on the cycle of the slipped sample, which the stage reaches one edge later. One
+   holdover slip (``slip_holdover_60_miss1``) was not seen and moved the code by 13 LSB, and
+   ``tb_closed_loop``'s ``drive_quiet_on_slow_ramp`` saw the drive set on 5 of 600 cycles of a
+   7.5 kHz a cycle ramp. The stage is not in the logic (pending ``logic_loop_stage``).
+
 Flow
 ----
 
