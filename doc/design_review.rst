@@ -1065,10 +1065,12 @@ model logs of the clean-clone run beside it.
    * - Z6
      - Generic synthesis gave 34,615 cells, with the calibration arithmetic as large as the loop.
      - high
-     - ``gain_scale`` (6,961 to 3,123 cells) and the sequencer (4,062 to 1,178) are serial. A
-       serial gain estimate (2,279 cells, equal results over 100,000 runs) and a narrow filter
-       (5,601 cells) are built but not yet in the logic (``logic_size``).
-     - The flow's cell count, once the flow runs on the whole change.
+     - ``gain_scale`` (6,961 to 3,123 cells) and the sequencer (4,062 to 1,178) are serial. The
+       loop filter is narrow (12-bit error, coefficient registers, a 26-bit integral with 16
+       fraction bits, two carry-save trees of Booth rows), 11,818 to 5,094 cells. The flow's
+       synthesis gives 17,932 cells on that logic against 21,580 before it, so the part is still
+       open (``logic_size``).
+     - The flow's synthesis report (``make flow``), generic counts by module in Yosys.
    * - Z7
      - After the estimate the ratio of true to estimated KDCO reached 1.131 at ss and FCW 8.
      - medium
