@@ -571,6 +571,19 @@ Dither-gain checks moved by the start-up's length
    transient after each step. Restarting the learning pause when a word comes into use did not
    change it (21.3%).
 
+A gap's error reached the lock detector before the hold request
+   A serial gain estimate (2,281 generic cells against 7,571, every output equal to the present
+   module's over 119,532 estimates in an equivalence run, results 6 cycles later) passed every
+   RTL test and kept the dither-gain checks at ff, but with the narrow filter the logic bench
+   failed ``move_gap_80_80_29ns`` at ss. The error of the sample taken across the 29 ns gap,
+   0.96 UI against -0.06 UI on the cycle before, reached the lock detector's jump test one edge
+   before the hold request, so it counted as a slip and set lock_lost. The same point passes or
+   fails as the start-up grows by 6, 9, 11 or 15 cycles with the present estimate too, so it
+   turns on where the gap leaves the phase, not on the estimate. A lock detector that keeps its
+   decisions of the last two edges and rolls them back with the filter cleared the flag after
+   the request, but the flag still showed for those edges. The serial estimate is therefore not
+   in the logic (pending ``logic_size``, ``lock_gap_rollback``).
+
 The phase stage held the code a sample late
    A first build of the loop's phase stage registers the rounded 12-bit error, decides a slip by
    a bit test of it in the filter stage and aligns RR on that same cycle, learns the dither gain
