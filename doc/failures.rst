@@ -577,9 +577,10 @@ A gap's error reached the lock detector before the hold request
    RTL test and kept the dither-gain checks at ff, but with the narrow filter the logic bench
    failed ``move_gap_80_80_29ns`` at ss. The error of the sample taken across the 29 ns gap,
    0.96 UI against -0.06 UI on the cycle before, reached the lock detector's jump test one edge
-   before the hold request, so it counted as a slip and set lock_lost. The same point passes or
-   fails as the start-up grows by 6, 9, 11 or 15 cycles with the present estimate too, so it
-   turns on where the gap leaves the phase, not on the estimate. A lock detector that keeps its
+   before the hold request, so it counted as a slip and set lock_lost. With the filter before the
+   narrow one and the present estimate, a wait of 9, 11 or 15 cycles added to the start-up
+   fails the same point and one of 6 passes it, so it turns on where the gap leaves the phase,
+   not on the estimate's arithmetic. A lock detector that keeps its
    decisions of the last two edges and rolls them back with the filter cleared the flag after
    the request, but the flag still showed for those edges. The serial estimate is therefore not
    in the logic (pending ``logic_size``, ``lock_gap_rollback``).
