@@ -1068,8 +1068,8 @@ model logs of the clean-clone run beside it.
      - ``gain_scale`` (6,961 to 3,123 cells) and the sequencer (4,062 to 1,178) are serial. The
        loop filter is narrow (12-bit error, coefficient registers, a 26-bit integral with 16
        fraction bits, two carry-save trees of Booth rows), 11,818 to 5,094 cells. The flow's
-       synthesis gives 17,932 cells on that logic against 21,580 before it, so the part is still
-       open (``logic_size``).
+       synthesis gives 17,843 cells on that logic (``make flow`` on commit 48d22f4) against
+       21,580 before it, so the part is still open (``logic_size``).
      - The flow's synthesis report (``make flow``), generic counts by module in Yosys.
    * - Z7
      - After the estimate the ratio of true to estimated KDCO reached 1.131 at ss and FCW 8.
