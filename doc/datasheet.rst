@@ -641,7 +641,7 @@ timing at the slow and fast corners (0.77 V, 25 C) once the clock tree is built.
      - 800 ps at most, no hold check: Gray count, and the restore code is taken only from two
        agreeing samples
 
-.. list-table:: Flow results (flow run through the clock tree on the sources of commit 54b4651, SLVT cells, read with placement parasitics, one corner a session; routing was not run)
+.. list-table:: Flow results (``make flow`` on commit 48d22f4, the narrow loop filter, SLVT cells, routed)
    :header-rows: 1
    :widths: 40 20 40
 
@@ -650,30 +650,31 @@ timing at the slow and fast corners (0.77 V, 25 C) once the clock tree is built.
      - Result
    * - Routing violations
      - 0
-     - not read: this run stopped after the tree, and the earlier run on RVT cells was stopped in its third routing pass with 850 violations left (4,520 after the first)
+     - 0 after detailed routing
    * - Setup slack, slow / fast corner
      - at least 0 ns
-     - -4.68 / -2.29 ns (-9.65 / -4.15 ns on RVT cells, commit e3b0c4f)
+     - -1.791 / -0.631 ns, 672 failing endpoints at the slow corner (-4.68 / -2.29 ns after the tree on commit 54b4651, before the narrow filter)
    * - Hold slack, slow / fast corner
      - at least 0 ns
-     - -0.066 / -0.060 ns, on rv into the gain estimate's and the phase detector's theta registers
+     - -0.038 / -0.032 ns
    * - Power at typical, ckr at 500 MHz
      - at most 5 mW (stretch)
-     - 249.5 mW with the flow's default activity of 0.1 on every input, propagated through the arithmetic, so not a simulated activity; 0.28 mW of it is leakage
+     - 84.4 mW with the flow's default activity of 0.1 on every input, propagated through the arithmetic, so not a simulated activity
    * - Cells, area
      -
-     - 25,895 cells after synthesis, 3,067 um2 at the floorplan
+     - 17,843 cells after synthesis, 2,130 um2 of cells
    * - CPU of one flow run
      - 15 CPU-minutes in CI
-     - 20.9 CPU-minutes to the end of the clock tree (11.2 minutes on 2 cores); the RVT run took over 80 CPU-minutes before it was stopped in routing
+     - 77.9 CPU-minutes (4,675 s), 43 minutes of wall time on 2 cores
 
 The logic does not meet 1.0 ns. The path from a TDC sample through the decoder, the phase
-detector and the filter to the fine code runs in one ckr cycle, and even on SLVT cells it takes
-about 5.7 ns at the slow corner. Because the path sets the loop's latency, the fix is a pipeline
-stage between the phase detector and the filter, with the filter's products rebuilt as one
-carry-save tree, and it is not made yet (design review, Y1 to Y15). Until then the flow runs
-outside the sign-off, and its rows stay open. The power figure uses the flow's default switching
-activity on every input.
+detector and the filter to the fine code runs in one ckr cycle. At the slow corner most of the
+negative slack is in the filter (-151.6 ns summed over 120 endpoints), the gain estimate
+(-111.3 ns over 158) and the gain rescaling (-87.4 ns over 194). The fix is a pipeline stage
+between the phase detector and the filter and serial calibration arithmetic, and neither is in
+the logic yet (design review, Y1 to Y15 and Z1 to Z7). Until then the flow runs outside the
+sign-off, and its rows stay open. The power figure uses the flow's default switching activity on
+every input.
 
 Corners and crossings
 ---------------------

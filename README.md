@@ -61,7 +61,7 @@ block models in Verilator), as each row says. Random jitter is an estimate.
 | logic_cal_fail, logic_holdover, logic_reset | 1, 1, 0 | met: 1, 1, 0 | model (Verilator) and Icarus, `benches/logic.py`, the same run |
 | switch_pulse | at least 45% at -40 and 125 C | met: worst 49.16% (ss, -40 C); 16 moves each way whose select times spread over the ckv and reference periods, force raised at 16 phases of a running reference and dropped again, and force with the reference stopped high and low, no runt or missing edge at any leaf | schematic, `benches/switch.py` at each corner and temperature |
 | spine_duty | at most 3% at -40 and 125 C | met: worst 2.45% (ss, 125 C, seed 12), 15 mV on every device of the ckv buffer, switch and spine, seeds 1 to 16, every leaf cycle by cycle; held-out seeds 17 to 80 give 3.79% there (pending `spine_duty_held_out`) | schematic, `benches/spine.py` at each corner and temperature |
-| flow_setup_slack, flow_hold_slack, flow_violations, logic_power | at least 0 ns, at least 0 ns, 0, at most 5 mW | pending: setup slack -4.68 ns at the slow corner and hold slack -0.060 ns at the fast corner after the clock tree, on SLVT cells; the flow runs outside the sign-off (`make flow`), and the datasheet's Logic flow section gives every figure with its run | flow, through the clock tree on the sources of commit 54b4651 |
+| flow_setup_slack, flow_hold_slack, flow_violations, logic_power | at least 0 ns, at least 0 ns, 0, at most 5 mW | pending: setup slack -1.791 ns at the slow corner and hold slack -0.038 ns after routing with 0 violations, on SLVT cells; the flow runs outside the sign-off (`make flow`), and the datasheet's Logic flow section gives every figure with its run | flow, routed, `make flow` on commit 48d22f4 |
 
 | DCO bench | fmin | fmax | overlap | 3.0 GHz at (band, fine) | fine LSB at 3 GHz | ckv duty at 3 / 4 GHz |
 |---|---|---|---|---|---|---|
