@@ -676,6 +676,12 @@ the logic yet (design review, Y1 to Y15 and Z1 to Z7). Until then the flow runs 
 sign-off, and its rows stay open. The power figure uses the flow's default switching activity on
 every input.
 
+.. figure:: plots/logic_layout.png
+   :width: 60%
+
+   The routed logic of ``make flow`` on commit 48d22f4, drawn by ``doc/plots/logic_layout.py``
+   (``make layout-plot``) from its final GDS.
+
 Corners and crossings
 ---------------------
 
