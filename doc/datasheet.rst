@@ -428,7 +428,8 @@ over 30 CPU-minutes. Its time is counted as the transistor decks count it.
    * - fcw_step
      - at most 1000 ns
      - met, 342.5 (tt), 399.8 (ss), 342.2 ns (ff), the slower direction, timed on the clock that
-       the spine carries
+       the spine carries, with its frequency averaged over the 16 reference cycles before each
+       edge
      - model
      - 18f8af9
    * - fcw_step_stretch

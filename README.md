@@ -55,7 +55,7 @@ block models in Verilator), as each row says. Random jitter is an estimate.
 | model_agreement | at most 20% | met: 4.15 (tt), 5.65 (ss), 5.72% (ff) in the DCO's own phase; the fitted loop gains of model and transistors agree within 7.0, 2.5 and 7.6% (the bench prints no figure beyond 10%) | model against schematic, 40 cycles after a 0.75 UI step, the same run |
 | bandwidth | 8 to 12 MHz | met: 8.50 (tt), 8.52 (ss), 8.58 MHz (ff), the case nearest a limit (an in-band move with a 10% estimate error) | model, `benches/model.py` at each corner in the same run |
 | peaking | at most 1.5 dB | met: 0.83 (tt), 0.83 (ss), 0.83 dB (ff) | model, the same runs |
-| fcw_step | at most 1000 ns (500 ns stretch) | met, stretch met: 342.5 (tt), 399.8 (ss), 342.2 ns (ff), the slower direction, timed on the clock that the spine carries (the reference while the switch selects it) | model, the same runs |
+| fcw_step | at most 1000 ns (500 ns stretch) | met, stretch met: 342.5 (tt), 399.8 (ss), 342.2 ns (ff), the slower direction, timed on the clock that the spine carries (the reference while the switch selects it), with its frequency averaged over the 16 reference cycles before each edge | model, the same runs |
 | jitter | at most 5.0 ps (4.0 ps stretch) | met: 3.13 (tt), 4.40 (ss), 1.42 ps (ff), on each corner's fitted TDC thresholds, dither delays and fine bank, with TDC and retimer mismatch; the stretch is missed at ss | estimate, `model/noise_budget.py` in the same runs |
 | logic_bench | 0 failures | met: 0 failed of 12,315 checks in 396 runs on the tt, ss and ff fitted sets and the narrowed set | model, `benches/logic.py` in the same run |
 | logic_cal_fail, logic_holdover, logic_reset | 1, 1, 0 | met: 1, 1, 0 | model (Verilator) and Icarus, `benches/logic.py`, the same run |
